@@ -1,0 +1,40 @@
+PYTHON ?= python3
+CONFIG := signoff/baud_coupler.toml
+CORNER ?= tt
+
+.PHONY: help setup test unit signoff lane pulse channel tables plots clean
+
+help:
+	@echo "make setup    install the Python packages into .venv"
+	@echo "make lane     the transistor lane at CORNER (default tt), with its figures"
+	@echo "make pulse    the pulse bench at CORNER"
+	@echo "make test     unit tests, then signoff run on the whole configuration"
+	@echo "make channel  regenerate channel/trace.sp and its loss plot"
+	@echo "make tables   regenerate the gm/ID and delay tables in tools/tables"
+
+setup:
+	bash tools/setup.sh
+
+lane:
+	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+pulse:
+	signoff sim $(CONFIG) pulse --corner $(CORNER)
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+test: unit signoff
+
+channel:
+	$(PYTHON) channel/ladder.py
+	$(PYTHON) channel/ladder.py --plot
+
+tables:
+	$(PYTHON) tools/sizing.py
+
+clean:
+	rm -rf build
