@@ -43,6 +43,7 @@ PROBE_BITS = 48
 AGGRESSOR_SHIFT = 63
 MARKER_BYTE = 1
 STEP_LIMIT = "2.5p"
+SUPPLY_RAMP = 50e-12
 
 
 class LaneError(RuntimeError):
@@ -57,6 +58,11 @@ def corner_environment():
             raise LaneError(f"{key} is not set: run this bench through signoff or make lane")
         env[key] = value
     env["vdd"] = float(env["SIGNOFF_VDD"])
+    for name in ("cc_scale", "cp_scale"):
+        value = os.environ.get(f"SIGNOFF_{name.upper()}")
+        if not value:
+            raise LaneError(f"SIGNOFF_{name.upper()} is not set")
+        env[name] = float(value)
     return env
 
 
@@ -197,7 +203,7 @@ def lane_stimulus(env, bits, first_capture, latency):
     # aggressor's edges land on the victim's.
     slots = [first_capture + latency + n * UI - 4e-12 for n in range(len(attacker))]
     slots[0] = 0.0
-    lines += pwl_source("agg", "agg_in", nrz_points(attacker, slots, vdd, 8e-12), 100)
+    lines += pwl_source("aggdata", "agg_in", nrz_points(attacker, slots, vdd, 8e-12), 100)
     start = first_capture + idle * BYTE
     return lines, victim, start, 8 * idle
 def code_sources(vdd, prefix, code, width):
@@ -232,11 +238,9 @@ def lane_deck(env, bits, first_capture, latency, trim_code, dsk_code, dcc_code, 
         ".param wire_scale=1",
         "",
         "* SUPPLIES",
-        f"Vtxd vdd_txd 0 {vdd}",
-        f"Vrxd vdd_rxd 0 {vdd}",
-        f"Vtxc vdd_txc 0 {vdd}",
-        f"Vrxc vdd_rxc 0 {vdd}",
-        f"Vagg vdd_agg 0 {vdd}",
+        "* The run starts from zero with the supplies ramped: the operating point of the",
+        "* whole slice does not converge, and the handover sets the latch state anyway.",
+        *[f"V{name} vdd_{name} 0 pwl(0 0 {SUPPLY_RAMP} {vdd})" for name in ("txd", "rxd", "txc", "rxc", "agg")],
         "",
         "* CLOCK, RESETS AND CODES",
         *clock_sources(vdd),
@@ -266,8 +270,8 @@ def lane_deck(env, bits, first_capture, latency, trim_code, dsk_code, dcc_code, 
         "Xdata txpad rxpad aggpad aggrx 0 trace_pair",
         "Xclock txckp rxckp txckn rxckn 0 trace_pair",
         "",
-        *nodesets(vdd),
-        f".tran {STEP_LIMIT} {stop:.4e}",
+        *initial_conditions(vdd, env["cc_scale"], env["cp_scale"]),
+        f".tran {STEP_LIMIT} {stop:.4e} uic",
         ".control",
         "run",
         "set wr_singlescale",
@@ -286,13 +290,45 @@ SAVED = [
 ]
 
 
-def nodesets(vdd):
-    """Start both latches in the state of the idle line (transmitter at 0)."""
-    lines = [".option rshunt=1e10"]
-    for latch, line in (("xslice.xrx.xlatch", "rxpad"), ("xagglatch", "aggrx")):
-        lines.append(f".nodeset v({latch}.ha)={vdd} v({latch}.hb)=0 v({latch}.ga)=0 v({latch}.gb)={vdd}")
-        lines.append(f"+ v({latch}.osp)={vdd / 2 + 0.1:.3f} v({latch}.osn)={vdd / 2 - 0.1:.3f} v({latch}.fb)=0")
-        lines.append(f"+ v({line})={vdd / 2 - 0.07:.3f}")
+# INITIAL CONDITIONS
+# The run starts from zero, and the lines and the clock receiver's reference
+# would take tens of ns to charge through their weak bias. They start near the
+# level that the bias holds them at instead. The clock drivers toggle from the
+# start, which lifts the clock lines by Cc / Ctotal of half the supply, so
+# those start that much lower.
+
+DATA_LEVEL = 0.48
+CLOCK_LEVEL = 0.50
+CHANNELS = {"xdata": ("txpad", "rxpad", "aggpad", "aggrx"), "xclock": ("txckp", "rxckp", "txckn", "rxckn")}
+LINE_FF = 830.0
+
+
+def channel_nodes():
+    """Internal nodes of trace_pair, read from the channel netlist."""
+    nodes = set()
+    ports = None
+    for line in (ROOT / "channel" / "trace.sp").read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            ports = set(words[2:])
+            continue
+        if words[0][0].upper() in "RLC":
+            nodes.update(words[1:3])
+    if ports is None or not nodes:
+        raise LaneError("channel/trace.sp holds no trace_pair ladder")
+    return sorted(nodes - ports)
+
+
+def initial_conditions(vdd, cc_scale, cp_scale):
+    coupling = 150.0 * cc_scale / (150.0 * cc_scale + LINE_FF * cp_scale)
+    levels = {"xdata": DATA_LEVEL * vdd, "xclock": CLOCK_LEVEL * vdd - coupling * vdd / 2}
+    lines = []
+    for instance, ports in CHANNELS.items():
+        names = [f"{instance}.{node}" for node in channel_nodes()] + list(ports)
+        lines += [f".ic v({name})={levels[instance]:.4f}" for name in names]
+    lines.append(f".ic v(xslice.xclkrx.xrx.vref)={CLOCK_LEVEL * vdd:.4f}")
     return lines
 
 
@@ -322,14 +358,21 @@ def circular_mean(times, period):
 
 
 def pick_code(table, target):
-    """Code whose delay is nearest target modulo one UI, preferring the middle of the range."""
-    best = None
-    for code, delay in table.items():
-        error = (delay - target + UI / 2) % UI - UI / 2
-        score = (round(abs(error) / 1e-12), abs(code - 30))
-        if best is None or score < best[0]:
-            best = (score, code)
-    return best[1]
+    """Code whose delay is nearest target modulo one UI, taking the candidate nearest the middle code."""
+    codes = np.array(sorted(table))
+    delays = np.array([table[code] for code in codes])
+    candidates = []
+    for whole in range(-8, 9):
+        wanted = target + whole * UI
+        if delays[0] - UI / 4 <= wanted <= delays[-1] + UI / 4:
+            nearest = int(np.argmin(np.abs(delays - wanted)))
+            candidates.append((abs(delays[nearest] - wanted), int(codes[nearest])))
+    if not candidates:
+        raise LaneError("no deskew code reaches the eye centre")
+    best_error = min(error for error, _ in candidates)
+    step = float(np.max(np.diff(delays))) if len(delays) > 1 else 0.0
+    fitting = [code for error, code in candidates if error <= best_error + step / 2]
+    return min(fitting, key=lambda code: abs(code - PROBE_CODE))
 
 
 PROBE_CODE = 30
@@ -345,6 +388,34 @@ def deskew_delays(env, folder):
         raise LaneError(f"deskew delays are not monotonic: {rows}")
     every = np.arange(61)
     return dict(zip(every.tolist(), np.interp(every, codes, delays).tolist()))
+
+
+# EYE AT THE LATCH INPUT
+
+def latch_eye(time, signals, sent, timing, first_bit, nbits):
+    """Eye height of the line against the latch reference at the middle of each bit.
+
+    The line's crossings give its delay modulo one UI from the transmit bit
+    slots; the whole UIs are the ones whose samples agree best with the bits sent.
+    """
+    first_capture, latency = timing
+    line = signals["v(rxpad)"] - signals["v(xslice.xrx.xlatch.vrc)"]
+    slot0 = first_capture + latency
+    window = (time > slot0 + first_bit * UI) & (time < slot0 + (first_bit + nbits) * UI)
+    crossings = measure.crossings(time[window], line[window], 0.0, "both")
+    phase = circular_mean(crossings - slot0, UI)
+    indices = np.arange(first_bit, first_bit + nbits)
+    labels = np.array([sent[n] for n in indices])
+    best = None
+    for whole in range(4):
+        centres = slot0 + indices * UI + phase + whole * UI + UI / 2
+        inside = centres < time[-1]
+        samples = measure.sample_at(time, line, centres[inside])
+        agreement = np.mean((samples > 0) == (labels[inside] == 1))
+        if best is None or agreement > best[0]:
+            best = (agreement, centres[inside], labels[inside])
+    _, centres, labels = best
+    return measure.eye_height(time, line, centres, labels, 0.0)
 
 
 # LANE RUN
@@ -404,6 +475,8 @@ def main():
     errors, compared = measure.compare_aligned(received, sent, alignment.shift, first)
     print(f"errors = {errors}")
     print(f"bits = {compared}")
+    eye = latch_eye(time, signals, sent, timing, first_bit, len(bits))
+    print(f"eye_height_mv = {eye.height * 1e3:.2f}")
 
     # ENERGY
     t0 = start + 1e-9

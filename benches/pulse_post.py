@@ -26,9 +26,14 @@ def long_run_edges(edges):
 
 
 def settled_edges(edges):
-    """Edges followed by at least two UI of steady input, where one UI after the line edge is readable."""
-    gaps = np.diff(np.append(edges, np.inf))
-    return edges[gaps >= 2 * UI]
+    """Edges with at least two UI of steady input on both sides.
+
+    Before such an edge the line rests, so its level at the transmit edge is the
+    start of the step, and one UI after the line's edge is readable.
+    """
+    after = np.diff(np.append(edges, np.inf))
+    before = np.diff(np.insert(edges, 0, -np.inf))
+    return edges[(after >= 2 * UI) & (before >= 2 * UI)]
 
 
 def figures(time, signals, vdd):
@@ -49,13 +54,12 @@ def figures(time, signals, vdd):
     if len(picked) < 4:
         raise measure.MeasureError("the long runs with a lone opposite bit were not found")
     line_times = measure.line_edge_times(time, line, edges, UI)
-    before = measure.sample_at(time, line, edges)
+    rising = measure.sample_at(time, drive, edges + UI / 4) > vdd / 2
     levels = []
     for number, k in enumerate(picked):
         when = line_times[k] + (UI / 2 if number % 2 == 0 else UI)
-        value = measure.sample_at(time, line, [when])[0]
-        offset = value - measure.sample_at(time, reference, [when])[0]
-        levels.append(np.sign(value - before[k]) * offset)
+        offset = measure.sample_at(time, line, [when])[0] - measure.sample_at(time, reference, [when])[0]
+        levels.append(offset if rising[k] else -offset)
     return amplitude, overshoot, float(np.min(levels))
 
 

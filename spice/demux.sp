@@ -2,19 +2,19 @@
 
 * LOCAL CLOCKS
 * Unused: clk4 and clk4_b. Every stage retimes on the falling edge of clk8, so the byte
-* does not depend on the phase of the dividers, and clk2 lands in the middle of it.
-Mc8n ck8 clk8_b vss vss nmos_lvt l=20n nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.84e-07 pdej=2.84e-07 $ 4 fins: fanout 4 into 30 clock gates
-Mc8p ck8 clk8_b vdd vdd pmos_lvt l=20n nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.84e-07 pdej=2.84e-07 $ 4 fins: fanout 4 into 30 clock gates
-Mc8bn ck8_b clk8 vss vss nmos_lvt l=20n nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.84e-07 pdej=2.84e-07 $ 4 fins: fanout 4 into 30 clock gates
-Mc8bp ck8_b clk8 vdd vdd pmos_lvt l=20n nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.84e-07 pdej=2.84e-07 $ 4 fins: fanout 4 into 30 clock gates
-Mc2n ck2 clk2_b vss vss nmos_lvt l=20n nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.84e-07 pdej=2.84e-07 $ 4 fins: fanout 4 into 30 clock gates
-Mc2p ck2 clk2_b vdd vdd pmos_lvt l=20n nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.84e-07 pdej=2.84e-07 $ 4 fins: fanout 4 into 30 clock gates
-Mc2bn ck2_b clk2 vss vss nmos_lvt l=20n nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.84e-07 pdej=2.84e-07 $ 4 fins: fanout 4 into 30 clock gates
-Mc2bp ck2_b clk2 vdd vdd pmos_lvt l=20n nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.84e-07 pdej=2.84e-07 $ 4 fins: fanout 4 into 30 clock gates
+* depends only on where clk2 rises against clk8.
+Mc8n ck8 clk8_b vss vss nmos_lvt l=20n nfin=6 asej=5.52e-15 adej=5.52e-15 psej=3.92e-07 pdej=3.92e-07 $ 6 fins: fanout 4 into 45 clock gate fins
+Mc8p ck8 clk8_b vdd vdd pmos_lvt l=20n nfin=6 asej=5.52e-15 adej=5.52e-15 psej=3.92e-07 pdej=3.92e-07 $ 6 fins: fanout 4 into 45 clock gate fins
+Mc8bn ck8_b clk8 vss vss nmos_lvt l=20n nfin=6 asej=5.52e-15 adej=5.52e-15 psej=3.92e-07 pdej=3.92e-07 $ 6 fins: fanout 4 into 45 clock gate fins
+Mc8bp ck8_b clk8 vdd vdd pmos_lvt l=20n nfin=6 asej=5.52e-15 adej=5.52e-15 psej=3.92e-07 pdej=3.92e-07 $ 6 fins: fanout 4 into 45 clock gate fins
+Mc2n ck2 clk2_b vss vss nmos_lvt l=20n nfin=6 asej=5.52e-15 adej=5.52e-15 psej=3.92e-07 pdej=3.92e-07 $ 6 fins: fanout 4 into 45 clock gate fins
+Mc2p ck2 clk2_b vdd vdd pmos_lvt l=20n nfin=6 asej=5.52e-15 adej=5.52e-15 psej=3.92e-07 pdej=3.92e-07 $ 6 fins: fanout 4 into 45 clock gate fins
+Mc2bn ck2_b clk2 vss vss nmos_lvt l=20n nfin=6 asej=5.52e-15 adej=5.52e-15 psej=3.92e-07 pdej=3.92e-07 $ 6 fins: fanout 4 into 45 clock gate fins
+Mc2bp ck2_b clk2 vdd vdd pmos_lvt l=20n nfin=6 asej=5.52e-15 adej=5.52e-15 psej=3.92e-07 pdej=3.92e-07 $ 6 fins: fanout 4 into 45 clock gate fins
 
 * RETIMING TO THE FALLING EDGE OF CLK8
-* The odd latch closes on the rising edge, in the middle of the odd bit, and is the
-* newest bit of the byte.
+* The odd latch closes on the rising edge, in the middle of the odd bit, to give the
+* first odd flop its hold time against the odd sampler.
 Xe1 even ck8_b ck8 e1 vdd vss demux_flop
 Xodd odd ol ck8_b ck8 vdd vss demux_latch
 Xo1 ol ck8_b ck8 o1 vdd vss demux_flop
@@ -34,7 +34,9 @@ Xq3 o2 ck2 ck2_b q3 vdd vss demux_flop
 Xq4 e2 ck2 ck2_b q4 vdd vss demux_flop
 Xq5 o1 ck2 ck2_b q5 vdd vss demux_flop
 Xq6 e1 ck2 ck2_b q6 vdd vss demux_flop
-Xq7 ol ck2 ck2_b q7 vdd vss demux_flop
+* The newest bit comes straight from the odd sampler, which holds it between falling
+* edges of clk8, so it reaches the capture flop one latch delay sooner.
+Xq7 odd ck2 ck2_b q7 vdd vss demux_flop
 
 * WIRE LOADS
 Cw_ck8 ck8 vss {0.15f*cp_scale*wire_scale}
@@ -60,16 +62,16 @@ Cw_q7 q7 vss {0.15f*cp_scale*wire_scale}
 .ends demux
 
 .subckt demux_latch d q en en_b vdd vss
-Mip xp d vdd vdd pmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: shifts at 8 GHz at ss_hot
-Mie x en_b xp vdd pmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: shifts at 8 GHz at ss_hot
-Min xn d vss vss nmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: shifts at 8 GHz at ss_hot
-Mien x en xn vss nmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: shifts at 8 GHz at ss_hot
-Mon q x vss vss nmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: shifts at 8 GHz at ss_hot
-Mop q x vdd vdd pmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: shifts at 8 GHz at ss_hot
-Mfp fp q vdd vdd pmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: shifts at 8 GHz at ss_hot
-Mfe x en fp vdd pmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: shifts at 8 GHz at ss_hot
-Mfn fn q vss vss nmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: shifts at 8 GHz at ss_hot
-Mfen x en_b fn vss nmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: shifts at 8 GHz at ss_hot
+Mip xp d vdd vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: clk-to-q 23 ps at tt
+Mie x en_b xp vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: clk-to-q 23 ps at tt
+Min xn d vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: clk-to-q 23 ps at tt
+Mien x en xn vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: clk-to-q 23 ps at tt
+Mon q x vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: clk-to-q 23 ps at tt
+Mop q x vdd vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: clk-to-q 23 ps at tt
+Mfp fp q vdd vdd pmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: keeper
+Mfe x en fp vdd pmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: keeper
+Mfn fn q vss vss nmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: keeper
+Mfen x en_b fn vss nmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: keeper
 Cw_x x vss {0.15f*cp_scale*wire_scale}
 Cw_xp xp vss {0.15f*cp_scale*wire_scale}
 Cw_xn xn vss {0.15f*cp_scale*wire_scale}

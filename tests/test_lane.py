@@ -1,0 +1,78 @@
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+import lane  # noqa: E402
+import measure  # noqa: E402
+
+UI = lane.UI
+VDD = 0.7
+
+
+def test_circular_mean_wraps_round_the_unit_interval():
+    times = np.array([1, 2, 61, 62]) * 1e-12 + 5 * UI
+    assert lane.circular_mean(times, UI) == pytest.approx(62.0e-12, abs=0.1e-12) or \
+        lane.circular_mean(times, UI) == pytest.approx(0.0, abs=0.6e-12)
+    assert lane.circular_mean(np.array([20e-12, 22e-12]), UI) == pytest.approx(21e-12, abs=0.01e-12)
+
+
+def test_pick_code_takes_the_nearest_delay_modulo_one_ui():
+    table = {code: 100e-12 + code * 2e-12 for code in range(61)}
+    # 100 + 2c = 150 + k * 62.5 has c = 25 (k = 0) exactly
+    assert lane.pick_code(table, 150e-12) == 25
+    # one UI later fits code 56.25 less well than code 25 fits the target itself
+    assert lane.pick_code(table, 150e-12 + UI) == 25
+    # with a table spanning two UI the candidate nearest the middle code wins
+    wide = {code: code * 2.5e-12 for code in range(61)}
+    assert lane.pick_code(wide, 10e-12) == 29
+    # a target between two codes picks the closer one
+    assert lane.pick_code(table, 150.6e-12) == 25
+    assert lane.pick_code(table, 151.4e-12) == 26
+
+
+def test_nrz_points_puts_edges_at_the_change_times():
+    points = lane.nrz_points([0, 1, 1, 0], [0.0, 1e-9, 2e-9, 3e-9], VDD, 20e-12)
+    assert points == [(0.0, 0.0), (1e-9, 0.0), (1e-9 + 20e-12, VDD), (3e-9, VDD), (3e-9 + 20e-12, 0.0)]
+
+
+def deskew_probe(data_phase, clock_phase):
+    """NRZ with edges at data_phase and a half-rate clock with edges at clock_phase, modulo UI."""
+    time = np.arange(0, 400 * UI, 0.25e-12) + lane.CAL_RELEASE
+    bits = measure.prbs7(400)
+    nrz = np.zeros_like(time)
+    for index, bit in enumerate(bits):
+        nrz[time >= lane.CAL_RELEASE + index * UI + data_phase] = bit * VDD
+    clock = np.where(((time - lane.CAL_RELEASE - clock_phase) // UI) % 2 == 0, VDD, 0.0)
+    return time, {"v(xslice.xrx.nrz)": nrz, "v(sclk)": clock}
+
+
+@pytest.mark.parametrize("data_phase, clock_phase, expected_shift", [
+    (10e-12, 10e-12, 31.25e-12),      # sampling on the edges: move half a UI
+    (10e-12, 41.25e-12, 0.0),         # already centred
+    (10e-12, 31.25e-12, 10e-12),      # early by 10 ps
+    (10e-12, 51.25e-12, -10e-12),     # late by 10 ps
+])
+def test_deskew_choice_centres_the_sampling_clock(data_phase, clock_phase, expected_shift):
+    table = {code: 200e-12 + code * 2e-12 for code in range(61)}
+    probe = deskew_probe(data_phase, clock_phase)
+    code = lane.choose_deskew_code(table, probe, VDD)
+    shift = table[code] - table[lane.PROBE_CODE]
+    error = (shift - expected_shift + UI / 2) % UI - UI / 2
+    assert abs(error) <= 1.01e-12
+
+
+def test_deskew_choice_fails_without_data():
+    time, signals = deskew_probe(10e-12, 10e-12)
+    signals["v(xslice.xrx.nrz)"] = np.zeros_like(time)
+    with pytest.raises(lane.LaneError):
+        lane.choose_deskew_code({code: code * 1e-12 for code in range(61)}, (time, signals), VDD)
+
+
+def test_corner_environment_fails_outside_signoff(monkeypatch):
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(key, raising=False)
+    with pytest.raises(lane.LaneError):
+        lane.corner_environment()
