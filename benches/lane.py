@@ -41,7 +41,7 @@ DATA_START = 5.7e-9
 TAIL = 2.0e-9
 PROBE_BITS = 48
 AGGRESSOR_SHIFT = 63
-MARKER_BYTE = 1
+MARKER_BYTE = 2
 STEP_LIMIT = "2.5p"
 SUPPLY_RAMP = 50e-12
 
@@ -78,7 +78,9 @@ def run_ngspice(folder, deck_name):
         result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
-    if result.returncode != 0 or "lane run done" not in text:
+    failed = any(line.lstrip().lower().startswith("error") or "aborted" in line or "Timestep too small" in line
+                 for line in text.splitlines())
+    if result.returncode != 0 or failed or "lane run done" not in text:
         tail = "\n".join(text.splitlines()[-15:])
         raise LaneError(f"ngspice did not finish {folder / deck_name}:\n{tail}")
     return text
@@ -120,8 +122,8 @@ def tx_clock_deck(env):
     vdd = env["vdd"]
     marker = []
     for bit in range(8):
-        levels = [1 if (k == MARKER_BYTE and bit == 0) else 0 for k in range(4)]
-        change = [0.0] + [ROUGH_CAPTURE + (k - 0.5) * BYTE for k in range(1, 4)]
+        levels = [1 if (k == MARKER_BYTE and bit == 0) else 0 for k in range(MARKER_BYTE + 3)]
+        change = [0.0] + [ROUGH_CAPTURE + (k - 0.5) * BYTE for k in range(1, MARKER_BYTE + 3)]
         marker += pwl_source(f"d{bit}", f"d{bit}", nrz_points(levels, change, vdd, 20e-12), 200)
     lines = [
         "* transmit clock timing",
@@ -130,14 +132,13 @@ def tx_clock_deck(env):
         f".include {ROOT / 'spice' / 'clk_lane_tx.sp'}",
         f".include {ROOT / 'spice' / 'tx_lane.sp'}",
         ".param wire_scale=1",
-        f"Vtxc vdd_txc 0 {vdd}",
-        f"Vtxd vdd_txd 0 {vdd}",
+        *[f"V{name} vdd_{name} 0 pwl(0 0 {SUPPLY_RAMP} {vdd})" for name in ("txc", "txd")],
         *clock_sources(vdd),
         *pwl_source("txrst", "tx_rst_n", [(0, 0), (TX_RESET_RELEASE, 0), (TX_RESET_RELEASE + 20e-12, vdd)], 200),
         *marker,
         "Xclktx ckinp ckinn tx_rst_n clk8 clk8_b clk4 clk4_b clk2 clk2_b txckp txckn vdd_txc 0 clk_lane_tx",
         "Xtx d0 d1 d2 d3 d4 d5 d6 d7 clk8 clk8_b clk4 clk4_b clk2 clk2_b txpad vdd_txd 0 tx_lane",
-        f".tran {STEP_LIMIT} 3.2n",
+        f".tran {STEP_LIMIT} 3.8n uic",
         ".control",
         "run",
         "set wr_singlescale",
@@ -390,6 +391,42 @@ def deskew_delays(env, folder):
     return dict(zip(every.tolist(), np.interp(every, codes, delays).tolist()))
 
 
+# BIT COMPARISON
+
+PRBS_PERIOD = 127
+ALIGN_BITS = 48
+
+
+def compare_prbs(received, sent, first_bit, nbits):
+    """Errors and bits compared over the whole received bytes that carry the PRBS bits sent.
+
+    The alignment search can land a whole PRBS period away from the true one,
+    because the pattern repeats, so the shifts a period either side are tried
+    too and the one that matches most bits is kept. Every whole received byte
+    from the one that holds the first PRBS bit is compared, so an early error
+    cannot hide in front of the alignment point.
+    """
+    sent = list(sent[:first_bit + nbits])
+    # The idle zeros in front would line up with the receiver's own idle zeros,
+    # so only the PRBS part is searched.
+    alignment = measure.find_alignment(received, sent[first_bit:], min_bits=ALIGN_BITS)
+    best = None
+    for periods in range(-3, 4):
+        shift = alignment.shift - first_bit + periods * PRBS_PERIOD
+        first = (first_bit + shift) // 8 * 8
+        if first < 0 or first - shift < 0 or first >= len(received):
+            continue
+        try:
+            errors, compared = measure.compare_aligned(received, sent, shift, first)
+        except measure.MeasureError:
+            continue
+        if best is None or compared - errors > best[1] - best[0]:
+            best = (errors, compared)
+    if best is None:
+        raise LaneError("no whole received byte lines up with the PRBS bits sent")
+    return best
+
+
 # EYE AT THE LATCH INPUT
 
 def latch_eye(time, signals, sent, timing, first_bit, nbits):
@@ -468,11 +505,7 @@ def main():
     # BYTE COMPARISON
     received = measure.sample_bytes(time, signals["v(rxclk2)"], [signals[f"v(q{i})"] for i in range(8)],
                                     vdd, edge="fall")
-    # Every whole byte from the first PRBS bit on is compared, so an early error
-    # cannot hide in front of the alignment point.
-    alignment = measure.find_alignment(received, sent, min_bits=64)
-    first = max(first_bit + alignment.shift, 0)
-    errors, compared = measure.compare_aligned(received, sent, alignment.shift, first)
+    errors, compared = compare_prbs(received, sent, first_bit, len(bits))
     print(f"errors = {errors}")
     print(f"bits = {compared}")
     eye = latch_eye(time, signals, sent, timing, first_bit, len(bits))

@@ -76,3 +76,69 @@ def test_corner_environment_fails_outside_signoff(monkeypatch):
         monkeypatch.delenv(key, raising=False)
     with pytest.raises(lane.LaneError):
         lane.corner_environment()
+
+
+# BIT COMPARISON
+
+def stream(idle, shift, bits):
+    """Received stream: the sent one delayed by shift bits behind idle zeros, with zeros after."""
+    sent = [0] * idle + bits
+    received = [0] * shift + sent + [0] * 40
+    return sent, received
+
+
+def test_compare_prbs_finds_the_shift_behind_idle_zeros():
+    bits = measure.prbs7(320)
+    sent, received = stream(80, 7, bits)
+    errors, compared = lane.compare_prbs(received, sent, 80, 320)
+    assert errors == 0
+    assert compared == 320
+
+
+def test_compare_prbs_counts_a_planted_error_once_and_an_early_one_too():
+    bits = measure.prbs7(320)
+    sent, received = stream(80, 5, bits)
+    for index in (80 + 5 + 2, 80 + 5 + 200):
+        received[index] ^= 1
+    errors, compared = lane.compare_prbs(received, sent, 80, 320)
+    assert errors == 2
+    assert compared >= 304
+
+
+def test_compare_prbs_fails_on_a_garbled_stream():
+    bits = measure.prbs7(320)
+    sent = [0] * 80 + bits
+    noise = np.random.default_rng(7).integers(0, 2, 500).tolist()
+    with pytest.raises(measure.MeasureError):
+        lane.compare_prbs(noise, sent, 80, 320)
+
+
+def test_compare_prbs_fails_on_an_empty_stream():
+    with pytest.raises(measure.MeasureError):
+        lane.compare_prbs([], [0] * 80 + measure.prbs7(320), 80, 320)
+
+
+# EYE AT THE LATCH INPUT
+
+def line_waveform(bits, first_capture, latency, first_bit, delay, high, low):
+    """Line against the reference: high for ones, -low for zeros, switching delay after each bit slot."""
+    time = np.arange(0, first_capture + latency + (first_bit + len(bits) + 6) * UI, 0.5e-12)
+    line = np.full_like(time, -low)
+    for index, bit in enumerate(bits):
+        start = first_capture + latency + (first_bit + index) * UI + delay
+        line[time >= start] = high if bit else -low
+    return time, {"v(rxpad)": line, "v(xslice.xrx.xlatch.vrc)": np.zeros_like(time)}
+
+
+@pytest.mark.parametrize("high, low", [(0.050, 0.030), (0.030, 0.050)])
+def test_latch_eye_height_is_the_sum_of_the_worst_margins(high, low):
+    bits = measure.prbs7(200)
+    first_bit = 16
+    sent = [0] * first_bit + bits
+    timing = (1e-9, 0.7e-9)
+    for delay in (20e-12, 80e-12):
+        time, signals = line_waveform(bits, *timing, first_bit, delay, high, low)
+        eye = lane.latch_eye(time, signals, sent, timing, first_bit, len(bits))
+        assert eye.height == pytest.approx(high + low, abs=1e-4)
+        assert eye.high_margin == pytest.approx(high, abs=1e-4)
+        assert eye.low_margin == pytest.approx(low, abs=1e-4)
