@@ -518,6 +518,9 @@ def main():
     weights = {"vtxd": 1.0, "vrxd": 1.0, "vtxc": 1 / 16, "vrxc": 1 / 16}
     energy = measure.energy_per_bit(time, currents, vdd, t0, t1, weights, UI)
     print(f"energy_pj = {energy:.4f}")
+    for name in currents:
+        share = measure.energy_per_bit(time, {name: currents[name]}, vdd, t0, t1, {name: weights[name]}, UI)
+        print(f"energy_{name[1:]}_pj = {share:.4f}")
 
 
 if __name__ == "__main__":

@@ -65,6 +65,44 @@ Rest level too far out
    comparable to the 1.25 kohm bias resistor. The replica stays at 8 fins and
    the state resistor went from 9 to 11 kohm, for R of 39 to 47 mV.
 
+Offset DAC range and step (open)
+   After the latch redesign the DAC reaches only -27 to +34 mV at every corner
+   against the ±60 mV needed at the slow corners. Its four 1-fin sign switches
+   carry the whole array current with about 0.5 V of gate drive, so the
+   shared source and sink nodes park at the rails and the output compresses
+   from code 40 on. 8-fin switches gave -73/+83 mV at ss_hot in a trial copy.
+   The step also falls to 1.3 mV at ss_cold, because the unit current comes
+   from a reference that does not track the input stage. Both fixes wait for
+   the offset bench; the lane needs only the middle codes.
+
+Code change kicks the latch (open)
+   When the DAC's sign flips, the parked source or sink node dumps its charge
+   onto ``osp`` and flips the latch, so the search finds the switching codes
+   one step early from one preset (33/31 where the static thresholds give
+   34/29). The midpoint is right without mismatch. The remedy is to keep those
+   nodes near ``osp`` while a bit is off.
+
+Samplers and demux
+------------------
+
+Wrong newest bit with the real dividers
+   With 1-fin latches the path from the odd sampler through the odd latch into
+   the clk2 capture took about 60 ps, so a clk2 edge 10.6 ps after clk8 at tt
+   caught the previous bit: 4 and 8 errors in 144 bits on the demux bench, and
+   9 errors in 312 bits, all in ``q7``, in the first whole lane at tt. The
+   latch data path has 2 fins and ``q7`` is taken straight from the odd
+   sampler.
+
+Sampling instants of rising and falling data
+   The inverted data came from an inverter while the true data had no
+   matching delay, which put the sampling instants for rising and falling
+   data 5.5 ps apart. A pass gate on the true data brought it to 3.6 ps.
+
+Uneven clock-to-q
+   A NAND output latch gave 23 and 35 ps for the two outputs. The latch now
+   pulls each output up from its own side and down from the other, with
+   keepers switched off while it is written, for 23 and 25 ps.
+
 Clock receiver and deskew
 -------------------------
 
@@ -75,6 +113,14 @@ Supply-following starved taps
    still because of ``r_scale``. The taps are slvt inverter pairs with series
    devices held on by the rails, with a measured ratio of 1.51 from ss_cold to
    ff_cold.
+
+Slow clock receiver reference after power-up
+   Started from zero, the clock lines and ``clk_rx``'s reference took tens of
+   ns to charge: the 2-fin replica (about 3.8 kohm) feeds two 1.1 kohm bias
+   resistors and 2 pF of line, and the clock drivers lift the lines by Cc over
+   Ctotal of half the supply as soon as they toggle. The lane's clock never
+   started in 11 ns. The bench now starts the lines at the level that the
+   bias holds them at, and the replica is to be made stronger.
 
 Lane bench
 ----------
@@ -87,6 +133,13 @@ Transmit pipeline flush after the operating point
    runs the calibration handover in short (code 0 with ``cal_en`` high while
    the pipeline flushes, then the trimmed code and ``cal_en`` released) and
    starts data 2.3 bias time constants later.
+
+Idle zeros taken for the alignment
+   The alignment search matched the idle zeros in front of the PRBS with the
+   receiver's own idle zeros, because the idle run was longer than the 64
+   bits that it asks for, and reported 159 errors in 352 bits where there were
+   9. The search now runs on the PRBS part of the sent stream and tries the
+   shifts a PRBS period either side.
 
 Lane simulation time
    The first whole lane held about 2,250 transistors and took 22 minutes for
