@@ -36,14 +36,14 @@ def main():
     figure, axes = plt.subplots(figsize=(6, 4))
     grid = np.arange(0, 2 * UI, UI / 200)
     for begin in np.arange(start, stop - 2 * UI, UI):
-        axes.plot(grid * 1e12, np.interp(begin + grid, time, line), color="tab:blue", alpha=0.15, linewidth=0.8)
+        axes.plot(grid * 1e12, np.interp(begin + grid, time, line), color="tab:blue", alpha=0.12, linewidth=0.6)
     axes.axhline(0, color="black", linewidth=0.8)
     axes.set_xlabel("time (ps)")
     axes.set_ylabel("line minus latch reference (mV)")
     axes.set_title(args.title, fontsize=10)
     axes.grid(alpha=0.3)
     figure.tight_layout()
-    figure.savefig(args.output, dpi=100)
+    figure.savefig(args.output, dpi=80, pil_kwargs={"optimize": True})
 
 
 if __name__ == "__main__":

@@ -32,7 +32,32 @@ hand-written SPICE, sized from the gm/ID and delay tables in `tools/tables/`.
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from the schematic (hand-written transistor blocks with
+junction areas and estimated wire loads) in ngspice 45, and none from a
+layout or the link model, which is not built yet. Lane and pulse figures are
+from `signoff run signoff/baud_coupler.toml` of this landing (the CI run);
+ngspice's devices carry no noise in transient, so the bit count proves no
+error rate.
+
+| row | limit | figure | corner | source | run, bits |
+|---|---|---|---|---|---|
+| PRBS7 errors, aggressor running | 0 | 0 | tt | schematic | lane, 320 bits compared of 320 sent |
+| bits compared | at least 254 | 320 | tt | schematic | lane |
+| energy, data slice + 1/16 clock lane | at most 0.6 pJ/b (0.4 stretch) | 0.087 pJ/b | tt | schematic | lane, over the PRBS bits |
+| eye height at the latch input | (model agreement pending) | 70.3 mV | tt | schematic | lane, mid-bit of each PRBS bit |
+| step one UI after the edge | at least 60 mV at slow | 66.7 (ss_hot), 71.4 (ss_cold) mV | slow | schematic | pulse, 9 settled edges |
+| overshoot past the step | at most 9 mV (project row) | 3.1 mV worst (ff_cold) | all five | schematic | pulse |
+| line beyond the reference, lone bit after 80 equal bits | at least 20 mV (project row) | 26.8 mV worst (ss_hot) | all five | schematic | pulse |
+| PRBS7 at the other corners | 0 errors | 0 errors at ff_hot and ff_cold; ss_hot and ss_cold not met | ff, ss | schematic | lane, 320 bits at each fast corner, see `signoff/pending` |
+
+The lane at the other corners, the offset, deskew and duty benches, the link
+model, the logic and its flow are not built or not met yet. `signoff/pending`
+lists each with its reason, and CI prints it. The offset and deskew codes of
+the lane come from a search that the lane bench makes on transistors at the
+corner (a binary search of the offset code with `cal_en` high, and a short
+probe run that centres the sampling clock on the data at the samplers),
+until the logic and the model exist. The datasheet (`doc/datasheet.rst`)
+gives the per-corner figures and the block budgets.
 
 ## Running it
 
@@ -53,7 +78,10 @@ make setup && PATH=$PWD/.venv/bin:$PATH make test
 `make lane CORNER=ss_cold` runs another corner, and `make pulse` the step
 bench. CI (`.ci/run`) runs the second command.
 
-CI_TIME
+The CI run of this landing (`.ci/run` on a clean clone, 8 cores) took 43
+minutes of wall time and 159 CPU minutes, over the 30-minute aim: the lane
+costs about 4 CPU s a bit, four times the plan's estimate, and runs a probe
+before its 320 bits at each corner.
 
 ## Layout
 
