@@ -142,3 +142,21 @@ def test_latch_eye_height_is_the_sum_of_the_worst_margins(high, low):
         assert eye.height == pytest.approx(high + low, abs=1e-4)
         assert eye.high_margin == pytest.approx(high, abs=1e-4)
         assert eye.low_margin == pytest.approx(low, abs=1e-4)
+
+
+# INITIAL CONDITIONS
+
+def test_channel_nodes_are_the_ladder_internals_without_its_ports():
+    nodes = lane.channel_nodes()
+    assert "v10" in nodes and "a10" in nodes
+    assert not {"v_in", "v_out", "a_in", "a_out", "vss"} & set(nodes)
+
+
+def test_clock_lines_start_below_the_data_lines_by_the_coupled_half_supply():
+    lines = lane.initial_conditions(0.7, 1.0, 1.0)
+    level = {line.split("(")[1].split(")")[0]: float(line.split("=")[1]) for line in lines}
+    coupling = 150.0 / (150.0 + lane.LINE_FF)
+    assert level["rxpad"] == pytest.approx(0.48 * 0.7, abs=1e-4)
+    assert level["rxckp"] == pytest.approx(0.50 * 0.7 - coupling * 0.35, abs=1e-4)
+    assert level["xslice.xclkrx.xrx.vref"] == pytest.approx(0.35, abs=1e-4)
+    assert len(lines) == 2 * len(lane.channel_nodes()) + 8 + 1
