@@ -60,9 +60,12 @@ with no colon, named in the column.
        The trimmed code is loaded by rising bits only, ``cal_en`` is released,
        and the first training edge rises at least 5 ns later. Benches start
        the latch in the state of the idle line.
-     - ``lane`` and ``pulse`` start both latches in the idle state by
-       operating point. The logic case and the transistor handover run are
-       pending (``review_r4_handover``).
+     - ``lane`` runs the handover in short at every corner (code 0 with
+       ``cal_en`` high, the trimmed code by rising bits, ``cal_en``
+       released, data 2.3 ns later), and ``pulse`` starts both latches in the
+       idle state by operating point. The logic case and the transistor
+       handover run at the slow corners with the full 5 ns are pending
+       (``review_r4_handover``).
    * - R5
      - A binary deskew code step passes through any code, so the receive
        dividers can slip and a byte lands on the capture edge.
