@@ -45,12 +45,12 @@ error rate.
 | bits compared | at least 254 | 320 | tt | schematic | lane |
 | energy, data slice + 1/16 clock lane | at most 0.6 pJ/b (0.4 stretch) | 0.087 pJ/b | tt | schematic | lane, over the PRBS bits |
 | eye height at the latch input | (model agreement pending) | 70.3 mV | tt | schematic | lane, mid-bit of each PRBS bit |
-| step one UI after the edge | at least 60 mV at slow | 66.7 (ss_hot), 71.4 (ss_cold) mV | slow | schematic | pulse, 9 settled edges |
+| step one UI after the edge | at least 60 mV at slow | 66.7 (ss_hot), 71.4 (ss_cold) mV | slow | schematic | pulse, 4 edges with two steady UI either side |
 | overshoot past the step | at most 9 mV (project row) | 3.1 mV worst (ff_cold) | all five | schematic | pulse |
 | line beyond the reference, lone bit after 80 equal bits | at least 20 mV (project row) | 26.8 mV worst (ss_hot) | all five | schematic | pulse |
 | PRBS7 at the other corners | 0 errors | 0 errors at ff_hot and ff_cold; ss_hot and ss_cold not met | ff, ss | schematic | lane, 320 bits at each fast corner, see `signoff/pending` |
 
-The lane at the other corners, the offset, deskew and duty benches, the link
+The lane at ss_hot and ss_cold, the offset, deskew and duty benches, the link
 model, the logic and its flow are not built or not met yet. `signoff/pending`
 lists each with its reason, and CI prints it. The offset and deskew codes of
 the lane come from a search that the lane bench makes on transistors at the
