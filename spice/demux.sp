@@ -3,14 +3,14 @@
 * LOCAL CLOCKS
 * Unused: clk4 and clk4_b. Every stage retimes on the falling edge of clk8, so the byte
 * depends only on where clk2 rises against clk8.
-Mc8n ck8 clk8_b vss vss nmos_lvt l=20n nfin=6 asej=5.52e-15 adej=5.52e-15 psej=3.92e-07 pdej=3.92e-07 $ 6 fins: fanout 4 into 45 clock gate fins
-Mc8p ck8 clk8_b vdd vdd pmos_lvt l=20n nfin=6 asej=5.52e-15 adej=5.52e-15 psej=3.92e-07 pdej=3.92e-07 $ 6 fins: fanout 4 into 45 clock gate fins
-Mc8bn ck8_b clk8 vss vss nmos_lvt l=20n nfin=6 asej=5.52e-15 adej=5.52e-15 psej=3.92e-07 pdej=3.92e-07 $ 6 fins: fanout 4 into 45 clock gate fins
-Mc8bp ck8_b clk8 vdd vdd pmos_lvt l=20n nfin=6 asej=5.52e-15 adej=5.52e-15 psej=3.92e-07 pdej=3.92e-07 $ 6 fins: fanout 4 into 45 clock gate fins
-Mc2n ck2 clk2_b vss vss nmos_lvt l=20n nfin=6 asej=5.52e-15 adej=5.52e-15 psej=3.92e-07 pdej=3.92e-07 $ 6 fins: fanout 4 into 45 clock gate fins
-Mc2p ck2 clk2_b vdd vdd pmos_lvt l=20n nfin=6 asej=5.52e-15 adej=5.52e-15 psej=3.92e-07 pdej=3.92e-07 $ 6 fins: fanout 4 into 45 clock gate fins
-Mc2bn ck2_b clk2 vss vss nmos_lvt l=20n nfin=6 asej=5.52e-15 adej=5.52e-15 psej=3.92e-07 pdej=3.92e-07 $ 6 fins: fanout 4 into 45 clock gate fins
-Mc2bp ck2_b clk2 vdd vdd pmos_lvt l=20n nfin=6 asej=5.52e-15 adej=5.52e-15 psej=3.92e-07 pdej=3.92e-07 $ 6 fins: fanout 4 into 45 clock gate fins
+Mc8n ck8 clk8_b vss vss nmos_lvt l=20n nfin=6 asej=5.52e-15 adej=5.52e-15 psej=3.92e-07 pdej=3.92e-07 $ 6 fins: 45 clock gate fins, fanout 3.8, FO4 15.3 ps at ss_hot
+Mc8p ck8 clk8_b vdd vdd pmos_lvt l=20n nfin=6 asej=5.52e-15 adej=5.52e-15 psej=3.92e-07 pdej=3.92e-07 $ 6 fins: 45 clock gate fins, fanout 3.8, FO4 15.3 ps at ss_hot
+Mc8bn ck8_b clk8 vss vss nmos_lvt l=20n nfin=6 asej=5.52e-15 adej=5.52e-15 psej=3.92e-07 pdej=3.92e-07 $ 6 fins: 45 clock gate fins, fanout 3.8, FO4 15.3 ps at ss_hot
+Mc8bp ck8_b clk8 vdd vdd pmos_lvt l=20n nfin=6 asej=5.52e-15 adej=5.52e-15 psej=3.92e-07 pdej=3.92e-07 $ 6 fins: 45 clock gate fins, fanout 3.8, FO4 15.3 ps at ss_hot
+Mc2n ck2 clk2_b vss vss nmos_lvt l=20n nfin=6 asej=5.52e-15 adej=5.52e-15 psej=3.92e-07 pdej=3.92e-07 $ 6 fins: 48 clock gate fins, fanout 4, FO4 15.3 ps at ss_hot
+Mc2p ck2 clk2_b vdd vdd pmos_lvt l=20n nfin=6 asej=5.52e-15 adej=5.52e-15 psej=3.92e-07 pdej=3.92e-07 $ 6 fins: 48 clock gate fins, fanout 4, FO4 15.3 ps at ss_hot
+Mc2bn ck2_b clk2 vss vss nmos_lvt l=20n nfin=6 asej=5.52e-15 adej=5.52e-15 psej=3.92e-07 pdej=3.92e-07 $ 6 fins: 48 clock gate fins, fanout 4, FO4 15.3 ps at ss_hot
+Mc2bp ck2_b clk2 vdd vdd pmos_lvt l=20n nfin=6 asej=5.52e-15 adej=5.52e-15 psej=3.92e-07 pdej=3.92e-07 $ 6 fins: 48 clock gate fins, fanout 4, FO4 15.3 ps at ss_hot
 
 * RETIMING TO THE FALLING EDGE OF CLK8
 * The odd latch closes on the rising edge, in the middle of the odd bit, to give the
@@ -62,16 +62,16 @@ Cw_q7 q7 vss {0.15f*cp_scale*wire_scale}
 .ends demux
 
 .subckt demux_latch d q en en_b vdd vss
-Mip xp d vdd vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: clk-to-q 23 ps at tt
-Mie x en_b xp vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: clk-to-q 23 ps at tt
-Min xn d vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: clk-to-q 23 ps at tt
-Mien x en xn vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: clk-to-q 23 ps at tt
-Mon q x vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: clk-to-q 23 ps at tt
-Mop q x vdd vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: clk-to-q 23 ps at tt
-Mfp fp q vdd vdd pmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: keeper
-Mfe x en fp vdd pmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: keeper
-Mfn fn q vss vss nmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: keeper
-Mfen x en_b fn vss nmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: keeper
+Mip xp d vdd vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins stacked: 4 gate fins on x, about FO4, 15.3 ps at ss_hot
+Mie x en_b xp vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins stacked: 4 gate fins on x, about FO4, 15.3 ps at ss_hot
+Min xn d vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins stacked: 4 gate fins on x, about FO4, 15.3 ps at ss_hot
+Mien x en xn vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins stacked: 4 gate fins on x, about FO4, 15.3 ps at ss_hot
+Mon q x vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: up to 10 gate fins on q, fanout 2.5, FO4 15.3 ps at ss_hot
+Mop q x vdd vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: up to 10 gate fins on q, fanout 2.5, FO4 15.3 ps at ss_hot
+Mfp fp q vdd vdd pmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin stacked: Ion 24.5 against 49 uA of the input at ss_hot
+Mfe x en fp vdd pmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin stacked: Ion 24.5 against 49 uA of the input at ss_hot
+Mfn fn q vss vss nmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin stacked: Ion 29.5 against 59 uA of the input at ss_hot
+Mfen x en_b fn vss nmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin stacked: Ion 29.5 against 59 uA of the input at ss_hot
 Cw_x x vss {0.15f*cp_scale*wire_scale}
 Cw_xp xp vss {0.15f*cp_scale*wire_scale}
 Cw_xn xn vss {0.15f*cp_scale*wire_scale}
