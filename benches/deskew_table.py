@@ -20,7 +20,6 @@ SPICEINIT = f"set ngbehavior=hsa\nset num_threads=1\nosdi {OSDI}\n"
 DECK = """* deskew code {code}
 .include "{header}"
 .include "{netlist}"
-.param wire_scale=1
 
 * DRIVING INVERTER
 .subckt deskew_driver a y vdd vss

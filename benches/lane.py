@@ -58,7 +58,7 @@ def corner_environment():
             raise LaneError(f"{key} is not set: run this bench through signoff or make lane")
         env[key] = value
     env["vdd"] = float(env["SIGNOFF_VDD"])
-    for name in ("cc_scale", "cp_scale"):
+    for name in ("cc_scale", "cp_scale", "wire_scale"):
         value = os.environ.get(f"SIGNOFF_{name.upper()}")
         if not value:
             raise LaneError(f"SIGNOFF_{name.upper()} is not set")
@@ -131,7 +131,7 @@ def tx_clock_deck(env):
         f".include {env['SIGNOFF_NETLIST']}",
         f".include {ROOT / 'spice' / 'clk_lane_tx.sp'}",
         f".include {ROOT / 'spice' / 'tx_lane.sp'}",
-        ".param wire_scale=1",
+        f".param wire_scale={env['wire_scale']:g}",
         *[f"V{name} vdd_{name} 0 pwl(0 0 {SUPPLY_RAMP} {vdd})" for name in ("txc", "txd")],
         *clock_sources(vdd),
         *pwl_source("txrst", "tx_rst_n", [(0, 0), (TX_RESET_RELEASE, 0), (TX_RESET_RELEASE + 20e-12, vdd)], 200),
@@ -236,7 +236,7 @@ def lane_deck(env, bits, first_capture, latency, trim_code, dsk_code, dcc_code, 
         f".include {env['SIGNOFF_NETLIST']}",
         *includes,
         f".include {ROOT / 'channel' / 'trace.sp'}",
-        ".param wire_scale=1",
+        f".param wire_scale={env['wire_scale']:g}",
         "",
         "* SUPPLIES",
         "* The run starts from zero with the supplies ramped: the operating point of the",

@@ -82,7 +82,6 @@ def trial_deck(header_path, netlist_path, preset, code):
     sample_before = PRESET_NS * 0.9e-9
     return f"""* offset search trial, preset {preset}, code {code}
 .include {Path(header_path).resolve()}
-.param wire_scale=1
 .include {Path(netlist_path).resolve()}
 vsupply vdd 0 {{vdd}}
 vcal cal_en 0 {{vdd}}

@@ -1,5 +1,4 @@
 * pulse: step at the latch input through driver, pads and channel
-.param wire_scale=1
 .include ../channel/trace.sp
 
 * SUPPLIES
