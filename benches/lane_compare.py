@@ -1,0 +1,76 @@
+import math
+
+import numpy as np
+
+import measure
+from lane_deck import UI, LaneError
+
+
+# BIT COMPARISON
+
+PRBS_PERIOD = 127
+ALIGN_BITS = 48
+
+
+def circular_mean(times, period):
+    angles = 2 * np.pi * (np.asarray(times) % period) / period
+    mean = math.atan2(np.mean(np.sin(angles)), np.mean(np.cos(angles)))
+    return (mean % (2 * np.pi)) * period / (2 * np.pi)
+
+
+def compare_prbs(received, sent, first_bit, nbits):
+    """Errors and bits compared over the whole received bytes that carry the PRBS bits sent.
+
+    The alignment search can land a whole PRBS period away from the true one,
+    because the pattern repeats, so the shifts a period either side are tried
+    too and the one that matches most bits is kept. Every whole received byte
+    from the one that holds the first PRBS bit is compared, so an early error
+    cannot hide in front of the alignment point.
+    """
+    sent = list(sent[:first_bit + nbits])
+    # The idle zeros in front would line up with the receiver's own idle zeros,
+    # so only the PRBS part is searched.
+    alignment = measure.find_alignment(received, sent[first_bit:], min_bits=ALIGN_BITS)
+    best = None
+    for periods in range(-3, 4):
+        shift = alignment.shift - first_bit + periods * PRBS_PERIOD
+        first = (first_bit + shift) // 8 * 8
+        if first < 0 or first - shift < 0 or first >= len(received):
+            continue
+        try:
+            errors, compared = measure.compare_aligned(received, sent, shift, first)
+        except measure.MeasureError:
+            continue
+        if best is None or compared - errors > best[1] - best[0]:
+            best = (errors, compared)
+    if best is None:
+        raise LaneError("no whole received byte lines up with the PRBS bits sent")
+    return best
+
+
+# EYE AT THE LATCH INPUT
+
+def latch_eye(time, signals, sent, timing, first_bit, nbits):
+    """Eye height of the line against the latch reference at the middle of each bit.
+
+    The line's crossings give its delay modulo one UI from the transmit bit
+    slots; the whole UIs are the ones whose samples agree best with the bits sent.
+    """
+    first_capture, latency = timing
+    line = signals["v(rxpad)"] - signals["v(xslice.xrx.xlatch.vrc)"]
+    slot0 = first_capture + latency
+    window = (time > slot0 + first_bit * UI) & (time < slot0 + (first_bit + nbits) * UI)
+    crossings = measure.crossings(time[window], line[window], 0.0, "both")
+    phase = circular_mean(crossings - slot0, UI)
+    indices = np.arange(first_bit, first_bit + nbits)
+    labels = np.array([sent[n] for n in indices])
+    best = None
+    for whole in range(4):
+        centres = slot0 + indices * UI + phase + whole * UI + UI / 2
+        inside = centres < time[-1]
+        samples = measure.sample_at(time, line, centres[inside])
+        agreement = np.mean((samples > 0) == (labels[inside] == 1))
+        if best is None or agreement > best[0]:
+            best = (agreement, centres[inside], labels[inside])
+    _, centres, labels = best
+    return measure.eye_height(time, line, centres, labels, 0.0)
