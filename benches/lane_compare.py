@@ -74,3 +74,30 @@ def latch_eye(time, signals, sent, timing, first_bit, nbits):
             best = (agreement, centres[inside], labels[inside])
     _, centres, labels = best
     return measure.eye_height(time, line, centres, labels, 0.0)
+
+
+# EDGE SPREAD AT THE LATCH OUTPUT
+
+def edge_spread(time, nrz, slot0, vdd, start, stop):
+    """Peak-to-peak spread of the latch output's edges against the transmit bit slots.
+
+    Returns the spread of every edge, of rising edges alone and of falling
+    edges alone, and the difference of their medians (rising minus falling),
+    all in seconds.
+    """
+    window = (time > start) & (time < stop)
+    phases = {}
+    for direction in ("rise", "fall"):
+        edges = measure.crossings(time[window], nrz[window], vdd / 2, direction, allow_none=True)
+        if len(edges) < 4:
+            raise LaneError(f"fewer than four {direction} edges at the latch output")
+        phases[direction] = np.asarray(edges) - slot0
+    centre = circular_mean(np.concatenate([phases["rise"], phases["fall"]]), UI)
+    offsets = {name: (values - centre + UI / 2) % UI - UI / 2 for name, values in phases.items()}
+    every = np.concatenate([offsets["rise"], offsets["fall"]])
+    return {
+        "all": float(np.ptp(every)),
+        "rise": float(np.ptp(offsets["rise"])),
+        "fall": float(np.ptp(offsets["fall"])),
+        "rise_minus_fall": float(np.median(offsets["rise"]) - np.median(offsets["fall"])),
+    }

@@ -162,3 +162,42 @@ def test_clock_lines_start_below_the_data_lines_by_the_coupled_half_supply():
     assert level["rxckp"] == pytest.approx(0.50 * 0.7 - coupling * 0.35, abs=1e-4)
     assert level["xslice.xclkrx.xrx.vref"] == pytest.approx(0.35, abs=1e-4)
     assert len(lines) == 2 * len(lane_deck.channel_nodes()) + 8 + 1
+
+
+
+def nrz_wave(rises, falls, stop, edge=2e-12):
+    """Latch output with linear edges centred on the given times, starting low."""
+    points = [(0.0, 0.0)]
+    for moment, level in sorted([(t, VDD) for t in rises] + [(t, 0.0) for t in falls]):
+        points += [(moment - edge / 2, VDD - level), (moment + edge / 2, level)]
+    points.append((stop, points[-1][1]))
+    time = np.arange(0.0, stop, 0.1e-12)
+    return time, np.interp(time, *zip(*points))
+
+
+def test_edge_spread_known_answer():
+    slot0 = 100e-12
+    rises = [slot0 + k * 2 * UI + 20e-12 + (3e-12 if k % 2 else 0.0) for k in range(8)]
+    falls = [slot0 + (2 * k + 1) * UI + 20e-12 - 5e-12 + (1e-12 if k % 3 == 0 else 0.0) for k in range(8)]
+    time, nrz = nrz_wave(rises, falls, slot0 + 18 * UI)
+    spread = lane_compare.edge_spread(time, nrz, slot0, VDD, 0.0, time[-1])
+    assert spread["rise"] == pytest.approx(3e-12, abs=0.05e-12)
+    assert spread["fall"] == pytest.approx(1e-12, abs=0.05e-12)
+    assert spread["all"] == pytest.approx(8e-12, abs=0.05e-12)
+    assert spread["rise_minus_fall"] > 4e-12
+
+
+def test_edge_spread_sign_follows_direction():
+    slot0 = 0.0
+    rises = [slot0 + k * 2 * UI + 10e-12 for k in range(6)]
+    falls = [slot0 + (2 * k + 1) * UI + 17e-12 for k in range(6)]
+    time, nrz = nrz_wave(rises, falls, 14 * UI)
+    spread = lane_compare.edge_spread(time, nrz, slot0, VDD, 0.0, time[-1])
+    assert spread["rise_minus_fall"] == pytest.approx(-7e-12, abs=0.05e-12)
+    assert spread["all"] == pytest.approx(7e-12, abs=0.05e-12)
+
+
+def test_edge_spread_needs_edges():
+    time = np.arange(0.0, 1e-9, 1e-12)
+    with pytest.raises(lane_deck.LaneError):
+        lane_compare.edge_spread(time, np.zeros_like(time), 0.0, VDD, 0.0, time[-1])
