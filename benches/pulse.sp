@@ -5,6 +5,13 @@
 Vdd vdd 0 {vdd}
 Vagg vdd_agg 0 {vdd}
 
+* MIDDLE OFFSET CODE
+Rcode vdd code_hi 1k
+
+* SAMPLER LOADS
+Cs out 0 {1.6f*cp_scale*wire_scale}
+Csb out_b 0 {1.6f*cp_scale*wire_scale}
+
 * DRIVER INPUTS
 * Isolated bits, runs, 1010, then 80 equal bits around one opposite bit in each
 * polarity. The aggressor carries the complement with aligned edges, so its
@@ -31,12 +38,14 @@ Xdrv drv_in txpad vdd 0 pulse_drv
 Xtxpad txpad 0 pad
 Xrxpad rxpad 0 pad
 Xlatch rxpad 0 osp osn out out_b vdd 0 rx_latch
+Xdac 0 0 0 0 0 code_hi osp osn vdd 0 offset_dac
 
 * AGGRESSOR
 Xadrv agg_in aggtx vdd_agg 0 pulse_drv
 Xatxpad aggtx 0 pad
 Xarxpad aggrx 0 pad
 Xalatch aggrx 0 aosp aosn aout aout_b vdd_agg 0 rx_latch
+Xadac 0 0 0 0 0 code_hi aosp aosn vdd_agg 0 offset_dac
 
 * CHANNEL
 Xch txpad rxpad aggtx aggrx 0 trace_pair
