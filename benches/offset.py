@@ -29,15 +29,15 @@ LATENCY = 25e-12
 
 # INPUT RAMP
 INPUT_SOURCE_OHMS = 10e3
-INPUT_SWING = 0.3
+INPUT_SWING = 0.075
 INPUT_SETTLE = 1.0e-9
-INPUT_RAMP = 5e-9
+INPUT_RAMP = 22e-9
 
 # DAC TRANSFER
 TRANSFER_CODES = [0, 16, 31, 32, 47, 63]
 TRANSFER_SOURCE_OHMS = 2e3
-TRANSFER_SWING = 0.6
-TRANSFER_RAMP = 2.5e-9
+TRANSFER_SWING = 0.5
+TRANSFER_RAMP = 7.5e-9
 
 SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n"
 
@@ -124,6 +124,9 @@ xdac code0 code1 code2 code3 code4 code5 osp osn vdd 0 offset_dac
 cpad in 0 {{150f*cp_scale}}
 cout out 0 {{1.6f*cp_scale*wire_scale}}
 coutb out_b 0 {{1.6f*cp_scale*wire_scale}}
+* Every run starts with the latch low. The operating point can fail to converge at ss_cold
+* without this, because the comparator has no hysteresis until out settles at a rail.
+.nodeset v(out)=0 v(xlatch.hc)=0
 {body}
 .tran 2p {stop:.6g} 0 10p
 .control

@@ -80,6 +80,9 @@ def trial_deck(header_path, netlist_path, preset, code):
     else:
         pad = "cpad in 0 {150f*cp_scale}"
     sample_before = PRESET_NS * 0.9e-9
+    # Start the latch in the preset's state, as the operating point can fail to converge
+    # at ss_cold when it has to find the state itself.
+    level = "{vdd}" if preset == CODE_MAX else "0"
     return f"""* offset search trial, preset {preset}, code {code}
 .include {Path(header_path).resolve()}
 .include {Path(netlist_path).resolve()}
@@ -92,6 +95,7 @@ xdac code0 code1 code2 code3 code4 code5 osp osn vdd 0 offset_dac
 * sampler inputs
 cout out 0 2f
 coutb out_b 0 2f
+.nodeset v(out)={level} v(xlatch.hc)={level}
 .option rshunt=1e10
 .tran 1p {END_NS}n
 .control

@@ -13,16 +13,18 @@ Cs out 0 {1.6f*cp_scale*wire_scale}
 Csb out_b 0 {1.6f*cp_scale*wire_scale}
 
 * DRIVER INPUTS
-* Isolated bits, runs, 1010, then 80 equal bits around one opposite bit in each
-* polarity. The aggressor carries the complement with aligned edges, so its
-* crosstalk subtracts from every victim step.
+* Isolated bits, runs and 1010, then 80 equal bits around one opposite bit in each
+* polarity, twice. Up to 14.9 ns the aggressor carries the complement with aligned
+* edges, so its crosstalk subtracts from every victim step. From then on it carries
+* the victim's own bits, so the crosstalk adds.
 Vin in_src 0 pwl(
 + 0.0p 0 1000.0p 0 1015.0p {vdd} 1062.5p {vdd} 1077.5p 0 1375.0p 0 1390.0p {vdd}
 + 1750.0p {vdd} 1765.0p 0 1812.5p 0 1827.5p {vdd} 2187.5p {vdd} 2202.5p 0 2562.5p 0
 + 2577.5p {vdd} 2625.0p {vdd} 2640.0p 0 2687.5p 0 2702.5p {vdd} 2750.0p {vdd} 2765.0p 0
 + 2812.5p 0 2827.5p {vdd} 2937.5p {vdd} 2952.5p 0 3062.5p 0 3077.5p {vdd} 8250.0p {vdd}
 + 8265.0p 0 8312.5p 0 8327.5p {vdd} 8812.5p {vdd} 8827.5p 0 13812.5p 0 13827.5p {vdd}
-+ 13875.0p {vdd} 13890.0p 0 )
++ 13875.0p {vdd} 13890.0p 0 18875.0p 0 18890.0p {vdd} 18937.5p {vdd} 18952.5p 0 19437.5p 0
++ 19452.5p {vdd} 24437.5p {vdd} 24452.5p 0 24500.0p 0 24515.0p {vdd} )
 Rin in_src drv_in 100
 Vain agg_src 0 pwl(
 + 0.0p {vdd} 1000.0p {vdd} 1015.0p 0 1062.5p 0 1077.5p {vdd} 1375.0p {vdd} 1390.0p 0
@@ -30,7 +32,8 @@ Vain agg_src 0 pwl(
 + 2577.5p 0 2625.0p 0 2640.0p {vdd} 2687.5p {vdd} 2702.5p 0 2750.0p 0 2765.0p {vdd}
 + 2812.5p {vdd} 2827.5p 0 2937.5p 0 2952.5p {vdd} 3062.5p {vdd} 3077.5p 0 8250.0p 0
 + 8265.0p {vdd} 8312.5p {vdd} 8327.5p 0 8812.5p 0 8827.5p {vdd} 13812.5p {vdd} 13827.5p 0
-+ 13875.0p 0 13890.0p {vdd} )
++ 13875.0p 0 13890.0p {vdd} 14875.0p {vdd} 14890.0p 0 18875.0p 0 18890.0p {vdd} 18937.5p {vdd}
++ 18952.5p 0 19437.5p 0 19452.5p {vdd} 24437.5p {vdd} 24452.5p 0 24500.0p 0 24515.0p {vdd} )
 Rain agg_src agg_in 100
 
 * VICTIM
@@ -51,10 +54,10 @@ Xadac 0 0 0 0 0 code_hi aosp aosn vdd_agg 0 offset_dac
 Xch txpad rxpad aggtx aggrx 0 trace_pair
 
 * START IN THE IDLE STATE
-.nodeset v(xlatch.ha)=0.7 v(xlatch.hb)=0 v(xlatch.out)=0 v(xlatch.out_b)=0.7
-.nodeset v(xalatch.ha)=0 v(xalatch.hb)=0.7 v(xalatch.out)=0.7 v(xalatch.out_b)=0
+.nodeset v(xlatch.hc)=0 v(xlatch.hd)=0.7 v(xlatch.out)=0 v(xlatch.out_b)=0.7
+.nodeset v(xalatch.hc)=0.7 v(xalatch.hd)=0 v(xalatch.out)=0.7 v(xalatch.out_b)=0
 
-.tran 1p 14.875n
+.tran 1p 25.5n
 .control
 run
 set wr_singlescale

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Step amplitude, overshoot and long-run levels at the latch input from the pulse deck."""
+"""Step amplitude, overshoot, long-run levels and edge spread at the latch from the pulse deck."""
 
 import os
 import pathlib
@@ -12,6 +12,7 @@ import measure  # noqa: E402
 
 UI = 62.5e-12
 LONG_RUN_UI = 40
+MAX_DELAY_UI = 3
 
 
 def long_run_edges(edges):
@@ -36,6 +37,76 @@ def settled_edges(edges):
     return edges[(after >= 2 * UI) & (before >= 2 * UI)]
 
 
+def timed_edges(edges, ui=UI):
+    """Indices of long-run edges and of both edges of every isolated bit.
+
+    A long-run edge ends a run of at least LONG_RUN_UI bits. An isolated bit lasts one
+    UI between runs of at least two UI.
+    """
+    gaps = np.diff(edges)
+    picked = set()
+    for k in range(1, len(edges)):
+        if gaps[k - 1] > LONG_RUN_UI * ui:
+            picked.add(k)
+    for k in range(1, len(edges)):
+        lone = gaps[k - 1] < 1.5 * ui
+        before = gaps[k - 2] if k >= 2 else np.inf
+        after = gaps[k] if k < len(gaps) else np.inf
+        if lone and before >= 2 * ui and after >= 2 * ui:
+            picked.update((k - 1, k))
+    return np.array(sorted(picked), dtype=int)
+
+
+def edge_delays(time, drive, out, vdd, edges, ui=UI):
+    """Delay from every driver edge to the latch output edge that answers it.
+
+    The latch lags the driver by more than one UI, so the output edges are paired with
+    the driver edges in order. Both must alternate alike, and every delay must be
+    positive and under MAX_DELAY_UI, or the latch missed or added a flip.
+    """
+    half = vdd / 2
+    rises = measure.crossings(time, out, half, "rise", allow_none=True)
+    falls = measure.crossings(time, out, half, "fall", allow_none=True)
+    answers = np.concatenate((rises, falls))
+    answer_rising = np.concatenate((np.ones(rises.size, bool), np.zeros(falls.size, bool)))
+    order = np.argsort(answers)
+    answers, answer_rising = answers[order], answer_rising[order]
+    answer_rising = answer_rising[answers > edges[0]]
+    answers = answers[answers > edges[0]]
+    rising = measure.sample_at(time, drive, edges + ui / 4) > half
+    if answers.size != edges.size:
+        raise measure.MeasureError(f"the latch output made {answers.size} edges for {edges.size} driver edges")
+    if np.any(answer_rising != rising):
+        raise measure.MeasureError("the latch output edges do not follow the driver's directions")
+    delays = answers - edges
+    if np.any(delays <= 0) or np.any(delays > MAX_DELAY_UI * ui):
+        worst = float(np.max(np.abs(delays)))
+        raise measure.MeasureError(f"a latch output edge lags its driver edge by {worst * 1e12:.1f} ps")
+    return delays, rising
+
+
+def spread(values):
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise measure.MeasureError("no edge of this kind was found")
+    return float(np.max(values) - np.min(values))
+
+
+def timing(time, drive, out, vdd, edges, ui=UI):
+    """Edge spread over the picked edges, and its rising, falling and rise-to-fall parts."""
+    picked = timed_edges(edges, ui)
+    delays, rising = edge_delays(time, drive, out, vdd, edges, ui)
+    delays, rising = delays[picked], rising[picked]
+    if not rising.any() or rising.all():
+        raise measure.MeasureError("the picked edges do not hold both directions")
+    return {
+        "ddj": spread(delays),
+        "rise": spread(delays[rising]),
+        "fall": spread(delays[~rising]),
+        "skew": float(np.median(delays[rising]) - np.median(delays[~rising])),
+    }
+
+
 def figures(time, signals, vdd):
     drive = signals["v(drv_in)"]
     line = signals["v(rxpad)"]
@@ -56,11 +127,20 @@ def figures(time, signals, vdd):
     line_times = measure.line_edge_times(time, line, edges, UI)
     rising = measure.sample_at(time, drive, edges + UI / 4) > vdd / 2
     levels = []
+    rests = []
     for number, k in enumerate(picked):
         when = line_times[k] + (UI / 2 if number % 2 == 0 else UI)
         offset = measure.sample_at(time, line, [when])[0] - measure.sample_at(time, reference, [when])[0]
         levels.append(offset if rising[k] else -offset)
-    return amplitude, overshoot, float(np.min(levels))
+        if number % 2 == 0:
+            # Rest level R: the line against the reference just before the edge that ends the run.
+            rest = (measure.sample_at(time, line, [edges[k]])[0]
+                    - measure.sample_at(time, reference, [edges[k]])[0])
+            rests.append(-rest if rising[k] else rest)
+    result = {"amplitude": amplitude, "overshoot": overshoot, "level": float(np.min(levels)),
+              "rest_min": float(np.min(rests)), "rest_max": float(np.max(rests))}
+    result.update(timing(time, drive, signals["v(out)"], vdd, edges))
+    return result
 
 
 def main():
@@ -68,10 +148,16 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     names = ["v(drv_in)", "v(rxpad)", "v(xlatch.vrc)", "v(out)"]
     time, signals = measure.read_wrdata(folder / "pulse.txt", names)
-    amplitude, overshoot, level = figures(time, signals, vdd)
-    print(f"amplitude_mv = {amplitude * 1e3:.2f}")
-    print(f"rebound_mv = {overshoot * 1e3:.2f}")
-    print(f"long_run_level_mv = {level * 1e3:.2f}")
+    result = figures(time, signals, vdd)
+    print(f"amplitude_mv = {result['amplitude'] * 1e3:.2f}")
+    print(f"rebound_mv = {result['overshoot'] * 1e3:.2f}")
+    print(f"long_run_level_mv = {result['level'] * 1e3:.2f}")
+    print(f"rest_min_mv = {result['rest_min'] * 1e3:.2f}")
+    print(f"rest_max_mv = {result['rest_max'] * 1e3:.2f}")
+    print(f"ddj_ps = {result['ddj'] * 1e12:.2f}")
+    print(f"ddj_rise_ps = {result['rise'] * 1e12:.2f}")
+    print(f"ddj_fall_ps = {result['fall'] * 1e12:.2f}")
+    print(f"rise_fall_skew_ps = {result['skew'] * 1e12:.2f}")
 
 
 if __name__ == "__main__":

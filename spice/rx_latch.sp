@@ -12,40 +12,46 @@ Map osp in vdd vdd pmos_lvt l=20n nfin=8 asej=7.36e-15 adej=7.36e-15 psej=5e-07 
 Man osp in vss vss nmos_lvt l=20n nfin=8 asej=7.36e-15 adej=7.36e-15 psej=5e-07 pdej=5e-07 $ 8 fins: 6.0 uA/fin at gm/ID 12.8 (tt), gm about 1 mS with Map
 Mbp osn vrc vdd vdd pmos_lvt l=20n nfin=8 asej=7.36e-15 adej=7.36e-15 psej=5e-07 pdej=5e-07 $ 8 fins: equal to Map, so osn sits where osp does at in = vrc
 Mbn osn vrc vss vss nmos_lvt l=20n nfin=8 asej=7.36e-15 adej=7.36e-15 psej=5e-07 pdej=5e-07 $ 8 fins: equal to Man, so osn sits where osp does at in = vrc
-Mlap osp osp vdd vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: gain about 2 with the dac resistors at gm/ID 12.6 (tt)
-Mlan osp osp vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: gain about 2 with the dac resistors at gm/ID 12.8 (tt)
+Mlap osp osp vdd vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: gain about 2 at gm/ID 12.6 (tt), keeps the DAC's full scale linear at osp
+Mlan osp osp vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: gain about 2 at gm/ID 12.8 (tt), keeps the DAC's full scale linear at osp
 Mlbp osn osn vdd vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins as on osp
 Mlbn osn osn vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins as on osp
 
 * DECISION PAIR
-Mgap ga osp vdd vdd pmos_lvt l=20n nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.84e-07 pdej=2.84e-07 $ 2 fins: 0.09 fF/fin on osp, gain 5 unloaded at gm/ID 12.6 (tt)
-Mgan ga osp vss vss nmos_lvt l=20n nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.84e-07 pdej=2.84e-07 $ 2 fins: 0.08 fF/fin on osp, gain 5 unloaded at gm/ID 12.8 (tt)
-Mgbp gb osn vdd vdd pmos_lvt l=20n nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.84e-07 pdej=2.84e-07 $ 2 fins: equal to Mgap
-Mgbn gb osn vss vss nmos_lvt l=20n nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.84e-07 pdej=2.84e-07 $ 2 fins: equal to Mgan
-Mxa ga gb tail vss nmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: pulls ga against the 2-fin inverter, loop gain above 1 at the tail current
-Mxb gb ga tail vss nmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: pulls gb against the 2-fin inverter, loop gain above 1 at the tail current
-Mxt tail vrc xt vss nmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin at vrc: 6.0 uA (tt), a replica copy, so the tail tracks the input stage
-Mxs xt vrc vss vss nmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin in series with Mxt: halves the tail to about 3 uA (tt)
-Mya ga gb ptail vdd pmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: lifts ga against the 2-fin inverter, the p half of the pair
-Myb gb ga ptail vdd pmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: lifts gb against the 2-fin inverter, the p half of the pair
-Myt ptail vrc yt vdd pmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin at vrc: 4.3 uA (tt), a replica copy, so the tail tracks the input stage
-Mys yt vrc vdd vdd pmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin in series with Myt: halves the tail to about 2 uA (tt)
+Mda ga osp vss vss nmos_lvt l=20n nfin=8 asej=7.36e-15 adej=7.36e-15 psej=5e-07 pdej=5e-07 $ 8 fins at osp: 48 uA at 6.0 uA/fin (tt), 8.8 mV sigma, divided by the input gain
+Mdb gb osn vss vss nmos_lvt l=20n nfin=8 asej=7.36e-15 adej=7.36e-15 psej=5e-07 pdej=5e-07 $ 8 fins: equal to Mda
+Mma ga ga vdd vdd pmos_lvt l=20n nfin=8 asej=7.36e-15 adej=7.36e-15 psej=5e-07 pdej=5e-07 $ 8 fins: diode of the mirror, 1/gm about 1.7 kohm (tt), keeps ga off the rails
+Mmb gb ga vdd vdd pmos_lvt l=20n nfin=8 asej=7.36e-15 adej=7.36e-15 psej=5e-07 pdej=5e-07 $ 8 fins: equal to Mma, so gb balances where ga sits
+
+* SECOND STAGE
+* Half copies of Mma and Mda carry equal currents when gb equals ga, so hc balances
+* at the same input as the pair and the stage adds no systematic offset.
+Mkp hc gb vdd vdd pmos_lvt l=20n nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.84e-07 pdej=2.84e-07 $ 4 fins: half of Mma, 24 uA (tt)
+Mkn hc osp vss vss nmos_lvt l=20n nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.84e-07 pdej=2.84e-07 $ 4 fins: half of Mda, pulls with Mkp so the gains add
 
 * OUTPUT BUFFERS
-Mhap ha ga vdd vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: fanout 2 into the 4-fin output, FO4 15.3 ps at ss_hot
-Mhan ha ga vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: fanout 2 into the 4-fin output, FO4 15.3 ps at ss_hot
-Mhbp hb gb vdd vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: as Mhap
-Mhbn hb gb vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: as Mhan
-Mop out ha vdd vdd pmos_lvt l=20n nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.84e-07 pdej=2.84e-07 $ 4 fins: 16 gate fins of two samplers, fanout 2, FO4 15.3 ps at ss_hot
-Mon out ha vss vss nmos_lvt l=20n nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.84e-07 pdej=2.84e-07 $ 4 fins: 16 gate fins of two samplers, fanout 2, FO4 15.3 ps at ss_hot
-Mobp out_b hb vdd vdd pmos_lvt l=20n nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.84e-07 pdej=2.84e-07 $ 4 fins: same edge as out
-Mobn out_b hb vss vss nmos_lvt l=20n nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.84e-07 pdej=2.84e-07 $ 4 fins: same edge as out
+Mhp hd hc vdd vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: fanout 2 into the 4-fin output, FO4 15.3 ps at ss_hot
+Mhn hd hc vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: fanout 2 into the 4-fin output, FO4 15.3 ps at ss_hot
+Mop out hd vdd vdd pmos_lvt l=20n nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.84e-07 pdej=2.84e-07 $ 4 fins: 16 gate fins of two samplers, fanout 2, FO4 15.3 ps at ss_hot
+Mon out hd vss vss nmos_lvt l=20n nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.84e-07 pdej=2.84e-07 $ 4 fins: 16 gate fins of two samplers, fanout 2, FO4 15.3 ps at ss_hot
+Mobp out_b out vdd vdd pmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: drives only the hysteresis resistor into osp
+Mobn out_b out vss vss nmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: drives only the hysteresis resistor into osp
 
 * HYSTERESIS
-* H is set by resistors so that it follows vdd/(gm*R), which holds within about 15% over the corners
-* because r_scale moves against the input stage's gm.
-Rha out_b osp {165k*r_scale}
-Rhb out osn {165k*r_scale}
+* The outputs are cross-coupled back to osp and osn, through resistors and through a pair
+* that steers a replica-biased tail. H is that current step over the input stage's gm.
+* The resistor part is largest at ss_cold and the tail part at the hot corners, so their
+* sum varies less over the corners than either part alone.
+Rha out_b osp {345k*r_scale}
+Rhb out osn {345k*r_scale}
+Msa osp out st vss nmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: steers the tail into osp when out is high, on at full gate drive
+Msb osn out_b st vss nmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: steers the tail into osn when out_b is high
+Mt1 st vrc t1 vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins at vrc: six in series give about 2 uA (tt) at 12 fins of area, 11% sigma
+Mt2 t1 vrc t2 vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins at vrc: part of the tail stack under Mt1
+Mt3 t2 vrc t3 vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins at vrc: part of the tail stack under Mt1
+Mt4 t3 vrc t4 vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins at vrc: part of the tail stack under Mt1
+Mt5 t4 vrc t5 vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins at vrc: part of the tail stack under Mt1
+Mt6 t5 vrc vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins at vrc: part of the tail stack under Mt1
 
 * STATE BIAS
 Mcp cal_b cal_en vdd vdd pmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: fanout 1 into Mdn, static, Ioff 0.18 nA (tt)
@@ -63,14 +69,16 @@ Cw_osp osp vss {0.15f*cp_scale*wire_scale}
 Cw_osn osn vss {0.15f*cp_scale*wire_scale}
 Cw_ga ga vss {0.15f*cp_scale*wire_scale}
 Cw_gb gb vss {0.15f*cp_scale*wire_scale}
-Cw_tail tail vss {0.15f*cp_scale*wire_scale}
-Cw_ptail ptail vss {0.15f*cp_scale*wire_scale}
-Cw_xt xt vss {0.15f*cp_scale*wire_scale}
-Cw_yt yt vss {0.15f*cp_scale*wire_scale}
-Cw_ha ha vss {0.15f*cp_scale*wire_scale}
-Cw_hb hb vss {0.15f*cp_scale*wire_scale}
+Cw_hc hc vss {0.15f*cp_scale*wire_scale}
+Cw_hd hd vss {0.15f*cp_scale*wire_scale}
 Cw_out out vss {0.15f*cp_scale*wire_scale}
 Cw_out_b out_b vss {0.15f*cp_scale*wire_scale}
 Cw_cal_b cal_b vss {0.15f*cp_scale*wire_scale}
 Cw_fb fb vss {0.15f*cp_scale*wire_scale}
+Cw_st st vss {0.15f*cp_scale*wire_scale}
+Cw_t1 t1 vss {0.15f*cp_scale*wire_scale}
+Cw_t2 t2 vss {0.15f*cp_scale*wire_scale}
+Cw_t3 t3 vss {0.15f*cp_scale*wire_scale}
+Cw_t4 t4 vss {0.15f*cp_scale*wire_scale}
+Cw_t5 t5 vss {0.15f*cp_scale*wire_scale}
 .ends rx_latch

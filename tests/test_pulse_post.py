@@ -12,15 +12,19 @@ UI = pulse_post.UI
 VDD = 0.7
 DELAY = 45e-12
 TAU = 8e-12
+OUT_DELAY = 50e-12
 
 
-def synthetic(bits, step_up, step_down, rest=0.0):
-    """Driver input and a line that moves by a set step with a short RC edge after each drive edge."""
+def synthetic(bits, step_up, step_down, rest=0.0, out_delay=None):
+    """Driver input, a line that moves by a set step with a short RC edge after each
+    drive edge, and a latch output that follows each drive edge after out_delay(edge, rising)."""
     time = np.arange(0, (len(bits) + 4) * UI, 0.5e-12)
     drive = np.zeros_like(time)
     line = np.full_like(time, rest)
+    out = np.zeros_like(time)
     level = rest
     previous = 0
+    edge = 0
     for index, bit in enumerate(bits):
         start = (index + 1) * UI
         drive[time >= start] = bit * VDD
@@ -29,9 +33,12 @@ def synthetic(bits, step_up, step_down, rest=0.0):
             after = time >= start + DELAY
             line[after] = level + step * (1 - np.exp(-(time[after] - start - DELAY) / TAU))
             level += step
+            delay = OUT_DELAY if out_delay is None else out_delay(edge, bool(bit))
+            out[time >= start + delay] = bit * VDD
+            edge += 1
         previous = bit
     reference = np.zeros_like(time)
-    return time, {"v(drv_in)": drive, "v(rxpad)": line, "v(xlatch.vrc)": reference}
+    return time, {"v(drv_in)": drive, "v(rxpad)": line, "v(xlatch.vrc)": reference, "v(out)": out}
 
 
 def pattern():
@@ -43,9 +50,9 @@ def pattern():
 def test_known_steps_and_the_smaller_one_is_picked_in_both_orders():
     for up, down in ((0.100, 0.070), (0.070, 0.100)):
         time, signals = synthetic(pattern(), up, down)
-        amplitude, overshoot, _ = pulse_post.figures(time, signals, VDD)
-        assert amplitude == pytest.approx(0.070, abs=0.002)
-        assert overshoot == pytest.approx(0.0, abs=1e-4)
+        result = pulse_post.figures(time, signals, VDD)
+        assert result["amplitude"] == pytest.approx(0.070, abs=0.002)
+        assert result["overshoot"] == pytest.approx(0.0, abs=1e-4)
 
 
 def test_lone_bit_level_is_the_distance_beyond_the_reference_on_the_new_side():
@@ -53,8 +60,9 @@ def test_lone_bit_level_is_the_distance_beyond_the_reference_on_the_new_side():
     # for zeros, so the lone zero sits 40 mV beyond the reference and the worst
     # level is 40 mV. A swapped sign would give -60 mV.
     time, signals = synthetic(pattern(), 0.1, 0.1, rest=-0.04)
-    _, _, level = pulse_post.figures(time, signals, VDD)
-    assert level == pytest.approx(0.040, abs=0.002)
+    result = pulse_post.figures(time, signals, VDD)
+    assert result["level"] == pytest.approx(0.040, abs=0.002)
+    assert result["rest_min"] == pytest.approx(0.040, abs=0.002)
 
 
 def test_settled_edges_need_two_steady_ui_on_both_sides():
@@ -77,3 +85,80 @@ def test_a_run_with_no_long_run_fails():
 def test_missing_waveform_file_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(tmp_path / "pulse.txt", ["v(drv_in)", "v(rxpad)", "v(xlatch.vrc)", "v(out)"])
+
+
+# EDGE SPREAD
+
+def edge_count(bits):
+    return sum(1 for a, b in zip([0] + bits, bits) if a != b)
+
+
+def test_timed_edges_pick_long_run_edges_and_both_edges_of_isolated_bits():
+    edges = np.array([0, 3, 4, 50, 51, 60, 61, 62, 110]) * UI
+    # 3-4 is isolated (runs of 3 and 46 around it), 50-51 is isolated after a long run,
+    # 60-61-62 is 1010 and is not picked, 110 ends a long run.
+    assert list(pulse_post.timed_edges(edges)) == [1, 2, 3, 4, 8]
+
+
+def test_equal_delays_give_no_spread():
+    time, signals = synthetic(pattern(), 0.1, 0.1, rest=-0.04)
+    result = pulse_post.figures(time, signals, VDD)
+    assert result["ddj"] == pytest.approx(0.0, abs=1e-12)
+    assert result["skew"] == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("late_rising", [True, False])
+def test_one_late_edge_sets_the_spread_in_its_own_direction(late_rising):
+    bits = pattern()
+    last = edge_count(bits) - 1
+
+    def delay(edge, rising):
+        # The last edge is the return of the lone one, a falling isolated-bit edge, and
+        # the one before it is the rising long-run edge.
+        late = (last - 1) if late_rising else last
+        return OUT_DELAY + (8e-12 if edge == late else 0.0)
+
+    time, signals = synthetic(bits, 0.1, 0.1, rest=-0.04, out_delay=delay)
+    result = pulse_post.figures(time, signals, VDD)
+    assert result["ddj"] == pytest.approx(8e-12, abs=0.6e-12)
+    assert result["rise" if late_rising else "fall"] == pytest.approx(8e-12, abs=0.6e-12)
+    assert result["fall" if late_rising else "rise"] == pytest.approx(0.0, abs=0.6e-12)
+
+
+def test_rise_to_fall_skew_has_the_sign_of_the_later_rise():
+    def delay(edge, rising):
+        return 56e-12 if rising else 50e-12
+
+    time, signals = synthetic(pattern(), 0.1, 0.1, rest=-0.04, out_delay=delay)
+    result = pulse_post.figures(time, signals, VDD)
+    assert result["skew"] == pytest.approx(6e-12, abs=0.6e-12)
+    assert result["ddj"] == pytest.approx(6e-12, abs=0.6e-12)
+
+
+def test_a_delay_longer_than_one_ui_is_still_paired_with_its_own_edge():
+    time, signals = synthetic(pattern(), 0.1, 0.1, rest=-0.04, out_delay=lambda edge, rising: 90e-12)
+    result = pulse_post.figures(time, signals, VDD)
+    assert result["ddj"] == pytest.approx(0.0, abs=1.1e-12)
+
+
+def test_an_edge_the_latch_did_not_follow_fails():
+    time, signals = synthetic(pattern(), 0.1, 0.1, rest=-0.04)
+    out = signals["v(out)"]
+    # Remove the lone zero's dip in the first long run: two edges go missing.
+    lone = (time > 58 * UI) & (time < 60 * UI)
+    out[lone] = VDD
+    with pytest.raises(measure.MeasureError):
+        pulse_post.figures(time, signals, VDD)
+
+
+def test_a_latch_that_lags_too_long_fails():
+    time, signals = synthetic(pattern(), 0.1, 0.1, rest=-0.04, out_delay=lambda edge, rising: 4 * UI)
+    with pytest.raises(measure.MeasureError):
+        pulse_post.figures(time, signals, VDD)
+
+
+def test_garbled_waveform_file_fails(tmp_path):
+    path = tmp_path / "pulse.txt"
+    path.write_text("time v(drv_in) v(rxpad) v(xlatch.vrc) v(out)\n0 0 0 0 nan?\n1e-12 0 0\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path, ["v(drv_in)", "v(rxpad)", "v(xlatch.vrc)", "v(out)"])
