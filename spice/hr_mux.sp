@@ -24,8 +24,8 @@ Mnwb x en w_n vss nmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 
 Mnwa w_n d vss vss nmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin, 2-high: d to q in 1.8 FO4, 28 ps at ss_hot
 Cw_w_p w_p vss {0.15f*cp_scale*wire_scale}
 Cw_w_n w_n vss {0.15f*cp_scale*wire_scale}
-Mpo q x vdd vdd pmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: 8 fins of select and keeper, fanout 4
-Mno q x vss vss nmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: 8 fins of select and keeper, fanout 4
+Mpo q x vdd vdd pmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: 11 fins of select and keeper, fanout 5.5
+Mno q x vss vss nmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: 11 fins of select and keeper, fanout 5.5
 Mpka k_p q vdd vdd pmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: keeper, off while open
 Mpkb x en k_p vdd pmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: keeper, off while open
 Mnkb x en_b k_n vss nmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: keeper, off while open
@@ -43,16 +43,19 @@ Cw_m m vss {0.15f*cp_scale*wire_scale}
 .ends
 
 .subckt hr_mux_sel a b s s_b y vdd vss
-Mpaa a_p a vdd vdd pmos_lvt l=20n nfin=3 asej=2.76e-15 adej=2.76e-15 psej=2.3e-07 pdej=2.3e-07 $ 3 fins, 2-high: 12 fins on n in 1.2 FO4, 18 ps at ss_hot
-Mpab n s_b a_p vdd pmos_lvt l=20n nfin=3 asej=2.76e-15 adej=2.76e-15 psej=2.3e-07 pdej=2.3e-07 $ 3 fins, 2-high: 12 fins on n in 1.2 FO4, 18 ps at ss_hot
-Mnab n s a_n vss nmos_lvt l=20n nfin=3 asej=2.76e-15 adej=2.76e-15 psej=2.3e-07 pdej=2.3e-07 $ 3 fins, 2-high: 12 fins on n in 1.2 FO4, 18 ps at ss_hot
-Mnaa a_n a vss vss nmos_lvt l=20n nfin=3 asej=2.76e-15 adej=2.76e-15 psej=2.3e-07 pdej=2.3e-07 $ 3 fins, 2-high: 12 fins on n in 1.2 FO4, 18 ps at ss_hot
+* Clock devices at the rails, data devices at n. The other order leaves the node
+* inside each stack at the level of earlier bits, which delayed the first edge after
+* a run by 3.5 ps at tt.
+Mpaa a_p s_b vdd vdd pmos_lvt l=20n nfin=5 asej=4.6e-15 adej=4.6e-15 psej=3.38e-07 pdej=3.38e-07 $ 5 fins, 2-high: p:n 5:4 against Ion 24.5/29.5 uA a fin at ss_hot keeps lone ones and zeros within 2 ps
+Mpab n a a_p vdd pmos_lvt l=20n nfin=5 asej=4.6e-15 adej=4.6e-15 psej=3.38e-07 pdej=3.38e-07 $ 5 fins, 2-high: p:n 5:4 against Ion 24.5/29.5 uA a fin at ss_hot keeps lone ones and zeros within 2 ps
+Mnab n a a_n vss nmos_lvt l=20n nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.84e-07 pdej=2.84e-07 $ 4 fins, 2-high: 12 fins of output inverter on n, clk8 to out 25 ps at ss_hot
+Mnaa a_n s vss vss nmos_lvt l=20n nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.84e-07 pdej=2.84e-07 $ 4 fins, 2-high: 12 fins of output inverter on n, clk8 to out 25 ps at ss_hot
 Cw_a_p a_p vss {0.15f*cp_scale*wire_scale}
 Cw_a_n a_n vss {0.15f*cp_scale*wire_scale}
-Mpba b_p b vdd vdd pmos_lvt l=20n nfin=3 asej=2.76e-15 adej=2.76e-15 psej=2.3e-07 pdej=2.3e-07 $ 3 fins, 2-high: 12 fins on n in 1.2 FO4, 18 ps at ss_hot
-Mpbb n s b_p vdd pmos_lvt l=20n nfin=3 asej=2.76e-15 adej=2.76e-15 psej=2.3e-07 pdej=2.3e-07 $ 3 fins, 2-high: 12 fins on n in 1.2 FO4, 18 ps at ss_hot
-Mnbb n s_b b_n vss nmos_lvt l=20n nfin=3 asej=2.76e-15 adej=2.76e-15 psej=2.3e-07 pdej=2.3e-07 $ 3 fins, 2-high: 12 fins on n in 1.2 FO4, 18 ps at ss_hot
-Mnba b_n b vss vss nmos_lvt l=20n nfin=3 asej=2.76e-15 adej=2.76e-15 psej=2.3e-07 pdej=2.3e-07 $ 3 fins, 2-high: 12 fins on n in 1.2 FO4, 18 ps at ss_hot
+Mpba b_p s vdd vdd pmos_lvt l=20n nfin=5 asej=4.6e-15 adej=4.6e-15 psej=3.38e-07 pdej=3.38e-07 $ 5 fins, 2-high: p:n 5:4 against Ion 24.5/29.5 uA a fin at ss_hot keeps lone ones and zeros within 2 ps
+Mpbb n b b_p vdd pmos_lvt l=20n nfin=5 asej=4.6e-15 adej=4.6e-15 psej=3.38e-07 pdej=3.38e-07 $ 5 fins, 2-high: p:n 5:4 against Ion 24.5/29.5 uA a fin at ss_hot keeps lone ones and zeros within 2 ps
+Mnbb n b b_n vss nmos_lvt l=20n nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.84e-07 pdej=2.84e-07 $ 4 fins, 2-high: 12 fins of output inverter on n, clk8 to out 25 ps at ss_hot
+Mnba b_n s_b vss vss nmos_lvt l=20n nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.84e-07 pdej=2.84e-07 $ 4 fins, 2-high: 12 fins of output inverter on n, clk8 to out 25 ps at ss_hot
 Cw_b_p b_p vss {0.15f*cp_scale*wire_scale}
 Cw_b_n b_n vss {0.15f*cp_scale*wire_scale}
 Mpo y n vdd vdd pmos_lvt l=20n nfin=6 asej=5.52e-15 adej=5.52e-15 psej=3.92e-07 pdej=3.92e-07 $ 6 fins: 9 fins of pulse_drv, fanout 0.75, 5 ps at ss_hot

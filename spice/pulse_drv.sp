@@ -12,8 +12,8 @@ Mnd d c vss vss nmos_lvt l=20n nfin=64 asej=5.888e-14 adej=5.888e-14 psej=3.524e
 
 * DAMPING AND COUPLING
 * The resistor damps the trace resonance near 12 GHz between the two pads.
-Rd d e {150*r_scale}
-Cc e pad {150f*cc_scale}
+Rd d e {100*r_scale}
+Cc e pad {220f*cc_scale}
 
 * WIRE LOADS
 Cw_a a vss {0.15f*cp_scale*wire_scale}
