@@ -27,6 +27,42 @@ Weak pulse driver
    64 fins ahead of the 150 ohm damping resistor, with 4% overshoot at tt. A
    192-fin last stage gave 14%.
 
+Lone zeros narrowed by the mux select
+   Single zeros left ``hr_mux`` 55.7 ps wide at tt and 53.8 ps at ss_cold. In
+   the select's clocked inverters the data devices sat at the rails, so the
+   node inside each stack kept the level of earlier bits: an edge from an
+   input that had just changed came 3.5 ps later than in 1010, and the weaker
+   3-fin p stack delayed falling outputs by another 2.7 ps. The clock devices
+   now sit at the rails and the data devices at the output, with 5:4 stacks,
+   and lone bits are 62.0 to 62.5 ps wide at all five corners.
+
+Slow edges and duty error in ``clk_in``
+   The 144/112-fin last stage gave 26.5 ps edges at ss_cold and 24.3 ps at
+   ss_hot, and 7:4 input inverters tripped 17 mV above the input crossing at
+   ss_hot, which shortened the high phase of both legs by 1.8 ps. With 7:5
+   inputs and 18/15, 72/56 and 256/204-fin stages the edges are at most
+   19.7 ps and the duty error within ±0.5 ps.
+
+Slow step one UI after the edge
+   Cc of 200 fF behind 150 ohm reached only 73.8 mV at ss_hot, because the
+   driver and resistor leave the step about 27% short one UI after the edge.
+   150 fF behind 100 ohm rang (14 mV rebound at ff_cold). 220 fF behind
+   100 ohm gives 84 mV at ss_hot and no rebound at any corner.
+
+Serialiser bench operating point
+   With reset held, the operating point of the transmit clocking did not
+   converge at ss_cold. The ``serial`` deck starts from zero with the supply
+   ramped, as the lane bench does.
+
+Serialiser with doubled wire loads at the slow corners (open)
+   With ``wire_scale = 2`` at ss_hot and ss_cold the serialiser output does
+   not carry the bytes, with the first-cut blocks as well. At ss_hot clk4
+   comes 108 ps after the clk8 fall, so ``even`` and ``odd`` change 87 to
+   115 ps after a clk8 rise and leave the ``hr_mux`` retiming flop about
+   10 ps of setup. A reordered ``ser_tree`` select, stronger divider output
+   buffers and 2-fin ``hr_mux`` latches were tried in hand decks and none
+   restored the bytes.
+
 Receiver latch
 --------------
 
@@ -65,22 +101,92 @@ Rest level too far out
    comparable to the 1.25 kohm bias resistor. The replica stays at 8 fins and
    the state resistor went from 9 to 11 kohm, for R of 39 to 47 mV.
 
-Offset DAC range and step (open)
-   After the latch redesign the DAC reaches only -27 to +34 mV at every corner
-   against the ±60 mV needed at the slow corners. Its four 1-fin sign switches
-   carry the whole array current with about 0.5 V of gate drive, so the
-   shared source and sink nodes park at the rails and the output compresses
-   from code 40 on. 8-fin switches gave -73/+83 mV at ss_hot in a trial copy.
-   The step also falls to 1.3 mV at ss_cold, because the unit current comes
-   from a reference that does not track the input stage. Both fixes wait for
-   the offset bench; the lane needs only the middle codes.
+Offset DAC range and step
+   After the first latch redesign the DAC reached only -27 to +34 mV at every
+   corner against the ±60 mV needed at the slow corners, because four 1-fin
+   sign switches carried the whole array current. The step fell to 1.3 mV at
+   ss_cold, because its unit current did not track the input stage. The DAC
+   is now a binary resistor array driven by inverters into ``osp`` and
+   ``osn`` with no sign switches, so it tracks the supply and ``r_scale``
+   rather than a separate reference.
 
-Code change kicks the latch (open)
-   When the DAC's sign flips, the parked source or sink node dumps its charge
-   onto ``osp`` and flips the latch, so the search finds the switching codes
-   one step early from one preset (33/31 where the static thresholds give
-   34/29). The midpoint is right without mismatch. The remedy is to keep those
-   nodes near ``osp`` while a bit is off.
+Code change kicks the latch
+   When the old DAC's sign flipped, a parked node dumped its charge onto
+   ``osp`` and flipped the latch, so both switching codes came one step
+   early. The resistor DAC has no sign switch and no parked node.
+
+DAC range lost to the input stage's gain
+   The first resistor DAC (540 kohm on the least significant bit) reached only
+   ±26 mV, because the input stage's gain of about 8 compressed ``osp``. The
+   resistors were made three times stronger, then 1.8 times weaker again once
+   the decision pair became differential.
+
+Missing or doubled step from code 31 to 32
+   With 6, 3, 2 and 1-fin switches the on-resistance was a different share of
+   each bit's resistor, and the step from 31 to 32 was 0.25 mV. Switch fins
+   now follow the bit weight, and the most significant resistor is 17.71 kohm
+   so that the step is one LSB.
+
+Reference moved by the input ramp
+   In the offset bench the ramp current through the 1.25 kohm bias resistor
+   moved ``vrb`` by ±25 mV, and the reference inverter read ``vrb``. An
+   unloaded replica (``vrc``) now feeds the reference inverter and the tails.
+
+Bimodal hysteresis under mismatch
+   With ``osp`` and ``osn`` each driving an inverter into a cross-coupled pair,
+   ``gb`` sat at a rail whenever ``osn`` missed its inverter's trip point, so
+   the ``osn`` half of H was lost and H ranged from 4.2 to 13.9 mV over the
+   seeds at tt. The decision stage is now a differential pair with a mirror
+   load, and ``out_b`` is taken from ``out``.
+
+Ramp rate in the hysteresis figure
+   A fast input ramp added the comparator's delay near threshold to H (21 mV
+   against 10 mV on a slow ramp, ss_cold seed 1107), and pushed the code-0
+   centre of the DAC transfer to 175 mV at ss_cold. The offset bench now
+   ramps the input over 22 ns and the DAC transfer over 7.5 ns.
+
+Hysteresis over corners and seeds (open, three attempts)
+   H must stay within 5.6 to 10.4 mV for every seed at every corner.
+
+   - Pseudo-differential inverters into a cross-coupled pair: 4.2 to
+     13.9 mV at tt (bimodal, above).
+   - Differential pair with resistive feedback alone (200 kohm): 7.0 to
+     11.1 mV at ss_cold and 5.2 to 7.2 mV at ff_cold, because H follows vdd
+     over r times gm.
+   - Resistors (345 kohm) plus a pair steering a replica-biased tail: 5.11
+     to 10.06 mV over the five corners (32 seeds each), out of the window
+     at ss_cold (5.36 mV) and ff_cold (5.11 mV). The spread over corners and
+     seeds (a ratio of 1.97) is wider than the window (1.86), so no single
+     scaling fits both ends.
+
+Untrimmed offset and the DAC range at ff_cold (open)
+   A 4-fin decision pair gave 20 mV of untrimmed sigma. 8 plus 8 stacked
+   fins cut it but made the latch miss isolated bits at ss_hot (11 output
+   edges for 23 driver edges). Single 8-fin devices give 17.7 mV, and with it
+   the 4-sigma switching codes pass the DAC's end by 8 mV at ff_cold
+   (``offset_range_margin``). A DAC about 15% wider, or a lower sigma that
+   keeps the latch fast, is the next attempt.
+
+Edge timing depends on history (open, three attempts)
+   The step at the latch input runs from 82 mV at ss_hot to 190 mV at
+   ff_cold, while the rest level R, set by resistors, stays near 48 mV, so
+   edges after a long run and after an isolated bit cross the threshold at
+   different times. The receiver's rise-to-fall skew also changes sign over
+   the corners (-14 to +17 ps), so fixed output sizing cannot cancel it.
+
+   - Fixed divider with R near 48 mV: ``ddj_ps`` 20.5 to 24.7 ps.
+   - Transmission gate alone in the state path: R of 62 mV at ss_hot missed
+     isolated bits, and at ff_cold R of 65 to 70 mV gave 32 ps.
+   - A switched full-drive current into the bias resistor: R of -59/+68 mV at
+     tt and 24.5 ps, 28.6 ps with skewed output sizing.
+
+   A side run at ff_cold with R of 77 mV gave 20 ps. A bias that follows Cc
+   over the line capacitance needs a capacitive path, which changes the bias
+   time constant and the handover, so it is an architecture change.
+
+Operating point of the offset deck at ss_cold
+   One seed's operating point failed to converge at ss_cold. The offset and
+   search decks now carry nodesets for the latch state.
 
 Samplers and demux
 ------------------
@@ -122,6 +228,40 @@ Slow clock receiver reference after power-up
    started in 11 ns. The bench now starts the lines at the level that the
    bias holds them at, and the replica is to be made stronger.
 
+Two-half clock path, weak tap muxes
+   The two-half ``dly_line`` and ``pi4`` are not in the lane yet. Nine
+   stacked three-state legs drove ``pi4`` directly, and the mux nodes swung
+   only 0.06 to 0.45 V at ss_hot, so most sampling clock pulses were lost (179
+   edges in 48 ns). Each mux node now drives a 3-fin buffer. The nodes still
+   settle over several periods after a tap change at ss_hot (0.8 to 2.1 ps
+   more than four periods after the step), which keeps the ``deskew`` bench
+   failing there after three attempts: mux buffers, enables ordered through
+   slow stages, and a hazard-free even-tap decode.
+
+Two-half clock path, glitch on a tap step
+   The tap-mux decode was faster than the weight decode through the parity
+   tree, so a mux moved a tap that still carried a quarter of the weight, for
+   18 to 26 ps clock pulses at ff_cold on the step from 7 to 8. Legs now turn
+   off at once and on three slow stages later, and the selects follow two
+   slow stages late. Decoding the even tap as the odd tap plus parity also
+   selected tap k+2 for about 100 ps on odd-to-even steps (a 13.9 ps pulse at
+   ss_hot), so each even tap now decodes from the three Gray bits that it
+   shares with its odd neighbour. The shortest pulse is then 49.4 ps at
+   ss_hot.
+
+Two-half clock path, uneven trim steps
+   Binary fin widths gave trim weights of 1 : 1.7 : 3.1 : 5.9, because small
+   devices carry a fixed junction perimeter, and 2/4/9/20 fins gave 3.3 ps
+   steps at ss_hot. Each bit is now 2^i identical units, for 2.6 to 2.8 ps
+   steps at ss_hot and 1.51 ps at ff_cold.
+
+Two-half clock path, simulation cost (open)
+   The weak cross-coupled inverters at every tap set a time step of about
+   0.9 ps by truncation error, 35 to 41 CPU s a simulated ns. The deskew sweep
+   takes about 29 CPU minutes at ss_hot, the duty bench would take 2 to 3 CPU
+   hours a corner for 32 seeds, and the whole lane would take about three
+   times its present 30 CPU minutes, beyond the CI budget.
+
 Lane bench
 ----------
 
@@ -148,3 +288,20 @@ Lane simulation time
    truncation error, not by the 1 ps step limit. The aggressor's serialiser
    was replaced by a source on its driver input aligned to the victim's bit
    slots (420 transistors), and the step limit was raised to 2.5 ps.
+
+Logic
+-----
+
+Clock-lane detector aliasing
+   ``rx_clk2`` divided by two was sampled by the 1 GHz core clock and looked
+   constant, so CLOCK always timed out. It is now divided by four.
+
+Offset trial read too early
+   A 9-cycle trial was shorter than the 8 to 9-cycle round trip through the
+   lane, and a flip inside a word failed the all-ones test, so every upward
+   search ran to 63 and failed the lane. The trial is now 12 cycles and reads
+   the newest bit.
+
+Deskew step too short
+   At 11 cycles a code every window came out one code late, and 12 was exact
+   with no margin, so each code is held for 13 cycles.
