@@ -1,0 +1,11 @@
+import os
+
+# One BLAS thread: the model runs beside ngspice on shared cores.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+from .params import ParamError, Params, load_params, write_params  # noqa: E402
+from .link import Lane, Link, prbs7  # noqa: E402
+from .eye import EyeError, bathtub_width_ps, eye_height_mv, eye_width_ui, train  # noqa: E402
+
+__all__ = ["ParamError", "Params", "load_params", "write_params", "Lane", "Link", "prbs7",
+           "EyeError", "bathtub_width_ps", "eye_height_mv", "eye_width_ui", "train"]

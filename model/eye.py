@@ -1,0 +1,156 @@
+from statistics import NormalDist
+
+import numpy as np
+
+from .link import GRID, UI_PS, Lanes, prbs7
+
+Q_1E12 = 7.03
+TAIL_TOP = 1e-2      # tail region fitted on the Q scale
+CHUNK = 16384
+
+
+class EyeError(RuntimeError):
+    pass
+
+
+def _tail_fit(values, upper):
+    """Gaussian tail fitted on the Q scale: returns the edge position at Q = 7.03."""
+    values = np.sort(np.asarray(values, dtype=float))
+    if values.size < 200:
+        raise EyeError(f"{values.size} edges are too few for a bathtub")
+    if not upper:
+        values = -values[::-1]
+    count = values.size
+    rank = np.arange(count)
+    survival = (count - rank - 0.5) / count
+    chosen = survival <= TAIL_TOP
+    normal = NormalDist()
+    q = np.array([normal.inv_cdf(1 - p) for p in survival[chosen]])
+    x = values[chosen]
+    slope, intercept = np.polyfit(q, x, 1)
+    if not slope > 0:
+        raise EyeError("the edge tail does not widen on the Q scale")
+    edge = intercept + slope * Q_1E12
+    return edge if upper else -edge
+
+
+def bathtub_width_ps(left, right, window_ps=0.0):
+    """Opening at 1e-12 between the latest left edges and the earliest right edges."""
+    return _tail_fit(right, upper=False) - _tail_fit(left, upper=True) - window_ps
+
+
+def _batch(link, lanes):
+    cores = [link.lanes[i] for i in lanes]
+    batch = Lanes(link.tables, link.seed, [lane.index for lane in cores], [lane.offset_mv for lane in cores],
+                  [lane.skew_ps for lane in cores], [lane.duty_ps for lane in cores],
+                  [lane._phase for lane in cores])
+    for row, lane in enumerate(cores):
+        os_code, dsk_code, dcc_code, _ = lane.codes
+        batch.os_code[row] = os_code
+        batch.dsk_code[row] = dsk_code
+        batch.dcc_code[row] = dcc_code
+    return batch
+
+
+def _run(batch, bits, record=True):
+    batch.record = record
+    pattern = prbs7(bits)
+    received = []
+    for first in range(0, bits, CHUNK):
+        received.append(batch.run(pattern[first:first + CHUNK]))
+    return pattern, np.concatenate(received, axis=1)
+
+
+def _errors(pattern, received, latency):
+    """Bit errors at the best whole-bit shift near the model's own latency."""
+    best = None
+    for shift in range(latency - 4, latency + 6):
+        if shift < 0:
+            continue
+        got = received[shift + 40:]
+        sent = pattern[40:len(pattern) - shift]
+        errors = int(np.count_nonzero(got != sent[:got.size]))
+        if best is None or errors < best[0]:
+            best = (errors, shift, got.size)
+    return best
+
+
+def eye_width_ui(link, bits=1_000_000):
+    """Every lane at its codes on PRBS7 with the aggressor running; the smallest bathtub width."""
+    batch = _batch(link, range(len(link.lanes)))
+    pattern, received = _run(batch, bits)
+    window = link.params.sampler_window_ps
+    lanes = []
+    for row, lane in enumerate(link.lanes):
+        widths = []
+        for parity in (0, 1):
+            left = np.concatenate(batch.left[row][parity]) if batch.left[row][parity] else np.zeros(0)
+            right = np.concatenate(batch.right[row][parity]) if batch.right[row][parity] else np.zeros(0)
+            widths.append(bathtub_width_ps(left, right, window))
+        errors, shift, compared = _errors(pattern, received[row], batch.latency)
+        lanes.append({"lane": lane.index, "even_ps": float(widths[0]), "odd_ps": float(widths[1]),
+                      "width_ui": float(min(widths)) / UI_PS, "errors": errors, "compared": compared, "shift": shift})
+    worst = worst_lane(lanes)
+    return {"width_ui": worst["width_ui"], "worst_lane": worst["lane"], "bits": bits, "lanes": lanes}
+
+
+def worst_lane(lanes):
+    if not lanes:
+        raise EyeError("no lanes")
+    return min(lanes, key=lambda item: item["width_ui"])
+
+
+def train(link, bits=4096):
+    """Codes an ideal training would find: trim to the offset, clock at the eye centre, duty trimmed.
+
+    A first pass from the probe code centres on the edge medians, which stay on their own
+    side of the sample wherever it starts; a second pass centres the opening itself.
+    """
+    tables = link.tables
+    for lane in link.lanes:
+        os_code = int(np.argmin(np.abs(tables.dac - lane.offset_mv)))
+        lane.set_codes(os_code, 30, link.params.dcc_reference, False)
+    for middle in (np.median, lambda left, right: None):
+        batch = _batch(link, range(len(link.lanes)))
+        _run(batch, bits)
+        for row, lane in enumerate(link.lanes):
+            centres = []
+            for parity in (0, 1):
+                left = np.concatenate(batch.left[row][parity])
+                right = np.concatenate(batch.right[row][parity])
+                if middle is np.median:
+                    centres.append((np.median(left) + np.median(right)) / 2)
+                else:
+                    centres.append((np.quantile(left, 0.999) + np.quantile(right, 0.001)) / 2)
+            os_code, now, dcc_now, _ = lane.codes
+            target = tables.even[now] + centres[0]
+            best = None
+            for whole in range(-6, 7):
+                wanted = target + whole * UI_PS
+                code = int(np.argmin(np.abs(tables.even - wanted)))
+                key = (round(abs(tables.even[code] - wanted), 1), abs(code - 30))
+                if best is None or key < best[0]:
+                    best = (key, code)
+            # The odd sampler moves by the difference of its own centre and the even one's.
+            wanted = tables.dcc[dcc_now] + centres[1] - centres[0]
+            dcc_code = int(np.argmin(np.abs(tables.dcc - wanted)))
+            lane.set_codes(os_code, best[1], dcc_code, False)
+    return [lane.codes[:3] for lane in link.lanes]
+
+
+def eye_height_mv(lane, phase_ps, bits=320, idle=16):
+    """Eye height of the model's line at phase_ps after each bit's slot starts at the driver input."""
+    link = lane._link
+    batch = _batch(link, [lane.index])
+    batch.keep_line = True
+    batch.noise_on = False
+    pattern = np.concatenate([np.zeros(idle, dtype=np.uint8), prbs7(bits)])
+    batch.run(pattern)
+    line = np.concatenate(batch.line_trace, axis=1)[0]
+    times = (np.arange(idle, idle + bits) * UI_PS + phase_ps) / (UI_PS / GRID)
+    inside = times < line.size - 1
+    values = np.interp(times[inside], np.arange(line.size), line)
+    labels = pattern[idle:][inside]
+    if labels.all() or not labels.any():
+        raise EyeError("an eye needs both ones and zeros")
+    return float(values[labels == 1].min() - values[labels == 0].max())

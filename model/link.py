@@ -1,0 +1,532 @@
+import bisect
+import math
+
+import numpy as np
+
+from .params import CODES_DCC, CODES_DSK, CODES_OS, GRID, UI_PS
+
+LOOK = 8          # grid points looked ahead for the overdrive
+OVERDRIVE_AT = 5  # grid points after the crossing where the overdrive is read
+BLOCK = 4096      # bits a random block
+PIECE = 8192      # bits a piece of a long run
+RJ_PS = 0.8
+CDJ_PS = 3.0      # sinusoidal clock-to-data jitter amplitude, 6 ps peak to peak
+CDJ_PERIOD_UI = 101.3
+SKEW_PS = 20.0
+AGGRESSOR_SHIFT = 63
+PRBS_PERIOD = 127
+
+
+def _prbs7_period():
+    state = 0x7F
+    period = []
+    for _ in range(PRBS_PERIOD):
+        bit = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | bit) & 0x7F
+        period.append(bit)
+    return np.array(period, dtype=np.uint8)
+
+
+_PRBS7 = _prbs7_period()
+
+
+def prbs7(count, start=0):
+    """PRBS7 (x^7 + x^6 + 1) from the all-ones seed, bits start to start + count."""
+    return _PRBS7[(np.arange(count) + start) % PRBS_PERIOD]
+
+
+_DRAWS = {}
+
+
+def _gaussian(seed, lane, stream, first, count):
+    """Normal draws for absolute indices first..first+count, independent of how a run is cut up."""
+    out = np.empty(count)
+    index = first
+    while index < first + count:
+        block = index // BLOCK
+        key = (seed, lane, stream, block)
+        draws = _DRAWS.get(key)
+        if draws is None:
+            if len(_DRAWS) > 256:
+                _DRAWS.clear()
+            draws = _DRAWS[key] = np.random.default_rng([seed, lane, stream, block]).standard_normal(BLOCK)
+        low = index - block * BLOCK
+        take = min(BLOCK - low, first + count - index)
+        out[index - first:index - first + take] = draws[low:low + take]
+        index += take
+    return out
+
+
+class Tables:
+    """Corner tables shaped for the bit loop."""
+
+    def __init__(self, params):
+        self.params = params
+        self.dt = UI_PS / GRID
+        self.tau = params.tau_ps
+        length = len(params.step_rise_mv)
+        self.memory = length // GRID
+        decay = np.exp(-np.arange(1, LOOK + 1) * self.dt / self.tau)
+        shift = params.pwd_ps / 2
+
+        def extended(values, delay):
+            values = np.asarray(values, dtype=float)
+            grid = np.arange(length) * self.dt
+            # A later edge reads the table earlier in time; the part before zero is the level before the edge.
+            moved = np.interp(grid - delay, grid, values, left=0.0)
+            return np.concatenate([moved, moved[-1] * decay])
+
+        # Pulse-width distortion moves rising edges earlier and falling edges later by half of it.
+        self.rise = extended(params.step_rise_mv, -shift)
+        self.fall = extended(params.step_fall_mv, shift)
+        self.xrise = extended(params.xtalk_rise_mv, 0.0)
+        self.xfall = extended(params.xtalk_fall_mv, 0.0)
+        width = GRID + LOOK
+        rows = []
+        for table in (self.rise, self.fall, self.xrise, self.xfall):
+            for age in range(self.memory):
+                rows.append(table[age * GRID:age * GRID + width])
+        self.matrix = np.array(rows)
+        self.aged = np.array([table[self.memory * GRID] for table in (self.rise, self.fall, self.xrise, self.xfall)])
+        self.grid_ps = np.arange(width) * self.dt
+        self.decay = np.exp(-self.grid_ps / self.tau)
+        self.decay_ui = math.exp(-UI_PS / self.tau)
+        self.log_overdrive = np.log(np.asarray(params.overdrive_mv))
+        self.delay_rise = np.asarray(params.delay_rise_ps)
+        self.delay_fall = np.asarray(params.delay_fall_ps)
+        self.log_list = self.log_overdrive.tolist()
+        self.rise_list = self.delay_rise.tolist()
+        self.fall_list = self.delay_fall.tolist()
+        self.dac = np.asarray(params.dac_mv)
+        self.even = np.asarray(params.clock_even_ps)
+        self.odd = np.asarray(params.clock_odd_ps)
+        self.dcc = np.asarray(params.dcc_ps)
+        reach = (max(self.even.max(), self.odd.max() - UI_PS + np.abs(self.dcc).max()) + SKEW_PS
+                 + 3 * params.duty_sigma_ps + max(0.0, -params.sampler_setup_ps) + 40.0)
+        # Sample k is taken LATENCY bits after bit k is sent, so every line value it needs is known.
+        self.latency = int(math.ceil(reach / UI_PS)) + 1
+
+    def delay_one(self, overdrive, rising):
+        x = math.log(max(overdrive, 1e-3))
+        table = self.rise_list if rising else self.fall_list
+        points = self.log_list
+        if x <= points[0]:
+            return table[0]
+        if x >= points[-1]:
+            return table[-1]
+        k = bisect.bisect_right(points, x)
+        share = (x - points[k - 1]) / (points[k] - points[k - 1])
+        return table[k - 1] + share * (table[k] - table[k - 1])
+
+
+class Lanes:
+    """Bit loop for any number of lanes at once, streaming."""
+
+    def __init__(self, tables, seed, indices, offsets, skews, duties, phases):
+        self.t = tables
+        self.seed = seed
+        self.indices = np.asarray(indices)
+        count = len(self.indices)
+        self.count = count
+        self.offset = np.asarray(offsets, dtype=float)
+        self.skew = np.asarray(skews, dtype=float)
+        self.duty = np.asarray(duties, dtype=float)
+        self.phase = np.asarray(phases, dtype=float)
+        self.os_code = np.full(count, 32)
+        self.dsk_code = np.full(count, 30)
+        self.dcc_code = np.full(count, tables.params.dcc_reference)
+        self.cal_en = np.zeros(count, dtype=bool)
+        drawn = np.max(np.abs(self.skew) + np.abs(self.duty)) if count else 0.0
+        self.latency = max(tables.latency, tables.latency + int(math.ceil((drawn - SKEW_PS) / UI_PS)))
+
+        # STATE
+        # The bench starts the latch in the state of the idle line (0), with the bias settled.
+        self.sent = 0
+        self.history = np.zeros((count, tables.memory + 1), dtype=np.int8)
+        self.aggressor = np.full((count, tables.memory + 1), prbs7(1, AGGRESSOR_SHIFT)[0], dtype=np.int8)
+        self.state = np.zeros(count, dtype=bool)
+        self.target = np.full(count, -tables.params.rest_low_mv)
+        self.slow = self.target.copy()
+        self.pending_time = np.full(count, np.inf)
+        self.pending_target = self.target.copy()
+        self.last_value = self.target.copy()
+        self.edge_time = [np.zeros(0) for _ in range(count)]
+        self.first_output = np.zeros(count, dtype=np.uint8)
+        self.sampled = 0
+        self.last_sample = np.full(count, -np.inf)
+        self.record = False
+        self.keep_line = False
+        self.noise_on = True
+        self.line_trace = []
+        self.left = [[[], []] for _ in range(count)]
+        self.right = [[[], []] for _ in range(count)]
+
+    # CODES
+
+    def thresholds(self):
+        centre = self.offset - self.t.dac[self.os_code]
+        half = self.t.params.hysteresis_mv / 2
+        return centre, half
+
+    def rest_target(self, output):
+        params = self.t.params
+        target = np.where(output, params.rest_high_mv, -params.rest_low_mv)
+        return np.where(self.cal_en, 0.0, target)
+
+    def sample_times(self, first, count):
+        """Sampling instants of samples first..first+count for every lane, in ps."""
+        k = np.arange(first, first + count)
+        odd = (k % 2).astype(bool)
+        even_clock = self.t.even[self.dsk_code][:, None]
+        odd_clock = (self.t.odd[self.dsk_code] - UI_PS + self.t.dcc[self.dcc_code]
+                     - self.t.dcc[self.t.params.dcc_reference] + self.duty)[:, None]
+        clock = np.where(odd[None, :], odd_clock, even_clock)
+        jitter = np.empty((self.count, count))
+        for row, lane in enumerate(self.indices):
+            jitter[row] = RJ_PS * _gaussian(self.seed, int(lane), 1, first, count)
+        jitter += CDJ_PS * np.sin(2 * np.pi * k[None, :] / CDJ_PERIOD_UI + self.phase[:, None])
+        base = (k - self.latency) * UI_PS - self.t.params.sampler_setup_ps
+        return base[None, :] + clock + self.skew[:, None] + jitter
+
+    def clock_delay_ps(self, row, code):
+        return float(self.t.even[code] + self.skew[row])
+
+    # LINE
+
+    def open_line(self, bits):
+        """Line without the state bias for the new bits: responses of the last memory bits of
+        victim and aggressor transitions, looked ahead LOOK points without the next bit's edge."""
+        t = self.t
+        count = bits.shape[1]
+        memory = t.memory
+        victim = np.concatenate([self.history, bits], axis=1).astype(np.int8)
+        attacker_bits = prbs7(count, self.sent + AGGRESSOR_SHIFT)
+        running = np.broadcast_to(attacker_bits, (self.count, count)).copy()
+        # The neighbour calibrates with this lane, so it holds its level while cal_en is set.
+        running[self.cal_en] = self.aggressor[self.cal_en, -1:]
+        attacker = np.concatenate([self.aggressor, running], axis=1)
+        step = np.diff(victim, axis=1)
+        cross = np.diff(attacker, axis=1)
+        lines = np.empty((self.count, count, GRID + LOOK))
+        aged = np.empty((self.count, count))
+        for row in range(self.count):
+            columns = []
+            for signal, value in ((step[row], 1), (step[row], -1), (cross[row], 1), (cross[row], -1)):
+                hits = (signal == value).astype(float)
+                # Column age a of bit i is the transition a bits before bit i.
+                view = np.lib.stride_tricks.sliding_window_view(hits, memory)[1:, ::-1]
+                columns.append(view)
+            design = np.concatenate(columns, axis=1)
+            lines[row] = design @ t.matrix
+            oldest = design[:, [memory - 1, 2 * memory - 1, 3 * memory - 1, 4 * memory - 1]]
+            aged[row] = oldest @ t.aged
+        self.history = victim[:, -(memory + 1):]
+        self.aggressor = attacker[:, -(memory + 1):]
+        return lines, aged
+
+    def noise(self, count):
+        sigma = self.t.params.noise_mv
+        values = np.empty((self.count, count + 1))
+        for row, lane in enumerate(self.indices):
+            values[row] = sigma * _gaussian(self.seed, int(lane), 0, self.sent, count + 1)
+        position = np.arange(GRID + LOOK) / GRID
+        return values[:, :-1, None] + (values[:, 1:, None] - values[:, :-1, None]) * position
+
+    # BIT LOOP
+
+    def run(self, bits):
+        bits = np.asarray(bits, dtype=np.int8)
+        if bits.ndim == 1:
+            bits = np.broadcast_to(bits, (self.count, bits.size))
+        pieces = [self.run_piece(bits[:, first:first + PIECE]) for first in range(0, bits.shape[1], PIECE)]
+        if not pieces:
+            return np.zeros((self.count, 0), dtype=np.uint8)
+        return np.concatenate(pieces, axis=1)
+
+    def run_piece(self, bits):
+        count = bits.shape[1]
+        lines, aged = self.open_line(bits)
+        if self.noise_on:
+            lines += self.noise(count)
+        trace = np.empty((self.count, count, GRID)) if self.keep_line else None
+        edges = [[] for _ in range(self.count)]
+        self.bit_loop(lines, aged, self.sent, edges, trace)
+        for lane in range(self.count):
+            if edges[lane]:
+                self.edge_time[lane] = np.concatenate([self.edge_time[lane], edges[lane]])
+        if trace is not None:
+            self.line_trace.append(trace.reshape(self.count, -1))
+        self.sent += count
+        return self.take_samples(count)
+
+    def bit_loop(self, lines, aged, first_bit, edges, trace):
+        t = self.t
+        params = t.params
+        tau = t.tau
+        dt = t.dt
+        decay = t.decay.tolist()
+        centre, half = self.thresholds()
+        count = lines.shape[1]
+        look_ahead = OVERDRIVE_AT
+        exp = math.exp
+        delay_one = t.delay_one
+        decay_ui = t.decay_ui
+        decay_last = decay[GRID - 1]
+        rest_high, rest_low = params.rest_high_mv, params.rest_low_mv
+        for row in range(self.count):
+            block = lines[row]
+            old = aged[row].tolist()
+            ends = lines[row, :, GRID - 1].tolist()
+            peaks = lines[row, :, :GRID].max(axis=1).tolist()
+            troughs = lines[row, :, :GRID].min(axis=1).tolist()
+            high_level = float(centre[row] + half)
+            low_level = float(centre[row] - half)
+            cal = bool(self.cal_en[row])
+            state = bool(self.state[row])
+            slow = float(self.slow[row])
+            target = float(self.target[row])
+            pending = float(self.pending_time[row])
+            pending_target = float(self.pending_target[row])
+            last = float(self.last_value[row])
+            queue = edges[row]
+            for i in range(count):
+                start = (first_bit + i) * UI_PS
+                switch = pending - start
+                at_switch = target + (slow - target) * exp(-max(switch, 0.0) / tau) if switch < 1e300 else 0.0
+
+                # The scan starts where the line alone comes within the bias's reach of
+                # the far threshold, and a bit that never does needs only its last point.
+                if switch < UI_PS:
+                    reach = (slow, target, at_switch, pending_target)
+                else:
+                    reach = (slow, target)
+                if trace is not None:
+                    begin = 0
+                elif (troughs[i] + min(reach) >= low_level) if state else (peaks[i] + max(reach) <= high_level):
+                    begin = GRID
+                else:
+                    line = block[i].tolist()
+                    begin = 0
+                    if state:
+                        edge = low_level - min(reach)
+                        while line[begin] >= edge:
+                            begin += 1
+                    else:
+                        edge = high_level - max(reach)
+                        while line[begin] <= edge:
+                            begin += 1
+                if begin >= GRID:
+                    tm = (GRID - 1) * dt
+                    if tm < switch:
+                        last = ends[i] + target + (slow - target) * decay_last
+                    else:
+                        last = ends[i] + pending_target + (
+                            at_switch - pending_target) * exp(-(tm - switch) / tau)
+                    if switch <= UI_PS:
+                        slow = pending_target + (at_switch - pending_target) * exp(-(UI_PS - switch) / tau)
+                        target = pending_target
+                        pending = math.inf
+                    else:
+                        slow = target + (slow - target) * decay_ui
+                    slow += old[i]
+                    continue
+                if trace is not None:
+                    line = block[i].tolist()
+                if begin == 0:
+                    prior = last
+                else:
+                    tm = (begin - 1) * dt
+                    if tm < switch:
+                        prior = line[begin - 1] + target + (slow - target) * decay[begin - 1]
+                    else:
+                        prior = line[begin - 1] + pending_target + (
+                            at_switch - pending_target) * exp(-(tm - switch) / tau)
+
+                for m in range(begin, GRID):
+                    tm = m * dt
+                    if tm < switch:
+                        value = line[m] + target + (slow - target) * decay[m]
+                    else:
+                        value = line[m] + pending_target + (at_switch - pending_target) * exp(-(tm - switch) / tau)
+                    if trace is not None:
+                        trace[row, i, m] = value
+                    level = low_level if state else high_level
+                    if (value < level) if state else (value > level):
+                        fraction = (level - prior) / (value - prior) if value != prior else 0.0
+                        crossing = start + (m - 1 + min(max(fraction, 0.0), 1.0)) * dt
+                        ta = (m + look_ahead) * dt
+                        if ta < switch:
+                            ahead = line[m + look_ahead] + target + (slow - target) * decay[m + look_ahead]
+                        else:
+                            ahead = line[m + look_ahead] + pending_target + (
+                                at_switch - pending_target) * exp(-(ta - switch) / tau)
+                        state = not state
+                        output = crossing + delay_one(abs(ahead - level), state)
+                        if queue and output > queue[-1]:
+                            queue.append(output)
+                        else:
+                            self.add_edge(row, queue, output)
+                        goal = 0.0 if cal else (rest_high if state else -rest_low)
+                        if switch < 1e300 and pending > crossing:
+                            # Flipped back before the output moved: neither switch reaches the bias.
+                            pending = math.inf
+                            pending_target = target
+                        else:
+                            if switch < 1e300:
+                                level_now = target + (slow - target) * exp(-switch / tau)
+                                slow = pending_target + (level_now - pending_target) * exp(switch / tau)
+                                target = pending_target
+                            pending = output
+                            pending_target = goal
+                        switch = pending - start
+                        at_switch = (target + (slow - target) * exp(-max(switch, 0.0) / tau)
+                                     if switch < 1e300 else 0.0)
+                    prior = value
+                last = prior
+
+                # BIAS TO THE END OF THE BIT
+                if switch <= UI_PS:
+                    slow = pending_target + (at_switch - pending_target) * exp(-(UI_PS - switch) / tau)
+                    target = pending_target
+                    pending = math.inf
+                else:
+                    slow = target + (slow - target) * decay_ui
+                slow += old[i]
+            self.state[row] = state
+            self.slow[row] = slow
+            self.target[row] = target
+            self.pending_time[row] = pending
+            self.pending_target[row] = pending_target
+            self.last_value[row] = last
+
+    def add_edge(self, lane, queue, when):
+        if queue:
+            previous = queue[-1]
+        elif self.edge_time[lane].size:
+            previous = self.edge_time[lane][-1]
+        else:
+            previous = -np.inf
+        if when > previous:
+            queue.append(when)
+        elif queue:
+            queue.pop()
+        else:
+            self.edge_time[lane] = self.edge_time[lane][:-1]
+
+    # SAMPLERS
+
+    def take_samples(self, count):
+        times = self.sample_times(self.sampled, count)
+        out = np.empty((self.count, count), dtype=np.uint8)
+        for lane in range(self.count):
+            edges = self.edge_time[lane]
+            passed = np.searchsorted(edges, times[lane], side="right")
+            out[lane] = self.first_output[lane] ^ (passed % 2).astype(np.uint8)
+            if self.record:
+                self.collect(lane, edges, times[lane])
+            # Edges behind the last sample are no longer needed.
+            done = int(passed[-1])
+            self.first_output[lane] ^= bool(done % 2)
+            self.edge_time[lane] = edges[done:]
+        self.last_sample = times[:, -1].copy()
+        self.sampled += count
+        return out
+
+    def collect(self, lane, edges, times):
+        """Edge times against the sampling instants either side, by sampler."""
+        times = np.concatenate([[self.last_sample[lane]], times])
+        chosen = edges[(edges > times[0]) & (edges <= times[-1])]
+        if chosen.size == 0:
+            return
+        after = np.searchsorted(times, chosen, side="left")
+        k = self.sampled - 1 + after
+        left = chosen - times[after]
+        right = chosen - times[after - 1]
+        for parity in (0, 1):
+            self.left[lane][parity].append(left[k % 2 == parity])
+            self.right[lane][parity].append(right[(k - 1) % 2 == parity])
+
+
+# LINK
+
+class Lane:
+    def __init__(self, link, index, offset_mv, skew_ps, duty_ps, phase):
+        self._link = link
+        self.index = index
+        self._offset = offset_mv
+        self._skew = skew_ps
+        self._duty = duty_ps
+        self._phase = phase
+        self._core = Lanes(link.tables, link.seed, [index], [offset_mv], [skew_ps], [duty_ps], [phase])
+
+    @property
+    def offset_mv(self):
+        return self._offset
+
+    @property
+    def skew_ps(self):
+        return self._skew
+
+    @property
+    def duty_ps(self):
+        return self._duty
+
+    @property
+    def codes(self):
+        core = self._core
+        return int(core.os_code[0]), int(core.dsk_code[0]), int(core.dcc_code[0]), bool(core.cal_en[0])
+
+    def set_codes(self, os_code, dsk_code, dcc_code, cal_en):
+        for name, value, top in (("os_code", os_code, CODES_OS - 1), ("dsk_code", dsk_code, CODES_DSK - 1),
+                                 ("dcc_code", dcc_code, CODES_DCC - 1)):
+            if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 <= value <= top:
+                raise ValueError(f"{name} {value!r} is outside 0 to {top}")
+        core = self._core
+        core.os_code[0] = os_code
+        core.dsk_code[0] = dsk_code
+        core.dcc_code[0] = dcc_code
+        if bool(cal_en) != bool(core.cal_en[0]):
+            core.cal_en[0] = bool(cal_en)
+            goal = core.rest_target(core.state)[0]
+            if np.isfinite(core.pending_time[0]):
+                core.pending_target[0] = goal
+            else:
+                core.target[0] = goal
+
+    def transfer(self, tx_bits):
+        bits = np.asarray(tx_bits)
+        if bits.ndim != 1 or (bits.size and not np.isin(bits, (0, 1)).all()):
+            raise ValueError("tx_bits must be a sequence of 0 and 1")
+        received = self._core.run(bits.astype(np.int8))[0]
+        if not self._link.clock_alive:
+            return np.zeros(0, dtype=np.uint8)
+        return received
+
+    def clock_delay_ps(self, dsk_code):
+        if isinstance(dsk_code, bool) or not isinstance(dsk_code, (int, np.integer)) or not 0 <= dsk_code < CODES_DSK:
+            raise ValueError(f"dsk_code {dsk_code!r} is outside 0 to {CODES_DSK - 1}")
+        return self._core.clock_delay_ps(0, int(dsk_code))
+
+
+class Link:
+    def __init__(self, params, seed=1, lanes=16):
+        if not isinstance(seed, (int, np.integer)) or isinstance(seed, bool):
+            raise ValueError("seed must be an integer")
+        if not isinstance(lanes, (int, np.integer)) or not 1 <= lanes <= 16:
+            raise ValueError("lanes must be 1 to 16")
+        self.params = params
+        self.seed = int(seed)
+        self.tables = Tables(params)
+        self.clock_alive = True
+        self.lanes = []
+        for index in range(lanes):
+            draw = np.random.default_rng([self.seed, index, 7])
+            phase = draw.uniform(0, 2 * np.pi)
+            if index == 0:
+                # The transistor slice's twin: only the systematic offset measured on transistors.
+                offset, skew, duty = params.offset_mv, 0.0, 0.0
+            else:
+                offset = params.offset_mv + draw.normal(0, params.offset_sigma_mv)
+                skew = draw.uniform(-SKEW_PS, SKEW_PS)
+                duty = draw.normal(0, params.duty_sigma_ps)
+            self.lanes.append(Lane(self, index, float(offset), float(skew), float(duty), float(phase)))

@@ -1,0 +1,337 @@
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+import characterise as ch  # noqa: E402
+
+VDD = 0.7
+UI = ch.UI_PS
+
+
+def ramp(time, when, low, high, edge=15.0):
+    return low + (high - low) * np.clip((time - when) / edge, 0.0, 1.0)
+
+
+# STEP TABLES
+
+def step_shape(age):
+    return np.clip((age - 30.0) / 20.0, 0.0, 1.0)
+
+
+def synthetic_line(tau=1000.0, step=100.0, rest=45.0, xtalk=5.0, delay=80.0, aggressor_flip=False):
+    time = np.arange(0.0, ch.LINE_STOP, 0.5)
+    drive = ramp(time, ch.VICTIM_RISE, 0, VDD) - ramp(time, ch.VICTIM_FALL, 0, VDD)
+    attack = ramp(time, ch.AGGRESSOR_RISE, 0, VDD) - ramp(time, ch.AGGRESSOR_FALL, 0, VDD)
+    rise = ch.VICTIM_RISE + 7.5
+    fall = ch.VICTIM_FALL + 7.5
+
+    def response(edge, size):
+        age = time - edge
+        return np.where(age > 0, size * step_shape(age) * np.exp(-np.maximum(age, 0) / tau), 0.0)
+
+    def bias(flip, before, after):
+        return np.where(time < flip, before, after + (before - after) * np.exp(-np.maximum(time - flip, 0) / tau))
+
+    out_rise, out_fall = rise + delay, fall + delay
+    line = response(rise, step) + response(fall, -step)
+    line += np.where(time < out_fall, bias(out_rise, -rest, rest), bias(out_fall, rest, -rest))
+    line += response(ch.AGGRESSOR_RISE + 7.5, xtalk) + response(ch.AGGRESSOR_FALL + 7.5, -xtalk)
+    out = np.where((time > out_rise) & (time < out_fall), VDD, 0.0)
+    if aggressor_flip:
+        out = np.where((time > ch.AGGRESSOR_RISE + 100) & (time < ch.AGGRESSOR_RISE + 300), VDD, out)
+    reference = 0.35
+    signals = {"v(drv_in)": drive, "v(agg_in)": attack, "v(rxpad)": reference + line * 1e-3, "v(out)": out}
+    return time, signals, reference
+
+
+def test_line_tables_recover_a_known_step():
+    time, signals, reference = synthetic_line(tau=1000.0, step=100.0, rest=45.0, xtalk=5.0)
+    tables = ch.line_tables(time, signals, VDD, reference)
+    assert tables["tau_ps"] == pytest.approx(1000.0, rel=0.01)
+    assert tables["rest_high_mv"] == pytest.approx(45.0, abs=0.1)
+    assert tables["rest_low_mv"] == pytest.approx(45.0, abs=0.1)
+    ages = np.arange(ch.TABLE_UI * ch.GRID) * UI / ch.GRID
+    expected = 100.0 * step_shape(ages) * np.exp(-ages / 1000.0)
+    assert np.max(np.abs(np.array(tables["step_rise_mv"]) - expected)) < 1.0
+    assert np.max(np.abs(np.array(tables["step_fall_mv"]) + expected)) < 1.0
+    assert max(tables["xtalk_rise_mv"]) == pytest.approx(5.0 * np.max(step_shape(ages) * np.exp(-ages / 1000.0)),
+                                                         abs=0.1)
+    assert min(tables["xtalk_fall_mv"]) < -4.5
+    assert tables["data_delay_ps"] == pytest.approx(80.0, abs=0.6)
+
+
+def test_line_tables_track_the_time_constant():
+    time, signals, reference = synthetic_line(tau=2000.0)
+    assert ch.line_tables(time, signals, VDD, reference)["tau_ps"] == pytest.approx(2000.0, rel=0.01)
+
+
+def test_an_aggressor_that_flips_the_victim_fails():
+    time, signals, reference = synthetic_line(aggressor_flip=True)
+    with pytest.raises(ch.CharacteriseError, match="aggressor"):
+        ch.line_tables(time, signals, VDD, reference)
+
+
+def test_a_line_that_never_flips_the_latch_fails():
+    time, signals, reference = synthetic_line()
+    signals["v(out)"] = np.zeros_like(time)
+    with pytest.raises(ch.CharacteriseError):
+        ch.line_tables(time, signals, VDD, reference)
+
+
+# THRESHOLDS, DAC AND DELAY
+
+def test_thresholds_read_the_input_at_each_flip():
+    points, segments, stop = ch.ramp_schedule([0.35, 0.36], 0.02, 0.01)
+    time = np.arange(0.0, stop, 1.0)
+    line = np.interp(time, [p[0] for p in points], [p[1] for p in points])
+    out = np.zeros_like(time)
+    state = 0
+    for index, value in enumerate(line):
+        centre = 0.352 if time[index] < segments[0][2] + 100 else 0.361
+        if state == 0 and value > centre + 0.004:
+            state = 1
+        elif state == 1 and value < centre - 0.004:
+            state = 0
+        out[index] = VDD * state
+    found = ch.thresholds(time, {"v(rxpad)": line, "v(out)": out}, VDD, segments)
+    assert found[0] == pytest.approx((0.356, 0.348), abs=2e-5)
+    assert found[1] == pytest.approx((0.365, 0.357), abs=2e-5)
+
+
+def test_dac_table_and_offset_from_thresholds():
+    codes = (0, 31, 32, 63)
+    step = 2.5e-3
+    reference = 0.35
+    offset = 3e-3
+    coarse = [(reference + offset - (code - 31.5) * step + 0.004, reference + offset - (code - 31.5) * step - 0.004)
+              for code in codes]
+    table, measured = ch.dac_table(coarse, {}, codes, reference)
+    assert measured == pytest.approx(3.0)
+    assert table[63] - table[0] == pytest.approx(63 * 2.5)
+    assert table[32] == pytest.approx(1.25)
+
+
+def test_dac_direction_is_checked_and_a_local_fall_is_kept():
+    codes = (0, 31, 32, 63)
+    coarse = [(0.35 + code * 1e-3, 0.34 + code * 1e-3) for code in codes]
+    with pytest.raises(ch.CharacteriseError):
+        ch.dac_table(coarse, {}, codes, 0.35)
+    coarse = [(0.35 - code * 1e-3, 0.34 - code * 1e-3) for code in codes]
+    table, _ = ch.dac_table(coarse, {}, codes, 0.35)
+    assert table[63] - table[0] == pytest.approx(63.0)
+    coarse[1], coarse[2] = coarse[2], coarse[1]
+    table, _ = ch.dac_table(coarse, {}, codes, 0.35)
+    assert table[32] < table[31]
+
+
+def delay_waves(delays, low_edge=0.346, high_edge=0.354):
+    """Steps from 0.30 V (and 0.40 V) to each overdrive past the far threshold, output after a known delay."""
+    marks, now = [], 300.0
+    for overdrive in ch.OVERDRIVES_MV:
+        marks.append(("rise", overdrive, now))
+        marks.append(("fall", overdrive, now + 1200.0))
+        now += 2400.0
+    time = np.arange(0.0, now, 0.25)
+    line = np.full_like(time, 0.30)
+    out = np.zeros_like(time)
+    for direction, overdrive, when in marks:
+        start = 0.30 if direction == "rise" else 0.40
+        level = high_edge if direction == "rise" else low_edge
+        target = level + overdrive * 1e-3 if direction == "rise" else level - overdrive * 1e-3
+        span = (time >= when - 400.0) & (time < when + 800.0)
+        line[span] = ramp(time[span], when, start, target, 20.0)
+        crossing = when + 20.0 * (level - start) / (target - start)
+        delay = delays.get(overdrive)
+        if delay is not None:
+            out[span] = np.where(time[span] >= crossing + delay, VDD if direction == "rise" else 0.0,
+                                 0.0 if direction == "rise" else VDD)
+        else:
+            out[span] = 0.0 if direction == "rise" else VDD
+    return time, {"v(rxpad)": line, "v(out)": out}, marks
+
+
+def test_latch_delay_against_overdrive():
+    delays = {od: 30.0 + 40.0 / od for od in ch.OVERDRIVES_MV}
+    time, signals, marks = delay_waves(delays)
+    overdrives, rise, fall = ch.latch_delays(time, signals, VDD, marks, (0.346, 0.354))
+    assert overdrives == list(ch.OVERDRIVES_MV)
+    assert rise == pytest.approx([delays[od] for od in overdrives], abs=0.3)
+    assert fall == pytest.approx([delays[od] for od in overdrives], abs=0.3)
+
+
+def test_latch_delay_table_needs_enough_resolved_steps():
+    time, signals, marks = delay_waves({64.0: 40.0, 128.0: 35.0})
+    with pytest.raises(ch.CharacteriseError):
+        ch.latch_delays(time, signals, VDD, marks, (0.346, 0.354))
+
+
+# SAMPLER
+
+def sampler_waves(aperture=-3.0, settled=20.0, slow=40.0, width=2.0):
+    warm = 4
+    first = 300.0
+    time = np.arange(0.0, first + (warm + ch.SAMPLER_OFFSETS_PS.size + 1) * 125.0, 0.25)
+    clock = np.zeros_like(time)
+    data = np.zeros_like(time)
+    q = np.zeros_like(time)
+    level = 0
+    held = 0
+    for cycle in range(warm + ch.SAMPLER_OFFSETS_PS.size):
+        rise = first + cycle * 125.0
+        clock += ramp(time, rise - 7.5, 0, VDD) - ramp(time, rise + 55.0, 0, VDD)
+        offset = ch.SAMPLER_OFFSETS_PS[cycle - warm] if cycle >= warm else -40.0
+        new = 1 - level
+        data += (new - level) * ramp(time, rise + offset - 7.5, 0, VDD)
+        caught = new if offset < aperture else level
+        delay = settled + (slow if abs(offset - aperture) < width / 2 else 0.0)
+        if caught != held:
+            q += (caught - held) * ramp(time, rise + delay - 2.0, 0, VDD, 4.0)
+            held = caught
+        level = new
+    return time, {"v(ck)": clock, "v(d)": data, "v(q)": q}, warm
+
+
+def test_sampler_aperture_and_window():
+    time, signals, warm = sampler_waves(aperture=-3.0, width=2.0)
+    setup, window = ch.sampler_window(time, signals, VDD, warm)
+    assert setup == pytest.approx(3.0, abs=0.3)
+    assert window == pytest.approx(1.5, abs=0.3)
+
+
+def test_sampler_aperture_follows_its_sign():
+    time, signals, warm = sampler_waves(aperture=4.0, width=4.0)
+    setup, window = ch.sampler_window(time, signals, VDD, warm)
+    assert setup == pytest.approx(-4.0, abs=0.3)
+    assert window == pytest.approx(3.5, abs=0.3)
+
+
+# CLOCK PATH
+
+def clock_waves(delays, odd_extra=2.0, dropped=()):
+    period = 125.0
+    _, windows, stop = ch.sweep_schedule(list(range(len(delays))), [8] * len(delays))
+    time = np.arange(0.0, stop + 400.0, 0.25)
+    drive = np.zeros_like(time)
+    receiver = np.zeros_like(time)
+    even = np.zeros_like(time)
+    odd = np.zeros_like(time)
+    for edge in np.arange(200.0, stop, period):
+        started = [k for k, (start, _) in enumerate(windows) if start <= edge]
+        delay = delays[started[-1] if started else 0]
+        drive += ramp(time, edge, 0, VDD) - ramp(time, edge + 62.5, 0, VDD)
+        receiver += ramp(time, edge + 60.0, 0, VDD) - ramp(time, edge + 122.5, 0, VDD)
+        if not any(start < edge < start + period for k, (start, _) in enumerate(windows) if k in dropped):
+            even += ramp(time, edge + delay, 0, VDD, 5.0) - ramp(time, edge + delay + 62.5, 0, VDD, 5.0)
+        odd += ramp(time, edge + delay + 62.5 + odd_extra, 0, VDD, 5.0) - ramp(time, edge + delay + 125.0 + odd_extra,
+                                                                               0, VDD, 5.0)
+    signals = {"v(ckp)": drive, "v(rclk)": receiver, "v(rclk_b)": VDD - receiver, "v(sclk)": even, "v(sclk_b)": odd}
+    return time, signals, windows
+
+
+def test_clock_delays_follow_the_codes_past_one_period():
+    delays = [90.0 + 4.0 * code for code in range(20)]
+    time, signals, windows = clock_waves(delays)
+    even, odd = ch.clock_delays(time, signals, VDD, windows)
+    # ramps cross half way 7.5 ps into the source edge and 2.5 ps into the clock edge
+    assert even == pytest.approx(np.array(delays) - 5.0, abs=0.2)
+    assert odd - even == pytest.approx(np.full(20, 64.5), abs=0.2)
+
+
+def test_a_dropped_sampling_edge_after_a_code_step_is_passed_over():
+    delays = [90.0 + 4.0 * code for code in range(12)]
+    time, signals, windows = clock_waves(delays, dropped=(4, 8))
+    even, _ = ch.clock_delays(time, signals, VDD, windows)
+    assert even == pytest.approx(np.array(delays) - 5.0, abs=0.2)
+
+
+def test_deskew_table_joins_the_two_runs():
+    low = [100.0 + 3.0 * code for code in ch.DESKEW_LOW]
+    high = [3.0 * code - 25.0 for code in ch.DESKEW_HIGH]
+    table = ch.deskew_table(low, high)
+    assert table == pytest.approx(100.0 + 3.0 * np.arange(61))
+    with pytest.raises(ch.CharacteriseError):
+        ch.deskew_table(low, high[:-1])
+
+
+def test_a_jump_of_the_sampling_clock_fails():
+    delays = [90.0, 94.0, 98.0, 150.0]
+    time, signals, windows = clock_waves(delays)
+    with pytest.raises(ch.CharacteriseError, match="jumps"):
+        ch.clock_delays(time, signals, VDD, windows)
+
+
+# TRANSMIT PULSE WIDTH
+
+@pytest.mark.parametrize("extra", [3.0, -2.0])
+def test_pulse_width_distortion_of_known_pulses(extra):
+    holds = [(1000.0 + k * ch.PATTERN_BYTES * 500.0, pattern) for k, pattern in enumerate(ch.PATTERNS)]
+    stop = 1000.0 + len(ch.PATTERNS) * ch.PATTERN_BYTES * 500.0
+    time = np.arange(0.0, stop, 0.25)
+    serial = np.zeros_like(time)
+    for start, pattern in holds:
+        ones = bin(pattern).count("1") == 1
+        if not ones:
+            serial += VDD * ((time >= start) & (time < start + 500.0 * ch.PATTERN_BYTES))
+        for byte in range(ch.PATTERN_BYTES):
+            begin = start + byte * 500.0 + 100.0
+            if ones:
+                serial += ramp(time, begin, 0, VDD, 5.0) - ramp(time, begin + UI + extra, 0, VDD, 5.0)
+            else:
+                serial -= ramp(time, begin, 0, VDD, 5.0) - ramp(time, begin + UI - extra, 0, VDD, 5.0)
+    pwd, widths = ch.pulse_width(time, {"v(serial)": serial}, VDD, holds, stop)
+    assert pwd == pytest.approx(extra, abs=0.1)
+    assert len(widths[1]) >= 4 and len(widths[0]) >= 4
+
+
+# LOGS, CORNER AND DECKS
+
+def test_noise_and_reference_logs():
+    assert ch.parse_noise("inoise_total = 4.000000e-04\n") == pytest.approx(0.4)
+    assert ch.parse_reference("v(rxpad) = 3.373771e-01\n") == pytest.approx(0.3373771)
+    for garbled in ("", "inoise_total = nan\n", "inoise_total = -1e-9\n"):
+        with pytest.raises(ch.CharacteriseError):
+            ch.parse_noise(garbled)
+    with pytest.raises(ch.CharacteriseError):
+        ch.parse_reference("v(out) = 0.7\n")
+
+
+def test_missing_corner_variables_fail(tmp_path):
+    env = ch.write_corner_files("tt", tmp_path)
+    del env["SIGNOFF_HEADER"]
+    with pytest.raises(ch.CharacteriseError, match="SIGNOFF_HEADER"):
+        ch.corner_from_env(env)
+
+
+def test_header_and_variable_must_agree_on_wire_scale(tmp_path):
+    env = ch.write_corner_files("ss_cold", tmp_path, wire_scale=2.0)
+    env["SIGNOFF_WIRE_SCALE"] = "1"
+    with pytest.raises(ch.CharacteriseError, match="wire_scale"):
+        ch.corner_from_env(env)
+
+
+def test_written_decks_carry_the_doubled_wire_scale(tmp_path):
+    env = ch.write_corner_files("ff_hot", tmp_path, wire_scale=2.0)
+    corner = ch.corner_from_env(env)
+    assert corner.wire_scale == 2.0
+    header = pathlib.Path(env["SIGNOFF_HEADER"]).read_text()
+    assert ".param wire_scale=2.0" in header and ".param cc_scale=1.15" in header and ".temp 125" in header
+    text = ch.line_deck(corner)
+    assert f'.include "{env["SIGNOFF_HEADER"]}"' in text
+    assert "{0.15f*cp_scale*wire_scale}" in text
+    assert ".param wire_scale" not in text
+
+
+def test_netlist_devices_are_renamed_for_the_model(tmp_path):
+    env = ch.write_corner_files("tt", tmp_path)
+    cells = pathlib.Path(env["SIGNOFF_NETLIST"]).read_text().splitlines()
+    assert not any(line.startswith("M") for line in cells)
+    assert any(line.startswith("NM") for line in cells)
+    assert "" in cells
+
+
+def test_a_failing_deck_raises(tmp_path):
+    with pytest.raises(ch.CharacteriseError):
+        ch.run_deck(tmp_path, "broken", "* broken\nR1 a\n.tran 1p 10p\n.end\n")

@@ -1,0 +1,293 @@
+import json
+import math
+
+import numpy as np
+import pytest
+
+import model
+from model import eye as eye_module
+from model.link import GRID, UI_PS, Lanes
+
+DT = UI_PS / GRID
+
+
+def shape(age):
+    """A 20 ps ramp from 30 ps after the transmit edge."""
+    return np.clip((np.asarray(age) - 30.0) / 20.0, 0.0, 1.0)
+
+
+def synthetic(**changes):
+    length = 8 * GRID
+    age = np.arange(length) * DT
+    values = {
+        "generated_by": "tests/test_model.py",
+        "corner": "tt",
+        "vdd": 0.7,
+        "wire_scale": 1.0,
+        "dt_ps": DT,
+        "step_rise_mv": (50.0 * shape(age)).tolist(),
+        "step_fall_mv": (-50.0 * shape(age)).tolist(),
+        "xtalk_rise_mv": (5.0 * shape(age)).tolist(),
+        "xtalk_fall_mv": (-5.0 * shape(age)).tolist(),
+        "tau_ps": 900.0,
+        "rest_high_mv": 25.0,
+        "rest_low_mv": 25.0,
+        "hysteresis_mv": 8.0,
+        "offset_mv": 0.0,
+        "dac_mv": [(code - 31.5) * 2.5 for code in range(64)],
+        "overdrive_mv": [1.0, 10.0, 100.0],
+        "delay_rise_ps": [40.0, 30.0, 20.0],
+        "delay_fall_ps": [40.0, 30.0, 20.0],
+        "sampler_setup_ps": 0.0,
+        "sampler_window_ps": 5.0,
+        "clock_even_ps": [200.0 + 2.0 * code for code in range(61)],
+        "clock_odd_ps": [200.0 + UI_PS + 2.0 * code for code in range(61)],
+        "dcc_reference": 8,
+        "dcc_ps": [(code - 8) * 1.5 for code in range(16)],
+        "noise_mv": 0.0,
+        "pwd_ps": 0.0,
+        "offset_sigma_mv": 10.0,
+        "duty_sigma_ps": 2.0,
+    }
+    values.update(changes)
+    return values
+
+
+def params(**changes):
+    return model.params.from_dict(synthetic(**changes))
+
+
+# LINE
+
+def still(**changes):
+    """Bias of 1 mV and no decay, so the line is the plain sum of the steps."""
+    return params(tau_ps=1e7, rest_high_mv=1.0, rest_low_mv=1.0, **changes)
+
+
+def test_known_steps_sum_to_the_line_level():
+    chosen = still(offset_mv=25.0)
+    link = model.Link(chosen, lanes=1)
+    core = Lanes(link.tables, 1, [0], [0.0], [0.0], [0.0], [0.0])
+    core.keep_line = True
+    bits = np.array([0] * 8 + [1] * 6 + [0] * 6 + [1] * 4)
+    core.run(bits)
+    line = core.line_trace[0][0]
+    aggressor = model.prbs7(bits.size, 63).astype(int)
+    aggressor = np.concatenate([aggressor[:1], aggressor])
+    for bit in range(4, bits.size):
+        at = bit * UI_PS + 40.0
+        victim = 50.0 * sum((bits[k] - bits[k - 1]) * shape(at - k * UI_PS) for k in range(1, bit + 1))
+        neighbour = 5.0 * sum((aggressor[k + 1] - aggressor[k]) * shape(at - k * UI_PS) for k in range(bit + 1))
+        expected = victim + neighbour
+        got = np.interp(at / DT, np.arange(line.size), line)
+        # The state bias adds at most its 1 mV rest level.
+        assert got == pytest.approx(expected, abs=1.05)
+
+
+def test_pulse_width_distortion_moves_rising_edges_early():
+    flat = {"delay_rise_ps": [30.0] * 3, "delay_fall_ps": [30.0] * 3}
+    early = Lanes(model.Link(params(pwd_ps=8.0, **flat), lanes=1).tables, 1, [0], [0.0], [0.0], [0.0], [0.0])
+    plain = Lanes(model.Link(params(**flat), lanes=1).tables, 1, [0], [0.0], [0.0], [0.0], [0.0])
+    bits = np.array([0] * 8 + [1] * 4 + [0] * 4, dtype=np.uint8)
+    for core in (early, plain):
+        core.take_samples = lambda count: None
+        core.run_piece(bits[None, :].astype(np.int8))
+    rise = early.edge_time[0][0] - plain.edge_time[0][0]
+    fall = early.edge_time[0][1] - plain.edge_time[0][1]
+    assert rise == pytest.approx(-4.0, abs=0.5)
+    assert fall == pytest.approx(4.0, abs=0.5)
+
+
+# BATHTUB
+
+def test_gaussian_edges_give_the_formula_width():
+    draw = np.random.default_rng(5)
+    sigma = 1.2
+    left = draw.normal(-30.0, sigma, 400_000)
+    right = draw.normal(32.0, sigma, 400_000)
+    expected = 62.0 - 2 * 7.03 * sigma - 5.0
+    assert model.bathtub_width_ps(left, right, 5.0) == pytest.approx(expected, abs=0.4)
+
+
+def test_swapped_edges_close_the_eye():
+    draw = np.random.default_rng(6)
+    left = draw.normal(-30.0, 1.0, 100_000)
+    right = draw.normal(30.0, 1.0, 100_000)
+    assert model.bathtub_width_ps(right, left) < 0
+
+
+def test_too_few_edges_fail():
+    with pytest.raises(eye_module.EyeError):
+        model.bathtub_width_ps(np.zeros(10), np.ones(10))
+
+
+def test_worst_lane_found_in_both_orders():
+    lanes = [{"lane": 0, "width_ui": 0.41}, {"lane": 1, "width_ui": 0.33}]
+    assert eye_module.worst_lane(lanes)["lane"] == 1
+    assert eye_module.worst_lane(lanes[::-1])["lane"] == 1
+
+
+# PARAMETERS
+
+def test_written_parameters_load_back(tmp_path):
+    path = tmp_path / "tt.json"
+    model.write_params(params(), path)
+    assert model.load_params(path) == params()
+
+
+@pytest.mark.parametrize("change", [
+    {"tau_ps": float("nan")},
+    {"tau_ps": "950"},
+    {"hysteresis_mv": -1.0},
+    {"dac_mv": [0.0] * 63},
+    {"delay_rise_ps": [40.0, 30.0]},
+    {"overdrive_mv": [10.0, 1.0, 100.0]},
+    {"corner": "nokit"},
+    {"dcc_reference": 2.5},
+    {"surprise": 1.0},
+])
+def test_garbled_parameters_fail(change):
+    with pytest.raises(model.ParamError):
+        params(**change)
+
+
+def test_missing_parameter_fails(tmp_path):
+    values = synthetic()
+    del values["rest_high_mv"]
+    path = tmp_path / "tt.json"
+    path.write_text(json.dumps(values))
+    with pytest.raises(model.ParamError, match="rest_high_mv"):
+        model.load_params(path)
+
+
+def test_unreadable_parameter_file_fails(tmp_path):
+    path = tmp_path / "tt.json"
+    path.write_text("{ not json")
+    with pytest.raises(model.ParamError):
+        model.load_params(path)
+    with pytest.raises(model.ParamError):
+        model.load_params(tmp_path / "absent.json")
+
+
+# STREAMING
+
+def test_byte_calls_give_the_same_bits_as_one_call():
+    chosen = params(noise_mv=0.5, rest_high_mv=20.0, rest_low_mv=20.0, tau_ps=900.0)
+    bits = model.prbs7(3000)
+    whole = model.Link(chosen, seed=3, lanes=2)
+    parts = model.Link(chosen, seed=3, lanes=2)
+    for link in (whole, parts):
+        trim = int(np.argmin(np.abs(np.array(chosen.dac_mv) - link.lanes[1].offset_mv)))
+        link.lanes[1].set_codes(trim, 20, 9, False)
+    one = whole.lanes[1].transfer(bits)
+    many = np.concatenate([parts.lanes[1].transfer(bits[k:k + 8]) for k in range(0, bits.size, 8)])
+    assert one.dtype == np.uint8 and one.size == bits.size
+    assert np.array_equal(one, many)
+    assert np.any(one[100:] != one[99:-1])
+
+
+def test_same_seed_same_lanes_other_seed_other_lanes():
+    chosen = params()
+    first = model.Link(chosen, seed=1)
+    again = model.Link(chosen, seed=1)
+    other = model.Link(chosen, seed=2)
+    assert [lane.offset_mv for lane in first.lanes] == [lane.offset_mv for lane in again.lanes]
+    assert [lane.skew_ps for lane in first.lanes] != [lane.skew_ps for lane in other.lanes]
+
+
+def test_lane_zero_is_the_transistor_twin():
+    link = model.Link(params(offset_mv=3.5), seed=9)
+    zero = link.lanes[0]
+    assert (zero.offset_mv, zero.skew_ps, zero.duty_ps) == (3.5, 0.0, 0.0)
+    skews = [lane.skew_ps for lane in link.lanes[1:]]
+    assert all(-20.0 <= skew <= 20.0 for skew in skews) and len(set(skews)) == 15
+
+
+def test_clock_delay_follows_the_code_and_skew():
+    link = model.Link(params(), seed=4)
+    assert link.lanes[0].clock_delay_ps(10) == pytest.approx(220.0)
+    lane = link.lanes[5]
+    assert lane.clock_delay_ps(30) - lane.clock_delay_ps(0) == pytest.approx(60.0)
+    with pytest.raises(ValueError):
+        lane.clock_delay_ps(61)
+
+
+def test_codes_out_of_range_fail():
+    lane = model.Link(params(), lanes=1).lanes[0]
+    with pytest.raises(ValueError):
+        lane.set_codes(64, 0, 0, False)
+    with pytest.raises(ValueError):
+        lane.set_codes(0, 0, 16, False)
+
+
+def test_dead_clock_returns_no_bits():
+    link = model.Link(params(), lanes=1)
+    link.clock_alive = False
+    assert link.lanes[0].transfer([0, 1, 0, 1]).size == 0
+
+
+# CALIBRATION
+
+def switching_codes(lane):
+    lane.set_codes(0, 30, 8, True)
+    lane.transfer(np.zeros(64, dtype=np.uint8))
+    held = []
+    up = down = None
+    for code in range(64):
+        lane.set_codes(code, 30, 8, True)
+        held.append(int(lane.transfer(np.zeros(24, dtype=np.uint8))[-1]))
+        if held[-1]:
+            up = code
+            break
+    for code in range(63, -1, -1):
+        lane.set_codes(code, 30, 8, True)
+        if not lane.transfer(np.zeros(24, dtype=np.uint8))[-1]:
+            down = code
+            break
+    return up, down, held
+
+
+def test_calibration_flips_only_past_the_far_threshold():
+    link = model.Link(params(offset_mv=6.0, hysteresis_mv=10.0), lanes=1)
+    up, down, held = switching_codes(link.lanes[0])
+    dac = np.array(link.params.dac_mv)
+    # dac + line crosses offset + H/2 going up and offset - H/2 going down
+    assert up == int(np.argmax(dac > 11.0))
+    assert down == int(np.nonzero(dac < 1.0)[0][-1])
+    assert not any(held[:-1])
+
+
+def test_calibration_sign_follows_the_offset():
+    high = switching_codes(model.Link(params(offset_mv=20.0), lanes=1).lanes[0])
+    low = switching_codes(model.Link(params(offset_mv=-20.0), lanes=1).lanes[0])
+    assert high[0] - low[0] == 16
+
+
+# EYE
+
+def test_eye_height_of_a_known_step():
+    chosen = still(offset_mv=25.0, xtalk_rise_mv=[0.0] * (8 * GRID), xtalk_fall_mv=[0.0] * (8 * GRID))
+    link = model.Link(chosen, lanes=1)
+    height = model.eye_height_mv(link.lanes[0], 60.0, bits=127)
+    # Lines at +50 and 0 with the 1 mV bias either way
+    assert height == pytest.approx(50.0, abs=2.1)
+
+
+def test_eye_width_runs_every_lane():
+    chosen = params(noise_mv=0.3)
+    link = model.Link(chosen, seed=2, lanes=3)
+    model.train(link, bits=2048)
+    result = model.eye_width_ui(link, bits=20_000)
+    assert len(result["lanes"]) == 3
+    assert result["width_ui"] == min(lane["width_ui"] for lane in result["lanes"])
+    assert all(lane["errors"] == 0 for lane in result["lanes"])
+    assert 0.1 < result["width_ui"] < 0.9
+    assert math.isfinite(result["width_ui"])
+
+
+def test_prbs7_repeats_every_127_bits_with_64_ones():
+    bits = model.prbs7(254)
+    assert np.array_equal(bits[:127], bits[127:])
+    assert int(bits[:127].sum()) == 64
+    assert bits[:14].tolist() == [0, 0, 0, 0, 0, 0, 1, 0, 0, 0, 0, 0, 1, 1]
+    assert np.array_equal(model.prbs7(10, 120), bits[120:130])
