@@ -26,9 +26,9 @@ with no colon, named in the column.
      - ``hr_mux`` retimes ``even`` with a flip-flop on ``clk8`` and ``odd`` with
        a flip-flop and a half-cycle latch, so each input changes only while the
        other is selected.
-     - ``lane`` at every corner (PRBS7 on transistors). The block bench of
-       ``ser_tree`` and ``hr_mux`` with isolated bits is pending
-       (``review_r1_block_bench``).
+     - ``serial`` at every corner (project row ``serial_width``, the narrowest
+       isolated bit at the driver input at 56 ps or more), and ``lane`` at
+       every corner.
    * - R2
      - The open trace between two 150 fF pads rings near 12 GHz. With a stiff
        driver an isolated bit's rebound crosses the 8 mV threshold at
@@ -63,8 +63,9 @@ with no colon, named in the column.
      - ``lane`` runs the handover in short at every corner (code 0 with
        ``cal_en`` high, the trimmed code by rising bits, ``cal_en``
        released, data 2.3 ns later), and ``pulse`` starts both latches in the
-       idle state by operating point. The logic case and the transistor
-       handover run at the slow corners with the full 5 ns are pending
+       idle state by operating point. The logic bench's ``handover`` case
+       checks the code order and the 5 ns on the model. The transistor
+       handover run at the slow corners with the full 5 ns is pending
        (``review_r4_handover``).
    * - R5
      - A binary deskew code step passes through any code, so the receive
@@ -73,15 +74,15 @@ with no colon, named in the column.
      - A four-entry FIFO per lane, pointers reset after each code change and
        before ALIGN. The code moves one step at a time and only the
        zero-weight tap changes.
-     - ``dly_line`` uses an even-tap and an odd-tap mux behind a parity swap.
-       The logic case and the ``deskew`` glitch check are pending
-       (``review_r5_fifo``).
+     - The logic bench's ``span_skew`` case (lane skews over the whole span,
+       random divider phases, one-code steps) on the model, and the
+       ``deskew`` glitch check on the two-half line (``review_r5_fifo``).
    * - R6
      - Mismatch in ``clk_rx`` and the delay line gives about 7 ps of duty error
        at 3 sigma against 3 ps allowed.
      - high
-     - ``pi4`` carries a 3-bit duty trim, set in DESKEW so that both samplers
-       flip at the same code on 1010.
+     - ``pi4`` carries a duty trim, set in DESKEW from the centres of the even
+       and odd windows (now 4 bits, R18).
      - ``duty`` at every corner over the named seeds. Pending
        (``review_r6_duty``).
    * - R7
@@ -98,9 +99,9 @@ with no colon, named in the column.
      - medium
      - At least 60 mV at slow. A search that saturates fails the lane and the
        seed.
-     - The lane's offset search raises on saturation (unit tests in
-       ``tests/test_offset_search.py``). ``offset`` with ``range_margin_mv`` is
-       pending (``review_r8_offset_bench``).
+     - ``offset`` at every corner with ``range_margin_mv`` (project row
+       ``offset_range_margin``), and a saturated search fails its seed. The
+       lane's offset search raises on saturation as well.
    * - R9
      - 270 simulated bits leave about 232 comparable bits, and a latch started
        opposite the idle line errs for the first 20 to 133 bits.
@@ -124,14 +125,16 @@ with no colon, named in the column.
      - high
      - The core clock is ``tx_clk2`` divided by two, with a FIFO that carries
        received words from ``rx_clk2`` into it.
-     - Pending until the logic exists (``review_s1_core_clock``).
+     - The logic bench's ``receive_phases`` case on the model
+       (``review_s1_core_clock`` while it fails).
    * - S2
      - Lanes can train one word apart, so a cycle's user words arrive in
        different cycles while every lane's PRBS check passes.
      - high
      - ALIGN compares the cycles in which lanes find the marker and delays
        early lanes by whole words.
-     - Pending until the logic exists (``review_s2_word_skew``).
+     - The logic bench's ``word_skew`` case on the model
+       (``review_s2_word_skew`` while it fails).
    * - S3
      - After a long run an isolated opposite bit can leave too little margin
        when it returns, and PRBS7 has no run long enough to show it.
@@ -147,5 +150,109 @@ with no colon, named in the column.
      - medium
      - When no whole window is found, training centres the widest visible
        part. A project row holds the 110 ps span.
-     - Pending until the logic and the ``deskew`` bench exist
-       (``review_s4_window``).
+     - The logic bench's ``cut_window`` case on the model
+       (``review_s4_window`` while it fails) and ``deskew_span`` on the
+       two-half line.
+
+Review of the first lane
+------------------------
+
+The first transistor lane was read as a designer reads it (netlists, the
+lane's waveforms at tt and ss_cold, the pulse bench at five corners, solver
+settings on a piece of the lane, the doubled-wire mechanism), and one more
+reviewer read the revised plan against the specification. Rows R11 to R15
+come from the lane's runs and R16 to R20 from that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - The single-ended ``dly_line`` shrinks the high phase at every stage:
+       48.7 ps at tt and 20.1 ps at ss_cold against 62.5 ps, beyond any trim.
+     - high
+     - Both phases in two halves cross-coupled at every tap, each sampler on a
+       rising edge of its own half.
+     - ``duty`` at every corner over 32 seeds, and PRBS7 on the lane at every
+       corner. The two-half line and interpolator are drawn up but not in the
+       lane yet, because their 0.9 ps time step would triple the lane's run
+       time and their tap steps do not settle at ss_hot (``doc/failures.rst``),
+       so ``duty`` is not in the configuration (``review_r11_two_halves``).
+   * - R12
+     - ``rx_latch`` had no cross-coupled pair, ``osn`` drove nothing, H was 3.4
+       to 6.4 mV and the DAC reached -27 to +34 mV.
+     - medium
+     - ``osp`` against ``osn`` in a differential decision pair with H from
+       cross-coupled feedback and a replica-biased steered tail. The DAC is a
+       binary resistor array into both nodes, with no sign switch to kick the
+       latch.
+     - ``offset`` at every corner over 32 seeds (``trimmed_mv``, ``seeds``,
+       ``range_margin_mv``, ``hysteresis_mv``). ``hysteresis`` and
+       ``offset_range_margin`` are not met at every corner (pending).
+   * - R13
+     - At ss_hot the deskew delay still moved 2 ps a cycle after six cycles, so
+       the lane's deskew table was read before the line settled.
+     - medium
+     - ``deskew`` steps every code in one long transient and reads each delay
+       after it has settled.
+     - ``deskew`` at every corner, with the two-half line
+       (``review_r11_two_halves``).
+   * - R14
+     - One UI after the edge the step was 66.7 mV at ss_hot against 80 mV
+       designed.
+     - medium
+     - Cc of 220 fF behind a 100 ohm damping resistor.
+     - ``pulse`` at every corner, project row ``pulse_designed`` (80 mV at the
+       slow corners).
+   * - R15
+     - The lane with its probe run and transistor searches at every corner,
+       plus the offset seeds, would pass the CI limit.
+     - medium
+     - The transistor lane runs once a corner with the codes from the logic on
+       the model. ``offset`` uses two short transients a seed.
+     - CI time in the README. The lane still searches its own codes on
+       transistors until the model can be characterised on the two-half clock
+       path (``lane_codes_from_logic``).
+   * - R16
+     - With R fixed near 48 mV and the step moving from 82 to 190 mV over the
+       corners, edges after a long run and after an isolated bit cross the
+       threshold at different times (25.5 ps peak to peak at tt in the first
+       lane).
+     - high
+     - R near half the step at every corner and matched rise and fall delays.
+       Three state-bias designs were tried and none tracks Cc over the line
+       capacitance (``doc/failures.rst``).
+     - ``pulse.ddj_ps`` at every corner (project row ``ddj``, not met after
+       three attempts), the edge spread that the lane prints, and
+       ``eye_width`` on the model.
+   * - R17
+     - Matching flip codes on 1010 copies the data path's rise-to-fall skew
+       into the duty trim.
+     - medium
+     - DESKEW sets the trim from the centres of the even and odd windows, each
+       bounded by a rising and a falling edge.
+     - The logic bench's ``duty_rise_fall`` case on the model.
+   * - R18
+     - A 3-bit trim cannot give 3 ps steps at slow and ±10 ps at fast.
+     - medium
+     - A 4-bit trim of 2^i identical units in ``pi4``.
+     - ``duty`` (``trim_step_ps`` at slow, ``trim_range_ps`` at fast), with
+       the two-half line (``review_r11_two_halves``).
+   * - R19
+     - A binary deskew step from 31 to 32 changes all six wires and can
+       present a distant code.
+     - medium
+     - ``dsk_code`` crosses in Gray code, and the two-half line decodes it so
+       that only the tap with zero weight changes.
+     - ``deskew.shortest_pulse_ps`` with the code bits skewed by up to 20 ps
+       (``review_r11_two_halves``). The logic sends Gray code.
+   * - R20
+     - A window cut by the range is centred 5.9 ps off its true centre.
+     - low
+     - The pass map is folded over one UI and the folded window is centred.
+     - The logic bench's ``cut_window`` case on the model.
