@@ -2,13 +2,12 @@ PYTHON ?= python3
 CONFIG := signoff/baud_coupler.toml
 CORNER ?= tt
 
-.PHONY: help setup test unit signoff lane model pulse offset duty deskew serial logic channel tables plots clean
+.PHONY: help setup test unit signoff lane pulse offset serial logic channel tables plots clean
 
 help:
 	@echo "make setup    install the Python packages into .venv"
 	@echo "make lane     the transistor lane at CORNER (default tt), with its figures"
-	@echo "make model    the link model trained by the logic at CORNER, with its figures"
-	@echo "make pulse    the pulse bench at CORNER (also offset, duty, deskew, serial)"
+	@echo "make pulse    the pulse bench at CORNER (also offset, serial)"
 	@echo "make logic    the logic's cocotb bench on the model"
 	@echo "make test     unit tests, then signoff run on the whole configuration"
 	@echo "make channel  regenerate channel/trace.sp and its loss plot"
@@ -17,10 +16,10 @@ help:
 setup:
 	bash tools/setup.sh
 
-lane model:
-	bash tools/run_bench.sh $@ $(CORNER)
+lane:
+	bash tools/run_bench.sh lane $(CORNER)
 
-pulse offset duty deskew serial:
+pulse offset serial:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 logic:
