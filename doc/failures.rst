@@ -262,6 +262,15 @@ Two-half clock path, simulation cost (open)
    hours a corner for 32 seeds, and the whole lane would take about three
    times its present 30 CPU minutes, beyond the CI budget.
 
+Two-half clock path in the lane (open)
+   With the two-half ``dly_line`` and ``pi4`` in ``rx_lane`` (Gray-coded tap
+   and phase sources, duty code 8 of 16) the whole lane at tt ran at about the
+   old lane's speed, about 22 CPU minutes for 22 ns, so the 0.9 ps step of the
+   deskew bench does not carry over to the lane. The offset search gave 34
+   and 29 as before and the probe search chose deskew code 17, but the 320-bit
+   run found no alignment (no run of 48 received bits matched). The cause was
+   not found in this round, so the lane keeps the single-ended line.
+
 Lane bench
 ----------
 
