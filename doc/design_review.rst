@@ -180,9 +180,10 @@ come from the lane's runs and R16 to R20 from that reading.
        rising edge of its own half.
      - ``duty`` at every corner over 32 seeds, and PRBS7 on the lane at every
        corner. The two-half line and interpolator are drawn up but not in the
-       lane yet, because their 0.9 ps time step would triple the lane's run
-       time and their tap steps do not settle at ss_hot (``doc/failures.rst``),
-       so ``duty`` is not in the configuration (``review_r11_two_halves``).
+       lane yet: the lane with them found no alignment at tt, their tap steps
+       do not settle at ss_hot, and the ``duty`` and ``deskew`` benches on them
+       cost far more than their budget (``doc/failures.rst``), so neither bench
+       is in the configuration (``review_r11_two_halves``).
    * - R12
      - ``rx_latch`` had no cross-coupled pair, ``osn`` drove nothing, H was 3.4
        to 6.4 mV and the DAC reached -27 to +34 mV.

@@ -258,9 +258,8 @@ Two-half clock path, uneven trim steps
 Two-half clock path, simulation cost (open)
    The weak cross-coupled inverters at every tap set a time step of about
    0.9 ps by truncation error, 35 to 41 CPU s a simulated ns. The deskew sweep
-   takes about 29 CPU minutes at ss_hot, the duty bench would take 2 to 3 CPU
-   hours a corner for 32 seeds, and the whole lane would take about three
-   times its present 30 CPU minutes, beyond the CI budget.
+   takes about 29 CPU minutes at ss_hot and the duty bench would take 2 to 3
+   CPU hours a corner for 32 seeds, against 2 and 4 CPU minutes in the plan.
 
 Two-half clock path in the lane (open)
    With the two-half ``dly_line`` and ``pi4`` in ``rx_lane`` (Gray-coded tap
