@@ -44,7 +44,7 @@ TAU_FIT = (300.0, 1500.0)
 
 # THRESHOLD RUNS
 COARSE_CODES = (0, 8, 16, 24, 31, 32, 40, 48, 56, 63)
-COARSE_SPAN_MV = 160.0
+COARSE_SPAN_MV = 220.0   # the slow corners switch near +140 mV at code 0
 COARSE_RATE = 0.12     # mV/ps
 FINE_SPAN_MV = 20.0
 FINE_RATE = 0.01       # mV/ps

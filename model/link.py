@@ -15,6 +15,7 @@ CDJ_PERIOD_UI = 101.3
 SKEW_PS = 20.0
 AGGRESSOR_SHIFT = 63
 PRBS_PERIOD = 127
+TAIL_FROM_UI = 2.0  # rise and fall tables mirror each other from here on
 
 
 def _prbs7_period():
@@ -36,6 +37,17 @@ def prbs7(count, start=0):
 
 
 _DRAWS = {}
+_AGES = {}
+
+
+def _age_index(count, memory):
+    key = (count, memory)
+    index = _AGES.get(key)
+    if index is None:
+        if len(_AGES) > 64:
+            _AGES.clear()
+        index = _AGES[key] = np.arange(count)[:, None] + memory - np.arange(memory)[None, :]
+    return index
 
 
 def _gaussian(seed, lane, stream, first, count):
@@ -55,6 +67,38 @@ def _gaussian(seed, lane, stream, first, count):
         out[index - first:index - first + take] = draws[low:low + take]
         index += take
     return out
+
+
+def mirrored_tails(rise, fall):
+    """Rise and fall responses whose tails are exact mirror images once the edge has settled.
+
+    The coupling capacitor passes equal and opposite charge on a rising and a falling
+    driver edge, so the measured difference of the tails (about 1% at tt) is left over
+    from the bias subtraction. Kept, it adds up over a long 1010 run into a drift of
+    tens of mV that starves the latch's rising overdrive, so only the edges keep it.
+    """
+    rise = np.asarray(rise, dtype=float)
+    fall = np.asarray(fall, dtype=float)
+    ages = np.arange(rise.size) / GRID
+    keep = np.clip((TAIL_FROM_UI + 1.0) - ages, 0.0, 1.0)
+    odd = (rise - fall) / 2
+    even = (rise + fall) / 2 * keep
+    return odd + even, even - odd
+
+
+def _gaussian_rows(seed, lanes, stream, first, count):
+    """_gaussian for several lanes, one row each."""
+    block = first // BLOCK
+    if (first + count - 1) // BLOCK != block or count == 0:
+        return np.array([_gaussian(seed, int(lane), stream, first, count) for lane in lanes]).reshape(len(lanes), count)
+    key = (seed, tuple(lanes), stream, block)
+    draws = _DRAWS.get(key)
+    if draws is None:
+        if len(_DRAWS) > 256:
+            _DRAWS.clear()
+        draws = _DRAWS[key] = np.array([_gaussian(seed, int(lane), stream, block * BLOCK, BLOCK) for lane in lanes])
+    low = first - block * BLOCK
+    return draws[:, low:low + count]
 
 
 class Tables:
@@ -77,10 +121,12 @@ class Tables:
             return np.concatenate([moved, moved[-1] * decay])
 
         # Pulse-width distortion moves rising edges earlier and falling edges later by half of it.
-        self.rise = extended(params.step_rise_mv, -shift)
-        self.fall = extended(params.step_fall_mv, shift)
-        self.xrise = extended(params.xtalk_rise_mv, 0.0)
-        self.xfall = extended(params.xtalk_fall_mv, 0.0)
+        step_rise, step_fall = mirrored_tails(params.step_rise_mv, params.step_fall_mv)
+        xtalk_rise, xtalk_fall = mirrored_tails(params.xtalk_rise_mv, params.xtalk_fall_mv)
+        self.rise = extended(step_rise, -shift)
+        self.fall = extended(step_fall, shift)
+        self.xrise = extended(xtalk_rise, 0.0)
+        self.xfall = extended(xtalk_fall, 0.0)
         width = GRID + LOOK
         rows = []
         for table in (self.rise, self.fall, self.xrise, self.xfall):
@@ -119,6 +165,12 @@ class Tables:
         return table[k - 1] + share * (table[k] - table[k - 1])
 
 
+ROW_ARRAYS = ("indices", "offset", "skew", "duty", "phase", "os_code", "dsk_code", "dcc_code", "cal_en",
+              "row_latency", "history", "aggressor", "state", "target", "slow", "pending_time",
+              "pending_target", "last_value", "first_output", "last_sample")
+ROW_LISTS = ("edge_time", "left", "right")
+
+
 class Lanes:
     """Bit loop for any number of lanes at once, streaming."""
 
@@ -138,6 +190,7 @@ class Lanes:
         self.cal_en = np.zeros(count, dtype=bool)
         drawn = np.max(np.abs(self.skew) + np.abs(self.duty)) if count else 0.0
         self.latency = max(tables.latency, tables.latency + int(math.ceil((drawn - SKEW_PS) / UI_PS)))
+        self.row_latency = np.full(count, self.latency)
 
         # STATE
         # The bench starts the latch in the state of the idle line (0), with the bias settled.
@@ -161,6 +214,46 @@ class Lanes:
         self.left = [[[], []] for _ in range(count)]
         self.right = [[[], []] for _ in range(count)]
 
+    # STACKING
+
+    @classmethod
+    def stack(cls, cores):
+        """One core holding the rows of several cores at the same bit, or None if they are not in step."""
+        first = cores[0]
+        for core in cores:
+            if (core.t is not first.t or core.seed != first.seed or core.sent != first.sent
+                    or core.sampled != first.sampled or core.noise_on != first.noise_on
+                    or core.record or core.keep_line):
+                return None
+        joined = cls.__new__(cls)
+        joined.t = first.t
+        joined.seed = first.seed
+        joined.count = sum(core.count for core in cores)
+        for name in ROW_ARRAYS:
+            setattr(joined, name, np.concatenate([getattr(core, name) for core in cores]))
+        for name in ROW_LISTS:
+            setattr(joined, name, [item for core in cores for item in getattr(core, name)])
+        joined.latency = max(core.latency for core in cores)
+        joined.sent = first.sent
+        joined.sampled = first.sampled
+        joined.record = False
+        joined.keep_line = False
+        joined.noise_on = first.noise_on
+        joined.line_trace = []
+        return joined
+
+    def unstack(self, cores):
+        start = 0
+        for core in cores:
+            rows = slice(start, start + core.count)
+            for name in ROW_ARRAYS:
+                setattr(core, name, getattr(self, name)[rows].copy())
+            for name in ROW_LISTS:
+                setattr(core, name, getattr(self, name)[rows])
+            core.sent = self.sent
+            core.sampled = self.sampled
+            start += core.count
+
     # CODES
 
     def thresholds(self):
@@ -181,12 +274,10 @@ class Lanes:
         odd_clock = (self.t.odd[self.dsk_code] - UI_PS + self.t.dcc[self.dcc_code]
                      - self.t.dcc[self.t.params.dcc_reference] + self.duty)[:, None]
         clock = np.where(odd[None, :], odd_clock, even_clock)
-        jitter = np.empty((self.count, count))
-        for row, lane in enumerate(self.indices):
-            jitter[row] = RJ_PS * _gaussian(self.seed, int(lane), 1, first, count)
-        jitter += CDJ_PS * np.sin(2 * np.pi * k[None, :] / CDJ_PERIOD_UI + self.phase[:, None])
-        base = (k - self.latency) * UI_PS - self.t.params.sampler_setup_ps
-        return base[None, :] + clock + self.skew[:, None] + jitter
+        jitter = RJ_PS * _gaussian_rows(self.seed, self.indices.tolist(), 1, first, count)
+        jitter = jitter + CDJ_PS * np.sin(2 * np.pi * k[None, :] / CDJ_PERIOD_UI + self.phase[:, None])
+        base = (k[None, :] - self.row_latency[:, None]) * UI_PS - self.t.params.sampler_setup_ps
+        return base + clock + self.skew[:, None] + jitter
 
     def clock_delay_ps(self, row, code):
         return float(self.t.even[code] + self.skew[row])
@@ -207,28 +298,21 @@ class Lanes:
         attacker = np.concatenate([self.aggressor, running], axis=1)
         step = np.diff(victim, axis=1)
         cross = np.diff(attacker, axis=1)
-        lines = np.empty((self.count, count, GRID + LOOK))
-        aged = np.empty((self.count, count))
-        for row in range(self.count):
-            columns = []
-            for signal, value in ((step[row], 1), (step[row], -1), (cross[row], 1), (cross[row], -1)):
-                hits = (signal == value).astype(float)
-                # Column age a of bit i is the transition a bits before bit i.
-                view = np.lib.stride_tricks.sliding_window_view(hits, memory)[1:, ::-1]
-                columns.append(view)
-            design = np.concatenate(columns, axis=1)
-            lines[row] = design @ t.matrix
-            oldest = design[:, [memory - 1, 2 * memory - 1, 3 * memory - 1, 4 * memory - 1]]
-            aged[row] = oldest @ t.aged
+        # Column age a of bit i is the transition a bits before bit i.
+        ages = _age_index(count, memory)
+        victim_steps = step[:, ages]
+        attacker_steps = cross[:, ages]
+        design = np.concatenate([victim_steps == 1, victim_steps == -1, attacker_steps == 1, attacker_steps == -1],
+                                axis=2).astype(float)
+        lines = design @ t.matrix
+        aged = design[:, :, memory - 1::memory] @ t.aged
         self.history = victim[:, -(memory + 1):]
         self.aggressor = attacker[:, -(memory + 1):]
         return lines, aged
 
     def noise(self, count):
         sigma = self.t.params.noise_mv
-        values = np.empty((self.count, count + 1))
-        for row, lane in enumerate(self.indices):
-            values[row] = sigma * _gaussian(self.seed, int(lane), 0, self.sent, count + 1)
+        values = sigma * _gaussian_rows(self.seed, self.indices.tolist(), 0, self.sent, count + 1)
         position = np.arange(GRID + LOOK) / GRID
         return values[:, :-1, None] + (values[:, 1:, None] - values[:, :-1, None]) * position
 
@@ -273,12 +357,16 @@ class Lanes:
         decay_ui = t.decay_ui
         decay_last = decay[GRID - 1]
         rest_high, rest_low = params.rest_high_mv, params.rest_low_mv
+        all_old = aged.tolist()
+        all_ends = lines[:, :, GRID - 1].tolist()
+        all_peaks = lines[:, :, :GRID].max(axis=2).tolist()
+        all_troughs = lines[:, :, :GRID].min(axis=2).tolist()
         for row in range(self.count):
             block = lines[row]
-            old = aged[row].tolist()
-            ends = lines[row, :, GRID - 1].tolist()
-            peaks = lines[row, :, :GRID].max(axis=1).tolist()
-            troughs = lines[row, :, :GRID].min(axis=1).tolist()
+            old = all_old[row]
+            ends = all_ends[row]
+            peaks = all_peaks[row]
+            troughs = all_troughs[row]
             high_level = float(centre[row] + half)
             low_level = float(centre[row] - half)
             cal = bool(self.cal_en[row])
@@ -290,6 +378,15 @@ class Lanes:
             last = float(self.last_value[row])
             queue = edges[row]
             for i in range(count):
+                # QUIET BIT
+                if pending > 1e300 and trace is None:
+                    if ((troughs[i] + (slow if slow < target else target) >= low_level) if state
+                            else (peaks[i] + (slow if slow > target else target) <= high_level)):
+                        last = ends[i] + target + (slow - target) * decay_last
+                        slow = target + (slow - target) * decay_ui
+                        slow += old[i]
+                        continue
+
                 start = (first_bit + i) * UI_PS
                 switch = pending - start
                 at_switch = target + (slow - target) * exp(-max(switch, 0.0) / tau) if switch < 1e300 else 0.0
@@ -381,6 +478,20 @@ class Lanes:
                         switch = pending - start
                         at_switch = (target + (slow - target) * exp(-max(switch, 0.0) / tau)
                                      if switch < 1e300 else 0.0)
+
+                        # The rest of the bit is skipped when the line cannot reach the new far threshold.
+                        if trace is None and m + 1 < GRID:
+                            rest = line[m + 1:GRID]
+                            reach = (slow, target, at_switch, pending_target) if switch < 1e300 else (slow, target)
+                            if (min(rest) + min(reach) >= low_level) if state else (max(rest) + max(reach) <= high_level):
+                                tm = (GRID - 1) * dt
+                                if tm < switch:
+                                    value = line[GRID - 1] + target + (slow - target) * decay[GRID - 1]
+                                else:
+                                    value = line[GRID - 1] + pending_target + (
+                                        at_switch - pending_target) * exp(-(tm - switch) / tau)
+                                prior = value
+                                break
                     prior = value
                 last = prior
 
@@ -420,6 +531,9 @@ class Lanes:
         out = np.empty((self.count, count), dtype=np.uint8)
         for lane in range(self.count):
             edges = self.edge_time[lane]
+            if not edges.size and not self.record:
+                out[lane] = self.first_output[lane]
+                continue
             passed = np.searchsorted(edges, times[lane], side="right")
             out[lane] = self.first_output[lane] ^ (passed % 2).astype(np.uint8)
             if self.record:
@@ -457,7 +571,17 @@ class Lane:
         self._skew = skew_ps
         self._duty = duty_ps
         self._phase = phase
-        self._core = Lanes(link.tables, link.seed, [index], [offset_mv], [skew_ps], [duty_ps], [phase])
+        self._own = Lanes(link.tables, link.seed, [index], [offset_mv], [skew_ps], [duty_ps], [phase])
+
+    @property
+    def _core(self):
+        self._link._split()
+        return self._own
+
+    def _row(self):
+        """The core that holds this lane now and the lane's row in it."""
+        joined = self._link._joined
+        return (joined, self._link.lanes.index(self)) if joined is not None else (self._own, 0)
 
     @property
     def offset_mv(self):
@@ -471,31 +595,45 @@ class Lane:
     def duty_ps(self):
         return self._duty
 
+    # Test cases place an offset or a skew before the first transfer.
+    @offset_mv.setter
+    def offset_mv(self, value):
+        self._offset = float(value)
+        self._core.offset[0] = self._offset
+
+    @skew_ps.setter
+    def skew_ps(self, value):
+        if self._core.sent:
+            raise ValueError("the skew is placed before the first transfer")
+        self._skew = float(value)
+        self._own = Lanes(self._link.tables, self._link.seed, [self.index], [self._offset], [self._skew],
+                          [self._duty], [self._phase])
+
     @property
     def codes(self):
-        core = self._core
-        return int(core.os_code[0]), int(core.dsk_code[0]), int(core.dcc_code[0]), bool(core.cal_en[0])
+        core, row = self._row()
+        return int(core.os_code[row]), int(core.dsk_code[row]), int(core.dcc_code[row]), bool(core.cal_en[row])
 
     def set_codes(self, os_code, dsk_code, dcc_code, cal_en):
         for name, value, top in (("os_code", os_code, CODES_OS - 1), ("dsk_code", dsk_code, CODES_DSK - 1),
                                  ("dcc_code", dcc_code, CODES_DCC - 1)):
             if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 <= value <= top:
                 raise ValueError(f"{name} {value!r} is outside 0 to {top}")
-        core = self._core
-        core.os_code[0] = os_code
-        core.dsk_code[0] = dsk_code
-        core.dcc_code[0] = dcc_code
-        if bool(cal_en) != bool(core.cal_en[0]):
-            core.cal_en[0] = bool(cal_en)
-            goal = core.rest_target(core.state)[0]
-            if np.isfinite(core.pending_time[0]):
-                core.pending_target[0] = goal
+        core, row = self._row()
+        core.os_code[row] = os_code
+        core.dsk_code[row] = dsk_code
+        core.dcc_code[row] = dcc_code
+        if bool(cal_en) != bool(core.cal_en[row]):
+            core.cal_en[row] = bool(cal_en)
+            goal = core.rest_target(core.state)[row]
+            if np.isfinite(core.pending_time[row]):
+                core.pending_target[row] = goal
             else:
-                core.target[0] = goal
+                core.target[row] = goal
 
     def transfer(self, tx_bits):
         bits = np.asarray(tx_bits)
-        if bits.ndim != 1 or (bits.size and not np.isin(bits, (0, 1)).all()):
+        if bits.ndim != 1 or (bits.size and not (bits.dtype.kind in "biu" and 0 <= bits.min() and bits.max() <= 1)):
             raise ValueError("tx_bits must be a sequence of 0 and 1")
         received = self._core.run(bits.astype(np.int8))[0]
         if not self._link.clock_alive:
@@ -505,7 +643,8 @@ class Lane:
     def clock_delay_ps(self, dsk_code):
         if isinstance(dsk_code, bool) or not isinstance(dsk_code, (int, np.integer)) or not 0 <= dsk_code < CODES_DSK:
             raise ValueError(f"dsk_code {dsk_code!r} is outside 0 to {CODES_DSK - 1}")
-        return self._core.clock_delay_ps(0, int(dsk_code))
+        core, row = self._row()
+        return core.clock_delay_ps(row, int(dsk_code))
 
 
 class Link:
@@ -518,6 +657,7 @@ class Link:
         self.seed = int(seed)
         self.tables = Tables(params)
         self.clock_alive = True
+        self._joined = None
         self.lanes = []
         for index in range(lanes):
             draw = np.random.default_rng([self.seed, index, 7])
@@ -530,3 +670,26 @@ class Link:
                 skew = draw.uniform(-SKEW_PS, SKEW_PS)
                 duty = draw.normal(0, params.duty_sigma_ps)
             self.lanes.append(Lane(self, index, float(offset), float(skew), float(duty), float(phase)))
+
+    def transfer(self, tx_bits):
+        """Every lane at once, one row of bits a lane: the same bits as lane by lane, in one pass."""
+        rows = np.asarray(tx_bits)
+        if rows.ndim != 2 or rows.shape[0] != len(self.lanes):
+            raise ValueError(f"tx_bits must hold one row for each of the {len(self.lanes)} lanes")
+        if rows.size and not (rows.dtype.kind in "biu" and 0 <= rows.min() and rows.max() <= 1):
+            raise ValueError("tx_bits must be 0 and 1")
+        if self._joined is None:
+            self._joined = Lanes.stack([lane._own for lane in self.lanes])
+        if self._joined is None:
+            received = np.stack([lane.transfer(row) for lane, row in zip(self.lanes, rows)])
+        else:
+            received = self._joined.run(rows.astype(np.int8))
+        if not self.clock_alive:
+            return np.zeros((len(self.lanes), 0), dtype=np.uint8)
+        return received
+
+    def _split(self):
+        # The lanes stay in one core between whole-link transfers and go back to their own on a lane call.
+        if self._joined is not None:
+            self._joined.unstack([lane._own for lane in self.lanes])
+            self._joined = None

@@ -169,20 +169,22 @@ module coupler_link (
     else                      rx_prbs_state <= rx_prbs_next[22:16];
 
   // CODES PER UI OF THE SWEEP
-  // A lane that saw a single data edge borrows the UI from the first lane
-  // of the same sweep that saw two.
+  // A lane without a whole UI of its own borrows one from the first lane of
+  // the same sweep that has it.
   logic [6:0]          lane_cpu2 [LANES];
-  logic [LANES-1:0]    lane_cpu_valid;
+  logic [LANES-1:0]    lane_cpu_valid, lane_cpu_exact;
   logic [6:0]          link_cpu2;
-  logic                link_cpu_valid;
+  logic                link_cpu_valid, link_cpu_exact;
 
   always_comb begin
     link_cpu2      = '0;
     link_cpu_valid = 1'b0;
+    link_cpu_exact = 1'b0;
     for (int lane = LANES - 1; lane >= 0; lane--)
-      if (lane_cpu_valid[lane] && !cal_failed[lane]) begin
+      if (lane_cpu_valid[lane] && !cal_failed[lane] && !(link_cpu_exact && !lane_cpu_exact[lane])) begin
         link_cpu2      = lane_cpu2[lane];
         link_cpu_valid = 1'b1;
+        link_cpu_exact = lane_cpu_exact[lane];
       end
   end
 
@@ -201,12 +203,14 @@ module coupler_link (
       .ofs_sample(ofs_sample), .ofs_zero(ofs_zero), .ofs_load(ofs_load),
       .dsk_clear(dsk_clear), .sweep_on(sweep_on), .sweep_code(sweep_code),
       .dsk_sample(dsk_sample), .dsk_finish(dsk_finish),
-      .link_cpu2(link_cpu2), .link_cpu_valid(link_cpu_valid), .dcc_gain(dcc_gain),
+      .link_cpu2(link_cpu2), .link_cpu_valid(link_cpu_valid), .link_cpu_exact(link_cpu_exact),
+      .dcc_gain(dcc_gain),
       .override(override), .override_os(override_os[6*lane +: 6]),
       .override_dsk(override_dsk[6*lane +: 6]), .override_dcc(override_dcc[4*lane +: 4]),
       .os_code(os_codes[6*lane +: 6]), .dsk_bin(dsk_bin[6*lane +: 6]),
       .dcc_code(dcc_code[4*lane +: 4]), .cal_fail(cal_fail[lane]), .dsk_fail(dsk_fail[lane]),
-      .at_target(at_target[lane]), .cpu2(lane_cpu2[lane]), .cpu_valid(lane_cpu_valid[lane])
+      .at_target(at_target[lane]), .cpu2(lane_cpu2[lane]), .cpu_valid(lane_cpu_valid[lane]),
+      .cpu_exact(lane_cpu_exact[lane])
     );
 
     lane_receive receive (

@@ -24,6 +24,7 @@ module lane_train (
   input  logic              dsk_finish,
   input  logic [6:0]        link_cpu2,
   input  logic              link_cpu_valid,
+  input  logic              link_cpu_exact,
   input  logic signed [7:0] dcc_gain,      // duty codes per deskew code, times 16
 
   // register override
@@ -39,7 +40,8 @@ module lane_train (
   output logic              dsk_fail,
   output logic              at_target,
   output logic [6:0]        cpu2,
-  output logic              cpu_valid
+  output logic              cpu_valid,
+  output logic              cpu_exact
 );
 
   localparam logic [3:0] DCC_MID = 4'd8;
@@ -121,8 +123,13 @@ module lane_train (
   logic       even_stable, odd_stable;
   logic [6:0] even_cpu2, odd_cpu2;
   logic       even_cpu_valid, odd_cpu_valid;
+  logic       even_cpu_exact, odd_cpu_exact;
+  logic       even_inner, odd_inner;
+  logic [6:0] ui_cpu2;
+  logic       ui_valid, ui_exact;
   logic [8:0] even_centre4, odd_centre4;
   logic       even_centre_valid, odd_centre_valid;
+  logic       even_centre_whole, odd_centre_whole;
 
   assign even_stable = sample_ok && ((last_word & 16'h5555) == 16'h0000 || (last_word & 16'h5555) == 16'h5555);
   assign odd_stable  = sample_ok && ((last_word & 16'haaaa) == 16'h0000 || (last_word & 16'haaaa) == 16'haaaa);
@@ -130,21 +137,53 @@ module lane_train (
   window_tracker even_windows (
     .clk(clk), .rst_n(rst_n), .clear(dsk_clear), .sample(dsk_sample), .code(sweep_code),
     .stable(even_stable), .value(last_word[0]),
-    .link_cpu2(link_cpu2), .link_cpu_valid(link_cpu_valid),
-    .cpu2(even_cpu2), .cpu_valid(even_cpu_valid),
-    .centre4(even_centre4), .centre_valid(even_centre_valid)
+    .ui_cpu2(ui_cpu2), .ui_valid(ui_valid),
+    .cpu2(even_cpu2), .cpu_valid(even_cpu_valid), .cpu_exact(even_cpu_exact), .inner_value(even_inner),
+    .centre4(even_centre4), .centre_valid(even_centre_valid),
+    .centre_whole(even_centre_whole)
   );
 
   window_tracker odd_windows (
     .clk(clk), .rst_n(rst_n), .clear(dsk_clear), .sample(dsk_sample), .code(sweep_code),
     .stable(odd_stable), .value(last_word[1]),
-    .link_cpu2(link_cpu2), .link_cpu_valid(link_cpu_valid),
-    .cpu2(odd_cpu2), .cpu_valid(odd_cpu_valid),
-    .centre4(odd_centre4), .centre_valid(odd_centre_valid)
+    .ui_cpu2(ui_cpu2), .ui_valid(ui_valid),
+    .cpu2(odd_cpu2), .cpu_valid(odd_cpu_valid), .cpu_exact(odd_cpu_exact), .inner_value(odd_inner),
+    .centre4(odd_centre4), .centre_valid(odd_centre_valid),
+    .centre_whole(odd_centre_whole)
   );
 
-  assign cpu_valid = even_cpu_valid | odd_cpu_valid;
-  assign cpu2      = even_cpu_valid ? even_cpu2 : odd_cpu2;
+  // CODES PER UI
+  // One interval between a rising and a falling edge is off by the latch's
+  // pulse-width distortion. An interval of each direction, one from each
+  // sampler, adds up to two UI, as do three edges of one sampler. Failing
+  // both, the lane borrows a whole estimate from another lane of the sweep.
+  always_comb begin
+    cpu_valid = 1'b1;
+    cpu_exact = 1'b1;
+    if (even_cpu_exact)
+      cpu2 = even_cpu2;
+    else if (odd_cpu_exact)
+      cpu2 = odd_cpu2;
+    else if (even_cpu_valid && odd_cpu_valid && even_inner != odd_inner)
+      cpu2 = 7'((int'(even_cpu2) + int'(odd_cpu2) + 1) >> 1);
+    else begin
+      cpu_exact = 1'b0;
+      cpu2      = even_cpu_valid ? even_cpu2 : odd_cpu2;
+      cpu_valid = even_cpu_valid | odd_cpu_valid;
+    end
+  end
+
+  always_comb begin
+    if (cpu_exact || !link_cpu_valid || (cpu_valid && !link_cpu_exact)) begin
+      ui_cpu2  = cpu2;
+      ui_valid = cpu_valid;
+      ui_exact = cpu_exact;
+    end else begin
+      ui_cpu2  = link_cpu2;
+      ui_valid = 1'b1;
+      ui_exact = link_cpu_exact;
+    end
+  end
 
   // EYE CENTRE AND DUTY TRIM
   // The trim compares the centres of the even and odd windows, each bounded
@@ -156,16 +195,19 @@ module lane_train (
   always_comb begin
     int delta4, ui4, trim, centre;
 
-    ui4 = cpu_valid ? 2 * int'(cpu2) : 2 * int'(link_cpu2);
+    ui4 = 2 * int'(ui_cpu2);
     delta4 = int'(odd_centre4) - int'(even_centre4);
-    if (cpu_valid || link_cpu_valid)
+    if (ui_valid)
       for (int pass = 0; pass < 2; pass++) begin
         if (2 * delta4 > ui4) delta4 = delta4 - ui4;
         if (2 * delta4 <= -ui4) delta4 = delta4 + ui4;
       end
     trim = (delta4 * int'(dcc_gain) + 32) >>> 6;
     trim = trim + int'(DCC_MID);
-    if (!even_centre_valid || !odd_centre_valid) trim = int'(DCC_MID);
+    // A centre taken from the visible part of a cut window says nothing
+    // about the duty error, and a UI from a single interval is off by the
+    // pulse-width distortion, so the trim then stays at its middle code.
+    if (!even_centre_whole || !odd_centre_whole || !ui_exact) trim = int'(DCC_MID);
     if (trim < 0) trim = 0;
     if (trim > 15) trim = 15;
     duty_code = 4'(trim);

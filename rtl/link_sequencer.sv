@@ -169,10 +169,14 @@ module link_sequencer #(
     ofs_load   = (state == ST_OFFSET) && cycles >= 11'(OFS_STEPS_END + OFS_ZERO);
   end
 
-  // The latch feedback closes when OFFSET ends. The first training edge
-  // follows the sideband latency of 16 cycles, well beyond the 5 ns that
-  // the state bias needs to settle.
-  assign cal_en = (state == ST_CLOCK) || (state == ST_OFFSET);
+  // The latch feedback closes at code 0, one cycle before the trimmed code
+  // loads. Loaded with the feedback open, the trimmed code leaves the far
+  // threshold only H/2 from the resting line, and input noise can flip the
+  // latch up before it closes. Closed first, the bias pulls the line toward
+  // -R, well clear of every code on the rising path. The first training edge
+  // follows the sideband latency of 16 cycles, beyond the 5 ns that the bias
+  // needs to settle.
+  assign cal_en = (state == ST_CLOCK) || ((state == ST_OFFSET) && !ofs_load);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) cal_failed <= '0;

@@ -7,12 +7,15 @@ module window_tracker (
   input  logic [5:0] code,
   input  logic       stable,        // every bit of this sampler agreed
   input  logic       value,
-  input  logic [6:0] link_cpu2,     // two codes per UI, from any lane of the sweep
-  input  logic       link_cpu_valid,
-  output logic [6:0] cpu2,
+  input  logic [6:0] ui_cpu2,       // two codes per UI, the lane's best estimate
+  input  logic       ui_valid,
+  output logic [6:0] cpu2,          // from this sampler's own edges
   output logic       cpu_valid,
+  output logic       cpu_exact,     // two edges of the same direction seen
+  output logic       inner_value,   // level between the first two edges
   output logic [8:0] centre4,       // four times the centre code
-  output logic       centre_valid
+  output logic       centre_valid,
+  output logic       centre_whole   // from a whole or folded window
 );
 
   localparam logic [5:0] LAST_CODE = 6'd60;
@@ -26,7 +29,7 @@ module window_tracker (
   logic       first_cut_valid;
   logic [5:0] first_cut_end;
   logic [1:0] edge_count;
-  logic [6:0] edge_first, edge_second;    // twice the edge code
+  logic [6:0] edge_first, edge_second, edge_third;    // twice the edge code
 
   logic       previous_valid, previous_value;
   logic [5:0] previous_end;
@@ -56,6 +59,8 @@ module window_tracker (
       edge_count      <= '0;
       edge_first      <= '0;
       edge_second     <= '0;
+      edge_third      <= '0;
+      inner_value     <= 1'b0;
     end else if (clear) begin
       run_on          <= 1'b0;
       run_value       <= 1'b0;
@@ -73,6 +78,8 @@ module window_tracker (
       edge_count      <= '0;
       edge_first      <= '0;
       edge_second     <= '0;
+      edge_third      <= '0;
+      inner_value     <= 1'b0;
     end else if (sample) begin
       if (stable && run_on && run_value == value) begin
         run_end <= code;
@@ -97,8 +104,12 @@ module window_tracker (
         if (stable) begin
           if (previous_valid && previous_value != value) begin
             if (edge_count == 2'd0) edge_first <= {1'b0, previous_end} + {1'b0, code};
-            if (edge_count == 2'd1) edge_second <= {1'b0, previous_end} + {1'b0, code};
-            if (edge_count != 2'd2) edge_count <= edge_count + 2'd1;
+            if (edge_count == 2'd1) begin
+              edge_second <= {1'b0, previous_end} + {1'b0, code};
+              inner_value <= previous_value;
+            end
+            if (edge_count == 2'd2) edge_third <= {1'b0, previous_end} + {1'b0, code};
+            if (edge_count != 2'd3) edge_count <= edge_count + 2'd1;
           end
           run_on         <= 1'b1;
           run_value      <= value;
@@ -117,34 +128,46 @@ module window_tracker (
   // with no UI known the wider visible part is centred.
   always_comb begin
     int fold, first_width, last_width, ui4;
-    logic last_cut_valid;
+    logic last_cut_valid, best_wide;
 
-    cpu_valid = (edge_count == 2'd2);
-    cpu2      = edge_second - edge_first;
+    // Rising and falling data edges are not one UI apart when the latch's
+    // rise and fall delays differ, so only edges two apart give a whole UI.
+    cpu_valid = (edge_count >= 2'd2);
+    cpu_exact = (edge_count == 2'd3);
+    cpu2      = cpu_exact ? (edge_third - edge_first) >> 1 : edge_second - edge_first;
 
     last_cut_valid = run_on && !run_open_start && run_end == LAST_CODE;
-    ui4  = cpu_valid ? 2 * int'(cpu2) : 2 * int'(link_cpu2);
+    ui4  = 2 * int'(ui_cpu2);
     fold = 2 * (int'(run_start) + int'(first_cut_end)) - ui4 / 2;
     if (fold < 0) fold = fold + ui4;
     first_width = first_cut_valid ? int'(first_cut_end) + 1 : 0;
     last_width  = last_cut_valid ? int'(LAST_CODE) - int'(run_start) + 1 : 0;
 
+    // A run of a code or two inside a noisy transition is bounded on both
+    // sides but is no eye, so a whole window needs a quarter UI.
+    best_wide = best_valid && (ui_valid ? 8 * (int'(best_end) - int'(best_start) + 1) >= int'(ui_cpu2)
+                                        : int'(best_end) - int'(best_start) >= 3);
+
     centre_valid = 1'b1;
-    if (best_valid)
+    centre_whole = 1'b1;
+    if (best_wide)
       centre4 = 9'(2 * (int'(best_start) + int'(best_end)));
-    else if (first_cut_valid && last_cut_valid && (cpu_valid || link_cpu_valid)
+    else if (first_cut_valid && last_cut_valid && ui_valid
              && 2 * int'(run_start) - ui4 / 2 <= 2 * int'(first_cut_end) + 2
              && fold <= 4 * int'(LAST_CODE))
       centre4 = 9'(fold);
-    else if (first_width > 0 && first_width >= last_width)
-      centre4 = 9'(2 * int'(first_cut_end));
-    else if (last_width > 0)
-      centre4 = 9'(2 * (int'(run_start) + int'(LAST_CODE)));
-    else if (run_on && run_open_start)
-      centre4 = 9'(2 * (int'(run_start) + int'(run_end)));
     else begin
-      centre4      = '0;
-      centre_valid = 1'b0;
+      centre_whole = 1'b0;
+      if (first_width > 0 && first_width >= last_width)
+        centre4 = 9'(2 * int'(first_cut_end));
+      else if (last_width > 0)
+        centre4 = 9'(2 * (int'(run_start) + int'(LAST_CODE)));
+      else if (run_on && run_open_start)
+        centre4 = 9'(2 * (int'(run_start) + int'(run_end)));
+      else begin
+        centre4      = '0;
+        centre_valid = 1'b0;
+      end
     end
   end
 

@@ -6,7 +6,7 @@ import pytest
 
 import model
 from model import eye as eye_module
-from model.link import GRID, UI_PS, Lanes
+from model.link import GRID, UI_PS, Lanes, mirrored_tails
 
 DT = UI_PS / GRID
 
@@ -98,6 +98,36 @@ def test_pulse_width_distortion_moves_rising_edges_early():
     assert fall == pytest.approx(4.0, abs=0.5)
 
 
+def test_tails_mirror_after_the_edge_and_keep_the_edge_shape():
+    age = np.arange(8 * GRID)
+    rise = 60.0 * shape(age * DT) + 2.0
+    fall = -50.0 * shape(age * DT)
+    mirrored_rise, mirrored_fall = mirrored_tails(rise, fall)
+    late = age >= 3 * GRID
+    assert np.allclose(mirrored_rise[late], -mirrored_fall[late])
+    assert mirrored_rise[-1] == pytest.approx(56.0)
+    assert mirrored_fall[-1] == pytest.approx(-56.0)
+    assert np.allclose(mirrored_rise[:2 * GRID], rise[:2 * GRID])
+    assert np.allclose(mirrored_fall[:2 * GRID], fall[:2 * GRID])
+    swapped_fall, swapped_rise = mirrored_tails(fall, rise)
+    assert np.allclose(swapped_rise, mirrored_rise) and np.allclose(swapped_fall, mirrored_fall)
+
+
+def test_long_1010_run_stays_centred_with_unequal_tails():
+    age = np.arange(8 * GRID) * DT
+    tail = np.exp(-age / 400.0)
+    chosen = params(step_rise_mv=(60.0 * shape(age) * tail).tolist(),
+                    step_fall_mv=(-63.0 * shape(age) * tail).tolist(),
+                    tau_ps=900.0, rest_high_mv=20.0, rest_low_mv=20.0)
+    core = Lanes(model.Link(chosen, lanes=1).tables, 1, [0], [0.0], [0.0], [0.0], [0.0])
+    core.keep_line = True
+    core.noise_on = False
+    core.run(np.array([0] * 16 + [1, 0] * 400))
+    line = np.concatenate(core.line_trace, axis=1)[0].reshape(-1, GRID)
+    # Left in the tails, the 5% imbalance walks the line to about -20 mV.
+    assert abs(line[-200:].mean()) < 5.0
+
+
 # BATHTUB
 
 def test_gaussian_edges_give_the_formula_width():
@@ -184,6 +214,39 @@ def test_byte_calls_give_the_same_bits_as_one_call():
     assert one.dtype == np.uint8 and one.size == bits.size
     assert np.array_equal(one, many)
     assert np.any(one[100:] != one[99:-1])
+
+
+def test_whole_link_calls_give_the_same_bits_as_lane_calls():
+    chosen = params(noise_mv=0.5, rest_high_mv=20.0, rest_low_mv=20.0)
+    together = model.Link(chosen, seed=4, lanes=3)
+    apart = model.Link(chosen, seed=4, lanes=3)
+    bits = np.stack([model.prbs7(800, 17 * lane) for lane in range(3)])
+    for link in (together, apart):
+        for lane in link.lanes:
+            lane.set_codes(32, 10 + 5 * lane.index, 8, False)
+    joined = np.concatenate([together.transfer(bits[:, k:k + 8]) for k in range(0, 800, 8)], axis=1)
+    for lane in range(3):
+        assert np.array_equal(joined[lane], apart.lanes[lane].transfer(bits[lane]))
+    assert together.lanes[1].codes == (32, 15, 8, False)
+    assert np.array_equal(together.lanes[2].transfer(bits[2, :40]), apart.lanes[2].transfer(bits[2, :40]))
+
+
+def test_whole_link_call_with_a_missing_row_or_bad_bits_fails():
+    link = model.Link(params(), lanes=2)
+    with pytest.raises(ValueError):
+        link.transfer(np.zeros((1, 8), dtype=np.uint8))
+    with pytest.raises(ValueError):
+        link.transfer(np.full((2, 8), 2, dtype=np.uint8))
+
+
+def test_placed_skew_moves_the_clock_and_is_refused_once_running():
+    link = model.Link(params(), seed=2, lanes=2)
+    before = link.lanes[1].clock_delay_ps(10)
+    link.lanes[1].skew_ps = link.lanes[1].skew_ps + 7.0
+    assert link.lanes[1].clock_delay_ps(10) == pytest.approx(before + 7.0)
+    link.lanes[1].transfer([0, 1] * 8)
+    with pytest.raises(ValueError):
+        link.lanes[1].skew_ps = 0.0
 
 
 def test_same_seed_same_lanes_other_seed_other_lanes():

@@ -20,17 +20,11 @@ CONTROL_OVERRIDE = 0x4
 # HELPERS
 
 def set_skew(link, lane, skew_ps):
-    target = link.lanes[lane]
-    target._skew = skew_ps
-    if hasattr(target, "_core"):
-        target._core.skew[0] = skew_ps
+    link.lanes[lane].skew_ps = skew_ps
 
 
 def set_offset(link, lane, offset_mv):
-    target = link.lanes[lane]
-    target._offset = offset_mv
-    if hasattr(target, "_core"):
-        target._core.offset[0] = offset_mv
+    link.lanes[lane].offset_mv = offset_mv
 
 
 async def wake(dut, corner, seed, params=None, adjust=None, **bench_options):

@@ -14,10 +14,6 @@ UI_PS = 62.5
 CORE_PS = 1000
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
 
-# The model is called once every four byte cycles a lane, which adds 1.5 ns
-# to the path from the transmit byte to the receive byte, about what the
-# serialiser and demultiplexer pipelines take. Codes change between calls.
-BATCH = 4
 STATES = ("IDLE", "CLOCK", "OFFSET", "DESKEW", "ALIGN", "CHECK", "ACTIVE", "FAIL")
 MARKER = 0xFF00
 
@@ -88,13 +84,13 @@ class Bench:
         self.codes = [None] * LANES
         self.seen = [None] * LANES
         self.delays = [0] * LANES
-        self.pending = [deque() for _ in range(LANES)]
-        self.sent = [[] for _ in range(LANES)]
+        # The divider's start phase slips the byte boundary by two bits an 8 GHz cycle.
+        self.pending_bits = [0] * LANES
+        self.pending_count = [2 * phase for phase in self.phases]
+        self.last_buses = None
+        self.capturing = False
         self.received = [[] for _ in range(LANES)]
         self.late = [deque([0] * extra) for extra in self.extra_bytes]
-        for lane in range(LANES):
-            # the divider's start phase slips the byte boundary by two bits an 8 GHz cycle
-            self.pending[lane].extend([None] * (2 * self.phases[lane]))
         self.flip_lane = None
         self.flip_cycles = 0
         self.running = True
@@ -104,6 +100,7 @@ class Bench:
         self.cal_en_fall_time = None
         self.first_rise_time = [None] * LANES
         self.last_cal_bits = [None] * LANES
+        self.quiet_bits = [[] for _ in range(LANES)]
         self.step_errors = []
         self.os_history = [[] for _ in range(LANES)]
         self.trace = []
@@ -164,51 +161,56 @@ class Bench:
             self.last_cal = cal_bus
 
             delays_moved = False
-            out = 0
-            batch_done = self.cycle % BATCH == 0
-            for lane in range(LANES):
-                gray = (dsk_bus >> (6 * lane)) & 0x3F
-                codes = ((os_bus >> (6 * lane)) & 0x3F, from_gray(gray), (dcc_bus >> (4 * lane)) & 0xF,
-                         bool((cal_bus >> lane) & 1))
-                byte = (tx >> (8 * lane)) & 0xFF
-                if self.cal_en_fall_time is not None and self.first_rise_time[lane] is None and byte:
-                    self.first_rise_time[lane] = time_ps
-                sent = self.sent[lane]
-                sent.extend((byte >> k) & 1 for k in range(8))
-
-                seen = self.seen[lane]
-                if codes != seen:
-                    self.check_step(lane, seen, codes, gray)
-                    if seen is None or codes[0] != seen[0]:
-                        self.os_history[lane].append((time_ps, codes[0], codes[3]))
-                    self.seen[lane] = codes
-
-                if batch_done:
-                    previous = self.codes[lane]
-                    if codes != previous:
+            buses = (os_bus, dsk_bus, dcc_bus, cal_bus)
+            if buses != self.last_buses:
+                self.last_buses = buses
+                for lane in range(LANES):
+                    gray = (dsk_bus >> (6 * lane)) & 0x3F
+                    codes = ((os_bus >> (6 * lane)) & 0x3F, from_gray(gray), (dcc_bus >> (4 * lane)) & 0xF,
+                             bool((cal_bus >> lane) & 1))
+                    seen = self.seen[lane]
+                    if codes != seen:
+                        self.check_step(lane, seen, codes, gray)
+                        if seen is None or codes[0] != seen[0]:
+                            self.os_history[lane].append((time_ps, codes[0], codes[3]))
+                        self.seen[lane] = codes
                         self.link.lanes[lane].set_codes(*codes)
-                        if previous is None or codes[1] != previous[1]:
+                        if seen is None or codes[1] != seen[1]:
                             delays_moved = True
                         self.codes[lane] = codes
-                    if self.link.clock_alive:
-                        received = self.link.lanes[lane].transfer(sent)
-                        if codes[3]:
-                            self.last_cal_bits[lane] = received
-                        self.pending[lane].extend(int(bit) for bit in received)
-                        if self.first_rise_time[lane] is not None and len(self.received[lane]) < 64:
-                            self.received[lane].extend(int(bit) for bit in received)
-                    sent.clear()
 
-                queue = self.pending[lane]
+            bytes_sent = np.frombuffer(tx.to_bytes(LANES, "little"), dtype=np.uint8)
+            rows = np.unpackbits(bytes_sent, bitorder="little").reshape(LANES, 8)
+            waiting = self.cal_en_fall_time is not None and None in self.first_rise_time
+            if waiting:
+                for lane in np.nonzero(bytes_sent)[0].tolist():
+                    if self.first_rise_time[lane] is None:
+                        self.first_rise_time[lane] = time_ps
+
+            # Every lane moves one byte a cycle, so the model adds no latency of its own.
+            if self.link.clock_alive:
+                received = self.link.transfer(rows)
+                packed = np.packbits(received, axis=1, bitorder="little")[:, 0].tolist()
+                for lane in range(LANES):
+                    self.pending_bits[lane] |= packed[lane] << self.pending_count[lane]
+                    self.pending_count[lane] += 8
+                if cal_bus or waiting or self.capturing:
+                    self.keep_bits(received)
+
+            out = 0
+            for lane in range(LANES):
                 value = 0
-                if len(queue) >= 8:
-                    sample = [queue.popleft() for _ in range(8)]
-                    value = sum((bit or 0) << k for k, bit in enumerate(sample))
+                if self.pending_count[lane] >= 8:
+                    value = self.pending_bits[lane] & 0xFF
+                    self.pending_bits[lane] >>= 8
+                    self.pending_count[lane] -= 8
                 if lane == self.flip_lane and self.flip_cycles > 0:
                     value ^= 0x10
-                late = self.late[lane]
-                late.append(value)
-                out |= late.popleft() << (8 * lane)
+                if self.extra_bytes[lane]:
+                    late = self.late[lane]
+                    late.append(value)
+                    value = late.popleft()
+                out |= value << (8 * lane)
             if self.flip_cycles > 0:
                 self.flip_cycles -= 1
             dut.model_bytes.value = out
@@ -221,6 +223,19 @@ class Bench:
                 self.trace.append((time_ps / 1000.0, state, os_code, dsk_code, dcc_code, int(cal_en)))
             if self.link_up_time is None and as_int(dut.link_up) == 1:
                 self.link_up_time = time_ps
+
+    def keep_bits(self, received):
+        """Bits of the calibration handover and the first training edges, for the checks."""
+        self.capturing = False
+        for lane in range(LANES):
+            bits = received[lane].tolist()
+            if self.codes[lane][3]:
+                self.last_cal_bits[lane] = bits
+            elif self.cal_en_fall_time is not None and self.first_rise_time[lane] is None:
+                self.quiet_bits[lane].extend(bits)
+            if self.first_rise_time[lane] is not None and len(self.received[lane]) < 64:
+                self.received[lane].extend(bits)
+                self.capturing = True
 
     def check_step(self, lane, previous, codes, gray):
         if previous is None:
@@ -275,18 +290,21 @@ class Bench:
         if self.cal_en_fall_time is None:
             return ["cal_en never fell"]
         for lane in lanes:
-            history = [entry for entry in self.os_history[lane] if entry[0] <= self.cal_en_fall_time]
-            if len(history) < 2:
+            before = [entry for entry in self.os_history[lane] if entry[0] <= self.cal_en_fall_time]
+            after = [entry for entry in self.os_history[lane] if entry[0] > self.cal_en_fall_time]
+            if len(before) < 2:
                 errors.append(f"lane {lane}: no offset codes before cal_en fell")
                 continue
-            (_, zero, _), (_, trimmed, _) = history[-2], history[-1]
+            zero = before[-1][1]
             if zero != 0:
-                errors.append(f"lane {lane}: code {zero} before the trimmed code, not 0")
-            if zero & ~trimmed:
-                errors.append(f"lane {lane}: code {zero} to {trimmed} lowers a bit")
+                errors.append(f"lane {lane}: code {zero} when cal_en fell, not 0")
+            if after and zero & ~after[0][1]:
+                errors.append(f"lane {lane}: code {zero} to {after[0][1]} lowers a bit")
             bits = self.last_cal_bits[lane]
             if bits is None or any(int(bit) for bit in bits):
                 errors.append(f"lane {lane}: latch not at the idle line's 0 when cal_en fell")
+            if any(self.quiet_bits[lane]):
+                errors.append(f"lane {lane}: latch left 0 before the first training edge")
             rise = self.first_rise_time[lane]
             if rise is None or rise - self.cal_en_fall_time < 5000:
                 errors.append(f"lane {lane}: first training edge {rise} ps, cal_en fell at "
