@@ -57,9 +57,12 @@ with no colon, named in the column.
        recovers on 1010 at slow.
      - high
      - OFFSET ends with the transmitter at 0 and the latch preset by code 0.
-       The trimmed code is loaded by rising bits only, ``cal_en`` is released,
-       and the first training edge rises at least 5 ns later. Benches start
-       the latch in the state of the idle line.
+       The trimmed code is loaded by rising bits only, and the first training
+       edge rises at least 5 ns after ``cal_en`` is released. The logic
+       releases ``cal_en`` at code 0 one cycle before the trimmed code loads,
+       because with ``cal_en`` set the far threshold sits only H/2 from the
+       line and noise flipped the latch on the model. Benches start the latch
+       in the state of the idle line.
      - ``lane`` runs the handover in short at every corner (code 0 with
        ``cal_en`` high, the trimmed code by rising bits, ``cal_en``
        released, data 2.3 ns later), and ``pulse`` starts both latches in the

@@ -313,3 +313,60 @@ Offset trial read too early
 Deskew step too short
    At 11 cycles a code every window came out one code late, and 12 was exact
    with no margin, so each code is held for 13 cycles.
+
+Wrong codes per UI in the duty trim
+   Codes per UI were taken from one rising-to-falling interval. The latch's
+   pulse-width distortion (rise delay 43 ps against fall 35 ps at tt, a high
+   time of about 0.85 UI on 1010) made that interval 15% off, and the trim
+   wraps the even-to-odd centre difference by it, which left 10 to 19 ps of
+   duty error. Codes per UI now come from three edges of one sampler, or from
+   one interval of each level on the two samplers.
+
+Noise flipped the latch in the handover
+   The trimmed code was loaded with ``cal_en`` still set, which leaves the far
+   threshold only H/2 from the resting line, and the model's 1.4 mV rms input
+   noise flipped the latch on a few lanes at tt and ff_cold. ``cal_en`` is now
+   released at code 0 one cycle before the trimmed code loads, the reverse of
+   the order that the plan gives.
+
+Short runs taken for windows
+   A run of one or two passing codes inside a noisy transition counted as a
+   whole window and centred the cut-window case on an edge. A whole window
+   must now be at least a quarter UI wide, and the trim is taken only from
+   whole or folded windows.
+
+1010 from the idle line did not flip the latch at ss_cold
+   Training now opens with eight 1100 words. At ss_cold the latch still
+   follows 1010 for only about 30 bits, because its rise delay (60 ps) is
+   much longer than its fall delay (37 ps) at 128 mV of overdrive, so the
+   state bias drags the line negative (open).
+
+Link model
+----------
+
+Line walked away on a long 1010 run
+   The measured rise and fall step tables differed by about 1% in their
+   tails, left over from subtracting the bias, and over a 1010 run this
+   walked the tt line about 30 mV negative until the latch stopped following.
+   The tails are now exact mirror images after 2 UI, because the coupling
+   capacitor passes equal and opposite charge.
+
+Block-iterated bit loop
+   A loop over 128-bit blocks converged about tenfold a pass and needed 8 to
+   13 passes, about 50 us a lane-bit, and dropped a block's first crossing
+   when no switch was pending. A scalar loop for each lane now scans only the
+   points where the line can reach the far threshold.
+
+Noise read as a density
+   ngspice's ``inoise_total`` is already an rms value. Taking its square root
+   and integrating from 1 MHz to 100 GHz gave about 70 mV. It is now read as
+   rms over 10 MHz to 8 GHz (1.4 mV at tt).
+
+Deskew codes swept in steps of four
+   Stepping codes four at a time and changing them late in a hold lost
+   sampling clock pulses and took edges already in flight (125 ps jumps). The
+   characterisation now takes one Gray step a code with four periods a hold.
+
+Threshold ramp too short at ss_cold
+   Code 0 switches near +140 mV at ss_cold, past the end of a ±160 mV ramp.
+   The ramp now spans ±220 mV.
