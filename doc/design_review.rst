@@ -128,16 +128,14 @@ with no colon, named in the column.
      - high
      - The core clock is ``tx_clk2`` divided by two, with a FIFO that carries
        received words from ``rx_clk2`` into it.
-     - The logic bench's ``receive_phases`` case on the model
-       (``review_s1_core_clock`` while it fails).
+     - The logic bench's ``receive_phases`` case on the model.
    * - S2
      - Lanes can train one word apart, so a cycle's user words arrive in
        different cycles while every lane's PRBS check passes.
      - high
      - ALIGN compares the cycles in which lanes find the marker and delays
        early lanes by whole words.
-     - The logic bench's ``word_skew`` case on the model
-       (``review_s2_word_skew`` while it fails).
+     - The logic bench's ``word_skew`` case on the model.
    * - S3
      - After a long run an isolated opposite bit can leave too little margin
        when it returns, and PRBS7 has no run long enough to show it.
@@ -153,9 +151,8 @@ with no colon, named in the column.
      - medium
      - When no whole window is found, training centres the widest visible
        part. A project row holds the 110 ps span.
-     - The logic bench's ``cut_window`` case on the model
-       (``review_s4_window`` while it fails) and ``deskew_span`` on the
-       two-half line.
+     - The logic bench's ``cut_window`` case on the model, and
+       ``deskew_span`` on the two-half line.
 
 Review of the first lane
 ------------------------
@@ -240,7 +237,8 @@ come from the lane's runs and R16 to R20 from that reading.
      - medium
      - DESKEW sets the trim from the centres of the even and odd windows, each
        bounded by a rising and a falling edge.
-     - The logic bench's ``duty_rise_fall`` case on the model.
+     - The logic bench's ``duty_rise_fall`` case on the model, which runs on
+       the ss_hot hand set and fails there (``review_r17_trim``).
    * - R18
      - A 3-bit trim cannot give 3 ps steps at slow and ±10 ps at fast.
      - medium
