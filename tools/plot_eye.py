@@ -13,7 +13,7 @@ import numpy as np  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
-import lane  # noqa: E402
+import lane_deck as lane  # noqa: E402
 import measure  # noqa: E402
 
 UI = lane.UI
