@@ -370,3 +370,30 @@ Deskew codes swept in steps of four
 Threshold ramp too short at ss_cold
    Code 0 switches near +140 mV at ss_cold, past the end of a ±160 mV ramp.
    The ramp now spans ±220 mV.
+
+Aggressor during calibration
+   A running aggressor flipped the model's latch one or two codes early
+   during calibration. The neighbour now holds its level while ``cal_en`` is
+   set, as the transmit side does in OFFSET.
+
+Whole clock path swept for every code
+   Drivers, channel, ``clk_rx`` and the demux took 11 CPU minutes for 13.7 ns
+   of the characterisation. The line and interpolator are now swept from a
+   source, and the front path is one short run at code 0.
+
+Front delay from the wrong edge
+   Taking the first sampling clock edge after any receiver edge gave 75 ps of
+   front delay instead of about 200 ps at tt. The characterisation now follows
+   a rising ``rclk`` edge to the next sampling clock edge.
+
+Crosstalk tail at the fast corners
+   The crosstalk response changed sign about 2.6 ns after the edge, from the
+   victim's own slow settling, so the bias time constant fit failed. The
+   baseline is now extrapolated at its slope, and the time constant is fitted
+   from 0.3 to 1.5 ns.
+
+Ideal trainer of the model
+   The model's own trainer (used only for its eye figures, not the logic)
+   centred on edge medians and left odd samplers near an edge, and on 0.1%
+   quantiles from the probe code failed outright. It now takes two passes,
+   medians then quantiles, and lane 5 at tt still errs on its odd sampler.
