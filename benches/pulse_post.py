@@ -139,7 +139,13 @@ def figures(time, signals, vdd):
             rests.append(-rest if rising[k] else rest)
     result = {"amplitude": amplitude, "overshoot": overshoot, "level": float(np.min(levels)),
               "rest_min": float(np.min(rests)), "rest_max": float(np.max(rests))}
-    result.update(timing(time, drive, signals["v(out)"], vdd, edges))
+
+    # A latch that misses or adds a flip leaves the edge spread unmeasured, and
+    # the line figures still stand, so a weak step fails its own row.
+    try:
+        result.update(timing(time, drive, signals["v(out)"], vdd, edges))
+    except measure.MeasureError as error:
+        result["timing_error"] = str(error)
     return result
 
 
@@ -154,6 +160,9 @@ def main():
     print(f"long_run_level_mv = {result['level'] * 1e3:.2f}")
     print(f"rest_min_mv = {result['rest_min'] * 1e3:.2f}")
     print(f"rest_max_mv = {result['rest_max'] * 1e3:.2f}")
+    if "timing_error" in result:
+        print(f"pulse post: no edge spread, {result['timing_error']}", file=sys.stderr)
+        return
     print(f"ddj_ps = {result['ddj'] * 1e12:.2f}")
     print(f"ddj_rise_ps = {result['rise'] * 1e12:.2f}")
     print(f"ddj_fall_ps = {result['fall'] * 1e12:.2f}")

@@ -148,13 +148,33 @@ def test_an_edge_the_latch_did_not_follow_fails():
     lone = (time > 58 * UI) & (time < 60 * UI)
     out[lone] = VDD
     with pytest.raises(measure.MeasureError):
-        pulse_post.figures(time, signals, VDD)
+        pulse_post.timing(time, signals["v(drv_in)"], out, VDD,
+                          measure.crossings(time, signals["v(drv_in)"], VDD / 2, "both"))
+    result = pulse_post.figures(time, signals, VDD)
+    assert "ddj" not in result and result["timing_error"]
+    assert result["amplitude"] == pytest.approx(0.1, abs=0.005)
 
 
 def test_a_latch_that_lags_too_long_fails():
     time, signals = synthetic(pattern(), 0.1, 0.1, rest=-0.04, out_delay=lambda edge, rising: 4 * UI)
-    with pytest.raises(measure.MeasureError):
-        pulse_post.figures(time, signals, VDD)
+    result = pulse_post.figures(time, signals, VDD)
+    assert "ddj" not in result and "lags" in result["timing_error"]
+
+
+def test_a_dead_latch_prints_the_line_figures_and_no_edge_spread(tmp_path, monkeypatch, capsys):
+    time, signals = synthetic(pattern(), 0.012, 0.012, rest=-0.004)
+    signals["v(out)"][:] = 0.0
+    names = ["v(drv_in)", "v(rxpad)", "v(xlatch.vrc)", "v(out)"]
+    rows = np.column_stack([time] + [signals[name] for name in names])
+    header = " ".join(["time"] + names)
+    np.savetxt(tmp_path / "pulse.txt", rows, header=header, comments="")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    pulse_post.main()
+    printed = capsys.readouterr()
+    assert "amplitude_mv = 12.00" in printed.out or "amplitude_mv = 11.9" in printed.out
+    assert "ddj_ps" not in printed.out
+    assert "no edge spread" in printed.err
 
 
 def test_garbled_waveform_file_fails(tmp_path):
