@@ -256,10 +256,24 @@ Two-half clock path, uneven trim steps
    steps at ss_hot and 1.51 ps at ff_cold.
 
 Two-half clock path, simulation cost (open)
-   The weak cross-coupled inverters at every tap set a time step of about
-   0.9 ps by truncation error, 35 to 41 CPU s a simulated ns. The deskew sweep
-   takes about 29 CPU minutes at ss_hot and the duty bench would take 2 to 3
-   CPU hours a corner for 32 seeds, against 2 and 4 CPU minutes in the plan.
+   The clock decks held a time step of about 0.9 ps (35 to 41 CPU s a
+   simulated ns), which looked like truncation error but came from the
+   ``.tran 1p`` print step, which ngspice never steps past. With 2.5p the step
+   is about 2 ps at tt (21 CPU s a ns) and delays move by 0.6 ps on both halves
+   alike. The deskew sweep still takes 12 to 15 CPU minutes a corner and the
+   duty bench about 38, against 2 and 4 in the plan.
+
+Two-half clock path, gap in the interpolator weight
+   Break-before-make legs left 3/4 of the drive for 1.5 periods at ss_hot on a
+   tap step, so the delay moved by 2 to 5 ps for 3 to 4 periods. Each slot now
+   changes side at one instant, and the mux selects follow three slow stages
+   with 2-fin parity and decode gates. Every code then settles at all five
+   corners.
+
+Two-half clock path, clk_rx at ss_hot (open)
+   ``rclk`` swings only 0.04 to 0.53 V into its spine at ss_hot, and with
+   mismatch drawn in ``clk_rx`` the sampling clock stops, so the duty bench has
+   no seeded figures. ``clk_rx`` needs a redesign for full swing.
 
 Two-half clock path in the lane (open)
    With the two-half ``dly_line`` and ``pi4`` in ``rx_lane`` (Gray-coded tap
