@@ -6,6 +6,9 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+# A print step of 1p would hold ngspice at 1 ps steps.
+STEP = "2.5p"
+
 PERIOD_PS = 125.0
 EDGE_PS = 10.0
 QUIET_PS = 200.0
@@ -29,21 +32,24 @@ Nn y a vss vss nmos_lvt l=20n nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.84e-07 p
 
 Vdd vdd 0 {{vdd}}
 Vclk src 0 pwl({source})
+Vclk_b src_b 0 pwl({source_b})
 Xdrv src din vdd 0 deskew_driver
+Xdrv_b src_b din_b vdd 0 deskew_driver
 Cw_din din 0 {{0.15f*cp_scale*wire_scale}}
+Cw_din_b din_b 0 {{0.15f*cp_scale*wire_scale}}
 
 * CODE
 {code_sources}
 
 * DELAY LINE, INTERPOLATOR AND SAMPLER LOAD
-Xdly din tap0 tap1 tap2 tap3 early late vdd 0 dly_line
-Xpi early late ph0 ph1 dcc0 dcc1 dcc2 clk clk_b vdd 0 pi4
+Xdly din din_b tap0 tap1 tap2 tap3 early early_b late late_b odd vdd 0 dly_line
+Xpi early early_b late late_b odd ph0 ph1 dcc0 dcc1 dcc2 dcc3 clk clk_b vdd 0 pi4
 Xeven 0 clk q_even q_even_b vdd 0 sampler
 Xodd 0 clk_b q_odd q_odd_b vdd 0 sampler
 
 * The operating point of the whole line does not always converge, so the run
 * starts from zero and settles during the quiet time before the first edge.
-.tran 1p {stop}p uic
+.tran {step} {stop}p uic
 .control
 run
 wrdata {wave} v(din) v(clk) v(clk_b)
@@ -54,22 +60,24 @@ echo deskew run complete
 
 
 def code_bits(code):
+    """Port levels of a deskew code in the Gray code that the lane receives, trim at its middle."""
     if not isinstance(code, int) or isinstance(code, bool) or not 0 <= code <= 60:
         raise ValueError(f"deskew code {code!r} is outside 0 to 60")
-    tap, phase = divmod(code, 4)
-    bits = {f"tap{bit}": (tap >> bit) & 1 for bit in range(4)}
-    bits |= {"ph0": phase & 1, "ph1": phase >> 1 & 1}
-    bits |= {"dcc0": 0, "dcc1": 0, "dcc2": 1}
+    word = code ^ (code >> 1)
+    bits = {"ph0": word & 1, "ph1": word >> 1 & 1}
+    bits |= {f"tap{bit}": (word >> (bit + 2)) & 1 for bit in range(4)}
+    bits |= {"dcc0": 0, "dcc1": 0, "dcc2": 0, "dcc3": 1}
     return bits
 
 
-def source_points():
-    """The source idles high (din low), runs CYCLES periods and stops high again."""
-    points = ["0 {vdd}", f"{QUIET_PS}p {{vdd}}"]
+def source_points(inverted=False):
+    """The source idles high (din low), runs CYCLES periods and stops high again; din_b is its complement."""
+    high, low = ("0", "{vdd}") if inverted else ("{vdd}", "0")
+    points = [f"0 {high}", f"{QUIET_PS}p {high}"]
     for cycle in range(CYCLES):
         begin = QUIET_PS + cycle * PERIOD_PS
-        points += [f"{begin + EDGE_PS}p 0", f"{begin + PERIOD_PS / 2}p 0",
-                   f"{begin + PERIOD_PS / 2 + EDGE_PS}p {{vdd}}", f"{begin + PERIOD_PS}p {{vdd}}"]
+        points += [f"{begin + EDGE_PS}p {low}", f"{begin + PERIOD_PS / 2}p {low}",
+                   f"{begin + PERIOD_PS / 2 + EDGE_PS}p {high}", f"{begin + PERIOD_PS}p {high}"]
     return " ".join(points)
 
 
@@ -78,7 +86,8 @@ def deck_text(code, header_path, netlist_path, wave):
     sources = "\n".join(f"V{name} {name} 0 {{{'vdd' if level else '0'}}}" for name, level in bits.items())
     stop = QUIET_PS + CYCLES * PERIOD_PS + TAIL_PS
     return DECK.format(code=code, header=header_path, netlist=netlist_path, source=source_points(),
-                       code_sources=sources, stop=stop, wave=wave)
+                       source_b=source_points(inverted=True),
+                       code_sources=sources, stop=stop, wave=wave, step=STEP)
 
 
 def crossings(times, values, level, rising):

@@ -1,91 +1,230 @@
-.subckt pi4_leg a en en_b y vdd vss
-Mp x a vdd vdd pmos_lvt l=20n nfin=3 asej=2.76e-15 adej=2.76e-15 psej=2.3e-07 pdej=2.3e-07 $ 3 fins: p:n 3:2, Ion 74/59 uA at ss_hot
-Mpe y en_b x vdd pmos_lvt l=20n nfin=3 asej=2.76e-15 adej=2.76e-15 psej=2.3e-07 pdej=2.3e-07 $ 3 fins: weight select, in series with Mp
-Mne y en z vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: weight select, in series with Mn
-Mn z a vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: a quarter of the mix, 59 uA at ss_hot
-.ends pi4_leg
-
 .subckt pi4_inv a y vdd vss
-Mp y a vdd vdd pmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: static code, 5 fins of load
-Mn y a vss vss nmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: static code, 5 fins of load
+Mp y a vdd vdd pmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: static code, at most 8 fins of load
+Mn y a vss vss nmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: static code, at most 8 fins of load
 .ends pi4_inv
 
-.subckt pi4 early late ph0 ph1 dcc0 dcc1 dcc2 clk clk_b vdd vss route_um=15 load_ff=0
+.subckt pi4_inv2 a y vdd vss
+Mp y a vdd vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: leg enables, 8 fins of load
+Mn y a vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: leg enables, 8 fins of load
+.ends pi4_inv2
+
+* y = !(a | b | c)
+.subckt pi4_nor3 a b c y vdd vss
+Mpa x1 a vdd vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: weight decode, 4 fins of load
+Mpb x2 b x1 vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: weight decode, 4 fins of load
+Mpc y c x2 vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: weight decode, 4 fins of load
+Mna y a vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: weight decode, 4 fins of load
+Mnb y b vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: weight decode, 4 fins of load
+Mnc y c vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: weight decode, 4 fins of load
+Cw_x1 x1 vss {0.15f*cp_scale*wire_scale}
+Cw_x2 x2 vss {0.15f*cp_scale*wire_scale}
+.ends pi4_nor3
+
+* y = !(a | b & c)
+.subckt pi4_aoi21 a b c y vdd vss
+Mpa x a vdd vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: weight decode, 4 fins of load
+Mpb y b x vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: weight decode, 4 fins of load
+Mpc y c x vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: weight decode, 4 fins of load
+Mna y a vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: weight decode, 4 fins of load
+Mnb y b xn vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: weight decode, 4 fins of load
+Mnc xn c vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: weight decode, 4 fins of load
+Cw_x x vss {0.15f*cp_scale*wire_scale}
+Cw_xn xn vss {0.15f*cp_scale*wire_scale}
+.ends pi4_aoi21
+
+* y = !(a & (b | c))
+.subckt pi4_oai21 a b c y vdd vss
+Mpa y a vdd vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: weight decode, 4 fins of load
+Mpb x b vdd vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: weight decode, 4 fins of load
+Mpc y c x vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: weight decode, 4 fins of load
+Mna y a xn vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: weight decode, 4 fins of load
+Mnb xn b vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: weight decode, 4 fins of load
+Mnc xn c vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: weight decode, 4 fins of load
+Cw_x x vss {0.15f*cp_scale*wire_scale}
+Cw_xn xn vss {0.15f*cp_scale*wire_scale}
+.ends pi4_oai21
+
+* y = !(a & b & c)
+.subckt pi4_nand3 a b c y vdd vss
+Mpa y a vdd vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: weight decode, 4 fins of load
+Mpb y b vdd vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: weight decode, 4 fins of load
+Mpc y c vdd vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: weight decode, 4 fins of load
+Mna y a x1 vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: weight decode, 4 fins of load
+Mnb x1 b x2 vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: weight decode, 4 fins of load
+Mnc x2 c vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: weight decode, 4 fins of load
+Cw_x1 x1 vss {0.15f*cp_scale*wire_scale}
+Cw_x2 x2 vss {0.15f*cp_scale*wire_scale}
+.ends pi4_nand3
+
+.subckt pi4_slow a y vdd vss
+Mp y a vdd vdd pmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: slow enable edge, 8 fins of gate load
+Mn y a vss vss nmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: slow enable edge, 8 fins of gate load
+Mcp vdd y vdd vdd pmos_lvt l=20n nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.84e-07 pdej=2.84e-07 $ 4 fins: gate load, about 3 FO4 a stage
+Mcn vss y vss vss nmos_lvt l=20n nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.84e-07 pdej=2.84e-07 $ 4 fins: gate load, about 3 FO4 a stage
+.ends pi4_slow
+
+* y = !(a & b)
+.subckt pi4_nand2 a b y vdd vss
+Mpa y a vdd vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: leg enables, 10 fins of load
+Mpb y b vdd vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: leg enables, 10 fins of load
+Mna y a x1 vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: leg enables, 10 fins of load
+Mnb x1 b vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: leg enables, 10 fins of load
+Cw_x1 x1 vss {0.15f*cp_scale*wire_scale}
+.ends pi4_nand2
+
+.subckt pi4_trim t en en_b vdd vss
+Mg t en x vss nmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: switch, one trim unit
+Mh t en_b x vdd pmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: switch, one trim unit
+Mk vss x vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: gate load, 2.7 ps a code at ss_hot
+Mq vdd x vdd vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: gate load, 2.7 ps a code at ss_hot
+Cw_x x vss {0.15f*cp_scale*wire_scale}
+.ends pi4_trim
+
+
+.subckt pi4_leg a en en_b y vdd vss
+Mp x a vdd vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: a quarter of the mix, edge over two taps at ss_hot
+Mpe y en_b x vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: weight select, in series with Mp
+Mne y en z vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: weight select, in series with Mn
+Mn z a vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: a quarter of the mix, edge over two taps at ss_hot
+Cw_x x vss {0.15f*cp_scale*wire_scale}
+Cw_z z vss {0.15f*cp_scale*wire_scale}
+.ends pi4_leg
+
+.subckt pi4 early early_b late late_b odd ph0 ph1 dcc0 dcc1 dcc2 dcc3 clk clk_b vdd vss route_um=15 load_ff=0
 * WEIGHT DECODE
+* ph1 ph0 is the Gray code of the phase, reflected on odd taps, so the weight on late is
+* that phase plus one on odd taps. s0 to s3 give the weight as a thermometer code.
 Xph0 ph0 ph0_b vdd vss pi4_inv
-Xph1 ph1 ph1_b vdd vss pi4_inv
-Mo1p1 x_o1 ph0 vdd vdd pmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: static decode, 7 fins of load
-Mo1p2 any_b ph1 x_o1 vdd pmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: static decode, 7 fins of load
-Mo1n1 any_b ph0 vss vss nmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: static decode, 7 fins of load
-Mo1n2 any_b ph1 vss vss nmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: static decode, 7 fins of load
-Xany any_b any vdd vss pi4_inv
-Ma1p1 both_b ph0 vdd vdd pmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: static decode, 7 fins of load
-Ma1p2 both_b ph1 vdd vdd pmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: static decode, 7 fins of load
-Ma1n1 both_b ph0 x_a1 vss nmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: static decode, 7 fins of load
-Ma1n2 x_a1 ph1 vss vss nmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: static decode, 7 fins of load
-Xboth both_b both vdd vss pi4_inv
-Xdc0 dcc0 dcc0_b vdd vss pi4_inv
-Xdc1 dcc1 dcc1_b vdd vss pi4_inv
-Xdc2 dcc2 dcc2_b vdd vss pi4_inv
+Xs0 ph1 ph0 odd s0_b vdd vss pi4_nor3
+Xs1 ph1 ph0 odd s1_b vdd vss pi4_aoi21
+Xs2 ph1 ph0_b odd s2_b vdd vss pi4_oai21
+Xs3 ph1 ph0_b odd s3_b vdd vss pi4_nand3
+Xsi0 s0_b s0 vdd vss pi4_inv2
+Xsi1 s1_b s1 vdd vss pi4_inv2
+Xsi2 s2_b s2 vdd vss pi4_inv2
+Xsi3 s3_b s3 vdd vss pi4_inv2
 Cw_ph0_b ph0_b vss {0.15f*cp_scale*wire_scale}
-Cw_ph1_b ph1_b vss {0.15f*cp_scale*wire_scale}
-Cw_any_b any_b vss {0.15f*cp_scale*wire_scale}
-Cw_any any vss {0.15f*cp_scale*wire_scale}
-Cw_both_b both_b vss {0.15f*cp_scale*wire_scale}
-Cw_both both vss {0.15f*cp_scale*wire_scale}
-Cw_dcc0_b dcc0_b vss {0.15f*cp_scale*wire_scale}
-Cw_dcc1_b dcc1_b vss {0.15f*cp_scale*wire_scale}
-Cw_dcc2_b dcc2_b vss {0.15f*cp_scale*wire_scale}
+Cw_s0 s0 vss {0.15f*cp_scale*wire_scale}
+Cw_s1 s1 vss {0.15f*cp_scale*wire_scale}
+Cw_s2 s2 vss {0.15f*cp_scale*wire_scale}
+Cw_s3 s3 vss {0.15f*cp_scale*wire_scale}
+Cw_s0_b s0_b vss {0.15f*cp_scale*wire_scale}
+Cw_s1_b s1_b vss {0.15f*cp_scale*wire_scale}
+Cw_s2_b s2_b vss {0.15f*cp_scale*wire_scale}
+Cw_s3_b s3_b vss {0.15f*cp_scale*wire_scale}
+
+
+* LEG ENABLES
+* Slot 0 joins late four stages after the code but leaves it at once, and slot 3
+* leaves late just as slowly but joins it at once. A tap-boundary step thus takes the weight
+* off a tap before the dly_line mux moves it and puts weight on only after the mux has moved.
+* Each slot takes early exactly when it leaves late, so the drive never drops on a step.
+Xd0a s0 s0_1 vdd vss pi4_slow
+Xd0b s0_1 s0_2 vdd vss pi4_slow
+Xd0c s0_2 s0_3 vdd vss pi4_slow
+Xd0d s0_3 s0_4 vdd vss pi4_inv
+Xnl0 s0 s0_4 late0_b vdd vss pi4_nand2
+Xil0 late0_b late0 vdd vss pi4_inv2
+Cw_s0_1 s0_1 vss {0.15f*cp_scale*wire_scale}
+Cw_s0_2 s0_2 vss {0.15f*cp_scale*wire_scale}
+Cw_s0_3 s0_3 vss {0.15f*cp_scale*wire_scale}
+Cw_s0_4 s0_4 vss {0.15f*cp_scale*wire_scale}
+Cw_late0 late0 vss {0.15f*cp_scale*wire_scale}
+Cw_late0_b late0_b vss {0.15f*cp_scale*wire_scale}
+Xd3a s3 s3_1 vdd vss pi4_slow
+Xd3b s3_1 s3_2 vdd vss pi4_slow
+Xd3c s3_2 s3_3 vdd vss pi4_slow
+Xnl3 s3_b s3_3 late3 vdd vss pi4_nand2
+Xil3 late3 late3_b vdd vss pi4_inv2
+Cw_s3_1 s3_1 vss {0.15f*cp_scale*wire_scale}
+Cw_s3_2 s3_2 vss {0.15f*cp_scale*wire_scale}
+Cw_s3_3 s3_3 vss {0.15f*cp_scale*wire_scale}
+Cw_late3 late3 vss {0.15f*cp_scale*wire_scale}
+Cw_late3_b late3_b vss {0.15f*cp_scale*wire_scale}
 
 * MIXING LEGS
-* the fourth late leg is never enabled and only balances the load on early and late
-Xe1 early vdd vss mix vdd vss pi4_leg
-Xe2 early both_b both mix vdd vss pi4_leg
-Xe3 early ph1_b ph1 mix vdd vss pi4_leg
-Xe4 early any_b any mix vdd vss pi4_leg
-Xl1 late any any_b mix vdd vss pi4_leg
-Xl2 late ph1 ph1_b mix vdd vss pi4_leg
-Xl3 late both both_b mix vdd vss pi4_leg
-Xl4 late vss vdd mix vdd vss pi4_leg
-Cw_mix mix vss {0.15f*cp_scale*wire_scale}
+Xep0 early late0_b late0 mix_p vdd vss pi4_leg
+Xlp0 late late0 late0_b mix_p vdd vss pi4_leg
+Xep1 early s1_b s1 mix_p vdd vss pi4_leg
+Xlp1 late s1 s1_b mix_p vdd vss pi4_leg
+Xep2 early s2_b s2 mix_p vdd vss pi4_leg
+Xlp2 late s2 s2_b mix_p vdd vss pi4_leg
+Xep3 early late3_b late3 mix_p vdd vss pi4_leg
+Xlp3 late late3 late3_b mix_p vdd vss pi4_leg
+Xen0 early_b late0_b late0 mix_n vdd vss pi4_leg
+Xln0 late_b late0 late0_b mix_n vdd vss pi4_leg
+Xen1 early_b s1_b s1 mix_n vdd vss pi4_leg
+Xln1 late_b s1 s1_b mix_n vdd vss pi4_leg
+Xen2 early_b s2_b s2 mix_n vdd vss pi4_leg
+Xln2 late_b s2 s2_b mix_n vdd vss pi4_leg
+Xen3 early_b late3_b late3 mix_n vdd vss pi4_leg
+Xln3 late_b late3 late3_b mix_n vdd vss pi4_leg
+Mxpp mix_n mix_p vdd vdd pmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: weak cross-coupling of the mix nodes
+Mxpn mix_n mix_p vss vss nmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: weak cross-coupling of the mix nodes
+Mxnp mix_p mix_n vdd vdd pmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: weak cross-coupling of the mix nodes
+Mxnn mix_p mix_n vss vss nmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: weak cross-coupling of the mix nodes
+Cw_mix_p mix_p vss {0.15f*cp_scale*wire_scale}
+Cw_mix_n mix_n vss {0.15f*cp_scale*wire_scale}
 
 * DUTY TRIM
-Mdp duty mix vdd vdd pmos_lvt l=20n nfin=3 asej=2.76e-15 adej=2.76e-15 psej=2.3e-07 pdej=2.3e-07 $ 3 fins: 3 of the 7 p fins on duty at code 4
-Mdn duty mix vss vss nmos_lvt l=20n nfin=3 asej=2.76e-15 adej=2.76e-15 psej=2.3e-07 pdej=2.3e-07 $ 3 fins: 20 fins of splitter and pass gate, fanout 1.4
-* code 4 balances the fixed pull-up unit against dcc2
-Mdpf xpf vss vdd vdd pmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: fixed unit, code 4 gives 4 p and 4 n trim fins
-Mdpfi duty mix xpf vdd pmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: fixed unit, code 4 gives 4 p and 4 n trim fins
-Mtp0 xp0 dcc0 vdd vdd pmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: trim weight 1 of 7
-Mtpi0 duty mix xp0 vdd pmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: trim weight 1 of 7
-Mtni0 duty mix xn0 vss nmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: trim weight 1 of 7
-Mtn0 xn0 dcc0 vss vss nmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: trim weight 1 of 7
-Mtp1 xp1 dcc1 vdd vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: trim weight 2 of 7
-Mtpi1 duty mix xp1 vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: trim weight 2 of 7
-Mtni1 duty mix xn1 vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: trim weight 2 of 7
-Mtn1 xn1 dcc1 vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: trim weight 2 of 7
-Mtp2 xp2 dcc2 vdd vdd pmos_lvt l=20n nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.84e-07 pdej=2.84e-07 $ 4 fins: trim weight 4 of 7
-Mtpi2 duty mix xp2 vdd pmos_lvt l=20n nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.84e-07 pdej=2.84e-07 $ 4 fins: trim weight 4 of 7
-Mtni2 duty mix xn2 vss nmos_lvt l=20n nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.84e-07 pdej=2.84e-07 $ 4 fins: trim weight 4 of 7
-Mtn2 xn2 dcc2 vss vss nmos_lvt l=20n nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.84e-07 pdej=2.84e-07 $ 4 fins: trim weight 4 of 7
-Cw_duty duty vss {0.15f*cp_scale*wire_scale}
-
-* SPLITTER
-Msp pa duty vdd vdd pmos_lvt l=20n nfin=3 asej=2.76e-15 adej=2.76e-15 psej=2.3e-07 pdej=2.3e-07 $ 3 fins: fanout 2.3 onto 14 fins, 10 ps at ss_hot
-Msn pa duty vss vss nmos_lvt l=20n nfin=3 asej=2.76e-15 adej=2.76e-15 psej=2.3e-07 pdej=2.3e-07 $ 3 fins: fanout 2.3 onto 14 fins, 10 ps at ss_hot
-Mgp duty vss na vdd pmos_lvt l=20n nfin=3 asej=2.76e-15 adej=2.76e-15 psej=2.3e-07 pdej=2.3e-07 $ 3 fins: always on, as wide as the splitter inverter
-Mgn duty vdd na vss nmos_lvt l=20n nfin=3 asej=2.76e-15 adej=2.76e-15 psej=2.3e-07 pdej=2.3e-07 $ 3 fins: always on, as wide as the splitter inverter
-Mxap na pa vdd vdd pmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: 1/3 of the splitter, 25 of 74 uA at ss_hot
-Mxan na pa vss vss nmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: 1/3 of the splitter, 30 of 89 uA at ss_hot
-Mxbp pa na vdd vdd pmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: 1/3 of the splitter, 25 of 74 uA at ss_hot
-Mxbn pa na vss vss nmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: 1/3 of the splitter, 30 of 89 uA at ss_hot
-Cw_pa pa vss {0.15f*cp_scale*wire_scale}
-Cw_na na vss {0.15f*cp_scale*wire_scale}
+* The code loads the clk half and its complement loads the clk_b half, so the skew between
+* the halves moves two units a code. Bit i switches 2^i equal units, so the steps stay even.
+Xdc0 dcc0 dcc0_b vdd vss pi4_inv
+Cw_dcc0_b dcc0_b vss {0.15f*cp_scale*wire_scale}
+Xdc1 dcc1 dcc1_b vdd vss pi4_inv
+Cw_dcc1_b dcc1_b vss {0.15f*cp_scale*wire_scale}
+Xdc2 dcc2 dcc2_b vdd vss pi4_inv
+Cw_dcc2_b dcc2_b vss {0.15f*cp_scale*wire_scale}
+Xdc3 dcc3 dcc3_b vdd vss pi4_inv
+Cw_dcc3_b dcc3_b vss {0.15f*cp_scale*wire_scale}
+Mbp t_p mix_p vdd vdd pmos_lvt l=20n nfin=6 asej=5.52e-15 adej=5.52e-15 psej=3.92e-07 pdej=3.92e-07 $ 6 fins: drives the trim load and the driver
+Mbn t_p mix_p vss vss nmos_lvt l=20n nfin=6 asej=5.52e-15 adej=5.52e-15 psej=3.92e-07 pdej=3.92e-07 $ 6 fins: drives the trim load and the driver
+Mcp t_n mix_n vdd vdd pmos_lvt l=20n nfin=6 asej=5.52e-15 adej=5.52e-15 psej=3.92e-07 pdej=3.92e-07 $ 6 fins: drives the trim load and the driver
+Mcn t_n mix_n vss vss nmos_lvt l=20n nfin=6 asej=5.52e-15 adej=5.52e-15 psej=3.92e-07 pdej=3.92e-07 $ 6 fins: drives the trim load and the driver
+Xup0_0 t_p dcc0 dcc0_b vdd vss pi4_trim
+Xup1_0 t_p dcc1 dcc1_b vdd vss pi4_trim
+Xup1_1 t_p dcc1 dcc1_b vdd vss pi4_trim
+Xup2_0 t_p dcc2 dcc2_b vdd vss pi4_trim
+Xup2_1 t_p dcc2 dcc2_b vdd vss pi4_trim
+Xup2_2 t_p dcc2 dcc2_b vdd vss pi4_trim
+Xup2_3 t_p dcc2 dcc2_b vdd vss pi4_trim
+Xup3_0 t_p dcc3 dcc3_b vdd vss pi4_trim
+Xup3_1 t_p dcc3 dcc3_b vdd vss pi4_trim
+Xup3_2 t_p dcc3 dcc3_b vdd vss pi4_trim
+Xup3_3 t_p dcc3 dcc3_b vdd vss pi4_trim
+Xup3_4 t_p dcc3 dcc3_b vdd vss pi4_trim
+Xup3_5 t_p dcc3 dcc3_b vdd vss pi4_trim
+Xup3_6 t_p dcc3 dcc3_b vdd vss pi4_trim
+Xup3_7 t_p dcc3 dcc3_b vdd vss pi4_trim
+Xun0_0 t_n dcc0_b dcc0 vdd vss pi4_trim
+Xun1_0 t_n dcc1_b dcc1 vdd vss pi4_trim
+Xun1_1 t_n dcc1_b dcc1 vdd vss pi4_trim
+Xun2_0 t_n dcc2_b dcc2 vdd vss pi4_trim
+Xun2_1 t_n dcc2_b dcc2 vdd vss pi4_trim
+Xun2_2 t_n dcc2_b dcc2 vdd vss pi4_trim
+Xun2_3 t_n dcc2_b dcc2 vdd vss pi4_trim
+Xun3_0 t_n dcc3_b dcc3 vdd vss pi4_trim
+Xun3_1 t_n dcc3_b dcc3 vdd vss pi4_trim
+Xun3_2 t_n dcc3_b dcc3 vdd vss pi4_trim
+Xun3_3 t_n dcc3_b dcc3 vdd vss pi4_trim
+Xun3_4 t_n dcc3_b dcc3 vdd vss pi4_trim
+Xun3_5 t_n dcc3_b dcc3 vdd vss pi4_trim
+Xun3_6 t_n dcc3_b dcc3 vdd vss pi4_trim
+Xun3_7 t_n dcc3_b dcc3 vdd vss pi4_trim
+Cw_t_p t_p vss {0.15f*cp_scale*wire_scale}
+Cw_t_n t_n vss {0.15f*cp_scale*wire_scale}
 
 * OUTPUT DRIVERS
-Mopp clk pa vdd vdd pmos_lvt l=20n nfin=6 asej=5.52e-15 adej=5.52e-15 psej=3.92e-07 pdej=3.92e-07 $ 6 fins: 4 fF of route and divider, rises in 12 ps at ss_hot
-Mopn clk pa vss vss nmos_lvt l=20n nfin=6 asej=5.52e-15 adej=5.52e-15 psej=3.92e-07 pdej=3.92e-07 $ 6 fins: 4 fF of route and divider, falls in 10 ps at ss_hot
-Monp clk_b na vdd vdd pmos_lvt l=20n nfin=6 asej=5.52e-15 adej=5.52e-15 psej=3.92e-07 pdej=3.92e-07 $ 6 fins: 4 fF of route and divider, rises in 12 ps at ss_hot
-Monn clk_b na vss vss nmos_lvt l=20n nfin=6 asej=5.52e-15 adej=5.52e-15 psej=3.92e-07 pdej=3.92e-07 $ 6 fins: 4 fF of route and divider, falls in 10 ps at ss_hot
+Mup u_p t_p vdd vdd pmos_lvt l=20n nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.84e-07 pdej=2.84e-07 $ 4 fins: taper onto the 10-fin driver
+Mun u_p t_p vss vss nmos_lvt l=20n nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.84e-07 pdej=2.84e-07 $ 4 fins: taper onto the 10-fin driver
+Mvp u_n t_n vdd vdd pmos_lvt l=20n nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.84e-07 pdej=2.84e-07 $ 4 fins: taper onto the 10-fin driver
+Mvn u_n t_n vss vss nmos_lvt l=20n nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.84e-07 pdej=2.84e-07 $ 4 fins: taper onto the 10-fin driver
+Cw_u_p u_p vss {0.15f*cp_scale*wire_scale}
+Cw_u_n u_n vss {0.15f*cp_scale*wire_scale}
+Mop clk u_p vdd vdd pmos_lvt l=20n nfin=10 asej=9.2e-15 adej=9.2e-15 psej=6.08e-07 pdej=6.08e-07 $ 10 fins: route, two samplers and the divider
+Mon clk u_p vss vss nmos_lvt l=20n nfin=10 asej=9.2e-15 adej=9.2e-15 psej=6.08e-07 pdej=6.08e-07 $ 10 fins: route, two samplers and the divider
+Mbop clk_b u_n vdd vdd pmos_lvt l=20n nfin=10 asej=9.2e-15 adej=9.2e-15 psej=6.08e-07 pdej=6.08e-07 $ 10 fins: route, two samplers and the divider
+Mbon clk_b u_n vss vss nmos_lvt l=20n nfin=10 asej=9.2e-15 adej=9.2e-15 psej=6.08e-07 pdej=6.08e-07 $ 10 fins: route, two samplers and the divider
 Cw_clk clk vss {(0.15f+0.2f*route_um+1f*load_ff)*cp_scale*wire_scale}
 Cw_clk_b clk_b vss {(0.15f+0.2f*route_um+1f*load_ff)*cp_scale*wire_scale}
 .ends pi4

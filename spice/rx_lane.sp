@@ -1,12 +1,13 @@
-.subckt rx_lane pad cal_en code0 code1 code2 code3 code4 code5 rclk tap0 tap1 tap2 tap3
-+ ph0 ph1 dcc0 dcc1 dcc2 rst_n q0 q1 q2 q3 q4 q5 q6 q7 sclk clk2 vdd vss
+.subckt rx_lane pad cal_en code0 code1 code2 code3 code4 code5 rclk rclk_b tap0 tap1 tap2 tap3
++ ph0 ph1 dcc0 dcc1 dcc2 dcc3 rst_n q0 q1 q2 q3 q4 q5 q6 q7 sclk clk2 vdd vss
 Xpad pad vss pad
 Xlatch pad cal_en osp osn nrz nrz_b vdd vss rx_latch
 Xdac code0 code1 code2 code3 code4 code5 osp osn vdd vss offset_dac
 
 * DESKEW
-Xdly rclk tap0 tap1 tap2 tap3 early late vdd vss dly_line
-Xpi early late ph0 ph1 dcc0 dcc1 dcc2 sclk sclk_b vdd vss pi4
+* tap3 to tap0 and ph1 ph0 carry the deskew code in Gray code.
+Xdly rclk rclk_b tap0 tap1 tap2 tap3 early early_b late late_b odd vdd vss dly_line
+Xpi early early_b late late_b odd ph0 ph1 dcc0 dcc1 dcc2 dcc3 sclk sclk_b vdd vss pi4
 
 * SAMPLERS AND DEMUX
 Xeven nrz sclk even even_b vdd vss sampler

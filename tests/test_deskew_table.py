@@ -57,10 +57,17 @@ def test_garbled_table_raises(rows):
 # CODE BITS
 
 def test_code_bits():
+    # code 37 is tap 9, phase 1, sent as gray(37) = 0b110111
     bits = deskew.code_bits(37)
-    assert [bits[f"tap{bit}"] for bit in range(4)] == [1, 0, 0, 1]
-    assert (bits["ph0"], bits["ph1"]) == (1, 0)
-    assert (bits["dcc0"], bits["dcc1"], bits["dcc2"]) == (0, 0, 1)
+    assert [bits[f"tap{bit}"] for bit in range(4)] == [1, 0, 1, 1]
+    assert (bits["ph0"], bits["ph1"]) == (1, 1)
+    assert [bits[f"dcc{bit}"] for bit in range(4)] == [0, 0, 0, 1]
+
+
+def test_code_bits_change_one_port_a_step():
+    for code in range(60):
+        before, after = deskew.code_bits(code), deskew.code_bits(code + 1)
+        assert sum(before[port] != after[port] for port in before) == 1
 
 
 @pytest.mark.parametrize("code", [-1, 61, 2.0, True])

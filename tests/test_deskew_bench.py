@@ -1,0 +1,193 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import clock_path as clock  # noqa: E402
+import deskew  # noqa: E402
+
+PS = 1e-12
+PERIOD = 125 * PS
+VDD = 0.7
+
+
+def square(edges_rise, width, stop, step=0.5 * PS):
+    """A clock sampled every step, high for width after each rising edge."""
+    time = np.arange(0, stop, step)
+    values = np.zeros_like(time)
+    for edge in edges_rise:
+        values[(time >= edge) & (time < edge + width)] = VDD
+    return time, values
+
+
+# GRAY CODE
+
+def test_one_port_changes_a_step():
+    for code in range(60):
+        before, after = clock.code_levels(code), clock.code_levels(code + 1)
+        assert sum(before[port] != after[port] for port in clock.CODE_PORTS) == 1
+
+
+def test_known_gray_word():
+    # code 22 is tap 5, phase 2; gray(22) = 0b011101
+    assert clock.code_levels(22) == {"ph0": 1, "ph1": 0, "tap0": 1, "tap1": 1, "tap2": 1, "tap3": 0}
+
+
+def test_late_weight_reverses_on_odd_taps():
+    expected = [phase if tap % 2 == 0 else 4 - phase for tap in range(16) for phase in range(4)][:61]
+    assert [clock.late_weight(code) for code in range(61)] == expected
+
+
+def test_only_the_idle_tap_moves():
+    for code in range(60):
+        taps, weight = clock.selected_taps(code), clock.late_weight(code)
+        after, weight_after = clock.selected_taps(code + 1), clock.late_weight(code + 1)
+        if taps["early"] != after["early"]:
+            assert weight_after == 4 or weight == 4
+        if taps["late"] != after["late"]:
+            assert weight_after == 0 or weight == 0
+        assert abs(weight_after - weight) == 1
+
+
+@pytest.mark.parametrize("code", [-1, 61, 2.0, True, "3"])
+def test_bad_code_fails(code):
+    with pytest.raises(clock.ClockError):
+        clock.code_levels(code)
+
+
+# DELAYS
+
+def test_settled_phase_known_delay():
+    source = np.arange(10) * PERIOD
+    output = source + 37 * PS
+    phase = clock.settled_phase(source, output, (0, 9.5 * PERIOD), PERIOD, 0.5 * PS)
+    assert phase == pytest.approx(37 * PS)
+
+
+def test_long_delay_is_read_modulo_the_period():
+    source = np.arange(10) * PERIOD
+    output = source[:8] + 290 * PS
+    phase = clock.settled_phase(source, output, (0, 10 * PERIOD), PERIOD, 0.5 * PS)
+    assert phase == pytest.approx(40 * PS)
+
+
+def test_unsettled_delay_fails():
+    source = np.arange(10) * PERIOD
+    output = source + np.arange(10) * 2 * PS + 20 * PS
+    with pytest.raises(clock.ClockError, match="moving"):
+        clock.settled_phase(source, output, (0, 9.5 * PERIOD), PERIOD, 0.5 * PS)
+
+
+def test_unwrap_crosses_the_period():
+    phases = [120 * PS, 123 * PS, 1 * PS, 4 * PS]
+    delays = clock.unwrap_delays(phases, PERIOD)
+    assert np.diff(delays) == pytest.approx([3 * PS, 3 * PS, 3 * PS])
+
+
+def test_step_figures_known_table():
+    got = clock.step_figures([10.0, 13.0, 15.5, 19.5])
+    assert got == pytest.approx({"span": 9.5, "max_step": 4.0, "min_step": 2.5})
+
+
+def test_non_monotonic_table_gives_negative_step():
+    assert clock.step_figures([10.0, 13.0, 12.0, 16.0])["min_step"] == pytest.approx(-1.0)
+
+
+@pytest.mark.parametrize("table", [[], [1.0], [1.0, float("nan")], [1.0, "x"]])
+def test_bad_table_fails(table):
+    with pytest.raises((clock.ClockError, ValueError)):
+        clock.step_figures(table)
+
+
+# PULSES
+
+def test_glitch_gives_its_width():
+    time, values = square(np.arange(1, 8) * PERIOD, PERIOD / 2, 9 * PERIOD)
+    values[(time >= 4.7 * PERIOD) & (time < 4.7 * PERIOD + 12 * PS)] = VDD
+    widths = clock.pulse_widths(time, values, VDD, 0.5 * PERIOD)
+    assert widths.min() == pytest.approx(12 * PS, abs=1 * PS)
+
+
+def test_clean_clock_has_half_period_pulses():
+    time, values = square(np.arange(1, 8) * PERIOD, PERIOD / 2, 9 * PERIOD)
+    widths = clock.pulse_widths(time, values, VDD, 0.5 * PERIOD)
+    assert widths.min() == pytest.approx(PERIOD / 2, abs=1 * PS)
+
+
+# DECK
+
+def settings(tmp_path, wire_scale=2.0):
+    header = tmp_path / "header.sp"
+    header.write_text(f".param vdd=0.7\n.param wire_scale={wire_scale}\n")
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text("* cells\n")
+    return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path),
+            "SIGNOFF_VDD": "0.7", "SIGNOFF_WIRE_SCALE": str(wire_scale)}
+
+
+def test_deck_carries_the_wire_scale(tmp_path):
+    found = clock.corner_settings(settings(tmp_path, 2.0))
+    found["loads"] = tmp_path / "loads.sp"
+    text = deskew.deck_text(found)
+    assert "wire_scale 2.0" in text.splitlines()[0]
+    assert "{0.2f*40*cp_scale*wire_scale}" in text
+    assert ".param wire_scale" not in text
+
+
+def test_step_limit_is_left_to_truncation_error(tmp_path):
+    found = clock.corner_settings(settings(tmp_path))
+    found["loads"] = tmp_path / "loads.sp"
+    tran = [line for line in deskew.deck_text(found).splitlines() if line.startswith(".tran")]
+    assert len(tran) == 1 and tran[0].split()[1] == "2.5p"
+
+
+def test_header_that_disagrees_with_the_variable_fails(tmp_path):
+    environment = settings(tmp_path, 2.0)
+    environment["SIGNOFF_WIRE_SCALE"] = "1.0"
+    with pytest.raises(clock.ClockError, match="wire_scale"):
+        clock.corner_settings(environment)
+
+
+def test_missing_variable_fails(tmp_path):
+    environment = settings(tmp_path)
+    del environment["SIGNOFF_NETLIST"]
+    with pytest.raises(clock.ClockError):
+        clock.corner_settings(environment)
+
+
+def test_code_sources_follow_the_sweep():
+    text = clock.step_source("tap0", "tap0", [0, 1, 1, 0], [0.0, 100.0, 200.0, 300.0], 15.0)
+    assert "100.000p {0*vdd} 115.000p {1*vdd}" in text
+    assert "300.000p {1*vdd} 315.000p {0*vdd}" in text
+    assert "200.000p" not in text
+
+
+def test_slow_steps_are_read_later():
+    starts = deskew.change_times_ps()
+    within, boundary = starts[3] - starts[2], starts[6] - starts[5]  # codes 2 and 5
+    assert boundary - within == pytest.approx(deskew.clock.PERIOD_PS)
+    assert starts[62] - starts[61] == pytest.approx(deskew.RETURN_DWELL_PS)
+    assert len(deskew.windows_s()) == 61
+
+
+def test_analyse_fails_without_clock(tmp_path):
+    time = np.arange(0, 2e-9, 1e-12)
+    waves = {name: np.zeros_like(time) for name in ("rclk", "rclk_b", "sclk", "sclk_b")}
+    with pytest.raises(clock.ClockError):
+        deskew.analyse(time, waves, VDD)
+
+
+def test_main_fails_without_environment(monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert deskew.main() == 1
+    assert "span_ps" not in capsys.readouterr().out
+
+
+def test_garbled_wave_fails(tmp_path):
+    wave = tmp_path / "sweep.txt"
+    wave.write_text("1e-12 0.1 0.2\n2e-12 x 0.3\n")
+    with pytest.raises(Exception):
+        clock.measure.read_wrdata(wave, ["v(sclk)"])

@@ -1,0 +1,193 @@
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import clock_path as clock  # noqa: E402
+import duty  # noqa: E402
+
+PS = 1e-12
+PERIOD = 125 * PS
+VDD = 0.7
+
+# 2 ps a code, +16 ps at code 0 down to -14 ps at code 15, zero at the middle code
+TABLE = [16.0 - 2.0 * code for code in range(16)]
+
+
+def clock_pair(stop, skew, step=0.1 * PS):
+    """sclk high for half a period from 10 ps on, sclk_b rising half a period plus skew later."""
+    time = np.arange(0, stop, step)
+    phase = (time - 10 * PS) % PERIOD
+    sclk = np.where(phase < PERIOD / 2, VDD, 0.0)
+    phase_b = (time - 10 * PS - PERIOD / 2 - skew) % PERIOD
+    sclk_b = np.where(phase_b < PERIOD / 2, VDD, 0.0)
+    return time, {"sclk": sclk, "sclk_b": sclk_b}
+
+
+# DUTY ERROR
+
+@pytest.mark.parametrize("skew", [3.0, -4.5])
+def test_known_duty_error(skew):
+    stop = duty.windows_s(1)[-1][1] + 5 * PS
+    time, waves = clock_pair(stop, skew * PS)
+    assert duty.skews_ps(time, waves, VDD, 1) == pytest.approx([skew], abs=0.1)
+
+
+def test_each_trim_window_is_read():
+    count = 3
+    stop = duty.windows_s(count)[-1][1] + 5 * PS
+    time, waves = clock_pair(stop, 2.0 * PS)
+    assert duty.skews_ps(time, waves, VDD, count) == pytest.approx([2.0] * count, abs=0.1)
+
+
+def test_moving_duty_error_fails():
+    stop = duty.windows_s(1)[-1][1] + 5 * PS
+    time, waves = clock_pair(stop, 0.0)
+    drift = np.clip((time - (stop - 300 * PS)) / (300 * PS), 0, 1) * 2 * PS
+    phase_b = (time - 10 * PS - PERIOD / 2 - drift) % PERIOD
+    waves["sclk_b"] = np.where(phase_b < PERIOD / 2, VDD, 0.0)
+    with pytest.raises(clock.ClockError, match="moving"):
+        duty.skews_ps(time, waves, VDD, 1)
+
+
+def test_dead_clock_fails():
+    stop = duty.windows_s(1)[-1][1] + 5 * PS
+    time, waves = clock_pair(stop, 0.0)
+    waves["sclk_b"] = np.zeros_like(time)
+    with pytest.raises(clock.ClockError):
+        duty.skews_ps(time, waves, VDD, 1)
+
+
+@pytest.mark.parametrize("untrimmed, trimmed, worst", [
+    ([1.0, -5.0], [0.5, -1.5], (5.0, 1.5)),
+    ([-5.0, 1.0], [-1.5, 0.5], (5.0, 1.5)),
+])
+def test_worst_seed_either_order(untrimmed, trimmed, worst):
+    got = duty.duty_figures(untrimmed, trimmed)
+    assert (got["untrimmed"], got["trimmed"]) == pytest.approx(worst)
+
+
+@pytest.mark.parametrize("untrimmed, trimmed", [([], []), ([1.0], []), ([1.0], [float("nan")])])
+def test_bad_duty_errors_fail(untrimmed, trimmed):
+    with pytest.raises(clock.ClockError):
+        duty.duty_figures(untrimmed, trimmed)
+
+
+# TRIM
+
+def test_trim_figures_known_table():
+    assert duty.trim_figures(TABLE) == pytest.approx({"trim_step": 2.0, "trim_range": 14.0})
+
+
+def test_trim_range_takes_the_shorter_reach():
+    table = [10.0 - 1.0 * code for code in range(16)]
+    table[15] = -20.0
+    assert duty.trim_figures(table)["trim_range"] == pytest.approx(8.0)
+    assert duty.trim_figures(table)["trim_step"] == pytest.approx(16.0)
+
+
+@pytest.mark.parametrize("table", [TABLE[:15], TABLE[:-1] + [float("nan")]])
+def test_bad_trim_table_fails(table):
+    with pytest.raises(clock.ClockError):
+        duty.trim_figures(table)
+
+
+@pytest.mark.parametrize("error, expected", [(5.0, [10, 11]), (-5.0, [5, 6]), (0.4, [8, 9]), (-30.0, [0, 1])])
+def test_trim_codes_tried(error, expected):
+    assert duty.best_trims(TABLE, error) == expected
+
+
+# NETLIST AND DECK
+
+NETLIST = """.subckt pi4_leg a y vdd vss
+NMp y a vdd vdd pmos_lvt l=20n nfin=4 asej=1 adej=1 psej=1 pdej=1
+.ends pi4_leg
+.subckt sampler d clk q vdd vss
+NMn q d vss vss nmos_lvt l=20n nfin=4 asej=1 adej=1 psej=1 pdej=1
+.ends sampler
+"""
+
+
+def test_mismatch_only_on_the_named_blocks():
+    text, count = clock.mismatch_netlist(NETLIST, 7, ("pi4",))
+    assert count == 1
+    lines = text.split("\n")
+    assert "delvtrand=" in lines[1]
+    assert "delvtrand=" not in lines[4]
+
+
+def test_mismatch_is_fixed_by_the_seed():
+    assert clock.mismatch_netlist(NETLIST, 7, ("pi4",)) == clock.mismatch_netlist(NETLIST, 7, ("pi4",))
+    assert clock.mismatch_netlist(NETLIST, 7, ("pi4",)) != clock.mismatch_netlist(NETLIST, 8, ("pi4",))
+
+
+def test_mismatch_sigma_scales_with_fins():
+    body = "\n".join(f"NM{index} y a vdd vdd pmos_lvt l=20n nfin=4" for index in range(4000))
+    text, _ = clock.mismatch_netlist(f".subckt dly_line a y vdd vss\n{body}\n.ends\n", 3, ("dly_line",))
+    values = np.array([float(value) for value in re.findall(r"delvtrand=(\S+)", text)])
+    assert values.std() == pytest.approx(0.0125, rel=0.05)
+
+
+def test_mismatch_goes_ahead_of_a_comment():
+    text, count = clock.mismatch_netlist(".subckt pi4_inv a y vdd vss\nNMp y a vdd vdd pmos_lvt nfin=1 $ 1 fin\n.ends\n",
+                                         5, ("pi4",))
+    device = text.split("\n")[1]
+    assert count == 1 and re.search(r"nfin=1 delvtrand=\S+ \$ 1 fin$", device)
+
+
+def test_no_devices_fails():
+    with pytest.raises(clock.ClockError):
+        clock.mismatch_netlist(NETLIST, 7, ("clk_rx",))
+
+
+def test_deck_carries_the_wire_scale(tmp_path):
+    header = tmp_path / "header.sp"
+    header.write_text(".param vdd=0.7\n.param wire_scale=2.0\n")
+    (tmp_path / "cells.sp").write_text("* cells\n")
+    settings = clock.corner_settings({
+        "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(tmp_path / "cells.sp"),
+        "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "0.7", "SIGNOFF_WIRE_SCALE": "2.0"})
+    settings["loads"] = tmp_path / "loads.sp"
+    text = duty.deck_text(settings, tmp_path / "cells.sp", [8, 9], "test", "test.txt")
+    assert "wire_scale 2.0" in text.splitlines()[0]
+    assert "{0.15f*cp_scale*wire_scale}" in text
+    assert ".param wire_scale" not in text
+
+
+def test_main_fails_without_environment(monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert duty.main() == 1
+    assert "trimmed_ps" not in capsys.readouterr().out
+
+
+# SOURCE
+
+def source_wave(inverted):
+    pairs = duty.clock_points(40 * 125.0, inverted).replace("{vdd/2}", str(VDD / 2)).replace("{vdd}", str(VDD))
+    values = [float(word.rstrip("p")) for word in pairs.split()]
+    times, levels = np.array(values[0::2]), np.array(values[1::2])
+    grid = np.arange(0.0, times[-1], 0.05)
+    return grid, np.interp(grid, times, levels)
+
+
+@pytest.mark.parametrize("inverted", [False, True])
+def test_source_injects_no_offset_into_the_coupling(inverted):
+    grid, level = source_wave(inverted)
+    assert np.all(np.diff(grid) > 0)
+    area = np.cumsum(level - VDD / 2) * 0.05  # V ps
+    inside = (grid > duty.START_PS) & (grid < duty.START_PS + 32 * 125.0)
+    # a wave starting with a whole high phase leaves about vdd/2 x T/4 = 11 V ps here
+    assert abs(area[inside].mean()) < 0.3
+
+
+def test_source_starts_halfway_through_a_high_phase():
+    grid, level = source_wave(False)
+    above = level > VDD / 2
+    falling = grid[1:][~above[1:] & above[:-1]]
+    rising = grid[1:][above[1:] & ~above[:-1]]
+    assert falling[0] == pytest.approx(duty.START_PS + 125.0 / 4 + duty.SOURCE_EDGE_PS / 4, abs=0.2)
+    assert np.diff(rising[1:]) == pytest.approx(125.0, abs=0.1)
