@@ -2,12 +2,13 @@ PYTHON ?= python3
 CONFIG := signoff/baud_coupler.toml
 CORNER ?= tt
 
-.PHONY: help setup test unit signoff lane pulse offset serial logic channel tables plots clean
+.PHONY: help setup test unit signoff lane model pulse offset serial duty deskew logic channel tables plots clean
 
 help:
 	@echo "make setup    install the Python packages into .venv"
 	@echo "make lane     the transistor lane at CORNER (default tt), with its figures"
-	@echo "make pulse    the pulse bench at CORNER (also offset, serial)"
+	@echo "make model    the link model's figures at CORNER, trained by the logic"
+	@echo "make pulse    the pulse bench at CORNER (also offset, serial, duty, deskew)"
 	@echo "make logic    the logic's cocotb bench on the model"
 	@echo "make test     unit tests, then signoff run on the whole configuration"
 	@echo "make channel  regenerate channel/trace.sp and its loss plot"
@@ -16,10 +17,10 @@ help:
 setup:
 	bash tools/setup.sh
 
-lane:
-	bash tools/run_bench.sh lane $(CORNER)
+lane model:
+	bash tools/run_bench.sh $@ $(CORNER)
 
-pulse offset serial:
+pulse offset serial duty deskew:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 logic:

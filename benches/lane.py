@@ -1,19 +1,26 @@
 #!/usr/bin/env python3
-"""Lane bench: PRBS7 through the transistor slice, pads and channel at one corner."""
+"""Lane and model benches: characterise the corner, train the logic on the model, then run the model or the transistor lane."""
 
 import argparse
+import json
+import os
 import pathlib
 import sys
+import time
 
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
+import characterise  # noqa: E402
+import logic  # noqa: E402
 import measure  # noqa: E402
-import offset_search  # noqa: E402
+import model  # noqa: E402
 from lane_compare import compare_prbs, edge_spread, latch_eye  # noqa: E402
-from lane_deck import (PROBE_BITS, UI, LaneError, corner_environment, simulate_lane,  # noqa: E402
-                       transmit_timing)
-from lane_search import PROBE_CODE, choose_deskew_code, deskew_delays  # noqa: E402
+from lane_deck import UI, LaneError, corner_environment, simulate_lane, transmit_timing  # noqa: E402
+
+MODEL_BITS = 1_000_000
+MODEL_SEED = 1
+TRAIN_SEED = 1
 
 
 def step(work, text):
@@ -23,56 +30,93 @@ def step(work, text):
         handle.write(text + "\n")
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--bits", type=int, default=320)
-    parser.add_argument("--dsk", type=int, help="deskew code, skips the search")
-    parser.add_argument("--trim", type=int, help="offset code, skips the search")
-    args = parser.parse_args()
+def trained_codes(record, lanes):
+    """Each lane's (os_code, dsk_code, dcc_code) from the logic's wake-up record."""
+    if record.get("state") != "ACTIVE":
+        raise LaneError(f"the logic ended training in {record.get('state')}, not ACTIVE")
+    codes = record.get("codes")
+    if not isinstance(codes, list) or len(codes) != lanes:
+        raise LaneError(f"the training record holds {len(codes) if isinstance(codes, list) else 'no'} lanes")
+    result = []
+    for lane, entry in enumerate(codes):
+        if not isinstance(entry, list) or len(entry) != 4:
+            raise LaneError(f"lane {lane}'s codes {entry!r} are not [os, dsk, dcc, cal_en]")
+        os_code, dsk_code, dcc_code, cal_en = entry
+        if cal_en:
+            raise LaneError(f"lane {lane} still has cal_en set after training")
+        ranges = ((os_code, 63), (dsk_code, 60), (dcc_code, 15))
+        if any(isinstance(value, bool) or not isinstance(value, int) or not 0 <= value <= top
+               for value, top in ranges):
+            raise LaneError(f"lane {lane}'s codes {entry!r} are out of range")
+        result.append((os_code, dsk_code, dcc_code))
+    lane_ok = record.get("lane_ok")
+    if lane_ok is None or not int(lane_ok) & 1:
+        raise LaneError("the logic marked lane 0 down")
+    return result
 
-    env = corner_environment()
+
+def trained_link(env, work):
+    """Characterise at the corner, train the logic on the model and load its codes into the model lanes."""
+    step(work, "characterising the blocks at the corner (about 4 CPU minutes)")
+    params, _ = characterise.measure_corner(env, work / "characterise")
+    params_path = work / "model_params.json"
+    model.write_params(params, params_path)
+
+    step(work, "training the logic on the link model in cocotb (about 2 CPU minutes)")
+    record = logic.train(params_path, work / "train", seed=TRAIN_SEED)
+    (work / "training.json").write_text(json.dumps(record, indent=1) + "\n")
+    link = model.Link(params, seed=MODEL_SEED)
+    codes = trained_codes(record, len(link.lanes))
+    for lane, (os_code, dsk_code, dcc_code) in zip(link.lanes, codes):
+        lane.set_codes(os_code, dsk_code, dcc_code, False)
+    wakeup = record.get("wakeup_ns")
+    if not isinstance(wakeup, (int, float)):
+        raise LaneError(f"the training record gives no wake-up time ({wakeup!r})")
+    print(f"wakeup_ns = {wakeup:.1f}")
+    print(f"os_code = {codes[0][0]}\ndsk_code = {codes[0][1]}\ndcc_code = {codes[0][2]}")
+    return link, codes[0]
+
+
+def run_model(link, work):
+    step(work, f"sixteen model lanes, {MODEL_BITS} PRBS7 bits each")
+    began = time.process_time()
+    result = model.eye_width_ui(link, bits=MODEL_BITS)
+    for lane in result["lanes"]:
+        print(f"lane_{lane['lane']}_width_ui = {lane['width_ui']:.4f}")
+    print(f"eye_width_ui = {result['width_ui']:.4f}")
+    print(f"worst_lane = {result['worst_lane']}")
+    print(f"bits = {result['bits']}")
+    print(f"model_cpu_s = {time.process_time() - began:.1f}")
+
+
+def run_lane(env, work, codes, link, bits_count):
+    trim, dsk, dcc = codes
     vdd = env["vdd"]
-    work = pathlib.Path(env["SIGNOFF_DIR"])
-
-    if args.trim is None:
-        step(work, "offset search on transistors")
-        codes = offset_search.find_codes(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], work / "offset")
-        trim = codes["trim_code"]
-        print(f"up_code = {codes['up_code']}\ndown_code = {codes['down_code']}")
-    else:
-        trim = args.trim
-    print(f"trim_code = {trim}")
-
     step(work, "transmit clock timing")
     timing = transmit_timing(env, work / "txclock")
-    dcc = 4
 
-    if args.dsk is None:
-        step(work, "deskew delay table and probe run")
-        table = deskew_delays(env, work / "deskew")
-        probe_bits = measure.prbs7(PROBE_BITS)
-        time, signals, _, _, _ = simulate_lane(env, work / "probe", probe_bits, timing, trim, PROBE_CODE, dcc)
-        dsk = choose_deskew_code(table, (time, signals), vdd)
-    else:
-        dsk = args.dsk
-    print(f"dsk_code = {dsk}")
-
-    bits = measure.prbs7(args.bits)
-    step(work, f"transistor lane, {args.bits} PRBS7 bits (about 30 CPU minutes)")
-    time, signals, sent, start, first_bit = simulate_lane(env, work / "final", bits, timing, trim, dsk, dcc)
+    bits = measure.prbs7(bits_count)
+    step(work, f"transistor lane, {bits_count} PRBS7 bits (about 30 CPU minutes)")
+    sim_time, signals, sent, start, first_bit = simulate_lane(env, work / "final", bits, timing, trim, dsk, dcc)
 
     # BYTE COMPARISON
-    received = measure.sample_bytes(time, signals["v(rxclk2)"], [signals[f"v(q{i})"] for i in range(8)],
+    received = measure.sample_bytes(sim_time, signals["v(rxclk2)"], [signals[f"v(q{i})"] for i in range(8)],
                                     vdd, edge="fall")
     errors, compared = compare_prbs(received, sent, first_bit, len(bits))
     print(f"errors = {errors}")
     print(f"bits = {compared}")
-    eye = latch_eye(time, signals, sent, timing, first_bit, len(bits))
+
+    # EYE AT THE LATCH INPUT, TRANSISTORS AGAINST THE MODEL
+    eye, phase = latch_eye(sim_time, signals, sent, timing, first_bit, len(bits))
     print(f"eye_height_mv = {eye.height * 1e3:.2f}")
+    if link is not None:
+        modelled = model.eye_height_mv(link.lanes[0], phase * 1e12, bits=len(bits))
+        print(f"model_eye_height_mv = {modelled:.2f}")
+        print(f"height_error_pct = {height_error_pct(modelled, eye.height * 1e3):.2f}")
 
     # EDGE SPREAD AT THE LATCH OUTPUT
     slot0 = timing[0] + timing[1]
-    spread = edge_spread(time, signals["v(xslice.xrx.nrz)"], slot0, vdd,
+    spread = edge_spread(sim_time, signals["v(xslice.xrx.nrz)"], slot0, vdd,
                          slot0 + first_bit * UI, slot0 + (first_bit + len(bits)) * UI)
     print(f"ddj_ps = {spread['all'] * 1e12:.2f}")
     print(f"ddj_rise_ps = {spread['rise'] * 1e12:.2f}")
@@ -84,16 +128,56 @@ def main():
     t1 = start + len(bits) * UI
     currents = {name: signals[f"i({name})"] for name in ("vtxd", "vrxd", "vtxc", "vrxc")}
     weights = {"vtxd": 1.0, "vrxd": 1.0, "vtxc": 1 / 16, "vrxc": 1 / 16}
-    energy = measure.energy_per_bit(time, currents, vdd, t0, t1, weights, UI)
+    energy = measure.energy_per_bit(sim_time, currents, vdd, t0, t1, weights, UI)
     print(f"energy_pj = {energy:.4f}")
     for name in currents:
-        share = measure.energy_per_bit(time, {name: currents[name]}, vdd, t0, t1, {name: weights[name]}, UI)
+        share = measure.energy_per_bit(sim_time, {name: currents[name]}, vdd, t0, t1, {name: weights[name]}, UI)
         print(f"energy_{name[1:]}_pj = {share:.4f}")
+
+
+def height_error_pct(modelled, transistors):
+    """Model eye height against the transistors', in percent of the transistors'."""
+    if not transistors > 0:
+        raise LaneError(f"the transistor eye is closed ({transistors:.2f} mV), so no agreement can be taken")
+    return abs(modelled - transistors) / transistors * 100.0
+
+
+def parse_codes(text):
+    try:
+        values = tuple(int(part) for part in text.split(","))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not os,dsk,dcc") from None
+    if len(values) != 3:
+        raise argparse.ArgumentTypeError(f"{text!r} is not os,dsk,dcc")
+    return values
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--model", action="store_true", help="the model bench: stop after the model lanes")
+    parser.add_argument("--bits", type=int, default=320)
+    parser.add_argument("--codes", type=parse_codes,
+                        help="os,dsk,dcc for a hand run of the transistor lane; skips characterisation and training")
+    args = parser.parse_args()
+
+    env = corner_environment()
+    work = pathlib.Path(env["SIGNOFF_DIR"])
+    if args.codes is not None:
+        if args.model:
+            parser.error("--codes is for the transistor lane only")
+        run_lane(env, work, args.codes, None, args.bits)
+        return
+    link, codes = trained_link(dict(os.environ), work)
+    if args.model:
+        run_model(link, work)
+    else:
+        run_lane(env, work, codes, link, args.bits)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (LaneError, measure.MeasureError, offset_search.SearchError, RuntimeError, ValueError) as error:
+    except (LaneError, measure.MeasureError, characterise.CharacteriseError, logic.BenchError, model.ParamError,
+            model.EyeError, RuntimeError, ValueError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -51,10 +51,12 @@ def compare_prbs(received, sent, first_bit, nbits):
 # EYE AT THE LATCH INPUT
 
 def latch_eye(time, signals, sent, timing, first_bit, nbits):
-    """Eye height of the line against the latch reference at the middle of each bit.
+    """Eye height of the line against the latch reference at the middle of each bit, and that phase.
 
     The line's crossings give its delay modulo one UI from the transmit bit
     slots; the whole UIs are the ones whose samples agree best with the bits sent.
+    The phase returned is the sampling instant's time after its bit's slot starts
+    at the driver input.
     """
     first_capture, latency = timing
     line = signals["v(rxpad)"] - signals["v(xslice.xrx.xlatch.vrc)"]
@@ -71,9 +73,9 @@ def latch_eye(time, signals, sent, timing, first_bit, nbits):
         samples = measure.sample_at(time, line, centres[inside])
         agreement = np.mean((samples > 0) == (labels[inside] == 1))
         if best is None or agreement > best[0]:
-            best = (agreement, centres[inside], labels[inside])
-    _, centres, labels = best
-    return measure.eye_height(time, line, centres, labels, 0.0)
+            best = (agreement, centres[inside], labels[inside], phase + whole * UI + UI / 2)
+    _, centres, labels, offset = best
+    return measure.eye_height(time, line, centres, labels, 0.0), offset
 
 
 # EDGE SPREAD AT THE LATCH OUTPUT

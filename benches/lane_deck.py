@@ -21,16 +21,16 @@ osdi {pdk}/asap7/models/osdi/bsimcmg.osdi
 LEVEL_FILES = ["tx_lane", "rx_lane", "clk_lane_tx", "clk_lane_rx", "slice"]
 
 # BENCH TIMING
-# The receiver goes through the calibration handover in short: preset by code 0
-# with cal_en high while the transmitter flushes its pipeline to the idle 0,
-# then the trimmed code (every changing bit rises) and cal_en released. Data
-# follows 2.3 bias time constants later, so the line is within 10% of its rest
-# level; the architecture asks 5 ns of the logic, which only adds margin.
+# The receiver goes through the calibration handover in short, in the logic's
+# order: preset by code 0 with cal_en high while the transmitter flushes its
+# pipeline to the idle 0, then cal_en released, then the trimmed code (every
+# changing bit rises). Data follows 2.3 bias time constants later, so the line
+# is within 10% of its rest level; the logic waits 5 ns, which only adds margin.
 CLOCK_DELAY = 100e-12
 TX_RESET_RELEASE = 0.485e-9
 RX_RESET_RELEASE = 1.45e-9
-CODE_LOAD = 3.2e-9
-CAL_RELEASE = 3.4e-9
+CAL_RELEASE = 3.2e-9
+CODE_LOAD = 3.4e-9
 DATA_START = 5.7e-9
 TAIL = 2.0e-9
 PROBE_BITS = 48
@@ -210,7 +210,7 @@ def code_sources(vdd, prefix, code, width):
 
 
 def handover(vdd, trim_code):
-    """Codes preset at 0 with cal_en high, then the trimmed code and cal_en released."""
+    """Codes preset at 0 with cal_en high, then cal_en released and the trimmed code loaded."""
     lines = []
     for bit in range(6):
         level = vdd if (trim_code >> bit) & 1 else 0.0
@@ -222,7 +222,7 @@ def handover(vdd, trim_code):
 def lane_deck(env, bits, first_capture, latency, trim_code, dsk_code, dcc_code, stop):
     vdd = env["vdd"]
     data, sent, start, first_bit = lane_stimulus(env, bits, first_capture, latency)
-    tap, phase = divmod(dsk_code, 4)
+    gray = dsk_code ^ (dsk_code >> 1)
     includes = [f".include {ROOT / 'spice' / name}.sp" for name in LEVEL_FILES]
     lines = [
         "* baud-coupler lane",
@@ -242,9 +242,9 @@ def lane_deck(env, bits, first_capture, latency, trim_code, dsk_code, dcc_code, 
         *pwl_source("txrst", "tx_rst_n", [(0, 0), (TX_RESET_RELEASE, 0), (TX_RESET_RELEASE + 20e-12, vdd)], 200),
         *pwl_source("rxrst", "rx_rst_n", [(0, 0), (RX_RESET_RELEASE, 0), (RX_RESET_RELEASE + 20e-12, vdd)], 200),
         *handover(vdd, trim_code),
-        *code_sources(vdd, "tap", tap, 4),
-        *code_sources(vdd, "ph", phase, 2),
-        *code_sources(vdd, "dcc", dcc_code, 3),
+        *code_sources(vdd, "ph", gray & 3, 2),
+        *code_sources(vdd, "tap", gray >> 2, 4),
+        *code_sources(vdd, "dcc", dcc_code, 4),
         "",
         "* BYTES",
         *data,
@@ -252,7 +252,7 @@ def lane_deck(env, bits, first_capture, latency, trim_code, dsk_code, dcc_code, 
         "* SLICE",
         "Xslice d0 d1 d2 d3 d4 d5 d6 d7 ckinp ckinn tx_rst_n clk8 clk8_b clk4 clk4_b clk2 clk2_b",
         "+ txpad txckp txckn rxpad rxckp rxckn cal_en code0 code1 code2 code3 code4 code5",
-        "+ tap0 tap1 tap2 tap3 ph0 ph1 dcc0 dcc1 dcc2 rx_rst_n q0 q1 q2 q3 q4 q5 q6 q7 sclk rxclk2",
+        "+ tap0 tap1 tap2 tap3 ph0 ph1 dcc0 dcc1 dcc2 dcc3 rx_rst_n q0 q1 q2 q3 q4 q5 q6 q7 sclk rxclk2",
         "+ vdd_txd vdd_rxd vdd_txc vdd_rxc 0 slice",
         "",
         "* AGGRESSOR",
@@ -296,6 +296,7 @@ DATA_LEVEL = 0.48
 CLOCK_LEVEL = 0.50
 CHANNELS = {"xdata": ("txpad", "rxpad", "aggpad", "aggrx"), "xclock": ("txckp", "rxckp", "txckn", "rxckn")}
 LINE_FF = 830.0
+COUPLING_FF = 220.0
 
 
 def channel_nodes():
@@ -317,7 +318,7 @@ def channel_nodes():
 
 
 def initial_conditions(vdd, cc_scale, cp_scale):
-    coupling = 150.0 * cc_scale / (150.0 * cc_scale + LINE_FF * cp_scale)
+    coupling = COUPLING_FF * cc_scale / (COUPLING_FF * cc_scale + LINE_FF * cp_scale)
     levels = {"xdata": DATA_LEVEL * vdd, "xclock": CLOCK_LEVEL * vdd - coupling * vdd / 2}
     lines = []
     for instance, ports in CHANNELS.items():

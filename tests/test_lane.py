@@ -7,7 +7,6 @@ import pytest
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
 import lane_compare  # noqa: E402
 import lane_deck  # noqa: E402
-import lane_search  # noqa: E402
 import measure  # noqa: E402
 
 UI = lane_deck.UI
@@ -21,56 +20,9 @@ def test_circular_mean_wraps_round_the_unit_interval():
     assert lane_compare.circular_mean(np.array([20e-12, 22e-12]), UI) == pytest.approx(21e-12, abs=0.01e-12)
 
 
-def test_pick_code_takes_the_nearest_delay_modulo_one_ui():
-    table = {code: 100e-12 + code * 2e-12 for code in range(61)}
-    # 100 + 2c = 150 + k * 62.5 has c = 25 (k = 0) exactly
-    assert lane_search.pick_code(table, 150e-12) == 25
-    # one UI later fits code 56.25 less well than code 25 fits the target itself
-    assert lane_search.pick_code(table, 150e-12 + UI) == 25
-    # with a table spanning two UI the candidate nearest the middle code wins
-    wide = {code: code * 2.5e-12 for code in range(61)}
-    assert lane_search.pick_code(wide, 10e-12) == 29
-    # a target between two codes picks the closer one
-    assert lane_search.pick_code(table, 150.6e-12) == 25
-    assert lane_search.pick_code(table, 151.4e-12) == 26
-
-
 def test_nrz_points_puts_edges_at_the_change_times():
     points = lane_deck.nrz_points([0, 1, 1, 0], [0.0, 1e-9, 2e-9, 3e-9], VDD, 20e-12)
     assert points == [(0.0, 0.0), (1e-9, 0.0), (1e-9 + 20e-12, VDD), (3e-9, VDD), (3e-9 + 20e-12, 0.0)]
-
-
-def deskew_probe(data_phase, clock_phase):
-    """NRZ with edges at data_phase and a half-rate clock with edges at clock_phase, modulo UI."""
-    time = np.arange(0, 400 * UI, 0.25e-12) + lane_deck.CAL_RELEASE
-    bits = measure.prbs7(400)
-    nrz = np.zeros_like(time)
-    for index, bit in enumerate(bits):
-        nrz[time >= lane_deck.CAL_RELEASE + index * UI + data_phase] = bit * VDD
-    clock = np.where(((time - lane_deck.CAL_RELEASE - clock_phase) // UI) % 2 == 0, VDD, 0.0)
-    return time, {"v(xslice.xrx.nrz)": nrz, "v(sclk)": clock}
-
-
-@pytest.mark.parametrize("data_phase, clock_phase, expected_shift", [
-    (10e-12, 10e-12, 31.25e-12),      # sampling on the edges: move half a UI
-    (10e-12, 41.25e-12, 0.0),         # already centred
-    (10e-12, 31.25e-12, 10e-12),      # early by 10 ps
-    (10e-12, 51.25e-12, -10e-12),     # late by 10 ps
-])
-def test_deskew_choice_centres_the_sampling_clock(data_phase, clock_phase, expected_shift):
-    table = {code: 200e-12 + code * 2e-12 for code in range(61)}
-    probe = deskew_probe(data_phase, clock_phase)
-    code = lane_search.choose_deskew_code(table, probe, VDD)
-    shift = table[code] - table[lane_search.PROBE_CODE]
-    error = (shift - expected_shift + UI / 2) % UI - UI / 2
-    assert abs(error) <= 1.01e-12
-
-
-def test_deskew_choice_fails_without_data():
-    time, signals = deskew_probe(10e-12, 10e-12)
-    signals["v(xslice.xrx.nrz)"] = np.zeros_like(time)
-    with pytest.raises(lane_deck.LaneError):
-        lane_search.choose_deskew_code({code: code * 1e-12 for code in range(61)}, (time, signals), VDD)
 
 
 def test_corner_environment_fails_outside_signoff(monkeypatch):
@@ -140,7 +92,8 @@ def test_latch_eye_height_is_the_sum_of_the_worst_margins(high, low):
     timing = (1e-9, 0.7e-9)
     for delay in (20e-12, 80e-12):
         time, signals = line_waveform(bits, *timing, first_bit, delay, high, low)
-        eye = lane_compare.latch_eye(time, signals, sent, timing, first_bit, len(bits))
+        eye, phase = lane_compare.latch_eye(time, signals, sent, timing, first_bit, len(bits))
+        assert phase == pytest.approx(delay + UI / 2, abs=0.5e-12)
         assert eye.height == pytest.approx(high + low, abs=1e-4)
         assert eye.high_margin == pytest.approx(high, abs=1e-4)
         assert eye.low_margin == pytest.approx(low, abs=1e-4)
@@ -157,7 +110,7 @@ def test_channel_nodes_are_the_ladder_internals_without_its_ports():
 def test_clock_lines_start_below_the_data_lines_by_the_coupled_half_supply():
     lines = lane_deck.initial_conditions(0.7, 1.0, 1.0)
     level = {line.split("(")[1].split(")")[0]: float(line.split("=")[1]) for line in lines}
-    coupling = 150.0 / (150.0 + lane_deck.LINE_FF)
+    coupling = 220.0 / (220.0 + lane_deck.LINE_FF)
     assert level["rxpad"] == pytest.approx(0.48 * 0.7, abs=1e-4)
     assert level["rxckp"] == pytest.approx(0.50 * 0.7 - coupling * 0.35, abs=1e-4)
     assert level["xslice.xclkrx.xrx.vref"] == pytest.approx(0.35, abs=1e-4)
