@@ -275,14 +275,13 @@ Two-half clock path, clk_rx at ss_hot (open)
    mismatch drawn in ``clk_rx`` the sampling clock stops, so the duty bench has
    no seeded figures. ``clk_rx`` needs a redesign for full swing.
 
-Two-half clock path in the lane (open)
-   With the two-half ``dly_line`` and ``pi4`` in ``rx_lane`` (Gray-coded tap
-   and phase sources, duty code 8 of 16) the whole lane at tt ran at about the
-   old lane's speed, about 22 CPU minutes for 22 ns, so the 0.9 ps step of the
-   deskew bench does not carry over to the lane. The offset search gave 34
-   and 29 as before and the probe search chose deskew code 17, but the 320-bit
-   run found no alignment (no run of 48 received bits matched). The cause was
-   not found in this round, so the lane keeps the single-ended line.
+Two-half clock path in the lane
+   With the two-half ``dly_line`` and ``pi4`` in ``rx_lane`` the 320-bit run
+   at tt found no alignment (no run of 48 received bits matched), twice. The
+   tap parity between the line and the interpolator was named ``odd`` in
+   ``rx_lane``, the name of the odd sampler's output, so the sampler drove the
+   parity net and never rose above 0.15 V, and the demux passed only even
+   bits. The parity net is now ``tap_odd``.
 
 Lane bench
 ----------
