@@ -1015,6 +1015,7 @@ def report(params, figures):
 
 
 def main():
+    global PARALLEL
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--write-cases", action="store_true",
                         help="characterise all five corners and write tests/cases/model_params_<corner>.json")
@@ -1022,7 +1023,10 @@ def main():
     parser.add_argument("--out", default=str(ROOT / "build" / "model" / "cases"))
     parser.add_argument("--wire-scale", type=float, default=1.0,
                         help="with --write-cases, scale every wire load; the results then stay in --out")
+    parser.add_argument("--parallel", type=int, choices=(1, 2), default=PARALLEL,
+                        help="ngspice runs at once (the clock sweeps beside the data runs)")
     args = parser.parse_args()
+    PARALLEL = args.parallel
 
     if not args.write_cases:
         folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "")) / "characterise"

@@ -16,6 +16,8 @@ SKEW_PS = 20.0
 AGGRESSOR_SHIFT = 63
 PRBS_PERIOD = 127
 TAIL_FROM_UI = 2.0  # rise and fall tables mirror each other from here on
+SHORT_SAMPLES = 32  # samples a lane below which list searches beat numpy
+SMALL_CALL = 16 * 8 * 12  # lane-bit ages of one byte on every lane, below OpenBLAS's threading size
 
 
 def _prbs7_period():
@@ -133,7 +135,20 @@ class Tables:
             for age in range(self.memory):
                 rows.append(table[age * GRID:age * GRID + width])
         self.matrix = np.array(rows)
-        self.aged = np.array([table[self.memory * GRID] for table in (self.rise, self.fall, self.xrise, self.xfall)])
+        self.aged_kinds = np.array([table[self.memory * GRID] for table in (self.rise, self.fall, self.xrise,
+                                                                             self.xfall)])
+
+        # Line pieces by age and transition code 3 * (victim step + 1) + (aggressor step + 1)
+        ages = np.arange(self.memory)[:, None] * GRID + np.arange(width)[None, :]
+        self.pieces = np.zeros((self.memory, 9, width))
+        self.aged_by_code = np.zeros(9)
+        oldest = self.memory * GRID
+        for victim, victim_table in ((0, self.fall), (1, None), (2, self.rise)):
+            for attacker, attacker_table in ((0, self.xfall), (1, None), (2, self.xrise)):
+                for table in (victim_table, attacker_table):
+                    if table is not None:
+                        self.pieces[:, 3 * victim + attacker] += table[ages]
+                        self.aged_by_code[3 * victim + attacker] += table[oldest]
         self.grid_ps = np.arange(width) * self.dt
         self.decay = np.exp(-self.grid_ps / self.tau)
         self.decay_ui = math.exp(-UI_PS / self.tau)
@@ -151,18 +166,6 @@ class Tables:
                  + 3 * params.duty_sigma_ps + max(0.0, -params.sampler_setup_ps) + 40.0)
         # Sample k is taken LATENCY bits after bit k is sent, so every line value it needs is known.
         self.latency = int(math.ceil(reach / UI_PS)) + 1
-
-    def delay_one(self, overdrive, rising):
-        x = math.log(max(overdrive, 1e-3))
-        table = self.rise_list if rising else self.fall_list
-        points = self.log_list
-        if x <= points[0]:
-            return table[0]
-        if x >= points[-1]:
-            return table[-1]
-        k = bisect.bisect_right(points, x)
-        share = (x - points[k - 1]) / (points[k] - points[k - 1])
-        return table[k - 1] + share * (table[k] - table[k - 1])
 
 
 ROW_ARRAYS = ("indices", "offset", "skew", "duty", "phase", "os_code", "dsk_code", "dcc_code", "cal_en",
@@ -293,7 +296,8 @@ class Lanes:
         victim = np.concatenate([self.history, bits], axis=1).astype(np.int8)
         attacker_bits = prbs7(count, self.sent + AGGRESSOR_SHIFT)
         running = np.broadcast_to(attacker_bits, (self.count, count)).copy()
-        # The neighbour calibrates with this lane, so it holds its level while cal_en is set.
+        # The neighbour trains with this lane, so it holds its level while cal_en is set. In
+        # DESKEW it really sends the same 1010, whose aligned edges only add to each step.
         running[self.cal_en] = self.aggressor[self.cal_en, -1:]
         attacker = np.concatenate([self.aggressor, running], axis=1)
         step = np.diff(victim, axis=1)
@@ -302,10 +306,20 @@ class Lanes:
         ages = _age_index(count, memory)
         victim_steps = step[:, ages]
         attacker_steps = cross[:, ages]
-        design = np.concatenate([victim_steps == 1, victim_steps == -1, attacker_steps == 1, attacker_steps == -1],
-                                axis=2).astype(float)
-        lines = design @ t.matrix
-        aged = design[:, :, memory - 1::memory] @ t.aged
+        if victim_steps.size <= SMALL_CALL:
+            design = np.concatenate([victim_steps == 1, victim_steps == -1, attacker_steps == 1,
+                                     attacker_steps == -1], axis=2).astype(float)
+            lines = design @ t.matrix
+            aged = design[:, :, memory - 1::memory] @ t.aged_kinds
+        else:
+            # Long runs look the pieces up by transition code. A product this large goes
+            # to BLAS threads, which spin on after each call and took more CPU time than
+            # the whole bit loop on a shared machine.
+            codes = (3 * (victim_steps + 1) + attacker_steps + 1).astype(np.intp)
+            lines = t.pieces[0][codes[:, :, 0]]
+            for age in range(1, memory):
+                lines += t.pieces[age][codes[:, :, age]]
+            aged = t.aged_by_code[codes[:, :, memory - 1]]
         self.history = victim[:, -(memory + 1):]
         self.aggressor = attacker[:, -(memory + 1):]
         return lines, aged
@@ -353,7 +367,11 @@ class Lanes:
         count = lines.shape[1]
         look_ahead = OVERDRIVE_AT
         exp = math.exp
-        delay_one = t.delay_one
+        log = math.log
+        bisect_right = bisect.bisect_right
+        points = t.log_list
+        first_point, last_point = points[0], points[-1]
+        rise_delays, fall_delays = t.rise_list, t.fall_list
         decay_ui = t.decay_ui
         decay_last = decay[GRID - 1]
         rest_high, rest_low = params.rest_high_mv, params.rest_low_mv
@@ -389,27 +407,31 @@ class Lanes:
 
                 start = (first_bit + i) * UI_PS
                 switch = pending - start
-                at_switch = target + (slow - target) * exp(-max(switch, 0.0) / tau) if switch < 1e300 else 0.0
+                at_switch = (target + (slow - target) * (exp(-switch / tau) if switch > 0.0 else 1.0)
+                             if switch < 1e300 else 0.0)
 
                 # The scan starts where the line alone comes within the bias's reach of
                 # the far threshold, and a bit that never does needs only its last point.
-                if switch < UI_PS:
-                    reach = (slow, target, at_switch, pending_target)
+                if slow < target:
+                    lowest, highest = slow, target
                 else:
-                    reach = (slow, target)
+                    lowest, highest = target, slow
+                if switch < UI_PS:
+                    lowest = min(lowest, at_switch, pending_target)
+                    highest = max(highest, at_switch, pending_target)
                 if trace is not None:
                     begin = 0
-                elif (troughs[i] + min(reach) >= low_level) if state else (peaks[i] + max(reach) <= high_level):
+                elif (troughs[i] + lowest >= low_level) if state else (peaks[i] + highest <= high_level):
                     begin = GRID
                 else:
                     line = block[i].tolist()
                     begin = 0
                     if state:
-                        edge = low_level - min(reach)
+                        edge = low_level - lowest
                         while line[begin] >= edge:
                             begin += 1
                     else:
-                        edge = high_level - max(reach)
+                        edge = high_level - highest
                         while line[begin] <= edge:
                             begin += 1
                 if begin >= GRID:
@@ -429,36 +451,51 @@ class Lanes:
                     continue
                 if trace is not None:
                     line = block[i].tolist()
+                # The bias after the switch is (at_switch - pending_target) * exp(-(t - switch) / tau),
+                # taken here as a multiple of decay[m] so that the scan needs no exp.
+                level = low_level if state else high_level
+                before = slow - target
+                after = (at_switch - pending_target) * exp(switch / tau) if switch < 1e300 else 0.0
                 if begin == 0:
                     prior = last
+                elif (begin - 1) * dt < switch:
+                    prior = line[begin - 1] + target + before * decay[begin - 1]
                 else:
-                    tm = (begin - 1) * dt
-                    if tm < switch:
-                        prior = line[begin - 1] + target + (slow - target) * decay[begin - 1]
-                    else:
-                        prior = line[begin - 1] + pending_target + (
-                            at_switch - pending_target) * exp(-(tm - switch) / tau)
+                    prior = line[begin - 1] + pending_target + after * decay[begin - 1]
 
                 for m in range(begin, GRID):
-                    tm = m * dt
-                    if tm < switch:
-                        value = line[m] + target + (slow - target) * decay[m]
+                    if m * dt < switch:
+                        value = line[m] + target + before * decay[m]
                     else:
-                        value = line[m] + pending_target + (at_switch - pending_target) * exp(-(tm - switch) / tau)
+                        value = line[m] + pending_target + after * decay[m]
                     if trace is not None:
                         trace[row, i, m] = value
-                    level = low_level if state else high_level
                     if (value < level) if state else (value > level):
                         fraction = (level - prior) / (value - prior) if value != prior else 0.0
-                        crossing = start + (m - 1 + min(max(fraction, 0.0), 1.0)) * dt
-                        ta = (m + look_ahead) * dt
-                        if ta < switch:
-                            ahead = line[m + look_ahead] + target + (slow - target) * decay[m + look_ahead]
+                        if fraction < 0.0:
+                            fraction = 0.0
+                        elif fraction > 1.0:
+                            fraction = 1.0
+                        crossing = start + (m - 1 + fraction) * dt
+                        ahead_at = m + look_ahead
+                        if ahead_at * dt < switch:
+                            ahead = line[ahead_at] + target + before * decay[ahead_at]
                         else:
-                            ahead = line[m + look_ahead] + pending_target + (
-                                at_switch - pending_target) * exp(-(ta - switch) / tau)
+                            ahead = line[ahead_at] + pending_target + after * decay[ahead_at]
                         state = not state
-                        output = crossing + delay_one(abs(ahead - level), state)
+                        # Latch delay, linear in the log of the overdrive between table points
+                        overdrive = abs(ahead - level)
+                        x = log(overdrive if overdrive > 1e-3 else 1e-3)
+                        delays = rise_delays if state else fall_delays
+                        if x <= first_point:
+                            delay = delays[0]
+                        elif x >= last_point:
+                            delay = delays[-1]
+                        else:
+                            k = bisect_right(points, x)
+                            share = (x - points[k - 1]) / (points[k] - points[k - 1])
+                            delay = delays[k - 1] + share * (delays[k] - delays[k - 1])
+                        output = crossing + delay
                         if queue and output > queue[-1]:
                             queue.append(output)
                         else:
@@ -470,26 +507,27 @@ class Lanes:
                             pending_target = target
                         else:
                             if switch < 1e300:
-                                level_now = target + (slow - target) * exp(-switch / tau)
+                                level_now = target + before * exp(-switch / tau)
                                 slow = pending_target + (level_now - pending_target) * exp(switch / tau)
                                 target = pending_target
                             pending = output
                             pending_target = goal
                         switch = pending - start
-                        at_switch = (target + (slow - target) * exp(-max(switch, 0.0) / tau)
+                        at_switch = (target + (slow - target) * (exp(-switch / tau) if switch > 0.0 else 1.0)
                                      if switch < 1e300 else 0.0)
+                        level = low_level if state else high_level
+                        before = slow - target
+                        after = (at_switch - pending_target) * exp(switch / tau) if switch < 1e300 else 0.0
 
                         # The rest of the bit is skipped when the line cannot reach the new far threshold.
                         if trace is None and m + 1 < GRID:
                             rest = line[m + 1:GRID]
                             reach = (slow, target, at_switch, pending_target) if switch < 1e300 else (slow, target)
                             if (min(rest) + min(reach) >= low_level) if state else (max(rest) + max(reach) <= high_level):
-                                tm = (GRID - 1) * dt
-                                if tm < switch:
-                                    value = line[GRID - 1] + target + (slow - target) * decay[GRID - 1]
+                                if (GRID - 1) * dt < switch:
+                                    value = line[GRID - 1] + target + before * decay[GRID - 1]
                                 else:
-                                    value = line[GRID - 1] + pending_target + (
-                                        at_switch - pending_target) * exp(-(tm - switch) / tau)
+                                    value = line[GRID - 1] + pending_target + after * decay[GRID - 1]
                                 prior = value
                                 break
                     prior = value
@@ -528,6 +566,8 @@ class Lanes:
 
     def take_samples(self, count):
         times = self.sample_times(self.sampled, count)
+        if count <= SHORT_SAMPLES and not self.record:
+            return self.take_few(times)
         out = np.empty((self.count, count), dtype=np.uint8)
         for lane in range(self.count):
             edges = self.edge_time[lane]
@@ -545,6 +585,26 @@ class Lanes:
         self.last_sample = times[:, -1].copy()
         self.sampled += count
         return out
+
+    def take_few(self, times):
+        """take_samples for a byte or so a lane, with list searches in place of numpy's per-call cost."""
+        count = times.shape[1]
+        rows = []
+        for lane, instants in enumerate(times.tolist()):
+            edges = self.edge_time[lane]
+            first = int(self.first_output[lane])
+            if not edges.size:
+                rows.append([first] * count)
+                continue
+            edge_list = edges.tolist()
+            passed = [bisect.bisect_right(edge_list, instant) for instant in instants]
+            rows.append([first ^ (number & 1) for number in passed])
+            done = passed[-1]
+            self.first_output[lane] = first ^ (done & 1)
+            self.edge_time[lane] = edges[done:]
+        self.last_sample = times[:, -1].copy()
+        self.sampled += count
+        return np.array(rows, dtype=np.uint8)
 
     def collect(self, lane, edges, times):
         """Edge times against the sampling instants either side, by sampler."""

@@ -69,6 +69,7 @@ module link_sequencer #(
   localparam int DSK_WAIT   = 32;
   localparam int DSK_HOLD   = 3;
   localparam int DSK_STEP   = 13;
+  localparam int HND_IDLE   = 24;
   localparam int ALN_HOLD   = 3;
   localparam int ALN_SEARCH = 8;
 
@@ -82,6 +83,8 @@ module link_sequencer #(
   logic [2:0]  next_state;
   logic        aligned_now, armed, delays_set, retry;
   logic [4:0]  marker_phase;
+  logic [5:0]  hnd_count;
+  logic        hnd_on, hnd_zero, hnd_load;
 
   assign usable = ~(cal_failed | dsk_failed | align_failed | check_failed);
 
@@ -130,7 +133,7 @@ module link_sequencer #(
   // SIDEBAND COMMAND
   always_comb
     case (state)
-      ST_DESKEW:                    command = TX_TRAIN;
+      ST_DESKEW:                    command = hnd_on ? TX_IDLE : TX_TRAIN;
       ST_ALIGN, ST_CHECK:           command = TX_FRAME;
       ST_ACTIVE:                    command = TX_USER;
       default:                      command = TX_IDLE;
@@ -164,19 +167,16 @@ module link_sequencer #(
     ofs_preset = in_steps && phase < 5'(OFS_PRESET);
     ofs_trial  = in_steps && phase >= 5'(OFS_PRESET);
     ofs_sample = in_steps && phase == 5'(OFS_STEP_CYCLES - 1);
-    ofs_zero   = (state == ST_OFFSET) && cycles >= 11'(OFS_STEPS_END)
-                 && cycles < 11'(OFS_STEPS_END + OFS_ZERO);
-    ofs_load   = (state == ST_OFFSET) && cycles >= 11'(OFS_STEPS_END + OFS_ZERO);
+    ofs_zero   = hnd_zero;
+    ofs_load   = ((state == ST_OFFSET) && cycles >= 11'(OFS_STEPS_END)) || hnd_load;
   end
 
-  // The latch feedback closes at code 0, one cycle before the trimmed code
-  // loads. Loaded with the feedback open, the trimmed code leaves the far
-  // threshold only H/2 from the resting line, and input noise can flip the
-  // latch up before it closes. Closed first, the bias pulls the line toward
-  // -R, well clear of every code on the rising path. The first training edge
-  // follows the sideband latency of 16 cycles, beyond the 5 ns that the bias
-  // needs to settle.
-  assign cal_en = (state == ST_CLOCK) || ((state == ST_OFFSET) && !ofs_load);
+  // The latch feedback stays open through DESKEW. With it closed, a long
+  // 1010 run at the slow corners walks the line away from the latch: the
+  // bias follows the output's duty cycle, and a smaller overdrive on one
+  // edge lengthens that edge's delay, which skews the duty cycle further.
+  // The handover follows DESKEW instead (below).
+  assign cal_en = (state == ST_CLOCK) || (state == ST_OFFSET) || ((state == ST_DESKEW) && !hnd_load);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) cal_failed <= '0;
@@ -224,6 +224,25 @@ module link_sequencer #(
     end
 
   assign dsk_finish = (state == ST_DESKEW) && sweep_done && !finish_done;
+
+  // HANDOVER
+  // Once every code is set the transmitter idles and the latch is preset by
+  // code 0. The feedback then closes at code 0, one cycle before the trimmed
+  // code loads. Loaded with the feedback open, the trimmed code leaves the
+  // far threshold only H/2 from the resting line, and input noise can flip
+  // the latch up before it closes. Closed first, the bias pulls the line
+  // toward -R, well clear of every code on the way up, since each bit that
+  // changes rises. The first frame edge follows the sideband latency of 16
+  // cycles, beyond the 5 ns that the bias needs to settle.
+  assign hnd_on = (state == ST_DESKEW) && finish_done && (&at_target);
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)                  hnd_count <= '0;
+    else if (!hnd_on)            hnd_count <= '0;
+    else if (hnd_count != 6'h3f) hnd_count <= hnd_count + 6'd1;
+
+  assign hnd_zero = hnd_on && hnd_count >= 6'(HND_IDLE) && hnd_count < 6'(HND_IDLE + OFS_ZERO);
+  assign hnd_load = hnd_on && hnd_count >= 6'(HND_IDLE + OFS_ZERO);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) dsk_failed <= '0;
@@ -327,8 +346,8 @@ module link_sequencer #(
   // LEAVING A STATE
   always_comb
     case (state)
-      ST_OFFSET: leave = ofs_load && cycles == 11'(OFS_STEPS_END + OFS_ZERO + OFS_LOAD - 1);
-      ST_DESKEW: leave = finish_done && (&at_target);
+      ST_OFFSET: leave = ofs_load && cycles == 11'(OFS_STEPS_END + OFS_LOAD - 1);
+      ST_DESKEW: leave = hnd_load && hnd_count == 6'(HND_IDLE + OFS_ZERO + OFS_LOAD - 1);
       ST_ALIGN:  leave = aligned_now;
       ST_CHECK:  leave = (usable & ~passed) == '0;
       default:   leave = 1'b0;

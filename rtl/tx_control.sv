@@ -12,14 +12,7 @@ module tx_control #(
 
   import coupler_pkg::*;
 
-  // At the slow corners a 1010 pattern from the idle line swings too little
-  // to flip the latch against the bias that holds it at -R, so training
-  // opens with 1100, whose full steps toggle the latch and centre the line.
-  localparam logic [15:0] PREAMBLE_WORD  = 16'hcccc;
-  localparam int          PREAMBLE_WORDS = 8;
-
   logic [4:0]  slot;
-  logic [3:0]  train_count;
   logic [6:0]  prbs_state;
   logic [22:0] prbs_next;
   logic [15:0] frame_word;
@@ -41,19 +34,12 @@ module tx_control #(
 
   assign frame_word = (slot == 5'd0) ? MARKER : prbs_next[15:0];
 
-  // TRAINING PREAMBLE
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)                                 train_count <= '0;
-    else if (command != TX_TRAIN)               train_count <= '0;
-    else if (train_count != 4'(PREAMBLE_WORDS)) train_count <= train_count + 4'd1;
-
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) words <= '0;
     else
       for (int lane = 0; lane < LANES; lane++)
         case (command)
-          TX_TRAIN: words[16*lane +: 16] <= (train_count == 4'(PREAMBLE_WORDS)) ? TRAIN_WORD
-                                                                               : PREAMBLE_WORD;
+          TX_TRAIN: words[16*lane +: 16] <= TRAIN_WORD;
           TX_FRAME: words[16*lane +: 16] <= frame_word;
           TX_USER:  words[16*lane +: 16] <= prbs_mode ? frame_word : tx_data[16*lane +: 16];
           default:  words[16*lane +: 16] <= '0;

@@ -6,6 +6,7 @@ import pytest
 
 import model
 from model import eye as eye_module
+from model import link as link_module
 from model.link import GRID, UI_PS, Lanes, mirrored_tails
 
 DT = UI_PS / GRID
@@ -214,6 +215,23 @@ def test_byte_calls_give_the_same_bits_as_one_call():
     assert one.dtype == np.uint8 and one.size == bits.size
     assert np.array_equal(one, many)
     assert np.any(one[100:] != one[99:-1])
+
+
+def test_product_and_look_up_build_the_same_line(monkeypatch):
+    chosen = params(xtalk_rise_mv=(4.0 * shape(np.arange(8 * GRID) * DT)).tolist())
+    bits = np.stack([model.prbs7(200, 5 * lane) for lane in range(3)]).astype(np.int8)
+    built = []
+    for small in (10 ** 9, 0):
+        monkeypatch.setattr(link_module, "SMALL_CALL", small)
+        core = model.Link(chosen, seed=2, lanes=3).lanes[0]._own
+        core.count = 3
+        core.history = np.zeros((3, core.t.memory + 1), dtype=np.int8)
+        core.aggressor = np.zeros((3, core.t.memory + 1), dtype=np.int8)
+        core.cal_en = np.zeros(3, dtype=bool)
+        built.append(core.open_line(bits))
+    assert np.allclose(built[0][0], built[1][0], rtol=0, atol=1e-9)
+    assert np.allclose(built[0][1], built[1][1], rtol=0, atol=1e-9)
+    assert np.ptp(built[0][0]) > 40.0
 
 
 def test_whole_link_calls_give_the_same_bits_as_lane_calls():

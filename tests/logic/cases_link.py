@@ -133,13 +133,13 @@ def count_unknown(dut):
 
 @cocotb.test()
 async def handover(dut):
-    """At ss_cold the latch leaves calibration at the idle line's 0 and follows the first training edges."""
+    """At ss_cold the latch leaves calibration at the idle line's 0 and follows the first frame edges."""
     link = model.Link(load_params("ss_cold"), seed=5)
     bench = Bench(dut, link, 5)
     await bench.reset()
     cocotb.start_soon(bench.run())
     problems = []
-    while bench.first_rise_time[0] is None and bench.cycle < 2 * 600:
+    while bench.first_rise_time[0] is None and bench.cycle < 2 * WAKEUP_LIMIT_NS:
         await RisingEdge(dut.core_clk)
     for _ in range(40):
         await RisingEdge(dut.core_clk)
