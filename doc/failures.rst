@@ -348,11 +348,18 @@ Short runs taken for windows
    must now be at least a quarter UI wide, and the trim is taken only from
    whole or folded windows.
 
-1010 from the idle line did not flip the latch at ss_cold
-   Training now opens with eight 1100 words. At ss_cold the latch still
-   follows 1010 for only about 30 bits, because its rise delay (60 ps) is
-   much longer than its fall delay (37 ps) at 128 mV of overdrive, so the
-   state bias drags the line negative (open).
+1010 lost with the latch feedback closed
+   DESKEW ran its long 1010 run with the state bias on. At the slow corners
+   the bias follows the latch output's duty cycle, and the latch delay grows
+   steeply as the overdrive falls, so a small drift shortens one output phase
+   and the bias drags the line further. Transistor runs of 160 bits of 1010
+   (driver, pads, channel, latch, DAC at code 32) gave 56 latch edges for 159
+   driver edges at ss_cold and 98 at ss_hot, and a latch with matched rise and
+   fall delays still lost 452 of 639 edges at ss_cold. Opening with 1100
+   words did not help. DESKEW now runs with ``cal_en`` held, where the latch
+   followed 155 and 149 of 159 edges, and the handover (idle, code 0, feedback
+   closed, trimmed code by rising bits) follows DESKEW. This replaces the
+   handover at the end of OFFSET that the plan gives.
 
 Link model
 ----------
@@ -405,8 +412,27 @@ Crosstalk tail at the fast corners
    baseline is now extrapolated at its slope, and the time constant is fitted
    from 0.3 to 1.5 ns.
 
+BLAS threads in the line product
+   The product of the one-hot transition matrix with the response tables went
+   to OpenBLAS, whose threads spin after each call, so a million bits on
+   sixteen lanes took 334 CPU s at tt. Long runs now look the line pieces up
+   by transition code, and byte-sized calls stay below OpenBLAS's threading
+   size. The run takes about 175 CPU s with an identical width.
+
 Ideal trainer of the model
    The model's own trainer (used only for its eye figures, not the logic)
    centred on edge medians and left odd samplers near an edge, and on 0.1%
    quantiles from the probe code failed outright. It now takes two passes,
    medians then quantiles, and lane 5 at tt still errs on its odd sampler.
+
+Faults
+------
+
+Model-row fault too mild
+   A 1-fin ``pmos_lvt`` pull-up in ``hr_mux``'s select gave 11.7 ps of
+   pulse-width distortion at tt, which closed the model's eye on the first
+   receiver but left 0.303 UI once the latch's rise and fall delays were
+   matched. The fault now writes the pull-up as a 1-fin ``pmos_rvt`` device
+   (15.0 ps, 0.228 UI). Slips in the sampler stopped the characterisation (a
+   1-fin tail) or left the decision window at 3.5 ps (4-fin keepers), and fin
+   slips in ``pulse_drv`` cut the step as well as moving its edges.
