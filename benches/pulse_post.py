@@ -107,6 +107,32 @@ def timing(time, drive, out, vdd, edges, ui=UI):
     }
 
 
+def receiver_delays(time, drive, line, reference, out, vdd, edges, ui=UI):
+    """Median delay from the line crossing the reference to the latch output, per direction.
+
+    Only edges that end a long run count, because both directions then start from the rest
+    level and cross the reference at the same slope, which keeps the line's history out.
+    """
+    gaps = np.diff(np.insert(edges, 0, -np.inf))
+    picked = np.flatnonzero(gaps > LONG_RUN_UI * ui)
+    delays, rising = edge_delays(time, drive, out, vdd, edges, ui)
+    difference = line - reference
+    own = []
+    for k in picked:
+        direction = "rise" if rising[k] else "fall"
+        crossed = measure.crossings(time, difference, 0.0, direction, allow_none=True)
+        crossed = crossed[(crossed > edges[k]) & (crossed < edges[k] + delays[k])]
+        if crossed.size == 0:
+            raise measure.MeasureError(f"the line does not cross the reference before the latch answers the edge at "
+                                       f"{edges[k] * 1e9:.3f} ns")
+        own.append(edges[k] + delays[k] - crossed[0])
+    own, rising = np.array(own), rising[picked]
+    if not rising.any() or rising.all():
+        raise measure.MeasureError("the picked edges do not hold both directions")
+    rise, fall = float(np.median(own[rising])), float(np.median(own[~rising]))
+    return {"latch_rise": rise, "latch_fall": fall, "latch_skew": rise - fall}
+
+
 def figures(time, signals, vdd):
     drive = signals["v(drv_in)"]
     line = signals["v(rxpad)"]
@@ -146,6 +172,11 @@ def figures(time, signals, vdd):
         result.update(timing(time, drive, signals["v(out)"], vdd, edges))
     except measure.MeasureError as error:
         result["timing_error"] = str(error)
+        return result
+    try:
+        result.update(receiver_delays(time, drive, line, reference, signals["v(out)"], vdd, edges))
+    except measure.MeasureError as error:
+        result["receiver_error"] = str(error)
     return result
 
 
@@ -167,6 +198,12 @@ def main():
     print(f"ddj_rise_ps = {result['rise'] * 1e12:.2f}")
     print(f"ddj_fall_ps = {result['fall'] * 1e12:.2f}")
     print(f"rise_fall_skew_ps = {result['skew'] * 1e12:.2f}")
+    if "receiver_error" in result:
+        print(f"pulse post: no receiver delays, {result['receiver_error']}", file=sys.stderr)
+        return
+    print(f"latch_rise_ps = {result['latch_rise'] * 1e12:.2f}")
+    print(f"latch_fall_ps = {result['latch_fall'] * 1e12:.2f}")
+    print(f"latch_skew_ps = {result['latch_skew'] * 1e12:.2f}")
 
 
 if __name__ == "__main__":

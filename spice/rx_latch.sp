@@ -23,6 +23,16 @@ Mdb gb osn vss vss nmos_lvt l=20n nfin=8 asej=7.36e-15 adej=7.36e-15 psej=5e-07 
 Mma ga ga vdd vdd pmos_lvt l=20n nfin=8 asej=7.36e-15 adej=7.36e-15 psej=5e-07 pdej=5e-07 $ 8 fins: diode of the mirror, 1/gm about 1.7 kohm (tt), keeps ga off the rails
 Mmb gb ga vdd vdd pmos_lvt l=20n nfin=8 asej=7.36e-15 adej=7.36e-15 psej=5e-07 pdej=5e-07 $ 8 fins: equal to Mma, so gb balances where ga sits
 
+* P PAIR
+* A tailless pair with a mirror load slews gb fast only one way, so the n pair alone left
+* rises stalled near 60 ps at ss_cold while falls kept speeding up with overdrive. This p
+* pair pulls gb down as hard as the n pair pulls it up. The second stage stays balanced on
+* ga, because an inverter on gb moved its trip with the common mode and bent the DAC's ends.
+Mpa gc osp vdd vdd pmos_lvt l=20n nfin=8 asej=7.36e-15 adej=7.36e-15 psej=5e-07 pdej=5e-07 $ 8 fins at osp: 4.3 uA/fin at Vsg 0.35 V (tt), about the current of Mda, 8.8 mV sigma
+Mpb gb osn vdd vdd pmos_lvt l=20n nfin=8 asej=7.36e-15 adej=7.36e-15 psej=5e-07 pdej=5e-07 $ 8 fins: equal to Mpa
+Mnc gc gc vss vss nmos_lvt l=20n nfin=8 asej=7.36e-15 adej=7.36e-15 psej=5e-07 pdej=5e-07 $ 8 fins: diode of the n mirror, 1/gm about 2.3 kohm at 34 uA and gm/ID 12.8 (tt)
+Mnd gb gc vss vss nmos_lvt l=20n nfin=8 asej=7.36e-15 adej=7.36e-15 psej=5e-07 pdej=5e-07 $ 8 fins: equal to Mnc, so it sinks what Mpb sources at balance
+
 * SECOND STAGE
 * Half copies of Mma and Mda carry equal currents when gb equals ga, so hc balances
 * at the same input as the pair and the stage adds no systematic offset.
@@ -69,6 +79,7 @@ Cw_osp osp vss {0.15f*cp_scale*wire_scale}
 Cw_osn osn vss {0.15f*cp_scale*wire_scale}
 Cw_ga ga vss {0.15f*cp_scale*wire_scale}
 Cw_gb gb vss {0.15f*cp_scale*wire_scale}
+Cw_gc gc vss {0.15f*cp_scale*wire_scale}
 Cw_hc hc vss {0.15f*cp_scale*wire_scale}
 Cw_hd hd vss {0.15f*cp_scale*wire_scale}
 Cw_out out vss {0.15f*cp_scale*wire_scale}

@@ -182,3 +182,38 @@ def test_garbled_waveform_file_fails(tmp_path):
     path.write_text("time v(drv_in) v(rxpad) v(xlatch.vrc) v(out)\n0 0 0 0 nan?\n1e-12 0 0\n")
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(path, ["v(drv_in)", "v(rxpad)", "v(xlatch.vrc)", "v(out)"])
+
+
+# RECEIVER DELAYS
+
+@pytest.mark.parametrize("rise_delay, fall_delay", [(90e-12, 80e-12), (80e-12, 90e-12)])
+def test_receiver_delays_start_at_the_line_crossing(rise_delay, fall_delay):
+    # Steps of 100 mV about -50 mV cross the reference TAU*ln(2) after the line starts,
+    # so the receiver's own delay is the output delay less 50.5 ps in both directions.
+    def delay(edge, rising):
+        return rise_delay if rising else fall_delay
+
+    time, signals = synthetic(pattern(), 0.1, 0.1, rest=-0.05, out_delay=delay)
+    result = pulse_post.figures(time, signals, VDD)
+    crossing = DELAY + TAU * np.log(2)
+    assert result["latch_rise"] == pytest.approx(rise_delay - crossing, abs=0.6e-12)
+    assert result["latch_fall"] == pytest.approx(fall_delay - crossing, abs=0.6e-12)
+    assert result["latch_skew"] == pytest.approx(rise_delay - fall_delay, abs=0.6e-12)
+
+
+def test_a_line_that_never_crosses_the_reference_leaves_only_the_receiver_delays_out(tmp_path, monkeypatch, capsys):
+    time, signals = synthetic(pattern(), 0.1, 0.1, rest=-0.05, out_delay=lambda edge, rising: 80e-12)
+    signals["v(xlatch.vrc)"][:] = 0.2
+    result = pulse_post.figures(time, signals, VDD)
+    assert "latch_skew" not in result and "reference" in result["receiver_error"]
+    assert result["ddj"] == pytest.approx(0.0, abs=1e-12)
+
+    names = ["v(drv_in)", "v(rxpad)", "v(xlatch.vrc)", "v(out)"]
+    rows = np.column_stack([time] + [signals[name] for name in names])
+    np.savetxt(tmp_path / "pulse.txt", rows, header=" ".join(["time"] + names), comments="")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    pulse_post.main()
+    printed = capsys.readouterr()
+    assert "ddj_ps = " in printed.out
+    assert "latch_skew_ps" not in printed.out and "no receiver delays" in printed.err
