@@ -159,13 +159,41 @@ Hysteresis over corners and seeds (open, three attempts)
      seeds (a ratio of 1.97) is wider than the window (1.86), so no single
      scaling fits both ends.
 
-Untrimmed offset and the DAC range at ff_cold (open)
+   With the p pair of the later receiver, H is 5.22 to 10.31 mV, inside the
+   window except at ff_cold.
+
+Untrimmed offset and the DAC range at ff_cold
    A 4-fin decision pair gave 20 mV of untrimmed sigma. 8 plus 8 stacked
    fins cut it but made the latch miss isolated bits at ss_hot (11 output
-   edges for 23 driver edges). Single 8-fin devices give 17.7 mV, and with it
-   the 4-sigma switching codes pass the DAC's end by 8 mV at ff_cold
-   (``offset_range_margin``). A DAC about 15% wider, or a lower sigma that
-   keeps the latch fast, is the next attempt.
+   edges for 23 driver edges). Single 8-fin devices gave 17.7 mV, and the
+   4-sigma switching codes passed the DAC's end by 8.0 mV at ff_cold. An
+   inverter as the second stage with a DAC 5% wider gave +4.7 mV but bent the
+   DAC (below). The p pair (below) with every DAC resistor 17.6% lower gives
+   16.6 mV of sigma and +9.7 mV of margin at ff_cold. The DAC step at tt is
+   then 3.04 mV, above the 2.5 mV of the plan, because the reach that ff_cold
+   needs sets it.
+
+Rises stalled at large overdrive
+   The tailless decision pair's mirror pulled ``gb`` up with all of one
+   device's current but down with only the fixed current of the ``osn``
+   side, so falls kept getting faster with overdrive while rises stopped near
+   60 ps at ss_cold (36.5 ps fall at 128 mV, 16.2 ps apart on the pulse
+   bench's long-run edges). A p pair with an n mirror now sums into ``gb``,
+   so each direction has a pair that turns on hard. Rise minus fall is within
+   6.1 ps at ss_cold and 3.8 ps at the other corners from 8 to 128 mV.
+
+Two decision nodes widen H
+   The first version with both pairs gave the p pair its own output node and
+   drove the second stage from the two nodes. The pairs' offsets differ under
+   mismatch and the stage held its state between them, so H reached 13.6 to
+   23 mV on four seeds at ss_cold. Both pairs now sum into ``gb``.
+
+An inverter on the decision node bends the DAC
+   With an inverter as the second stage, rise and fall matched within 2.6 ps,
+   but the balance level of ``gb`` follows the common mode of ``osp`` and
+   ``osn``, which the DAC moves. The reach at ss_hot became -108.7/+152.6 mV
+   and H rose to 11.2 mV. The half-copy second stage balanced on ``ga`` was
+   restored.
 
 Edge timing depends on history (open, three attempts)
    The step at the latch input runs from 82 mV at ss_hot to 190 mV at
@@ -183,6 +211,11 @@ Edge timing depends on history (open, three attempts)
    A side run at ff_cold with R of 77 mV gave 20 ps. A bias that follows Cc
    over the line capacitance needs a capacitive path, which changes the bias
    time constant and the handover, so it is an architecture change.
+
+   With the p pair the receiver's own skew on long-run edges fell from 2.8
+   to 16.2 ps to 2.0 to 5.7 ps, while ``ddj_ps`` is 15.8 to 27.2 ps: most of
+   the spread is the line's own crossing time, which ranges from 53.4 to
+   68.3 ps at ss_hot.
 
 Operating point of the offset deck at ss_cold
    One seed's operating point failed to converge at ss_cold. The offset and
