@@ -50,10 +50,10 @@ Mnp5 dn5 code5 vdd vdd pmos_lvt l=20n nfin=16 asej=1.47e-14 adej=1.47e-14 psej=9
 Mnn5 dn5 code5 vss vss nmos_lvt l=20n nfin=16 asej=1.47e-14 adej=1.47e-14 psej=9.32e-07 pdej=9.32e-07 $ 16 fins: about 0.31 kohm on, 2.2% of the resistor (tt)
 Mpp5 dp5 dn5 vdd vdd pmos_lvt l=20n nfin=16 asej=1.47e-14 adej=1.47e-14 psej=9.32e-07 pdej=9.32e-07 $ 16 fins: about 0.31 kohm on, 2.2% of the resistor (tt)
 Mpn5 dp5 dn5 vss vss nmos_lvt l=20n nfin=16 asej=1.47e-14 adej=1.47e-14 psej=9.32e-07 pdej=9.32e-07 $ 16 fins: about 0.31 kohm on, 2.2% of the resistor (tt)
-* The MSB resistors sit 6% above the binary value, which brings the step from code 31 to 32
-* back to one LSB against the on resistance of the smaller switches.
-Rn5 dn5 osp {15.06k*r_scale}
-Rp5 dp5 osn {15.06k*r_scale}
+* The MSB resistors take the binary value. At 6% above it the characterisation measured
+* code 32 below code 31 (-2.26 mV at tt), so the MSB carried only about 30.3 LSB.
+Rn5 dn5 osp {14.21k*r_scale}
+Rp5 dp5 osn {14.21k*r_scale}
 
 * WIRE LOADS
 Cw_dn0 dn0 vss {0.15f*cp_scale*wire_scale}
