@@ -173,6 +173,13 @@ Untrimmed offset and the DAC range at ff_cold
    then 3.04 mV, above the 2.5 mV of the plan, because the reach that ff_cold
    needs sets it.
 
+Offset DAC's MSB too weak
+   The MSB resistors sat 6% above the binary value, meant to make up for the
+   smaller switches' on resistance. The characterisation measured code 32
+   2.26 mV below code 31 at tt (1.9 to 2.6 mV at the other corners), so the
+   MSB carried about 30.3 LSB and the DAC was not monotonic. The MSB
+   resistors now take the binary value.
+
 Rises stalled at large overdrive
    The tailless decision pair's mirror pulled ``gb`` up with all of one
    device's current but down with only the fixed current of the ``osn``
