@@ -1,50 +1,63 @@
 import os
-import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
 import clock_path as clock
+from lane_deck import channel_nodes
 
 SEEDS = [101 + 17 * index for index in range(32)]
 MISMATCH_BLOCKS = ("clk_rx", "dly_line", "pi4")
 DESKEW_CODE = 30
 MIDDLE_TRIM = 8
-START_PS = 50.0
-SETTLE_PS = 10 * clock.PERIOD_PS
-DWELL_PS = 3 * clock.PERIOD_PS
-SOURCE_EDGE_PS = 15.0
+SETTLE_PS = 8 * clock.PERIOD_PS
+DWELL_PS = 4 * clock.PERIOD_PS
+SOURCE_EDGE_PS = 20.0
 SETTLED_PS = 0.5
 PARALLEL = 2
+SEARCH_RUNS = 4
+FRONT_BLOCKS = ("pulse_drv", "pad")
+TRACE = clock.SPICE.parent / "channel" / "trace.sp"
+FRONT_PERIODS = 40
+
+FRONT = """Vcp cp_src 0 pwl({points_p})
+Vcn cn_src 0 pwl({points_n})
+Rcp cp_src cp_drv {{200*r_scale}}
+Rcn cn_src cn_drv {{200*r_scale}}
+Cw_cp cp_drv 0 {{0.15f*cp_scale*wire_scale}}
+Cw_cn cn_drv 0 {{0.15f*cp_scale*wire_scale}}
+Xdrvp cp_drv txp vdd_tx 0 pulse_drv
+Xdrvn cn_drv txn vdd_tx 0 pulse_drv
+Xtxpadp txp 0 pad
+Xtxpadn txn 0 pad
+Xtrace txp padp txn padn 0 trace_pair
+Xrxpadp padp 0 pad
+Xrxpadn padn 0 pad"""
 
 DECK = """* duty error at the sampler clocks, {title}, wire_scale {wire_scale}
 .include "{header}"
 .include "{netlist}"
 .include "{loads}"
+.include "{trace}"
 
 Vdd vdd 0 {{vdd}}
+Vdd_tx vdd_tx 0 {{vdd}}
+Vdd_rx vdd_rx 0 {{vdd}}
 Vdd_line vdd_line 0 {{vdd}}
 Vrst rst_n 0 {{vdd}}
 
-* FORWARDED CLOCK AT THE FAR PADS
-Vcp cp_src 0 pwl({points_p})
-Vcn cn_src 0 pwl({points_n})
-Rcp cp_src cp_drv {{100*r_scale}}
-Rcn cn_src cn_drv {{100*r_scale}}
-Ccp cp_drv padp {{220f*cc_scale}}
-Ccn cn_drv padn {{220f*cc_scale}}
-Cpadp padp 0 {{(150f+380f)*cp_scale}}
-Cpadn padn 0 {{(150f+380f)*cp_scale}}
-Cw_cp cp_drv 0 {{0.15f*cp_scale*wire_scale}}
-Cw_cn cn_drv 0 {{0.15f*cp_scale*wire_scale}}
+* FORWARDED CLOCK
+* The sources stand in for the clock lane's hr_mux copies, with their edge and output
+* resistance, and feed the real drivers, pads and trace pair.
+{front}
 
 * CODES
 {sources}
 
 * CLOCK PATH
-Xrx padp padn rclk rclk_b vdd 0 clk_rx
+Xrx padp padn rclk rclk_b vdd_rx 0 clk_rx
 Xdly rclk rclk_b tap0 tap1 tap2 tap3 early early_b late late_b odd vdd_line 0 dly_line
 Xpi early early_b late late_b odd ph0 ph1 dcc0 dcc1 dcc2 dcc3 sclk sclk_b vdd_line 0 pi4
 
@@ -61,13 +74,14 @@ Cw_ck8_b ck8_b 0 {{0.15f*cp_scale*wire_scale}}
 Cw_clk4 clk4 0 {{0.15f*cp_scale*wire_scale}}
 Cw_clk4_b clk4_b 0 {{0.15f*cp_scale*wire_scale}}
 
-* The pads start at the bias that clk_rx holds them at, found by its own operating
-* point, because the whole path has none that converges.
-.ic v(padp)={bias} v(padn)={bias} v(xrx.vref)={bias} v(cp_drv)={half_supply} v(cn_drv)={half_supply}
+* The whole path has no operating point that converges, so the trace and pads start
+* from the bias that clk_rx's own operating point gives, with the charge that the
+* coupling capacitors hold in the steady state.
+{initial}
 .tran {step} {stop}p uic
 .control
 run
-wrdata {wave} v(sclk) v(sclk_b) i(Vdd_line)
+wrdata {wave} v(sclk) v(sclk_b) i(Vdd_line) i(Vdd_rx)
 echo clock run complete
 .endc
 .end
@@ -75,79 +89,134 @@ echo clock run complete
 
 
 def clock_points(stop_ps, inverted):
-    """Square wave from 0 to vdd with real edges, held at its mean until START_PS.
-
-    The wave starts halfway through a high phase, so the AC-coupled pads take no offset
-    from the first edges and start at their settled level.
-    """
+    """Square wave from 0 to vdd with real edges, starting halfway through a high phase."""
     low, high = ("{vdd}", "0") if inverted else ("0", "{vdd}")
     half, edge = clock.PERIOD_PS / 2, SOURCE_EDGE_PS / 2
-    points = ["0 {vdd/2}", f"{START_PS:.1f}p {{vdd/2}}", f"{START_PS + edge:.1f}p {high}"]
-    time = START_PS - half / 2 + edge / 2
+    points = [f"0 {high}"]
+    time = -half / 2
     while time < stop_ps:
         for offset, level in ((edge, high), (half - edge, high), (half + edge, low), (2 * half - edge, low)):
-            if time + offset > START_PS + edge:
+            if time + offset > 0:
                 points.append(f"{time + offset:.1f}p {level}")
         time += clock.PERIOD_PS
     return " ".join(points)
 
 
 def trim_starts_ps(count):
-    return [0.0] + [START_PS + SETTLE_PS + index * DWELL_PS for index in range(count - 1)]
+    return [0.0] + [SETTLE_PS + index * DWELL_PS for index in range(count - 1)]
 
 
-BIAS_DECK = """* clk_rx bias, {title}
+def stop_ps(count):
+    starts = trim_starts_ps(count)
+    return starts[-1] + DWELL_PS + (SETTLE_PS if count == 1 else 0.0)
+
+
+FRONT_DECK = """* forwarded clock front end, {title}
 .include "{header}"
 .include "{netlist}"
+.include "{loads}"
+.include "{trace}"
+
 Vdd vdd 0 {{vdd}}
+Vdd_tx vdd_tx 0 {{vdd}}
+{front}
 Xrx padp padn rclk rclk_b vdd 0 clk_rx
+
+{initial}
+.tran {step} {stop}p uic
 .control
-op
-print v(xrx.vref)
+run
+wrdata {wave} {nodes}
 echo clock run complete
 .endc
 .end
 """
 
 
-def bias_level(settings, netlist, name):
-    """clk_rx's own input bias in V from its operating point alone."""
+def subckt_nodes(netlist_text, name):
+    """Internal nodes of one subcircuit, from its device, resistor and capacitor lines."""
+    inside, ports, nodes = False, set(), set()
+    for line in netlist_text.split("\n"):
+        words = line.split("$")[0].split()
+        if not words:
+            continue
+        first = words[0].lower()
+        if first == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == name
+            if inside:
+                ports = {word.lower() for word in words[2:] if "=" not in word}
+        elif first == ".ends":
+            inside = False
+        elif inside and first[0] in "nm":
+            nodes.update(word.lower() for word in words[1:5])
+        elif inside and first[0] in "rc":
+            nodes.update(word.lower() for word in words[1:3])
+    nodes -= ports | {"0", "gnd"}
+    if not nodes:
+        raise clock.ClockError(f"no subcircuit {name} in the netlist")
+    return sorted(nodes)
+
+
+def start_guess(vdd):
+    """Drivers, trace and pads halfway through a high phase of padp, from the step estimate."""
+    half_step = "vdd*220f*cc_scale/(220f*cc_scale+(300f+380f+76f)*cp_scale)/2"
+    state = {"cp_drv": "{vdd}", "xdrvp.a": "0", "xdrvp.b": "{vdd}", "xdrvp.c": "0", "xdrvp.d": "{vdd}",
+             "xdrvp.e": "{vdd}", "cn_drv": "0", "xdrvn.a": "{vdd}", "xdrvn.b": "0", "xdrvn.c": "{vdd}",
+             "xdrvn.d": "0", "xdrvn.e": "0"}
+    levels = {"v": f"{{{vdd / 2:.4f}+{half_step}}}", "a": f"{{{vdd / 2:.4f}-{half_step}}}"}
+    for node in channel_nodes():
+        state[f"xtrace.{node}"] = levels[node[0]]
+    state.update({"txp": levels["v"], "padp": levels["v"], "txn": levels["a"], "padn": levels["a"]})
+    return state
+
+
+def initial_conditions(state):
+    return "\n".join(f".ic v({node})={value}" for node, value in state.items())
+
+
+def front_state(settings, netlist, name):
+    """Node voltages of the drivers, trace, pads and clk_rx after FRONT_PERIODS periods.
+
+    The pads settle through clk_rx's input bias in about a nanosecond, too slowly for the
+    whole path, so this short run of the front end alone gives the clock path its start.
+    """
     folder = settings["folder"] / "duty" / name
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(clock.SPICEINIT)
-    deck = folder / "bias.sp"
-    deck.write_text(BIAS_DECK.format(title=name, header=settings["header"], netlist=netlist))
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
-                          capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "bias.log").write_text(log)
-    found = re.search(r"v\(xrx\.vref\)\s*=\s*([-+0-9.eE]+)", log)
-    if done.returncode != 0 or "clock run complete" not in log or not found:
-        raise clock.ClockError(f"clk_rx operating point failed, see {folder / 'bias.log'}")
-    level = float(found[1])
-    if not 0.1 * settings["vdd"] < level < 0.9 * settings["vdd"]:
-        raise clock.ClockError(f"clk_rx bias {level:.3f} V is outside the supply")
-    return level
+    text = Path(netlist).read_text()
+    nodes = list(start_guess(settings["vdd"])) + ["rclk", "rclk_b"]
+    nodes += [f"xrx.{node}" for node in subckt_nodes(text, "clk_rx") if node not in ("clk", "clk_b")]
+    stop = FRONT_PERIODS * clock.PERIOD_PS
+    front = FRONT.format(points_p=clock_points(stop, False), points_n=clock_points(stop, True))
+    deck = FRONT_DECK.format(title=name, header=settings["header"], netlist=netlist, loads=settings["loads"],
+                             trace=TRACE, front=front, initial=initial_conditions(start_guess(settings["vdd"])),
+                             step=clock.TRAN_STEP, stop=f"{stop:.1f}", wave="front.txt",
+                             nodes=" ".join(f"v({node})" for node in nodes))
+    time, waves = clock.run_deck(folder, "front", deck, [f"v({node})" for node in nodes])
+    if abs(time[-1] - stop * 1e-12) > 0.01e-12:
+        raise clock.ClockError(f"front end run ended at {time[-1]:.4g} s")
+    state = {node: f"{waves[f'v({node})'][-1]:.5f}" for node in nodes}
+    for node in ("padp", "padn"):
+        level = float(state[node])
+        if not 0.1 * settings["vdd"] < level < 0.9 * settings["vdd"]:
+            raise clock.ClockError(f"pad {node} settles at {level:.3f} V, outside the supply")
+    return state
 
 
-def deck_text(settings, netlist, trims, title, wave, bias=0.35):
-    starts = trim_starts_ps(len(trims))
-    stop = starts[-1] + DWELL_PS + (SETTLE_PS + START_PS if len(trims) == 1 else 0.0)
+def deck_text(settings, netlist, trims, title, wave, state=None):
+    starts, stop = trim_starts_ps(len(trims)), stop_ps(len(trims))
     sources = [f"V{port} {port} 0 {{{level}*vdd}}" for port, level in clock.code_levels(DESKEW_CODE).items()]
     for port in ("dcc0", "dcc1", "dcc2", "dcc3"):
         levels = [clock.trim_levels(trim)[port] for trim in trims]
         sources.append(clock.step_source(port, port, levels, starts, 15.0))
     return DECK.format(title=title, wire_scale=settings["wire_scale"], header=settings["header"],
-                       netlist=netlist, loads=settings["loads"],
-                       points_p=clock_points(stop, False), points_n=clock_points(stop, True),
+                       netlist=netlist, loads=settings["loads"], trace=TRACE,
+                       front=FRONT.format(points_p=clock_points(stop, False), points_n=clock_points(stop, True)),
                        sources="\n".join(sources), stop=f"{stop:.1f}", wave=wave, step=clock.TRAN_STEP,
-                       bias=f"{bias:.5f}", half_supply=f"{settings['vdd'] / 2:.5f}")
+                       initial=initial_conditions(state or start_guess(settings["vdd"])))
 
 
 def windows_s(count):
     starts = trim_starts_ps(count)
-    ends = starts[1:] + [starts[-1] + DWELL_PS + (SETTLE_PS + START_PS if count == 1 else 0.0)]
+    ends = starts[1:] + [stop_ps(count)]
     return [(max(begin, end - DWELL_PS) * 1e-12, end * 1e-12) for begin, end in zip(starts, ends)]
 
 
@@ -169,19 +238,19 @@ def skews_ps(time, waves, vdd, count):
     return result
 
 
-def run(settings, name, netlist, trims):
-    """Duty error at each trim code in ps, and the energy of dly_line and pi4 per bit in fJ."""
+def run(settings, name, netlist, trims, state):
+    """Duty error at each trim code in ps, and the energy per bit in fJ of clk_rx and of dly_line with pi4."""
     folder = settings["folder"] / "duty" / name
-    bias = bias_level(settings, netlist, name)
-    deck = deck_text(settings, netlist, trims, name, f"{name}.txt", bias)
-    time, waves = clock.run_deck(folder, name, deck, ["v(sclk)", "v(sclk_b)", "i(Vdd_line)"])
-    current = waves.pop("i(Vdd_line)")
+    deck = deck_text(settings, netlist, trims, name, f"{name}.txt", state)
+    time, waves = clock.run_deck(folder, name, deck, ["v(sclk)", "v(sclk_b)", "i(Vdd_line)", "i(Vdd_rx)"])
+    energy = {"line": supply_energy_fj(time, waves.pop("i(Vdd_line)"), settings["vdd"]),
+              "receiver": supply_energy_fj(time, waves.pop("i(Vdd_rx)"), settings["vdd"])}
     waves = {key[2:-1]: values for key, values in waves.items()}
-    return skews_ps(time, waves, settings["vdd"], len(trims)), line_energy_fj(time, current, settings["vdd"])
+    return skews_ps(time, waves, settings["vdd"], len(trims)), energy
 
 
-def line_energy_fj(time, current, vdd):
-    """Energy drawn by the line and interpolator per 16 Gb/s bit over the last two settled periods."""
+def supply_energy_fj(time, current, vdd):
+    """Energy drawn from one supply per 16 Gb/s bit over the last two settled periods."""
     end = time[-1]
     begin = end - 2 * clock.PERIOD_PS * 1e-12
     inside = time >= begin
@@ -189,14 +258,6 @@ def line_energy_fj(time, current, vdd):
     if not np.isfinite(charge) or charge <= 0:
         raise clock.ClockError("no supply current drawn by the clock path")
     return charge * vdd / 4 * 1e15
-
-
-def best_trims(table, error):
-    """Trim codes to try on a seed: the one whose nominal shift best cancels its error, and its better neighbour."""
-    residual = np.abs(error + np.asarray(table, dtype=float) - table[MIDDLE_TRIM])
-    best = int(np.argmin(residual))
-    neighbours = [code for code in (best - 1, best + 1) if 0 <= code <= 15]
-    return sorted({best, min(neighbours, key=lambda code: residual[code])})
 
 
 def trim_figures(table):
@@ -217,28 +278,64 @@ def duty_figures(untrimmed, trimmed):
     return {"untrimmed": float(np.abs(untrimmed).max()), "trimmed": float(np.abs(trimmed).max())}
 
 
+def next_trims(table, measured):
+    """Trim codes for a seed's next run, or none once the best code is known.
+
+    The best code is known once the zero crossing lies between two measured codes, or a code
+    lies within half a step of zero.
+
+    measured maps trim codes to the seed's duty error. The slope is the seed's own once it has
+    two codes, because mismatch changes the trim's step by a third at ss_hot.
+    """
+    codes = sorted(measured)
+    if not codes or not all(np.isfinite(measured[code]) for code in codes):
+        raise clock.ClockError("a trim search needs finite duty errors")
+    for low, high in zip(codes, codes[1:]):
+        if high == low + 1 and measured[low] * measured[high] <= 0:
+            return []
+    slope = (table[15] - table[0]) / 15
+    if len(codes) >= 2 and measured[codes[-1]] != measured[codes[0]]:
+        slope = (measured[codes[-1]] - measured[codes[0]]) / (codes[-1] - codes[0])
+    best = min(codes, key=lambda code: abs(measured[code]))
+    if abs(measured[best]) <= abs(slope) / 2:
+        return []
+    target = min(max(best - measured[best] / slope, 0.0), 15.0)
+    nearest = int(round(target))
+    beyond = nearest + 1 if target > nearest else nearest - 1
+    return sorted(code for code in {nearest, beyond} if 0 <= code <= 15 and code not in measured)
+
+
 def seed_run(settings, seed, table):
+    """Untrimmed duty error of a seed and its duty error at every trim code tried."""
     netlist_text, _ = clock.mismatch_netlist(settings["netlist"].read_text(), seed, MISMATCH_BLOCKS)
     folder = settings["folder"] / "duty" / f"seed{seed}"
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "cells.sp"
     netlist.write_text(netlist_text)
-    first = run(settings, f"seed{seed}", netlist, [MIDDLE_TRIM])[0][0]
-    trims = best_trims(table, first)
-    errors = run(settings, f"seed{seed}_trim", netlist, trims)[0]
-    return first, trims, errors
+    state = front_state(settings, netlist, f"seed{seed}")
+    first = run(settings, f"seed{seed}", netlist, [MIDDLE_TRIM], state)[0][0]
+    measured = {MIDDLE_TRIM: first}
+    trims = next_trims(table, measured)
+    for attempt in range(SEARCH_RUNS):
+        if not trims:
+            break
+        errors = run(settings, f"seed{seed}_trim{attempt}", netlist, trims, state)[0]
+        measured.update(zip(trims, errors))
+        trims = next_trims(table, measured)
+    return first, measured
 
 
 def main():
     try:
         settings = clock.corner_settings(os.environ)
         (settings["folder"] / "duty").mkdir(parents=True, exist_ok=True)
-        settings["loads"] = clock.load_blocks(settings["folder"] / "duty")
-        table, energy = run(settings, "nominal", settings["netlist"], list(range(16)))
+        settings["loads"] = clock.load_blocks(settings["folder"] / "duty", FRONT_BLOCKS)
+        state = front_state(settings, settings["netlist"], "nominal")
+        table, energy = run(settings, "nominal", settings["netlist"], list(range(16)), state)
         with ThreadPoolExecutor(PARALLEL) as pool:
             results = list(pool.map(lambda seed: seed_run(settings, seed, table), SEEDS))
-        untrimmed = [first for first, _, _ in results]
-        trimmed = [min(errors, key=abs) for _, _, errors in results]
+        untrimmed = [first for first, _ in results]
+        trimmed = [min(measured.values(), key=abs) for _, measured in results]
         figures = duty_figures(untrimmed, trimmed) | trim_figures(table)
     except clock.ClockError as error:
         print(f"duty: {error}", file=sys.stderr)
@@ -246,12 +343,13 @@ def main():
 
     for trim, value in enumerate(table):
         print(f"trim {trim:2d}  nominal duty error {value:7.2f} ps")
-    for seed, (first, trims, errors) in zip(SEEDS, results):
-        tried = ", ".join(f"{trim}: {error:.2f}" for trim, error in zip(trims, errors))
-        print(f"seed {seed}  untrimmed {first:7.2f} ps  trimmed {tried}")
+    for seed, (first, measured) in zip(SEEDS, results):
+        tried = ", ".join(f"{trim}: {measured[trim]:.2f}" for trim in sorted(measured))
+        print(f"seed {seed}  untrimmed {first:7.2f} ps  by trim code {tried}")
     print(f"seeds = {len(SEEDS)}")
     print(f"nominal_ps = {table[MIDDLE_TRIM]:.3f}")
-    print(f"line_energy_fj = {energy:.2f}")
+    print(f"line_energy_fj = {energy['line']:.2f}")
+    print(f"receiver_energy_fj = {energy['receiver']:.2f}")
     print(f"untrimmed_ps = {figures['untrimmed']:.3f}")
     print(f"trimmed_ps = {figures['trimmed']:.3f}")
     print(f"trim_step_ps = {figures['trim_step']:.3f}")

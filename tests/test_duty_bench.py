@@ -95,11 +95,6 @@ def test_bad_trim_table_fails(table):
         duty.trim_figures(table)
 
 
-@pytest.mark.parametrize("error, expected", [(5.0, [10, 11]), (-5.0, [5, 6]), (0.4, [8, 9]), (-30.0, [0, 1])])
-def test_trim_codes_tried(error, expected):
-    assert duty.best_trims(TABLE, error) == expected
-
-
 # NETLIST AND DECK
 
 NETLIST = """.subckt pi4_leg a y vdd vss
@@ -167,7 +162,7 @@ def test_main_fails_without_environment(monkeypatch, capsys):
 # SOURCE
 
 def source_wave(inverted):
-    pairs = duty.clock_points(40 * 125.0, inverted).replace("{vdd/2}", str(VDD / 2)).replace("{vdd}", str(VDD))
+    pairs = duty.clock_points(40 * 125.0, inverted).replace("{vdd}", str(VDD))
     values = [float(word.rstrip("p")) for word in pairs.split()]
     times, levels = np.array(values[0::2]), np.array(values[1::2])
     grid = np.arange(0.0, times[-1], 0.05)
@@ -175,19 +170,94 @@ def source_wave(inverted):
 
 
 @pytest.mark.parametrize("inverted", [False, True])
-def test_source_injects_no_offset_into_the_coupling(inverted):
+def test_source_has_no_offset_over_whole_periods(inverted):
     grid, level = source_wave(inverted)
     assert np.all(np.diff(grid) > 0)
-    area = np.cumsum(level - VDD / 2) * 0.05  # V ps
-    inside = (grid > duty.START_PS) & (grid < duty.START_PS + 32 * 125.0)
-    # a wave starting with a whole high phase leaves about vdd/2 x T/4 = 11 V ps here
-    assert abs(area[inside].mean()) < 0.3
+    inside = grid < 32 * 125.0
+    assert level[inside].mean() == pytest.approx(VDD / 2, abs=0.002)
 
 
 def test_source_starts_halfway_through_a_high_phase():
     grid, level = source_wave(False)
+    assert level[0] == pytest.approx(VDD)
     above = level > VDD / 2
     falling = grid[1:][~above[1:] & above[:-1]]
     rising = grid[1:][above[1:] & ~above[:-1]]
-    assert falling[0] == pytest.approx(duty.START_PS + 125.0 / 4 + duty.SOURCE_EDGE_PS / 4, abs=0.2)
-    assert np.diff(rising[1:]) == pytest.approx(125.0, abs=0.1)
+    assert falling[0] == pytest.approx(125.0 / 4, abs=0.1)
+    assert rising[0] == pytest.approx(3 * 125.0 / 4, abs=0.1)
+    assert np.diff(rising) == pytest.approx(125.0, abs=0.1)
+
+
+def test_inverted_source_is_the_complement():
+    grid, level = source_wave(False)
+    _, inverted = source_wave(True)
+    assert level + inverted == pytest.approx(np.full_like(level, VDD), abs=1e-9)
+
+
+# FRONT END START
+
+RECEIVER = """.subckt clk_rx inp inn clk clk_b vdd vss route_um=760 load_ff=20
+Rfa a1 inp {4k*r_scale}
+NMa1p a1 inp vdd vdd pmos_lvt l=20n nfin=24
+NMa5p clk_b a1 vdd vdd pmos_lvt l=20n nfin=192 $ spine
+Cw_a1 a1 vss {0.15f}
+.ends clk_rx
+.subckt sampler d clk q q_b vdd vss
+NMn q d x vss nmos_lvt l=20n nfin=4
+.ends sampler
+"""
+
+
+def test_receiver_nodes_leave_out_ports_and_other_blocks():
+    assert duty.subckt_nodes(RECEIVER, "clk_rx") == ["a1"]
+
+
+def test_missing_receiver_fails():
+    with pytest.raises(clock.ClockError):
+        duty.subckt_nodes(RECEIVER, "pi4")
+
+
+def test_start_puts_padp_half_a_step_above_padn():
+    state = duty.start_guess(VDD)
+    assert state["xdrvp.e"] == "{vdd}" and state["xdrvn.e"] == "0"
+    assert "+vdd*220f*cc_scale" in state["padp"] and "-vdd*220f*cc_scale" in state["padn"]
+    assert state["xtrace.v1"] == state["padp"] and state["xtrace.a1"] == state["padn"]
+
+
+def test_front_state_without_receiver_fails(tmp_path):
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text(".subckt sampler d clk q q_b vdd vss\n.ends sampler\n")
+    settings = {"folder": tmp_path, "vdd": VDD, "header": tmp_path / "header.sp", "loads": tmp_path / "loads.sp"}
+    with pytest.raises(clock.ClockError):
+        duty.front_state(settings, netlist, "test")
+
+
+# TRIM SEARCH
+
+def test_search_stops_once_the_crossing_is_bracketed():
+    assert duty.next_trims(TABLE, {8: 3.0, 9: 1.0, 10: -1.0}) == []
+
+
+def test_search_follows_the_seed_slope():
+    # the seed's trim steps are 3 ps against the table's 2, so the table's pick overshoots
+    measured = {8: -12.0, 2: 6.5, 3: 3.5}
+    assert duty.next_trims(TABLE, measured) == [4, 5]
+
+
+@pytest.mark.parametrize("measured, expected", [({8: 5.0}, [10, 11]), ({8: -5.0}, [5, 6])])
+def test_search_starts_from_the_table_slope(measured, expected):
+    assert duty.next_trims(TABLE, measured) == expected
+
+
+def test_search_stops_within_half_a_step():
+    assert duty.next_trims(TABLE, {8: 0.8}) == []
+    assert duty.next_trims(TABLE, {8: -1.2}) == [7]
+
+
+def test_search_stops_at_the_end_of_the_range():
+    assert duty.next_trims(TABLE, {8: 40.0, 15: 20.0, 14: 22.0}) == []
+
+
+def test_search_with_bad_error_fails():
+    with pytest.raises(clock.ClockError):
+        duty.next_trims(TABLE, {8: float("nan")})
