@@ -57,7 +57,7 @@ HOLD_PERIODS = 4
 CODE_DELAY_PS = 30.0
 FIRST_DELAY_BOUND_PS = 250.0
 FRONT_PERIODS = 4
-FRONT_WARM_PERIODS = 24  # the clock lines settle through the receiver's 1.1 kohm bias
+FRONT_WARM_PERIODS = 12  # the clock lines settle through clk_rx's input bias in about 1 ns
 DCC_REFERENCE = 8
 DCC_CODE = 30
 # The codes step one at a time, as the logic steps them, in two runs that share one code.

@@ -286,14 +286,15 @@ SAVED = [
 
 
 # INITIAL CONDITIONS
-# The run starts from zero, and the lines and the clock receiver's reference
-# would take tens of ns to charge through their weak bias. They start near the
-# level that the bias holds them at instead. The clock drivers toggle from the
-# start, which lifts the clock lines by Cc / Ctotal of half the supply, so
-# those start that much lower.
+# The run starts from zero, and the data lines would take tens of ns to charge
+# through the latch's weak bias. The lines start near the level that their bias
+# holds them at instead: the latch's state bias for data, the input inverters'
+# own trip for the forwarded clock. The clock drivers toggle from the start,
+# which lifts the clock lines by Cc / Ctotal of half the supply, so those start
+# that much lower.
 
 DATA_LEVEL = 0.48
-CLOCK_LEVEL = 0.50
+CLOCK_LEVEL = 0.48
 CHANNELS = {"xdata": ("txpad", "rxpad", "aggpad", "aggrx"), "xclock": ("txckp", "rxckp", "txckn", "rxckn")}
 LINE_FF = 830.0
 COUPLING_FF = 220.0
@@ -324,7 +325,6 @@ def initial_conditions(vdd, cc_scale, cp_scale):
     for instance, ports in CHANNELS.items():
         names = [f"{instance}.{node}" for node in channel_nodes()] + list(ports)
         lines += [f".ic v({name})={levels[instance]:.4f}" for name in names]
-    lines.append(f".ic v(xslice.xclkrx.xrx.vref)={CLOCK_LEVEL * vdd:.4f}")
     return lines
 
 

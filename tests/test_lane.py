@@ -112,9 +112,8 @@ def test_clock_lines_start_below_the_data_lines_by_the_coupled_half_supply():
     level = {line.split("(")[1].split(")")[0]: float(line.split("=")[1]) for line in lines}
     coupling = 220.0 / (220.0 + lane_deck.LINE_FF)
     assert level["rxpad"] == pytest.approx(0.48 * 0.7, abs=1e-4)
-    assert level["rxckp"] == pytest.approx(0.50 * 0.7 - coupling * 0.35, abs=1e-4)
-    assert level["xslice.xclkrx.xrx.vref"] == pytest.approx(0.35, abs=1e-4)
-    assert len(lines) == 2 * len(lane_deck.channel_nodes()) + 8 + 1
+    assert level["rxckp"] == pytest.approx(0.48 * 0.7 - coupling * 0.35, abs=1e-4)
+    assert len(lines) == 2 * len(lane_deck.channel_nodes()) + 8
 
 
 
