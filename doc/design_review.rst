@@ -47,28 +47,28 @@ with no colon, named in the column.
      - Model lane 0 is the twin of the transistor slice with the systematic
        offset measured on transistors. Drawn offsets and skews go on lanes 1 to
        15.
-     - ``lane`` with the codes that the logic finds on the model, and
-       ``model_agreement``. Pending (``review_r3_model_codes``): the lane takes
-       its codes from its own transistor searches until the logic and model
-       exist.
+     - ``lane`` at every corner: the logic trains on the model characterised
+       at the corner, and the transistor lane runs with lane 0's codes;
+       ``model_agreement`` compares the two eye heights at the same phase.
    * - R4
      - The last calibration trial can leave the latch in either state, and a
        latch that already holds the first training edge's level never
        recovers on 1010 at slow.
      - high
-     - OFFSET ends with the transmitter at 0 and the latch preset by code 0.
-       The trimmed code is loaded by rising bits only, and the first training
-       edge rises at least 5 ns after ``cal_en`` is released. The logic
-       releases ``cal_en`` at code 0 one cycle before the trimmed code loads,
-       because with ``cal_en`` set the far threshold sits only H/2 from the
-       line and noise flipped the latch on the model. Benches start the latch
-       in the state of the idle line.
-     - ``lane`` runs the handover in short at every corner (code 0 with
-       ``cal_en`` high, the trimmed code by rising bits, ``cal_en``
-       released, data 2.3 ns later), and ``pulse`` starts both latches in the
-       idle state by operating point. The logic bench's ``handover`` case
-       checks the code order and the 5 ns on the model. The transistor
-       handover run at the slow corners with the full 5 ns is pending
+     - The handover now follows DESKEW, which trains on 1010 with ``cal_en``
+       held, because with the state bias on the latch lost a long 1010 run at
+       the slow corners (``doc/failures.rst``). The transmitter idles at 0,
+       the latch is preset by code 0, ``cal_en`` is released at code 0, the
+       trimmed code loads a cycle later by rising bits (with ``cal_en`` set
+       the far threshold sits only H/2 from the line and noise flipped the
+       latch on the model), and the first data edge rises at least 5 ns
+       later. Benches start the latch in the state of the idle line.
+     - ``lane`` runs the same order in short at every corner (code 0 with
+       ``cal_en`` high, ``cal_en`` released, the trimmed code by rising bits,
+       data 2.3 ns later), and ``pulse`` starts both latches in the idle
+       state by operating point. The logic bench's ``handover`` case checks
+       the order and the 5 ns on the model. The transistor handover run at
+       the slow corners with the full 5 ns is pending
        (``review_r4_handover``).
    * - R5
      - A binary deskew code step passes through any code, so the receive
@@ -78,24 +78,24 @@ with no colon, named in the column.
        before ALIGN. The code moves one step at a time and only the
        zero-weight tap changes.
      - The logic bench's ``span_skew`` case (lane skews over the whole span,
-       random divider phases, one-code steps) on the model, and the
-       ``deskew`` glitch check on the two-half line (``review_r5_fifo``).
+       random divider phases, one-code steps) on the model, and
+       ``deskew.shortest_pulse_ps`` at every corner.
    * - R6
      - Mismatch in ``clk_rx`` and the delay line gives about 7 ps of duty error
        at 3 sigma against 3 ps allowed.
      - high
      - ``pi4`` carries a duty trim, set in DESKEW from the centres of the even
        and odd windows (now 4 bits, R18).
-     - ``duty`` at every corner over the named seeds. Pending
-       (``review_r6_duty``).
+     - ``duty`` at every corner over 32 named seeds, run outside CI for its
+       cost (``make duty``); its rows are pending (``review_r6_duty``).
    * - R7
      - An 80 ps span cannot always hold one whole passing window plus one UI
        at ``ff_cold``, so lanes time out or sit off centre.
      - high
      - Span designed for 110 ps at the fast corners with supply-following
        current-starved taps, steps of 4 ps at slow.
-     - ``deskew`` at every corner and a logic case on its tables. Pending
-       (``review_r7_deskew``).
+     - ``deskew`` at every corner (``span_ps``), and the lane and model
+       benches, whose training sees the characterised tables.
    * - R8
      - The DAC spanned only 48 mV at slow, so a 3.5 sigma lane saturates, and a
        saturated search still trimmed in the bench.
@@ -178,12 +178,9 @@ come from the lane's runs and R16 to R20 from that reading.
      - high
      - Both phases in two halves cross-coupled at every tap, each sampler on a
        rising edge of its own half.
-     - ``duty`` at every corner over 32 seeds, and PRBS7 on the lane at every
-       corner. The two-half line and interpolator are drawn up but not in the
-       lane yet: the lane with them found no alignment at tt, their tap steps
-       do not settle at ss_hot, and the ``duty`` and ``deskew`` benches on them
-       cost far more than their budget (``doc/failures.rst``), so neither bench
-       is in the configuration (``review_r11_two_halves``).
+     - PRBS7 on the lane at every corner, with the two-half line and
+       interpolator in ``rx_lane``, and ``duty`` over 32 seeds at every corner,
+       run outside CI for its cost (``review_r6_duty``).
    * - R12
      - ``rx_latch`` had no cross-coupled pair, ``osn`` drove nothing, H was 3.4
        to 6.4 mV and the DAC reached -27 to +34 mV.
@@ -201,8 +198,7 @@ come from the lane's runs and R16 to R20 from that reading.
      - medium
      - ``deskew`` steps every code in one long transient and reads each delay
        after it has settled.
-     - ``deskew`` at every corner, with the two-half line
-       (``review_r11_two_halves``).
+     - ``deskew`` at every corner.
    * - R14
      - One UI after the edge the step was 66.7 mV at ss_hot against 80 mV
        designed.
@@ -216,9 +212,9 @@ come from the lane's runs and R16 to R20 from that reading.
      - medium
      - The transistor lane runs once a corner with the codes from the logic on
        the model. ``offset`` uses two short transients a seed.
-     - CI time in the README. The lane still searches its own codes on
-       transistors until the model can be characterised on the two-half clock
-       path (``lane_codes_from_logic``).
+     - CI time in the README. The lane runs once a corner with the codes that
+       the logic finds on the model, with no probe run and no search on
+       transistors.
    * - R16
      - With R fixed near 48 mV and the step moving from 82 to 190 mV over the
        corners, edges after a long run and after an isolated bit cross the
@@ -237,22 +233,22 @@ come from the lane's runs and R16 to R20 from that reading.
      - medium
      - DESKEW sets the trim from the centres of the even and odd windows, each
        bounded by a rising and a falling edge.
-     - The logic bench's ``duty_rise_fall`` case on the model, which runs on
-       the ss_hot hand set and fails there (``review_r17_trim``).
+     - The logic bench's ``duty_rise_fall`` case on the model, on the
+       characterised ss_hot set.
    * - R18
      - A 3-bit trim cannot give 3 ps steps at slow and ±10 ps at fast.
      - medium
      - A 4-bit trim of 2^i identical units in ``pi4``.
-     - ``duty`` (``trim_step_ps`` at slow, ``trim_range_ps`` at fast), with
-       the two-half line (``review_r11_two_halves``).
+     - ``duty`` (``trim_step_ps`` at slow, ``trim_range_ps`` at fast), run
+       outside CI (``review_r6_duty``).
    * - R19
      - A binary deskew step from 31 to 32 changes all six wires and can
        present a distant code.
      - medium
      - ``dsk_code`` crosses in Gray code, and the two-half line decodes it so
        that only the tap with zero weight changes.
-     - ``deskew.shortest_pulse_ps`` with the code bits skewed by up to 20 ps
-       (``review_r11_two_halves``). The logic sends Gray code.
+     - ``deskew.shortest_pulse_ps`` with the code bits skewed by up to 20 ps,
+       at every corner. The logic sends Gray code.
    * - R20
      - A window cut by the range is centred 5.9 ps off its true centre.
      - low
