@@ -310,10 +310,47 @@ Two-half clock path, gap in the interpolator weight
    with 2-fin parity and decode gates. Every code then settles at all five
    corners.
 
-Two-half clock path, clk_rx at ss_hot (open)
-   ``rclk`` swings only 0.04 to 0.53 V into its spine at ss_hot, and with
-   mismatch drawn in ``clk_rx`` the sampling clock stops, so the duty bench has
-   no seeded figures. ``clk_rx`` needs a redesign for full swing.
+Forwarded clock receiver at ss_hot
+   The pads were biased from a 2-fin replica through 1.1 kohm, so their common
+   mode settled with about an 8 ns time constant, and 4 ns after start both
+   legs at tt still sat 60 mV above the input inverters' trip with both spine
+   outputs low. The replica also differed from the input inverters by about
+   15 mV sigma against a ±45 mV clock at ss_hot, the 4-fin input stage had a
+   gain of about 2 at 8 GHz, and the 96-fin drivers swung the spine only 0.02
+   to 0.47 V. Each input inverter now has its own 4 kohm feedback bias and 24
+   fins, and the spine drivers are 192/160 fins. The spine swings 0.005 to
+   0.653 V at ss_hot, and the duty error of ``clk_rx`` alone is 0.1 ps.
+
+Clipping self-biased input stage
+   With 10 to 12 kohm of feedback the first stage clipped, and its mismatch
+   moved its trip within the clipped swing: one seed gave 13 ps of duty error
+   from that stage alone, and 32 seeds gave 8 ps sigma at ss_hot. At 4 kohm
+   and 24 fins the stage stays linear, and the worst of 32 seeds is 4.3 ps.
+
+Duty bench start and settling
+   Holding the source at mid-supply left 2.7 ps of drift over 2 ns at ss_hot,
+   and starting from an estimate of the coupling capacitors' charge was
+   worse. Each seed now starts from a 40-period run of the front end alone. A
+   trim step takes two sampler clock edges to settle, so each trim code holds
+   four periods.
+
+Trim code from the nominal table
+   Seed 152 at ss_hot (-19.5 ps untrimmed) went to +6.7 ps at the code that
+   the nominal table chose, because its trim steps were about a third larger.
+   The bench now follows each seed's own slope (0.42 ps for that seed).
+
+Duty bench cost (open)
+   36 to 46 CPU minutes a corner against 4 in the plan: each seed needs about
+   two runs of 1.5 ns of the whole clock path at about 17 CPU s a simulated
+   ns. The bench runs outside CI.
+
+Deskew short pulse at ss_hot (open)
+   The sampling clock shows a 37.0 ps high pulse about 240 ps after the step
+   from code 56 to 55 on the way back down, against 40 ps, and steps from
+   phase 3 to 2 (31 to 30, 23 to 22) give 41 to 45 ps. The bench's cost floor
+   is about 12 CPU minutes a corner with its settle check, because a code
+   reaches the sampling clock 85 to 100 ps after its step at ss_hot and a tap
+   code needs two more periods.
 
 Two-half clock path in the lane
    With the two-half ``dly_line`` and ``pi4`` in ``rx_lane`` the 320-bit run
