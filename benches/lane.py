@@ -30,9 +30,13 @@ def step(work, text):
         handle.write(text + "\n")
 
 
-def trained_codes(record, lanes):
-    """Each lane's (os_code, dsk_code, dcc_code) from the logic's wake-up record."""
-    if record.get("state") != "ACTIVE":
+def trained_codes(record, lanes, finished=True):
+    """Each lane's (os_code, dsk_code, dcc_code) from the logic's wake-up record.
+
+    With finished False a record that did not reach ACTIVE is accepted, for the
+    model's eye at the codes where the logic stopped.
+    """
+    if finished and record.get("state") != "ACTIVE":
         raise LaneError(f"the logic ended training in {record.get('state')}, not ACTIVE")
     codes = record.get("codes")
     if not isinstance(codes, list) or len(codes) != lanes:
@@ -50,13 +54,20 @@ def trained_codes(record, lanes):
             raise LaneError(f"lane {lane}'s codes {entry!r} are out of range")
         result.append((os_code, dsk_code, dcc_code))
     lane_ok = record.get("lane_ok")
-    if lane_ok is None or not int(lane_ok) & 1:
+    if isinstance(lane_ok, bool) or not isinstance(lane_ok, int) or not 0 <= lane_ok < 1 << lanes:
+        raise LaneError(f"lane_ok {lane_ok!r} is not a mask of {lanes} lanes")
+    if finished and not lane_ok & 1:
         raise LaneError("the logic marked lane 0 down")
     return result
 
 
-def trained_link(env, work):
-    """Characterise at the corner, train the logic on the model and load its codes into the model lanes."""
+def trained_link(env, work, finished=True):
+    """Characterise at the corner, train the logic on the model and load its codes into the model lanes.
+
+    The model bench passes finished False, so that a training that does not
+    reach ACTIVE still gives the model's eye at the codes where it stopped,
+    with no wake-up time.
+    """
     step(work, "characterising the blocks at the corner (about 4 CPU minutes)")
     params, _ = characterise.measure_corner(env, work / "characterise")
     params_path = work / "model_params.json"
@@ -66,13 +77,17 @@ def trained_link(env, work):
     record = logic.train(params_path, work / "train", seed=TRAIN_SEED)
     (work / "training.json").write_text(json.dumps(record, indent=1) + "\n")
     link = model.Link(params, seed=MODEL_SEED)
-    codes = trained_codes(record, len(link.lanes))
+    codes = trained_codes(record, len(link.lanes), finished)
     for lane, (os_code, dsk_code, dcc_code) in zip(link.lanes, codes):
         lane.set_codes(os_code, dsk_code, dcc_code, False)
-    wakeup = record.get("wakeup_ns")
-    if not isinstance(wakeup, (int, float)):
-        raise LaneError(f"the training record gives no wake-up time ({wakeup!r})")
-    print(f"wakeup_ns = {wakeup:.1f}")
+    print(f"lanes_up = {bin(record['lane_ok']).count('1')}")
+    if record.get("state") == "ACTIVE":
+        wakeup = record.get("wakeup_ns")
+        if isinstance(wakeup, bool) or not isinstance(wakeup, (int, float)):
+            raise LaneError(f"the training record gives no wake-up time ({wakeup!r})")
+        print(f"wakeup_ns = {wakeup:.1f}")
+    else:
+        step(work, f"the logic ended training in {record.get('state')}: no wake-up time")
     print(f"os_code = {codes[0][0]}\ndsk_code = {codes[0][1]}\ndcc_code = {codes[0][2]}")
     return link, codes[0]
 
@@ -167,7 +182,7 @@ def main():
             parser.error("--codes is for the transistor lane only")
         run_lane(env, work, args.codes, None, args.bits)
         return
-    link, codes = trained_link(dict(os.environ), work)
+    link, codes = trained_link(dict(os.environ), work, finished=not args.model)
     if args.model:
         run_model(link, work)
     else:

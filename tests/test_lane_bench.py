@@ -30,6 +30,8 @@ def test_trained_codes_keep_each_lane_in_order():
     record(codes=[[31, 41, 9, True]] + [[30, 30, 8, False]] * 15),
     record(lane_ok=0xFFFE),
     record(lane_ok=None),
+    record(lane_ok=0x10000),
+    record(lane_ok=True),
     {"state": "ACTIVE", "lane_ok": 0xFFFF},
 ])
 def test_trained_codes_refuse_a_missing_or_garbled_record(broken):
@@ -54,3 +56,12 @@ def test_height_error_needs_an_open_transistor_eye(closed):
 def test_hand_codes_must_be_three_numbers(text):
     with pytest.raises(Exception):
         lane.parse_codes(text)
+
+
+def test_an_unfinished_training_still_gives_codes_for_the_model():
+    stopped = record(state="FAIL", lane_ok=0)
+    with pytest.raises(LaneError):
+        lane.trained_codes(stopped, 16)
+    assert lane.trained_codes(stopped, 16, finished=False)[0] == (31, 41, 9)
+    with pytest.raises(LaneError):
+        lane.trained_codes(record(state="FAIL", codes=[[64, 41, 9, False]] * 16), 16, finished=False)
