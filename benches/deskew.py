@@ -28,8 +28,10 @@ Vdd vdd 0 {{vdd}}
 Vrst rst_n 0 {{vdd}}
 
 * FORWARDED CLOCK
-Vck ck_src 0 pulse(0 {{vdd}} 0 {edge}p {edge}p {flat}p {period}p)
-Vckb ckb_src 0 pulse({{vdd}} 0 0 {edge}p {edge}p {flat}p {period}p)
+* The clock starts 0.3 ps late, so that its corners do not fall on round times. With
+* no delay the time step collapsed at the clock edge 33.3125 ns in at tt and ff_hot.
+Vck ck_src 0 pulse(0 {{vdd}} 0.3p {edge}p {edge}p {flat}p {period}p)
+Vckb ckb_src 0 pulse({{vdd}} 0 0.3p {edge}p {edge}p {flat}p {period}p)
 Rck ck_src rclk {{50*r_scale}}
 Rckb ckb_src rclk_b {{50*r_scale}}
 Cw_rclk rclk 0 {{0.2f*40*cp_scale*wire_scale}}
@@ -99,7 +101,11 @@ def deck_text(settings, wave="sweep.txt"):
         levels = [clock.code_levels(code)[port] for code in codes]
         times = [time + SKEW_PS[port] for time in starts]
         sources.append(clock.step_source(port, port, levels, times, CODE_EDGE_PS))
-    trim = "\n".join(f"V{port} {port} 0 {{{level}*vdd}}" for port, level in clock.trim_levels(TRIM).items())
+    # The trim pins are driven through a source resistance like the code pins. Held
+    # straight from ideal sources they stopped the run at tt and ff_hot with the
+    # time step collapsing on a trim source's branch current.
+    trim = "\n".join(clock.step_source(port, port, [level], [0.0], CODE_EDGE_PS)
+                     for port, level in clock.trim_levels(TRIM).items())
     stop = starts[-1] + dwell_ps(len(codes) - 1) + 50.0
     return DECK.format(wire_scale=settings["wire_scale"], header=settings["header"],
                        netlist=settings["netlist"], loads=settings["loads"], edge=EDGE_PS,
