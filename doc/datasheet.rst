@@ -20,21 +20,25 @@ the edge. There ``rx_latch`` compares the line with a mid-rail replica. The
 input inverter drives ``osp`` and an equal inverter at the replica's reference
 drives ``osn``, and a differential decision pair compares the two. Its
 hysteresis H comes from cross-coupled feedback of the outputs into ``osp`` and
-``osn`` through resistors and a pair steering a replica-biased tail. A weak
-bias from the latch state (1.25 kohm to the replica and 9 kohm from the
-output) parks the line about 48 mV inside the state that the latch holds, with
-a time constant of about 1 ns. ``offset_dac`` is a binary resistor array driven
-by inverters into ``osp`` and ``osn``, about 2.6 mV a step at tt. Two
-sense-amplifier samplers on the deskewed forwarded clock retime the NRZ, and
-``demux`` hands a byte at 2 GHz to the logic.
+``osn`` through resistors and a pair steering a replica-biased tail, and a
+second, p-type pair sums into the same decision node so that rising and
+falling outputs both turn on hard. A weak bias from the latch state (1.25 kohm
+to the replica and 9 kohm from the output) parks the line about 48 mV inside
+the state that the latch holds, with a time constant of 0.7 to 2 ns.
+``offset_dac`` is a binary resistor array driven by inverters into ``osp``
+and ``osn``, 3.1 mV a step at tt. Two sense-amplifier samplers on the
+deskewed forwarded clock retime the NRZ, and ``demux`` hands a byte at 2 GHz
+to the logic.
 
 The forwarded clock leaves through two copies of ``hr_mux`` with constant
 inputs, so its edges track the data edges, and crosses a second pair of the
-same trace model to ``clk_rx``. Each lane's ``dly_line`` (sixteen taps) and
-``pi4`` (four phases between taps, 3-bit duty trim) place the sampling clock
-by a code from 0 to 60. This line is still the first cut's single-ended one.
-The two-half line of the architecture is drawn up but not in the lane yet
-(``doc/failures.rst``).
+same trace model to ``clk_rx``, whose input inverters are each biased at their
+own trip by a feedback resistor. Each lane's ``dly_line`` (sixteen taps) and
+``pi4`` (four phases between taps) carry both clock phases in two halves
+joined at every tap, and place the sampling clock by a Gray-coded code from 0
+to 60. The even sampler fires on the rising edge of one half and the odd
+sampler on the other's. A 4-bit trim in ``pi4`` moves one half against the
+other to take out the duty error.
 
 Ports of the slice
 ------------------
@@ -57,9 +61,10 @@ Ports of the slice
    * - ``cal_en``, ``code0`` to ``code5``
      - in
      - latch calibration enable and offset code
-   * - ``tap0`` to ``tap3``, ``ph0``, ``ph1``, ``dcc0`` to ``dcc2``
+   * - ``tap0`` to ``tap3``, ``ph0``, ``ph1``, ``dcc0`` to ``dcc3``
      - in
-     - deskew code (4 × tap + phase) and duty trim
+     - deskew code (4 × tap + phase) in Gray code, ``tap3`` the most significant bit
+       and ``ph0`` the least, and the 4-bit duty trim (8 the middle code)
    * - ``q0`` to ``q7``, ``rxclk2``
      - out
      - received byte (``q0`` the oldest bit) and its 2 GHz clock
@@ -70,13 +75,16 @@ Ports of the slice
 Results
 -------
 
-Lane, pulse, offset, serialiser and logic figures come from
-``signoff run signoff/baud_coupler.toml`` of this landing (the CI run), on the
-schematic. The lane simulates 320 PRBS7 bits with a second PRBS7, 63 bits
-apart, on the neighbouring trace with edges aligned to the victim's, after
-the calibration handover, and compares the received bytes with those sent.
-Its offset and deskew codes come from its own searches on transistors at the
-corner.
+Lane, model, pulse, offset, serialiser, deskew and logic figures come from
+the CI run of this landing (``.ci/run`` on a clean clone, which runs
+``signoff run signoff/baud_coupler.toml``), on the schematic. The lane and
+model benches characterise the blocks at their corner
+(``benches/characterise.py``), train the logic on the link model in cocotb,
+and then run sixteen model lanes of a million PRBS7 bits (``model``) or the
+whole transistor slice once with lane 0's trained codes (``lane``). The lane
+simulates 320 PRBS7 bits with a second PRBS7, 63 bits apart, on the
+neighbouring trace with edges aligned to the victim's, after the calibration
+handover, and compares the received bytes with those sent.
 
 .. list-table:: Rows of the specification
    :header-rows: 1
@@ -93,83 +101,123 @@ corner.
      - lane, 320 bits compared
    * - PRBS7 at every corner
      - 0 errors
-     - 0 errors at ff_hot and ff_cold; ss_hot and ss_cold not met (pending)
+     - 0 errors at ss_cold, ff_hot and ff_cold; no run at ss_hot (pending)
      - all five
-     - lane, 320 bits at each corner that finished
+     - lane, 320 bits at each corner that ran
    * - Pulse amplitude at the latch input
      - at least 60 mV at slow
-     - 84.0 mV (ss_hot), 93.7 mV (ss_cold)
+     - 83.85 mV (ss_hot), 93.83 mV (ss_cold)
      - slow
      - pulse
    * - Receiver offset after trim
      - at most 12 mV
-     - 3.56 mV worst (ss_hot)
+     - 2.64 mV worst (ss_cold)
      - all five
      - offset, 32 named seeds a corner
    * - Energy, data slice and a sixteenth of the clock lane
      - at most 0.6 pJ/b (stretch 0.4)
-     - 0.099 pJ/b
+     - 0.115 pJ/b
      - tt
      - lane, over the PRBS bits
    * - Deskew span, steps and monotonic
      - at least 80 ps, at most 4 ps, monotonic
-     - not in the configuration (pending)
-     -
-     -
-   * - Wake-up, eye width, model agreement
-     - 2 µs, 0.3 UI at 1e-12, 20%
-     - not in the configuration (pending)
-     -
-     -
+     - 105.8 (ff_cold) to 192.9 ps (ss_hot); largest step 3.58 ps (ss_hot), smallest 1.40 ps (ff_cold)
+     - all five
+     - deskew, codes 0 to 60 and back
+   * - Wake-up
+     - at most 2 µs
+     - 1331.5 ns (tt, ff_hot, ff_cold), 1679.5 ns (ss_cold); none at ss_hot (pending)
+     - all five
+     - model, logic in Icarus
+   * - Eye width at 1e-12
+     - at least 0.3 UI
+     - 0.472 UI (tt), 0.466 (ff_hot), 0.531 (ff_cold); negative at ss_hot and ss_cold (pending)
+     - all five
+     - model, 1,000,000 bits on each of 16 lanes
+   * - Model against transistors
+     - at most 20%
+     - 2.5% (tt), 6.1% (ss_cold), 8.2% (ff_hot), 4.3% (ff_cold)
+     - four
+     - lane, eye height at the latch input, same phase
 
-.. list-table:: Lane per corner (schematic, 320 PRBS7 bits sent)
+.. list-table:: Lane per corner (schematic, 320 PRBS7 bits sent, codes from the logic trained on the model)
    :header-rows: 1
 
    * - Corner
-     - Offset code (up, down)
-     - Deskew code
+     - Codes of lane 0 (offset, deskew, duty)
      - Errors, bits compared
-     - Eye height at the latch input (mV)
+     - Eye height at the latch input, transistors and model (mV)
      - Latch output edge spread, rising, falling (ps)
      - Energy (pJ/b)
    * - tt
-     - 32 (34, 29)
-     - 34
+     - 31, 23, 7
      - 0 in 320
-     - 75.6
-     - 21.3, 13.9, 21.3
-     - 0.099
-   * - ff_hot
-     - 32 (35, 28)
-     - 19
-     - 0 in 320
-     - 82.4
-     - 20.0, 11.2, 18.1
-     - 0.133
-   * - ff_cold
-     - 32 (34, 29)
-     - 30
-     - 0 in 320
-     - 102.9
-     - 13.7, 8.2, 13.7
-     - 0.122
+     - 77.46, 79.39
+     - 23.14, 15.62, 21.42
+     - 0.115
    * - ss_hot
-     - 32 (34, 29)
-     - none
-     - not run: the deskew table does not settle at code 60 (321.2, 323.4, 325.4 ps on three periods)
+     - none: the training ends in FAIL
+     - not run
      -
      -
      -
    * - ss_cold
-     - 32 (34, 29)
-     - none
-     - not run: the probe run shows no sampling clock or no data at the samplers
-     -
-     -
-     -
+     - 31, 12, 8
+     - 0 in 320
+     - 68.85, 73.03
+     - 25.46, 21.17, 24.12
+     - 0.090
+   * - ff_hot
+     - 31, 32, 9
+     - 0 in 320
+     - 82.80, 89.54
+     - 20.47, 11.72, 17.91
+     - 0.155
+   * - ff_cold
+     - 31, 44, 9
+     - 0 in 320
+     - 104.49, 108.99
+     - 15.90, 9.01, 13.80
+     - 0.142
 
 The edge spread is taken from the latch output's edges against the transmit
-bit slots over the 320 bits, peak to peak.
+bit slots over the 320 bits, peak to peak. The transistor eye is taken half a
+UI after the line's mean crossing, and the model's at the same phase after
+the bit's slot at the driver input.
+``doc/plots/eye_latch_tt.png`` shows the line at the latch input over the
+320 bits of the tt run, drawn by ``tools/plot_eye.py`` from its waveform.
+
+.. list-table:: Model per corner (16 lanes, 1,000,000 PRBS7 bits each, 0.8 ps rms and 6 ps peak-to-peak jitter)
+   :header-rows: 1
+
+   * - Corner
+     - Lanes up after training
+     - Wake-up (ns)
+     - Eye width at 1e-12, worst lane (UI)
+   * - tt
+     - 16
+     - 1331.5
+     - 0.472 (lane 2); the others 0.480 to 0.514
+   * - ss_hot
+     - 0 (CHECK fails on every lane)
+     - none
+     - -1.53 (lane 3) at the codes where the training stopped; -0.08 to -0.14 on most lanes
+   * - ss_cold
+     - 13
+     - 1679.5
+     - -1.27 (lane 9); five lanes negative, three of them marked down by the logic; lane 0 0.442
+   * - ff_hot
+     - 16
+     - 1331.5
+     - 0.466 (lane 6)
+   * - ff_cold
+     - 16
+     - 1331.5
+     - 0.531 (lane 6)
+
+``doc/plots/bathtub_tt.png`` and ``doc/plots/bathtub_ss_hot.png`` show the
+bathtubs of the worst lane at tt and at ss_hot, drawn by
+``tools/plot_bathtub.py`` from the model bench's run folders of the CI run.
 
 .. list-table:: Pulse bench (driver, pads, channel with the aggressor for and against, latch as load)
    :header-rows: 1
@@ -179,43 +227,52 @@ bit slots over the 320 bits, peak to peak.
      - Overshoot (mV)
      - Lone bit after 80 equal bits (mV)
      - Rest level R (mV)
-     - Edge spread, rising, falling, rise minus fall (ps)
+     - Edge spread, rising, falling (ps)
+     - Latch delay, rise and fall (ps)
    * - tt
-     - 134.1
+     - 134.45
      - 0
-     - 37.1
+     - 37.44
      - 48.4 to 52.2
-     - 21.0, 17.7, 18.5, -5.7
+     - 21.20, 18.00, 19.76
+     - 34.7, 33.2
    * - ss_hot
-     - 84.0
+     - 83.85
      - 0
-     - 31.1
-     - 45.6 to 51.7
-     - 24.6, 21.0, 22.9, +8.6
+     - 31.62
+     - 45.8 to 51.6
+     - 35.37, 23.43, 24.50
+     - 54.6, 52.6
    * - ss_cold
-     - 93.7
+     - 93.83
      - 0
-     - 38.4
-     - 50.2 to 53.3
-     - 24.7, 11.5, 15.6, +16.6
+     - 39.67
+     - 50.7 to 53.1
+     - 20.47, 12.36, 14.90
+     - 51.4, 50.7
    * - ff_hot
-     - 185.5
+     - 185.45
      - 0
-     - 39.1
+     - 39.03
      - 47.6 to 50.6
-     - 24.2, 21.8, 21.9, -14.4
+     - 23.36, 21.71, 23.36
+     - 25.7, 24.5
    * - ff_cold
-     - 189.6
+     - 189.42
      - 0
-     - 42.8
+     - 42.47
      - 46.9 to 50.0
-     - 20.5, 15.1, 18.7, -8.1
+     - 19.67, 16.92, 19.67
+     - 23.0, 21.4
 
 The step is read one UI after the line's own edge. The lone-bit level is the
 line's distance beyond the latch reference half a UI into the lone bit and one
 UI after the edge that returns it, whichever is smaller, held at 20 mV (8 mV of
-hysteresis plus the 12 mV trimmed offset). The edge spread is held at 10 ps
-and is not met: R stays near 48 mV while the step moves from 84 to 190 mV.
+hysteresis plus the 12 mV trimmed offset). The latch delay is the median
+from the line crossing the reference to the output, on edges that end a long
+run. The edge spread is held at 10 ps and is not met: R stays near 48 mV while
+the step moves from 84 to 190 mV, and at ss_hot the line's own crossing time
+ranges over about 15 ps.
 
 .. list-table:: Offset bench (32 named seeds a corner, delvtrand at 25 mV/sqrt(nfin) on every device of rx_latch and offset_dac)
    :header-rows: 1
@@ -227,39 +284,38 @@ and is not met: R stays near 48 mV while the step moves from 84 to 190 mV.
      - DAC step, reach (mV)
      - 4-sigma margin to the DAC ends (mV)
    * - tt
-     - 3.24
-     - 6.06 to 8.48
-     - 2.91, 17.67
-     - 2.58, -77.5 to +84.9
-     - 5.5
+     - 2.18
+     - 6.09 to 8.53
+     - 2.34, 16.64
+     - 3.14, -90.4 to +107.5
+     - 21.9
    * - ss_hot
-     - 3.56
-     - 7.80 to 10.06
-     - 3.11, 17.83
-     - 3.12, -90.7 to +106.2
-     - 17.5
+     - 2.40
+     - 7.55 to 10.29
+     - 2.43, 16.71
+     - 3.78, -101.6 to +136.7
+     - 32.1
    * - ss_cold
-     - 3.04
-     - 5.36 to 8.95
-     - 3.26, 18.13
-     - 3.49, -116.0 to +103.8
-     - 23.5
+     - 2.64
+     - 5.73 to 9.43
+     - 3.07, 16.68
+     - 3.60, -97.8 to +129.3
+     - 29.4
    * - ff_hot
-     - 2.68
-     - 7.83 to 9.69
-     - 2.57, 17.75
-     - 2.60, -80.1 to +83.5
-     - 5.1
+     - 1.33
+     - 7.70 to 9.92
+     - 1.93, 16.66
+     - 3.13, -92.8 to +104.4
+     - 23.1
    * - ff_cold
-     - 2.44
-     - 5.11 to 7.43
-     - 2.64, 17.63
-     - 2.16, -66.9 to +68.9
-     - -8.0
+     - 2.15
+     - 5.22 to 7.56
+     - 2.17, 16.57
+     - 2.63, -79.9 to +86.0
+     - 12.0
 
 No seed saturated its search at any corner. H is held to 5.6 to 10.4 mV for
-every seed and misses at ss_cold and ff_cold, and the DAC's margin misses at
-ff_cold, both after the attempts in ``doc/failures.rst``.
+every seed and misses at ff_cold after the attempts in ``doc/failures.rst``.
 
 .. list-table:: Serialiser bench (clk_in, dividers, ser_tree, hr_mux into pulse_drv, 18 bytes, 34 lone bits)
    :header-rows: 1
@@ -295,6 +351,91 @@ ff_cold, both after the attempts in ``doc/failures.rst``.
      - 4.26
      - 7.65, +0.26
 
+.. list-table:: Deskew bench (dly_line, pi4, samplers and divider load; codes 0 to 60 and back in one transient, code bits skewed by up to 20 ps)
+   :header-rows: 1
+
+   * - Corner
+     - Span (ps)
+     - Largest, smallest step (ps)
+     - Narrowest sampling clock pulse (ps)
+   * - tt
+     - 139.88
+     - 2.58, 1.88
+     - 52.44
+   * - ss_hot
+     - 192.91
+     - 3.58, 2.48
+     - 36.94 (not met)
+   * - ss_cold
+     - 163.49
+     - 2.99, 2.24
+     - 46.92
+   * - ff_hot
+     - 123.27
+     - 2.38, 1.59
+     - 53.08
+   * - ff_cold
+     - 105.78
+     - 2.04, 1.40
+     - 55.80
+
+These runs were made with ``signoff sim`` on their own after the CI run, once
+the bench started its clock 0.3 ps late and drove its trim pins through a
+source resistance (``doc/failures.rst``). In the CI run the bench stopped at
+tt and ff_hot, and gave the same figures within 0.05 ps at the other three
+corners. Both halves give the same span and steps within 0.05 ps. The
+narrowest pulse at ss_hot follows the step from code 56 to 55 on the way back
+down.
+
+.. list-table:: Duty bench (clk_rx, dly_line and pi4 with the sampler load, 32 named seeds a corner, outside CI)
+   :header-rows: 1
+
+   * - Corner
+     - Untrimmed, worst seed (ps)
+     - Trimmed, worst seed (ps)
+     - Trim step (ps)
+     - Trim reach from the middle code (ps)
+     - clk_rx, line energy (fJ/b of one 16 Gb/s lane)
+   * - tt
+     - 5.35
+     - 1.02
+     - 2.11
+     - 14.05
+     - 132.5 for the whole receiver, 27.5
+   * - ss_hot
+     - 19.53
+     - 1.57
+     - 2.84
+     - 19.49
+     - 126.0, 23.8
+   * - ss_cold
+     - 8.46
+     - 1.12
+     - 2.42
+     - 16.37
+     - 122.6, 22.6
+   * - ff_hot
+     - 4.01
+     - 0.84
+     - 1.90
+     - 12.60
+     - 148.3, 34.7
+   * - ff_cold
+     - 3.17
+     - 0.64
+     - 1.55
+     - 10.21
+     - 138.1, 32.3
+
+The duty bench feeds the forwarded clock through the clock lane's
+``pulse_drv`` pair, pads and channel into ``clk_rx``, and for each seed
+searches the trim code along that seed's own slope. It costs 36 to 46 CPU
+minutes a corner, so it is not in the configuration. These figures were run
+while ``clk_rx`` was designed, on the netlists of this landing: ss_cold,
+ff_hot and ff_cold with the bench as committed, tt and ss_hot with an earlier
+trim search that started from the nominal table. ``clk_rx``'s energy is
+shared by sixteen lanes in the lane bench's count.
+
 Crossed corners
 ---------------
 
@@ -303,8 +444,7 @@ specification's ranges allow: slow devices cold at high supply, fast devices
 hot at low supply, and passives against transistors. ``signoff sim`` refuses
 ``--at cc_scale`` on a deck that does not use ``{cc_scale}`` itself, so the
 passive crossings were run as hand decks with the same cells and the
-parameters in their own header. The offset runs used 8 of the 32 seeds. The
-clock receive path was not run at the crossings.
+parameters in their own header. The offset runs used 8 of the 32 seeds.
 
 .. list-table::
    :header-rows: 1
@@ -331,8 +471,35 @@ clock receive path was not run at the crossings.
      - 4.77 to 5.94 (fails), -5.0 (fails)
 
 Where passives move against the transistors, H and the DAC step follow
-``r_scale`` against the input stage's gm. These cases are listed in
-``signoff/pending``.
+``r_scale`` against the input stage's gm. These receiver runs were made with
+the receiver before its p pair and wider DAC and have not been repeated. The
+cases are listed in ``signoff/pending``.
+
+The clock receive path (forwarded clock through ``pulse_drv``, pads and
+channel into ``clk_rx``, ``dly_line`` and ``pi4``) was run on the ``duty``
+bench's nominal seed at three crossings, outside CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Duty error, nominal (ps)
+     - Trim step (ps)
+     - Trim reach from the middle code (ps)
+   * - ff, 125 °C, 0.665 V
+     - -0.79
+     - 2.01
+     - 13.35
+   * - ss, 125 °C, fast passives (cc 1.15, cp 0.85, r 0.8)
+     - -0.96
+     - 2.63
+     - 18.07
+   * - ff, -40 °C, slow passives (cc 0.85, cp 1.15, r 1.2)
+     - -0.59
+     - 1.67
+     - 11.19
+
+The clock path holds its rows at all three crossings.
 
 Doubled wire loads
 ------------------
@@ -344,8 +511,12 @@ seeds H went from 6.97..8.14 to 7.02..8.23 mV and the DAC margin from 30.5 to
 30.7 mV. The serialiser's narrowest bit went from 62.47 to 61.84 ps and its
 clk8 edge from 11.7 to 21.1 ps. At ss_hot and ss_cold with doubled loads the
 serialiser stops carrying the bytes, with the first-cut blocks as well
-(``doc/failures.rst``). The other benches and corners are not run with
-doubled loads yet.
+(``doc/failures.rst``). These runs were made on the last landing's blocks.
+On this landing's receiver, the offset bench at tt over 8 seeds moved H from
+6.28..7.56 to 6.37..7.64 mV with doubled loads, and the duty bench's nominal
+seed at tt moved its duty error from -0.77 to -1.00 ps, its trim step from
+2.11 to 2.56 ps and its reach from 14.0 to 17.1 ps. The other benches and
+corners are not run with doubled loads yet.
 
 Energy
 ------
@@ -355,7 +526,7 @@ transmitter and the clock receiver from four sources and integrates each over
 the PRBS bits at tt. The clock lane is shared by sixteen lanes, so a sixteenth
 of its energy is counted.
 
-.. list-table:: Energy per bit at tt (lane, 320 bits, schematic)
+.. list-table:: Energy per bit at tt (lane, 320 bits, schematic, CI run)
    :header-rows: 1
 
    * - Supply
@@ -366,20 +537,20 @@ of its energy is counted.
      - 22.7
    * - ``vdd_rxd``
      - ``rx_latch``, ``offset_dac``, samplers, ``demux`` and its dividers, ``dly_line``, ``pi4``
-     - 53.4
+     - 67.5
    * - ``vdd_txc`` / 16
      - ``clk_in``, transmit dividers and spines, clock ``hr_mux`` and ``pulse_drv`` pairs
      - 16.6
    * - ``vdd_rxc`` / 16
      - ``clk_rx`` and the receive spine
-     - 6.3
+     - 8.3
    * - total
      - against 600 fJ/b specified and 400 stretch
-     - 98.9
+     - 115.1
 
-The larger coupling capacitor and the receiver's second replica and
-differential decision pair (393 uA at tt for ``rx_latch`` and ``offset_dac``,
-17.2 fJ/b against 15 in the plan) raised the first lane's 87 fJ/b to 99.
+The two-half deskew path, the receiver's p pair and the larger ``clk_rx``
+raised the 99 fJ/b of the last landing to 115. The lane gives 89.8 fJ/b at
+ss_cold and 154.8 fJ/b at ff_hot.
 
 Logic
 -----
@@ -428,19 +599,25 @@ sampler.
 The ``logic`` bench runs the cocotb cases in Icarus 13 against sixteen lanes
 of the link model and the clock lane, on the parameter sets in
 ``tests/cases/model_params_<corner>.json``, and a reset test that counts every
-output bit that is X or Z after reset. The sets for tt, ss_cold, ff_hot and
-ff_cold were written by ``benches/characterise.py --write-cases`` on the
-schematic with the two-half clock path. The ss_hot set is still hand values
-and says so in its ``generated_by`` key, because the clock front path does not
-swing there.
+output bit that is X or Z after reset. All five sets were written by
+``benches/characterise.py --write-cases`` on the schematic of this landing.
 
-The logic bench, run once more on the last commit of this landing
-(``signoff sim signoff/baud_coupler.toml logic``), gave 5 failures in 15
-cases and 0 unknown output bits after reset. Wake-up took 1299.5 ns on the tt
-and ff_hot sets and 1332.5 ns on ff_cold, against 2000 ns specified and 500
-stretch. The five failures run on the slow corners' sets: at ss_cold the latch
-follows 1010 for only about 30 bits, and ss_hot is a hand stand-in (wake-up
-1775.5 ns with lanes dropped). Every failing case stays in as a listed miss.
+OFFSET searches each lane's two switching codes with ``cal_en`` set. DESKEW
+then trains on 1010 with ``cal_en`` still set, because with the state bias on
+the latch lost a long 1010 run at the slow corners (``doc/failures.rst``).
+The handover follows DESKEW: the transmitter idles at 0, the latch is preset
+by code 0, ``cal_en`` is released at code 0, the trimmed code loads a cycle
+later by rising bits, and ALIGN starts at least 5 ns later. The plan put the
+handover at the end of OFFSET with ``cal_en`` released after the code.
+
+The logic bench (``signoff sim signoff/baud_coupler.toml logic`` on the
+regenerated sets, before the CI run) gave 5 failures in 15 cases and 0
+unknown output bits after reset. Wake-up took 1331.5 ns on the tt set and
+1332.5 ns on ff_hot and ff_cold, against 2000 ns specified and 500 stretch.
+The five failures (``wakeup_ss_hot``, ``wakeup_ss_cold``,
+``calibration_fail``, ``span_skew``, ``duty_rise_fall``) run on the slow
+corners' sets, where the model has no eye at 1e-12 even with ideal codes, so
+lanes fail CHECK. Every failing case stays in as a listed miss.
 
 ``doc/plots/training_tt.png`` shows lane 0's state and codes against time in
 that run on the tt set, drawn by ``tools/plot_training.py`` from the bench's
@@ -451,9 +628,9 @@ Block figures
 
 These come from hand testbenches of the first cut's blocks on the schematic,
 run while the blocks were designed, and not from a bench of the
-configuration. The transmit blocks, ``rx_latch`` and ``offset_dac`` have been
-redesigned since and are measured by the ``serial``, ``pulse`` and ``offset``
-benches above. The blocks below are still the first cut's.
+configuration. The transmit blocks, ``rx_latch``, ``offset_dac``, ``dly_line``
+and ``pi4`` have been redesigned since and are measured by the ``serial``,
+``pulse``, ``offset`` and ``deskew`` benches above.
 
 .. list-table::
    :header-rows: 1
@@ -470,14 +647,8 @@ benches above. The blocks below are still the first cut's.
      - setup plus hold 5.5 ps for a wrong value, 17.5 ps for 10% clock-to-q push-out (tt)
      - 8 ps
      - tt
-   * - ``dly_line`` and ``pi4``
-     - span 173 ps (tt), 200 ps (ss_cold), 133 ps (ff_cold); duty error at the sampler clock
-       7 to 13 ps (tt)
-     - at least 80 ps (110 at fast); 3 ps after trim
-     - tt, ss_cold, ff_cold
    * - ``clk_rx``
-     - duty error -2.7 ps in steady state (tt)
+     - duty error alone 0.01 to 0.10 ps between the halves and 0.16 to 1.11 ps of high time
+       (nominal); worst half skew over 32 seeds 4.33 ps at ss_hot, before the trim
      - 2 ps
-     - tt
-
-
+     - all five (hand runs of the duty bench's front end)

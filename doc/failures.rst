@@ -352,6 +352,14 @@ Deskew short pulse at ss_hot (open)
    reaches the sampling clock 85 to 100 ps after its step at ss_hot and a tap
    code needs two more periods.
 
+Deskew bench stopped at tt and ff_hot
+   In the CI run the deskew transient stopped at tt and ff_hot with the time
+   step collapsing to 3e-24 s at 33.3125 ns, the start of a clock falling
+   edge, each time on the branch of one of the ideal DC sources (a trim pin,
+   then the reset pin). Driving the trim pins through 1 kohm moved the
+   failure to the reset source at the same instant. The clock sources now
+   start 0.3 ps late, so that no corner of them falls on a round time.
+
 Two-half clock path in the lane
    With the two-half ``dly_line`` and ``pi4`` in ``rx_lane`` the 320-bit run
    at tt found no alignment (no run of 48 received bits matched), twice. The

@@ -22,7 +22,7 @@ lanes on the bit-by-bit link model (`model/`) in cocotb.
       | even/odd 8 Gb/s                                |
    hr_mux (clk8 select)                         hr_mux x2 (1/0, 0/1)
       |                                          |            |
-  pulse_drv (150 ohm, Cc 150 fF)             pulse_drv    pulse_drv
+  pulse_drv (100 ohm, Cc 220 fF)             pulse_drv    pulse_drv
       |                                          |            |
      pad --- 2 mm trace (+ aggressor) --- pad   pad-trace-pad x2
                                            |     |            |
@@ -37,44 +37,57 @@ lanes on the bit-by-bit link model (`model/`) in cocotb.
 ## Results
 
 Every figure is from the schematic (hand-written transistor blocks with
-junction areas and estimated wire loads) in ngspice 45, from
-`signoff run signoff/baud_coupler.toml` of this landing (the CI run), except
-where a row names another run. ngspice's devices carry no noise in transient,
-so a bit count proves no error rate. No figure comes from a layout, and the
-model's figures are not in this table because the model bench is not in the
-configuration yet.
+junction areas and estimated wire loads) in ngspice 45, from the CI run of
+this landing (`.ci/run` on a clean clone, which runs
+`signoff run signoff/baud_coupler.toml`), except where a row names another
+run. ngspice's devices carry no noise in transient, so a bit count proves no
+error rate. No figure comes from a layout. The model's eye widths are
+estimates at 1e-12 from a million PRBS7 bits a lane, with 0.8 ps rms random
+and 6 ps peak-to-peak clock-to-data jitter and the input noise measured by
+`.noise` on the schematic.
+
+The transistor lane's offset, deskew and duty codes come from the logic
+(`rtl/`), trained in cocotb on the link model characterised at the same
+corner, at every corner where the training finishes (tt, ss_cold, ff_hot and
+ff_cold). At ss_hot the training ends in FAIL, because the model has no eye
+there, so the lane has no codes and no transistor run.
 
 | row | limit | figure | corner | source | run, bits |
 |---|---|---|---|---|---|
-| PRBS7 errors, aggressor running | 0 | 0 at tt, ff_hot and ff_cold; not met at ss_hot (the deskew table does not settle at code 60: 321.2, 323.4, 325.4 ps on three periods) and ss_cold (the probe run shows no sampling clock or no data at the samplers) | all five | schematic | lane, 320 bits compared of 320 sent at each corner that finished |
-| bits compared | at least 254 | 320 at tt, ff_hot and ff_cold | all five | schematic | lane |
-| energy, data slice + 1/16 clock lane | at most 0.6 pJ/b (0.4 stretch) | 0.099 pJ/b | tt | schematic | lane, over the 320 PRBS bits |
-| eye height at the latch input | (model agreement pending) | 75.6 mV (tt), 82.4 (ff_hot), 102.9 (ff_cold) | three | schematic | lane, mid-bit of each PRBS bit |
-| latch output edge spread in the lane | (10 ps in the pulse bench) | 21.3 ps (tt), 20.0 (ff_hot), 13.7 (ff_cold) | three | schematic | lane, every edge of the 320 bits |
-| step one UI after the edge | at least 60 mV at slow (80 designed) | 84.0 (ss_hot), 93.7 (ss_cold) mV | slow | schematic | pulse |
-| overshoot past the step | at most 9 mV (project row) | 0 mV at every corner | all five | schematic | pulse |
-| lone bit after 80 equal bits, beyond the reference | at least 20 mV (project row) | 31.1 mV worst (ss_hot) | all five | schematic | pulse |
-| latch output edge spread | at most 10 ps (project row) | 20.5 (ff_cold) to 24.7 ps (ss_cold), not met | all five | schematic | pulse |
-| offset after trim | at most 12 mV | 3.56 mV worst (ss_hot) | all five | schematic | offset, 32 named seeds a corner |
-| hysteresis H, every seed | 5.6 to 10.4 mV (project row) | 5.11 to 10.06 mV, not met at ss_cold (5.36) and ff_cold (5.11) | all five | schematic | offset, 32 seeds |
-| 4-sigma switching codes inside the DAC | at least 0 mV (project row) | 5.1 to 23.5 mV; -8.0 mV at ff_cold, not met | all five | schematic | offset, 32 seeds |
+| PRBS7 errors, aggressor running | 0 | 0 at tt, ss_cold, ff_hot and ff_cold; no run at ss_hot (no trained codes) | all five | schematic | lane, 320 bits compared of 320 sent |
+| bits compared | at least 254 | 320 | four | schematic | lane |
+| energy, data slice + 1/16 clock lane | at most 0.6 pJ/b (0.4 stretch) | 0.115 pJ/b | tt | schematic | lane, over the 320 PRBS bits |
+| model against transistors, eye height at the latch input | at most 20% | 2.5% (tt), 6.1% (ss_cold), 8.2% (ff_hot), 4.3% (ff_cold) | four | schematic and model | lane, 320 bits, same sampling phase |
+| wake-up | at most 2000 ns (500 stretch) | 1331.5 ns (tt, ff_hot, ff_cold), 1679.5 ns (ss_cold, 13 of 16 lanes up); none at ss_hot | all five | model | model, logic in Icarus |
+| eye width at 1e-12, worst of 16 lanes | at least 0.3 UI | 0.472 UI (tt), 0.466 (ff_hot), 0.531 (ff_cold); negative at ss_cold (five lanes, three of them marked down by the logic) and at ss_hot | all five | model | model, 1,000,000 bits a lane |
+| step one UI after the edge | at least 60 mV at slow (80 designed) | 83.85 (ss_hot), 93.83 (ss_cold) mV | slow | schematic | pulse |
+| overshoot past the step | at most 9 mV (project row) | 0 mV | all five | schematic | pulse |
+| lone bit after 80 equal bits, beyond the reference | at least 20 mV (project row) | 31.6 mV worst (ss_hot) | all five | schematic | pulse |
+| latch output edge spread | at most 10 ps (project row) | 19.7 (ff_cold) to 35.4 ps (ss_hot), not met | all five | schematic | pulse |
+| offset after trim | at most 12 mV | 2.64 mV worst (ss_cold) | all five | schematic | offset, 32 named seeds a corner |
+| hysteresis H, every seed | 5.6 to 10.4 mV (project row) | 5.22 to 10.29 mV, not met at ff_cold (5.22) | all five | schematic | offset, 32 seeds |
+| 4-sigma switching codes inside the DAC | at least 0 mV (project row) | 12.0 mV worst (ff_cold) | all five | schematic | offset, 32 seeds |
 | narrowest isolated bit at the driver input | at least 56 ps (project row) | 61.97 ps worst (ff_hot) | all five | schematic | serial, 34 lone bits a corner |
-| deskew span, steps, monotonic; duty after trim | see the specification | not in the configuration | | | see `signoff/pending` |
-| wake-up, eye width at 1e-12, model agreement | see the specification | not in the configuration | | model | see `signoff/pending` |
-| logic bench failures | 0 | 5 of 15 cases, all on the slow corners' parameter sets; wake-up 1299.5 ns (tt, ff_hot), 1332.5 ns (ff_cold) | one | model | logic, cocotb on the committed parameter sets, run on the last commit |
+| deskew span, largest and smallest step | at least 80 ps, at most 4 ps, at least 0 | 105.8 (ff_cold) to 192.9 ps (ss_hot); largest step 3.58 ps (ss_hot), smallest 1.40 ps (ff_cold) | all five | schematic | deskew, codes 0 to 60 and back, run on its own after the CI run |
+| narrowest sampling clock pulse on a code step | at least 40 ps (project row) | 36.9 ps at ss_hot, not met; 46.9 to 55.8 ps at the other corners | all five | schematic | deskew |
+| duty error after trim | at most 3 ps (project row) | 0.64 to 1.57 ps | all five | schematic | duty, 32 seeds a corner, outside CI (see below) |
+| logic bench failures | 0 | 5 of 15 cases, all on the slow corners' parameter sets | one | model | logic |
 | logic cases that ran | at least 8 | 15 | one | model | logic |
 | logic outputs unknown after reset | 0 | 0 | one | Icarus | logic |
 
-The offset and deskew codes of the lane still come from a search that the lane
-bench makes on transistors at the corner (a binary search of the offset code
-with `cal_en` high, and a short probe run that centres the sampling clock on
-the data at the samplers), not from the logic trained on the model. The model
-is characterised on the two-half clock path of the architecture, which is not
-in the lane yet, so the model and the trained lane wait for it. The ss_hot and
-ss_cold lane runs fail for the duty error of the single-ended deskew line.
-`signoff/pending` lists every row that is not met or not built, with its
-reason, and CI prints it. The datasheet (`doc/datasheet.rst`) gives the
-per-corner figures, the crossed corners and the block budgets.
+The slow corners are the weak point. The latch's delay grows steeply as the
+overdrive falls there, and with the line's own history the latch output's
+edges spread by 20 to 35 ps against the 10 ps of the horizontal budget. The
+model then has no eye at 1e-12 at ss_hot even with ideal codes, and the
+logic's CHECK rejects every lane. `signoff/pending` lists every row that is
+not met or not built, with its reason, and CI prints it. The datasheet
+(`doc/datasheet.rst`) gives the per-corner figures, the crossed corners and
+the block budgets.
+
+The duty bench (32 named seeds through `clk_rx`, `dly_line` and `pi4`) costs
+36 to 46 CPU minutes a corner, so it is not in the configuration and runs
+through `make duty`. Its figures above come from runs made while the block was
+designed, on the same netlists (see the datasheet).
 
 ## Running it
 
@@ -93,24 +106,28 @@ make setup && PATH=$PWD/.venv/bin:$PATH make lane
 make setup && PATH=$PWD/.venv/bin:$PATH make test
 ```
 
-`make lane` prints each step as it starts (offset search, transmit timing,
-deskew table and probe, then the 320-bit run, about 40 minutes in all). It
-still ends in `make: *** Error 1` after a clean run, because the lane prints
-no `height_error_pct` until the model is in it. `make lane CORNER=ss_cold`
-runs another corner, `make pulse`, `make offset` and `make serial` the block
-benches, and `make logic` the logic bench. CI (`.ci/run`) runs the second
-command.
+`make lane` prints each step as it starts: the characterisation of the
+blocks at the corner (about 7 minutes on two cores), the logic's training on
+the link model in cocotb (under a minute), the transmit clock timing, then the
+320-bit transistor run with lane 0's trained codes (about 30 minutes). It
+exits 0 when the lane's rows are met. `make model` runs the same
+characterisation and training, then sixteen model lanes of a million bits
+each (about 3 CPU minutes), and prints the wake-up time and the eye width.
+`make lane CORNER=ss_cold` runs another corner, `make pulse`, `make offset`,
+`make serial`, `make duty` and `make deskew` the block benches, and
+`make logic` the logic bench. CI (`.ci/run`) runs the second command.
 
-The full CI run of this work (`.ci/run` on a clean clone, on 8 cores shared
-with other runs) took 52.5 minutes of wall time and 194 CPU minutes, with the
-five lane corners as the longest runs (about 40 minutes each at tt and the
-fast corners, while ss_hot and ss_cold stop in their deskew search). It ended
-in SIGNOFF FAIL on the coupling-capacitor fault: the pulse post script then
-voided every figure when the latch missed a flip, so `pulse_slow` had no value
-under the fault. The post script now prints the line figures and leaves only
-the edge spread unmeasured in that case. The lane, pulse, offset and serial
-figures above are from that run. The logic figures are from a run of the
-logic bench on the last commit.
+The CI run of this work (`.ci/run` on a clean clone, with an empty HOME) took
+73 minutes of wall time and 480 CPU minutes on 8 cores, which it shared in
+its last 40 minutes with up to five hand runs of the deskew bench. That is
+past the 60 minutes that CI is allowed: the characterisation costs 14 to 23
+CPU minutes a corner against 4 in the plan and runs twice a corner (lane and
+model), the deskew bench 13 against 2, and each transistor lane about 35. The
+run ended in SIGNOFF FAIL, because the deskew bench stopped at tt and ff_hot
+with the time step collapsing at a clock edge 33.3 ns into its transient.
+The bench now starts its clock 0.3 ps late and drives the trim pins through a
+source resistance, and was run again on its own at all five corners (see
+the datasheet), not by a second CI run.
 
 ## Layout
 
