@@ -54,8 +54,10 @@ Xadac 0 0 0 0 0 code_hi aosp aosn vdd_agg 0 offset_dac
 Xch txpad rxpad aggtx aggrx 0 trace_pair
 
 * START IN THE IDLE STATE
-.nodeset v(xlatch.hc)=0 v(xlatch.hd)=0.7 v(xlatch.out)=0 v(xlatch.out_b)=0.7
-.nodeset v(xalatch.hc)=0.7 v(xalatch.hd)=0 v(xalatch.out)=0.7 v(xalatch.out_b)=0
+* Held through the operating point: a .nodeset that named the latch's port nets by
+* their inner names was ignored, and the DC point could land in either latch state.
+.ic v(xlatch.hc)=0 v(xlatch.hd)={vdd} v(out)=0 v(out_b)={vdd}
+.ic v(xalatch.hc)={vdd} v(xalatch.hd)=0 v(aout)={vdd} v(aout_b)=0
 
 .tran 1p 25.5n
 .control
