@@ -224,6 +224,27 @@ Edge timing depends on history (open, three attempts)
    the spread is the line's own crossing time, which ranges from 53.4 to
    68.3 ps at ss_hot.
 
+   A fourth attempt went to the line's edge itself. The step took about 65 ps
+   to rise at ss_hot behind the 80-fin driver, so the crossing time followed
+   the starting level. Doubling the driver's last two stages and raising the
+   damping resistor from 100 to 130 ohm (100 ohm rang to 21 mV at ff_cold)
+   gave ``ddj_ps`` of 11.5 ps at ss_hot and 8.1 ps at ss_cold, against 25.9
+   and 15.3 ps for the old driver on the same bench. The typical and fast
+   corners stay at 16.8 to 19.6 ps, where the untrimmed receiver's rise-to-fall
+   skew (-9 to -11 ps at the bench's middle code) is most of the spread, so
+   the row stays open. The model's eye at ss_hot went from negative on every
+   lane to 0.377 UI.
+
+Latch start state in the pulse bench
+   The pulse bench's ``.nodeset`` named the latch's output nets by their inner
+   names, which ngspice ignores, and at ff_cold with the stronger driver the
+   operating point settled with the latch high while the line was idle low.
+   The first edges then pushed the line further from the threshold and the
+   post script counted 18 latch edges for 23 driver edges. The bench now holds
+   the idle state with ``.ic`` on the port nets, which also moved the old
+   driver's ``ddj_ps`` at ss_hot from 35.4 to 25.9 ps, because the earlier
+   runs had measured some edges from the wrong state.
+
 Operating point of the offset deck at ss_cold
    One seed's operating point failed to converge at ss_cold. The offset and
    search decks now carry nodesets for the latch state.
