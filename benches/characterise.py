@@ -41,34 +41,40 @@ AGGRESSOR_FALL = 20500.0
 LINE_STOP = 25500.0
 TABLE_UI = 12
 TAU_FIT = (300.0, 1500.0)
+LINE_WAVES = ["v(drv_in)", "v(agg_in)", "v(rxpad)", "v(out)", "v(aout)"]
 
 # THRESHOLD RUNS
 COARSE_CODES = (0, 8, 16, 24, 31, 32, 40, 48, 56, 63)
+END_CODES = (0, 63)
 COARSE_SPAN_MV = 220.0   # the slow corners switch near +140 mV at code 0
+INNER_SPAN_MV = 60.0     # twice the DAC bow (20 mV at ss_hot), half the hysteresis and the ramp lag
 COARSE_RATE = 0.12     # mV/ps
 FINE_SPAN_MV = 20.0
 FINE_RATE = 0.01       # mV/ps
 OVERDRIVES_MV = (1.0, 2.0, 4.0, 8.0, 16.0, 32.0, 64.0, 128.0)
+# Step limits that move no result by more than 0.13 ps or 0.1 mV against half the step (tt)
+RAMP_STEP = "10p"
+DELAY_STEP = "2p"
+SAMPLER_STEP = "1p"
 
 # CLOCK RUNS
 CLOCK_STEP = "5p"
-WARM_PERIODS = 12
+WARM_PERIODS = 6    # the line settles to 0.01 ps in five periods at ss_hot
 HOLD_PERIODS = 4
 CODE_DELAY_PS = 30.0
 FIRST_DELAY_BOUND_PS = 250.0
-FRONT_PERIODS = 4
+FRONT_PERIODS = 1
 FRONT_WARM_PERIODS = 12  # the clock lines settle through clk_rx's input bias in about 1 ns
 DCC_REFERENCE = 8
 DCC_CODE = 30
-# The codes step one at a time, as the logic steps them, in two runs that share one code.
-DESKEW_LOW = list(range(0, 31))
-DESKEW_HIGH = list(range(30, 61))
+# The codes step one at a time, as the logic steps them.
+DESKEW_CODES = list(range(CODES_DSK))
 SAMPLER_OFFSETS_PS = np.arange(-15.0, 15.01, 0.5)
 PUSH_OUT = 0.5         # window edge: clock-to-q 50% over its settled value
 
 # TRANSMIT PATTERNS
 PATTERNS = (0x01, 0x02, 0xFE, 0xFD)
-PATTERN_BYTES = 5
+PATTERN_BYTES = 4
 PATTERN_SKIP = 3      # bytes from a pattern change through the serialiser
 
 # NOISE
@@ -240,10 +246,11 @@ def line_deck(corner):
         "Xarxpad aggrx 0 pad",
         "Xalatch aggrx cal aosp aosn aout aout_b vdd_agg 0 rx_latch",
         "Xch txpad rxpad aggtx aggrx 0 trace_pair",
-        ".nodeset v(out)=0 v(out_b)={vdd} v(aout)=0 v(aout_b)={vdd}",
+        *hold_low("xlatch"),
+        *hold_low("xalatch"),
     ]
     return deck("steps at the latch input", corner, body, f".tran 1p {LINE_STOP:.0f}p 0 4p",
-                ["v(drv_in)", "v(agg_in)", "v(rxpad)", "v(out)"], "line.txt", trace=True)
+                LINE_WAVES, "line.txt", trace=True)
 
 
 def reference_deck(corner):
@@ -257,14 +264,42 @@ def reference_deck(corner):
         ".nodeset v(out)=0 v(out_b)={vdd}",
     ]
     text = deck("latch reference", corner, body, ".op", [], "")
-    return text.replace(f"run\necho {DONE}", f"run\nprint v(rxpad)\necho {DONE}")
+    return text.replace(f"run\necho {DONE}", f"run\nprint v(rxpad)\nprint v(out)\necho {DONE}")
 
 
-def parse_reference(log):
+def parse_reference(log, vdd):
     found = re.search(r"^v\(rxpad\)\s*=\s*([-0-9.eE+]+)", log, re.MULTILINE)
     if not found:
         raise CharacteriseError("the reference run printed no v(rxpad)")
+    check_printed_low(log, vdd, "the reference run")
     return float(found.group(1))
+
+
+# LATCH START STATE
+# A .nodeset is only a hint and the latch has two DC solutions, so the transient decks
+# hold the inner nodes hc and hd with .ic through the operating point, and every run
+# checks the state that it started from. The output itself is left free: the state bias
+# loads it to about 30 mV, and holding it at 0 V moved the line's bias, which then took
+# a nanosecond to recover (rest_low 3.8 mV high at tt).
+
+def hold_low(instance):
+    return [f".ic v({instance}.hc)=0 v({instance}.hd)={{vdd}}"]
+
+
+def check_start_low(time, signals, vdd, names, what):
+    for name in names:
+        level = float(signals[name][0])
+        if not level < vdd / 4:
+            raise CharacteriseError(f"{what} starts with {name} at {level:.3f} V, not low")
+
+
+def check_printed_low(log, vdd, what):
+    found = re.search(r"^v\(out\)\s*=\s*([-0-9.eE+]+)", log, re.MULTILINE)
+    if not found:
+        raise CharacteriseError(f"{what} printed no latch state")
+    level = float(found.group(1))
+    if not level < vdd / 4:
+        raise CharacteriseError(f"{what} found the latch high (out at {level:.3f} V)")
 
 
 def line_tables(time, signals, vdd, reference):
@@ -339,7 +374,7 @@ def latch_bench(input_points, codes, cal="{vdd}"):
         "Xdac c0 c1 c2 c3 c4 c5 osp osn vdd 0 offset_dac",
         "Xeven out 0 qe qe_b vdd 0 sampler",
         "Xodd out 0 qo qo_b vdd 0 sampler",
-        ".nodeset v(out)=0 v(out_b)={vdd}",
+        *hold_low("xlatch"),
     ]
 
 
@@ -366,7 +401,7 @@ def threshold_deck(corner, name, codes, centres, span, rate):
     points, segments, stop = ramp_schedule(centres, span, rate)
     schedule = [(0.0, codes[0])] + [(segment[0] - 250.0, code) for segment, code in zip(segments[1:], codes[1:])]
     body = latch_bench(points, schedule)
-    return deck(name, corner, body, f".tran 5p {stop:.0f}p", ["v(rxpad)", "v(out)"], f"{name}.txt"), segments
+    return deck(name, corner, body, f".tran {RAMP_STEP} {stop:.0f}p", ["v(rxpad)", "v(out)"], f"{name}.txt"), segments
 
 
 def thresholds(time, signals, vdd, segments):
@@ -398,7 +433,7 @@ def delay_deck(corner, reference, centre, hysteresis, rest_low, rest_high):
         now += 500.0
     points = steps(moves, reference - rest_low, edge=20.0)
     body = latch_bench(points, [(0.0, 32)])
-    text = deck("latch delay against overdrive", corner, body, f".tran 1p {now:.0f}p",
+    text = deck("latch delay against overdrive", corner, body, f".tran {DELAY_STEP} {now:.0f}p",
                 ["v(rxpad)", "v(out)"], "delay.txt")
     return text, marks, (low_edge, high_edge)
 
@@ -462,7 +497,7 @@ def sampler_deck(corner):
         "Xdut d ck q q_b vdd 0 sampler",
         "Xload q ck ql ql_b vdd 0 sampler",
     ]
-    text = deck("sampler aperture", corner, body, f".tran 0.5p {stop:.0f}p", ["v(ck)", "v(d)", "v(q)"], "sampler.txt")
+    text = deck("sampler aperture", corner, body, f".tran {SAMPLER_STEP} {stop:.0f}p", ["v(ck)", "v(d)", "v(q)"], "sampler.txt")
     return text, warm
 
 
@@ -748,12 +783,13 @@ def pulse_width(time, signals, vdd, holds, stop):
         up = crossings(time, serial, vdd / 2, "rise", begin, end)
         down = crossings(time, serial, vdd / 2, "fall", begin, end)
         first, second = (up, down) if value else (down, up)
+        count = len(widths[value])
         for edge in first:
             following = second[second > edge]
             if following.size:
                 widths[value].append(float(following[0] - edge))
-    if len(widths[1]) < 4 or len(widths[0]) < 4:
-        raise CharacteriseError("the serialiser sent too few isolated bits")
+        if len(widths[value]) == count:
+            raise CharacteriseError(f"the serialiser sent no isolated bit of pattern {pattern:#04x}")
     for value, found in widths.items():
         if not all(abs(width - UI_PS) < UI_PS / 2 for width in found):
             raise CharacteriseError(f"isolated {value} widths {found} are not near one UI")
@@ -777,27 +813,27 @@ def noise_deck(corner):
     ]
     analysis = f".noise v(osp,osn) Vprobe dec 20 {NOISE_BAND_HZ[0]:g} {NOISE_BAND_HZ[1]:g}"
     text = deck("input-referred noise", corner, body, analysis, [], "")
-    return text.replace(f"run\necho {DONE}", f"run\nsetplot noise2\nprint inoise_total\necho {DONE}")
+    # The state is read from an operating point of its own, which is the one the noise run uses.
+    return text.replace(f"run\necho {DONE}",
+                        f"op\nprint v(out)\nrun\nsetplot noise2\nprint inoise_total\necho {DONE}")
 
 
-def parse_noise(log):
+def parse_noise(log, vdd):
     found = re.search(r"^inoise_total\s*=\s*([-0-9.eE+]+)", log, re.MULTILINE)
     if not found:
         raise CharacteriseError("the noise run printed no inoise_total")
     value = float(found.group(1))
     if not (value > 0 and math.isfinite(value)):
         raise CharacteriseError(f"input-referred noise {value} is not a positive number")
+    check_printed_low(log, vdd, "the noise run")
     # ngspice gives the integrated noise as an rms voltage
     return value * 1e3
 
 
 # THE WHOLE CHARACTERISATION
 
-def deskew_table(low, high):
-    """Every code's delay, the second run moved onto the first at the shared code."""
-    shared = DESKEW_LOW.index(DESKEW_HIGH[0])
-    shift = low[shared] - high[0]
-    table = np.concatenate([low[:shared], np.asarray(high) + shift])
+def deskew_table(delays):
+    table = np.asarray(delays, dtype=float)
     if table.size != CODES_DSK:
         raise CharacteriseError(f"{table.size} deskew codes measured, not {CODES_DSK}")
     return table
@@ -829,19 +865,31 @@ def measure_corner(env, folder):
 
     # DATA SIDE
     def reference():
-        got["reference"] = parse_reference(simulate("reference", reference_deck(corner)))
+        got["reference"] = parse_reference(simulate("reference", reference_deck(corner)), vdd)
 
     def line():
         simulate("line", line_deck(corner))
-        time, signals = read_waves(folder / "line", "line.txt", ["v(drv_in)", "v(agg_in)", "v(rxpad)", "v(out)"])
+        time, signals = read_waves(folder / "line", "line.txt", LINE_WAVES)
+        check_start_low(time, signals, vdd, ["v(out)", "v(aout)"], "the line run")
         got["tables"] = line_tables(time, signals, vdd, got["reference"])
 
+    def ramps(name, codes, centres, span):
+        text, segments = threshold_deck(corner, name, codes, centres, span * 1e-3, COARSE_RATE)
+        simulate(name, text)
+        time, signals = read_waves(folder / name, f"{name}.txt", ["v(rxpad)", "v(out)"])
+        check_start_low(time, signals, vdd, ["v(out)"], f"the {name} threshold run")
+        return dict(zip(codes, thresholds(time, signals, vdd, segments)))
+
     def coarse():
-        centres = [got["reference"]] * len(COARSE_CODES)
-        text, segments = threshold_deck(corner, "coarse", COARSE_CODES, centres, COARSE_SPAN_MV * 1e-3, COARSE_RATE)
-        simulate("coarse", text)
-        time, signals = read_waves(folder / "coarse", "coarse.txt", ["v(rxpad)", "v(out)"])
-        got["coarse"] = thresholds(time, signals, vdd, segments)
+        # The end codes take the whole span. The inner codes ramp at the same rate over a
+        # narrower span around the line between the ends, which reads the same thresholds.
+        ends = ramps("ends", END_CODES, [got["reference"]] * len(END_CODES), COARSE_SPAN_MV)
+        inner_codes = [code for code in COARSE_CODES if code not in END_CODES]
+        middle = [sum(ends[code]) / 2 for code in END_CODES]
+        centres = np.interp(inner_codes, END_CODES, middle)
+        inner = ramps("coarse", inner_codes, list(centres), INNER_SPAN_MV)
+        found = {**ends, **inner}
+        got["coarse"] = [found[code] for code in COARSE_CODES]
 
     def fine():
         codes = (31, 32)
@@ -849,6 +897,7 @@ def measure_corner(env, folder):
         text, segments = threshold_deck(corner, "fine", codes, centres, FINE_SPAN_MV * 1e-3, FINE_RATE)
         simulate("fine", text)
         time, signals = read_waves(folder / "fine", "fine.txt", ["v(rxpad)", "v(out)"])
+        check_start_low(time, signals, vdd, ["v(out)"], "the fine threshold run")
         got["fine"] = dict(zip(codes, thresholds(time, signals, vdd, segments)))
 
     def delay():
@@ -858,6 +907,7 @@ def measure_corner(env, folder):
                                         got["tables"]["rest_low_mv"] * 1e-3, got["tables"]["rest_high_mv"] * 1e-3)
         simulate("delay", text)
         time, signals = read_waves(folder / "delay", "delay.txt", ["v(rxpad)", "v(out)"])
+        check_start_low(time, signals, vdd, ["v(out)"], "the delay run")
         got["delay"] = latch_delays(time, signals, vdd, marks, edges)
         got["raw_hysteresis"] = raw
 
@@ -868,14 +918,14 @@ def measure_corner(env, folder):
         got["sampler"] = sampler_window(time, signals, vdd, warm)
 
     def noise():
-        got["noise"] = parse_noise(simulate("noise", noise_deck(corner)))
+        got["noise"] = parse_noise(simulate("noise", noise_deck(corner)), vdd)
 
     # CLOCK SIDE
-    def sweep(name, codes, dcc_codes, previous=None):
+    def sweep(name, codes, dcc_codes):
         schedule, windows, stop = sweep_schedule(codes, dcc_codes)
         simulate(name, deskew_deck(corner, name, schedule, stop))
         time, signals = read_waves(folder / name, f"{name}.txt", clock_names)
-        got[name] = clock_delays(time, signals, vdd, windows, "v(rclk)", previous)
+        got[name] = clock_delays(time, signals, vdd, windows, "v(rclk)")
 
     def front():
         bias = parse_receiver(simulate("receiver", receiver_deck(corner)))
@@ -894,14 +944,12 @@ def measure_corner(env, folder):
     run_lanes(
         [reference, line, coarse, fine, delay, sampler, noise, serial, front,
          lambda: sweep("dcc", [DCC_CODE] * CODES_DCC, list(range(CODES_DCC)))],
-        [lambda: sweep("deskew_low", DESKEW_LOW, [DCC_REFERENCE] * len(DESKEW_LOW)),
-         lambda: sweep("deskew_high", DESKEW_HIGH, [DCC_REFERENCE] * len(DESKEW_HIGH),
-                       got["deskew_low"][0][DESKEW_LOW.index(DESKEW_HIGH[0])])],
+        [lambda: sweep("deskew", DESKEW_CODES, [DCC_REFERENCE] * len(DESKEW_CODES))],
     )
 
     # CLOCK TABLES
-    even = deskew_table(got["deskew_low"][0], got["deskew_high"][0])
-    odd = deskew_table(got["deskew_low"][1], got["deskew_high"][1])
+    even = deskew_table(got["deskew"][0])
+    odd = deskew_table(got["deskew"][1])
     front_even, front_odd = got["front"][0][0], got["front"][1][0]
     clock_even = front_even + even - even[0]
     clock_odd = front_odd + odd - odd[0]

@@ -247,13 +247,11 @@ def test_a_dropped_sampling_edge_after_a_code_step_is_passed_over():
     assert even == pytest.approx(np.array(delays) - 5.0, abs=0.2)
 
 
-def test_deskew_table_joins_the_two_runs():
-    low = [100.0 + 3.0 * code for code in ch.DESKEW_LOW]
-    high = [3.0 * code - 25.0 for code in ch.DESKEW_HIGH]
-    table = ch.deskew_table(low, high)
-    assert table == pytest.approx(100.0 + 3.0 * np.arange(61))
+def test_deskew_table_needs_every_code():
+    delays = [100.0 + 3.0 * code for code in ch.DESKEW_CODES]
+    assert ch.deskew_table(delays) == pytest.approx(100.0 + 3.0 * np.arange(61))
     with pytest.raises(ch.CharacteriseError):
-        ch.deskew_table(low, high[:-1])
+        ch.deskew_table(delays[:-1])
 
 
 def test_a_jump_of_the_sampling_clock_fails():
@@ -265,13 +263,15 @@ def test_a_jump_of_the_sampling_clock_fails():
 
 # TRANSMIT PULSE WIDTH
 
-@pytest.mark.parametrize("extra", [3.0, -2.0])
-def test_pulse_width_distortion_of_known_pulses(extra):
+def serial_waves(extra, skipped=None):
     holds = [(1000.0 + k * ch.PATTERN_BYTES * 500.0, pattern) for k, pattern in enumerate(ch.PATTERNS)]
     stop = 1000.0 + len(ch.PATTERNS) * ch.PATTERN_BYTES * 500.0
     time = np.arange(0.0, stop, 0.25)
     serial = np.zeros_like(time)
     for start, pattern in holds:
+        if pattern == skipped:
+            serial += VDD * ((time >= start) & (time < start + 500.0 * ch.PATTERN_BYTES))
+            continue
         ones = bin(pattern).count("1") == 1
         if not ones:
             serial += VDD * ((time >= start) & (time < start + 500.0 * ch.PATTERN_BYTES))
@@ -281,21 +281,65 @@ def test_pulse_width_distortion_of_known_pulses(extra):
                 serial += ramp(time, begin, 0, VDD, 5.0) - ramp(time, begin + UI + extra, 0, VDD, 5.0)
             else:
                 serial -= ramp(time, begin, 0, VDD, 5.0) - ramp(time, begin + UI - extra, 0, VDD, 5.0)
-    pwd, widths = ch.pulse_width(time, {"v(serial)": serial}, VDD, holds, stop)
+    return time, {"v(serial)": serial}, holds, stop
+
+
+@pytest.mark.parametrize("extra", [3.0, -2.0])
+def test_pulse_width_distortion_of_known_pulses(extra):
+    time, signals, holds, stop = serial_waves(extra)
+    pwd, widths = ch.pulse_width(time, signals, VDD, holds, stop)
     assert pwd == pytest.approx(extra, abs=0.1)
-    assert len(widths[1]) >= 4 and len(widths[0]) >= 4
+    assert len(widths[1]) >= 2 and len(widths[0]) >= 2
+
+
+def test_a_pattern_without_isolated_bits_fails():
+    time, signals, holds, stop = serial_waves(1.0, skipped=0xFE)
+    with pytest.raises(ch.CharacteriseError, match="0xfe"):
+        ch.pulse_width(time, signals, VDD, holds, stop)
 
 
 # LOGS, CORNER AND DECKS
 
 def test_noise_and_reference_logs():
-    assert ch.parse_noise("inoise_total = 4.000000e-04\n") == pytest.approx(0.4)
-    assert ch.parse_reference("v(rxpad) = 3.373771e-01\n") == pytest.approx(0.3373771)
+    low = "v(out) = 1.2e-05\n"
+    assert ch.parse_noise(low + "inoise_total = 4.000000e-04\n", VDD) == pytest.approx(0.4)
+    assert ch.parse_reference("v(rxpad) = 3.373771e-01\n" + low, VDD) == pytest.approx(0.3373771)
     for garbled in ("", "inoise_total = nan\n", "inoise_total = -1e-9\n"):
         with pytest.raises(ch.CharacteriseError):
-            ch.parse_noise(garbled)
+            ch.parse_noise(low + garbled, VDD)
     with pytest.raises(ch.CharacteriseError):
-        ch.parse_reference("v(out) = 0.7\n")
+        ch.parse_reference("v(out) = 0.7\n", VDD)
+
+
+@pytest.mark.parametrize("log", ["v(rxpad) = 0.33\nv(out) = 0.69\n", "v(rxpad) = 0.33\n"])
+def test_a_latch_found_high_or_unread_fails(log):
+    with pytest.raises(ch.CharacteriseError, match="latch"):
+        ch.parse_reference(log, VDD)
+    with pytest.raises(ch.CharacteriseError, match="latch"):
+        ch.parse_noise(log.replace("v(rxpad) = 0.33", "inoise_total = 4e-4"), VDD)
+
+
+def test_start_state_check():
+    time = np.arange(0.0, 100.0, 1.0)
+    low = np.zeros_like(time)
+    ch.check_start_low(time, {"v(out)": low, "v(aout)": low}, VDD, ["v(out)", "v(aout)"], "run")
+    high = np.full_like(time, VDD)
+    for order in (["v(out)", "v(aout)"], ["v(aout)", "v(out)"]):
+        with pytest.raises(ch.CharacteriseError, match="v\\(aout\\)"):
+            ch.check_start_low(time, {"v(out)": low, "v(aout)": high}, VDD, order, "run")
+
+
+def test_latch_decks_hold_the_start_state(tmp_path):
+    corner = ch.corner_from_env(ch.write_corner_files("tt", tmp_path))
+    line = ch.line_deck(corner)
+    assert ".nodeset" not in line
+    assert ".ic v(xlatch.hc)=0 v(xlatch.hd)={vdd}\n" in line
+    assert ".ic v(xalatch.hc)=0 v(xalatch.hd)={vdd}\n" in line
+    assert "v(aout)" in line.split("wrdata")[1]
+    ramps, _ = ch.threshold_deck(corner, "coarse", (0, 63), [0.3, 0.3], 0.2, 0.12)
+    assert ".ic v(xlatch.hc)=0" in ramps and ".nodeset" not in ramps
+    noise = ch.noise_deck(corner)
+    assert noise.index("\nop\nprint v(out)") < noise.index("\nrun\n")
 
 
 def test_missing_corner_variables_fail(tmp_path):
@@ -335,3 +379,16 @@ def test_netlist_devices_are_renamed_for_the_model(tmp_path):
 def test_a_failing_deck_raises(tmp_path):
     with pytest.raises(ch.CharacteriseError):
         ch.run_deck(tmp_path, "broken", "* broken\nR1 a\n.tran 1p 10p\n.end\n")
+
+
+def test_every_transient_deck_loads_its_wires_with_the_corner_scale(tmp_path):
+    env = ch.write_corner_files("ss_hot", tmp_path, wire_scale=2.0)
+    corner = ch.corner_from_env(env)
+    schedule, _, stop = ch.sweep_schedule([0, 1], [8, 8])
+    decks = [ch.line_deck(corner), ch.deskew_deck(corner, "deskew", schedule, stop),
+             ch.front_deck(corner, 2000.0, 0.3), ch.serial_deck(corner)[0], ch.sampler_deck(corner)[0],
+             ch.threshold_deck(corner, "fine", (31, 32), [0.3, 0.3], 0.02, 0.01)[0]]
+    for text in decks:
+        assert "wire_scale}" in text
+        assert ".param wire_scale" not in text
+        assert f'.include "{env["SIGNOFF_HEADER"]}"' in text
