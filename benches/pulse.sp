@@ -54,10 +54,11 @@ Xadac 0 0 0 0 0 code_hi aosp aosn vdd_agg 0 offset_dac
 Xch txpad rxpad aggtx aggrx 0 trace_pair
 
 * START IN THE IDLE STATE
-* Held through the operating point: a .nodeset that named the latch's port nets by
-* their inner names was ignored, and the DC point could land in either latch state.
-.ic v(xlatch.hc)=0 v(xlatch.hd)={vdd} v(out)=0 v(out_b)={vdd}
-.ic v(xalatch.hc)={vdd} v(xalatch.hd)=0 v(aout)={vdd} v(aout_b)=0
+* The latch's inner nodes are held through the operating point, because a .nodeset
+* that named the output nets by their inner names was ignored and the DC point could
+* land in either state. The outputs stay free, since the state resistor loads them.
+.ic v(xlatch.hc)=0 v(xlatch.hd)={vdd}
+.ic v(xalatch.hc)={vdd} v(xalatch.hd)=0
 
 .tran 1p 25.5n
 .control

@@ -228,22 +228,32 @@ Edge timing depends on history (open, three attempts)
    to rise at ss_hot behind the 80-fin driver, so the crossing time followed
    the starting level. Doubling the driver's last two stages and raising the
    damping resistor from 100 to 130 ohm (100 ohm rang to 21 mV at ff_cold)
-   gave ``ddj_ps`` of 11.5 ps at ss_hot and 8.1 ps at ss_cold, against 25.9
-   and 15.3 ps for the old driver on the same bench. The typical and fast
-   corners stay at 16.8 to 19.6 ps, where the untrimmed receiver's rise-to-fall
-   skew (-9 to -11 ps at the bench's middle code) is most of the spread, so
-   the row stays open. The model's eye at ss_hot went from negative on every
-   lane to 0.377 UI.
+   gave ``ddj_ps`` of 16.4 ps at ss_hot and 12.4 ps at ss_cold, against 39.5
+   and 23.8 ps for the old driver on the same bench and receiver. The typical
+   and fast corners stay at 17.8 to 19.8 ps, where the untrimmed receiver's
+   rise-to-fall skew (-9 to -11 ps at the bench's middle code) is most of the
+   spread, so the row stays open.
 
 Latch start state in the pulse bench
    The pulse bench's ``.nodeset`` named the latch's output nets by their inner
    names, which ngspice ignores, and at ff_cold with the stronger driver the
    operating point settled with the latch high while the line was idle low.
    The first edges then pushed the line further from the threshold and the
-   post script counted 18 latch edges for 23 driver edges. The bench now holds
-   the idle state with ``.ic`` on the port nets, which also moved the old
-   driver's ``ddj_ps`` at ss_hot from 35.4 to 25.9 ps, because the earlier
-   runs had measured some edges from the wrong state.
+   post script counted 18 latch edges for 23 driver edges. Holding the output
+   nets at the rails with ``.ic`` fixed the state but moved the line by about
+   5 mV, because the state resistor loads ``out`` to about 30 mV, and the line
+   relaxed with the bias time constant through the first edges. The bench and
+   the characterisation now hold only the latch's inner nodes ``hc`` and
+   ``hd``, and the characterisation checks the state at t = 0.
+
+Unequal rest levels close the slow model eye
+   With the 2-fin transmission gate in the state path, the rest level was 44.8
+   mV with the latch in one state and 51.9 mV in the other at ss_hot, because
+   the gate's p and n halves set its resistance in the two states. On the link
+   model at ss_hot a 7 mV difference closed four of sixteen lanes, also with
+   ideal codes, while equal levels gave 0.41 UI. The gate now has 8 fins and
+   Rstate 11.9 kohm, which keeps R and brings the two levels to 47.5 and 50.6
+   mV at ss_hot. It costs about 1 ps of ``ddj_ps`` at ss_hot.
 
 Operating point of the offset deck at ss_cold
    One seed's operating point failed to converge at ss_cold. The offset and

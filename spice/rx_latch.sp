@@ -64,12 +64,15 @@ Mt5 t4 vrc t5 vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-0
 Mt6 t5 vrc vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins at vrc: part of the tail stack under Mt1
 
 * STATE BIAS
-Mcp cal_b cal_en vdd vdd pmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: fanout 1 into Mdn, static, Ioff 0.18 nA (tt)
-Mcn cal_b cal_en vss vss nmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: fanout 1 into Mdn, static, Ioff 0.14 nA (tt)
-Mdp out cal_en fb vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: 3.9 kohm with Mdn at tt, 5.7 at ss_hot
-Mdn out cal_b fb vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: 3.9 kohm with Mdp at tt, 5.7 at ss_hot
+* With a 2-fin gate the p and n halves set the rest level in the two states, 44 and 52 mV
+* at ss_hot, and that asymmetry closed the model's eye on some lanes. The gate is now a
+* small part of the state resistance.
+Mcp cal_b cal_en vdd vdd pmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: static, drives the 8-fin gate of Mdn, Ioff 0.18 nA (tt)
+Mcn cal_b cal_en vss vss nmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: static, drives the 8-fin gate of Mdn, Ioff 0.14 nA (tt)
+Mdp out cal_en fb vdd pmos_lvt l=20n nfin=8 asej=7.36e-15 adej=7.36e-15 psej=5e-07 pdej=5e-07 $ 8 fins: about 1.0 kohm with Mdn at tt and 1.4 at ss_hot, small beside Rstate
+Mdn out cal_b fb vss nmos_lvt l=20n nfin=8 asej=7.36e-15 adej=7.36e-15 psej=5e-07 pdej=5e-07 $ 8 fins: as Mdp, so the high and low states see nearly the same resistance
 Rbias in vrb {1250*r_scale}
-Rstate fb in {9000*r_scale}
+Rstate fb in {11900*r_scale}
 
 * WIRE LOADS
 Cw_in in vss {4f*cp_scale*wire_scale}
