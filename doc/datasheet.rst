@@ -444,7 +444,12 @@ specification's ranges allow: slow devices cold at high supply, fast devices
 hot at low supply, and passives against transistors. ``signoff sim`` refuses
 ``--at cc_scale`` on a deck that does not use ``{cc_scale}`` itself, so the
 passive crossings were run as hand decks with the same cells and the
-parameters in their own header. The offset runs used 8 of the 32 seeds.
+parameters in their own header (``tools/crossed.py``). The serialiser runs
+are from the earlier receiver and driver and were not repeated, since neither
+block is on that path. The pulse and offset runs were repeated with the
+doubled pulse driver and the receiver with its p pair, before the state-bias
+gate was widened (schematic, pulse bench 23 driver edges, offset bench all 32
+seeds).
 
 .. list-table::
    :header-rows: 1
@@ -455,25 +460,31 @@ parameters in their own header. The offset runs used 8 of the 32 seeds.
      - Offset: H (mV), margin (mV), trimmed (mV)
    * - ss, -40 °C, 0.735 V
      - 62.25, 63.10
-     - 107.3, 0, 40.8; 12.6
-     - 6.33 to 7.61, 26.8, 2.42
+     - 110.1, 5.4, 41.7; 9.8
+     - 5.64 to 8.23, 18.5, 2.26
    * - ff, 125 °C, 0.665 V
      - 62.19, 62.97
-     - 164.8, 0, 33.3; 29.4
-     - 8.13 to 9.20, 35.1, 2.45
+     - 172.7, 0, 38.7; 21.2
+     - 7.09 to 9.52, 26.8, 2.47
    * - ss, 125 °C, fast passives (cc 1.15, cp 0.85, r 0.8)
      - 62.32, 63.71
-     - fails: the latch misses the lone 0 of a 6-1-6 group
-     - 10.90 to 12.17 (fails), 106.9
+     - 164.8, 0, 33.3; 35.1
+     - 9.53 to 12.54 (fails), 79.4, 4.31
    * - ff, -40 °C, slow passives (cc 0.85, cp 1.15, r 1.2)
      - 62.37, 62.68
-     - 115.4, 7.3, 39.2; 10.4
-     - 4.77 to 5.94 (fails), -5.0 (fails)
+     - 114.6, 8.3, 38.8; 9.3
+     - 4.26 to 6.35 (fails), -15.9 (fails), 1.18
 
-Where passives move against the transistors, H and the DAC step follow
-``r_scale`` against the input stage's gm. These receiver runs were made with
-the receiver before its p pair and wider DAC and have not been repeated. The
-cases are listed in ``signoff/pending``.
+Where passives move against the transistors, H's resistor part and the whole
+DAC follow ``r_scale`` against the input stage's gm, so the DAC step runs from
+1.70 mV (ff, cold, slow passives) to 6.31 mV (ss, hot, fast passives). Only the
+replica-biased tail tracks gm; a receiver whose hysteresis and DAC currents
+come from a device reference would hold both. The edge spread at the two
+crossings with the largest step and a slow latch (35.1 and 21.2 ps) is the
+history effect of the ``ddj`` row. The earlier miss of the lone 0 of a 6-1-6
+group at ss, 125 °C with fast passives came from the old driver: behind it the
+lone bit took the line only about 20 mV past the reference for about 10 ps.
+The failing cases are listed in ``signoff/pending``.
 
 The clock receive path (forwarded clock through ``pulse_drv``, pads and
 channel into ``clk_rx``, ``dly_line`` and ``pi4``) was run on the ``duty``
