@@ -255,6 +255,19 @@ Unequal rest levels close the slow model eye
    Rstate 11.9 kohm, which keeps R and brings the two levels to 47.5 and 50.6
    mV at ss_hot. It costs about 1 ps of ``ddj_ps`` at ss_hot.
 
+Lone 0 missed at ss, 125 °C with fast passives
+   After six equal bits the line stood about 118 mV beyond the reference, and
+   behind the 80-fin driver the lone opposite bit took it only about 20 mV past
+   the reference for about 10 ps. The latch missed it with and without the p
+   pair and with either start state. The doubled driver takes the line about
+   48 mV past for about 40 ps, and the latch follows every edge.
+
+Offset margin from eight seeds
+   The first eight named seeds have an untrimmed mean of about 9 mV and a sigma
+   of about 10 mV, against 2.3 and 16.5 mV over all 32. At ff, -40 °C with slow
+   passives the 8-seed range margin was +4.7 mV and the 32-seed one -15.9 mV.
+   The crossed offset runs now use all 32 seeds.
+
 Operating point of the offset deck at ss_cold
    One seed's operating point failed to converge at ss_cold. The offset and
    search decks now carry nodesets for the latch state.
