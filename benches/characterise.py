@@ -720,9 +720,12 @@ def clock_delays(time, signals, vdd, windows, drive_name="v(ckp)", previous=None
                 choices.append((abs(delay - previous), edge, delay))
         if not choices:
             raise CharacteriseError(f"no sampling clock edge follows the source in the hold from {start:.0f} ps")
-        jump, edge, delay = min(choices)
-        if previous is not None and jump > 20.0:
+        # The last edge within reach of the last code's delay is the most settled one.
+        near = [choice for choice in choices if choice[0] <= 20.0]
+        if not near:
+            jump, edge, delay = min(choices)
             raise CharacteriseError(f"the sampling clock jumps by {delay - previous:.1f} ps on a code step")
+        jump, edge, delay = max(near, key=lambda choice: choice[1])
         after = odd_edges[(odd_edges > edge) & (odd_edges < edge + 5 * PERIOD_PS)] - edge
         if after.size == 0:
             raise CharacteriseError(f"no odd sampling clock edge after {edge:.0f} ps")

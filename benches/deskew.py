@@ -1,25 +1,36 @@
 import os
 import sys
-from pathlib import Path
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 import clock_path as clock
 
-SETTLE_PS = 1500.0
-# Code changes walk across the clock phase. Onto phases 0 and 1 a step waits for a dly_line
-# mux or a slow pi4 slot, which takes up to two periods at the slow corners, so it is read a
-# period later than other steps.
-DWELL_PS = 3 * clock.PERIOD_PS + 13.0
-SLOW_DWELL_PS = 4 * clock.PERIOD_PS + 13.0
-RETURN_DWELL_PS = 2 * clock.PERIOD_PS + 13.0
+SETTLE_PS = 7 * clock.PERIOD_PS
+# Code changes walk across the clock phase. A step onto phase 0 waits for a dly_line mux and
+# a step onto phase 1 for a slow pi4 slot. At ss_hot the last two edges of a hold agree within
+# 0.5 ps only 480 and 520 ps after such a step, against 380 ps after the others, so those codes
+# hold one and two periods longer. Reads agreed within 0.2 ps with holds twice as long at tt
+# and ss_hot.
+DWELL_PS = {0: 4 * clock.PERIOD_PS + 13.0, 1: 5 * clock.PERIOD_PS + 13.0,
+            2: 3 * clock.PERIOD_PS + 13.0, 3: 3 * clock.PERIOD_PS + 13.0}
+# The way down is read only for short pulses. A step from phase 0 onto phase 3 of the tap
+# below puts weight on the moved mux about two periods late at ss_hot, so that code holds a
+# period longer to keep each step's pulses apart from the next step's.
+RETURN_DWELL_PS = {0: 2 * clock.PERIOD_PS + 13.0, 1: 2 * clock.PERIOD_PS + 13.0,
+                   2: 2 * clock.PERIOD_PS + 13.0, 3: 3 * clock.PERIOD_PS + 13.0}
 EDGE_PS = 20.0
 CODE_EDGE_PS = 15.0
 SKEW_PS = {"ph0": 0.0, "ph1": 8.0, "tap0": 20.0, "tap1": 4.0, "tap2": 16.0, "tap3": 12.0}
 SETTLED_PS = 0.5
 TRIM = 8
+# A step limit of 3 ps moved delays by at most 0.12 ps and steps by 0.06 ps against 2.5 ps
+# at ss_hot, for 13% fewer time points. At 5 ps steps moved by 0.25 ps.
+STEP_LIMIT = "3p"
+WAVES = ["v(rclk)", "v(rclk_b)", "v(sclk)", "v(sclk_b)"]
+SHARDS = ("up", "down")
 
-DECK = """* deskew code sweep at wire_scale {wire_scale}
+DECK = """* deskew code sweep {shard} at wire_scale {wire_scale}
 .include "{header}"
 .include "{netlist}"
 .include "{loads}"
@@ -60,7 +71,8 @@ Cw_clk4_b clk4_b 0 {{0.15f*cp_scale*wire_scale}}
 
 * The operating point of the cross-coupled line does not always converge, so the run
 * starts from zero and settles before the first code is read.
-.tran {step} {stop}p uic
+.tran {step} {stop}p 0 {step_limit} uic
+.save v(rclk) v(rclk_b) v(sclk) v(sclk_b)
 .control
 run
 wrdata {wave} v(rclk) v(rclk_b) v(sclk) v(sclk_b)
@@ -70,32 +82,37 @@ echo clock run complete
 """
 
 
-def sequence():
-    return list(range(61)) + list(range(59, -1, -1))
+def sequence(shard):
+    if shard == "up":
+        return list(range(61))
+    if shard == "down":
+        return list(range(60, -1, -1))
+    raise clock.ClockError(f"unknown shard {shard!r}")
 
 
-def dwell_ps(index):
-    """How long entry index of the sequence holds."""
-    codes = sequence()
-    if index == 0 or index > 60:
-        return SETTLE_PS if index == 0 else RETURN_DWELL_PS
-    return SLOW_DWELL_PS if codes[index] % 4 in (0, 1) else DWELL_PS
+def dwell_ps(shard, code, first):
+    """How long a code of a shard holds; the first code of a shard holds through the warm-up."""
+    if first:
+        return SETTLE_PS
+    return (DWELL_PS if shard == "up" else RETURN_DWELL_PS)[code % 4]
 
 
-def change_times_ps():
-    """Start of each entry of the sequence; the first code holds from time zero.
-
-    The way up holds each code long enough to read its delay. The way back steps
-    faster and is read only for short pulses.
-    """
+def change_times_ps(shard):
+    """Start of each code of a shard; the first code holds from time zero."""
+    codes = sequence(shard)
     times = [0.0]
-    for index in range(len(sequence()) - 1):
-        times.append(times[-1] + dwell_ps(index))
+    for index, code in enumerate(codes[:-1]):
+        times.append(times[-1] + dwell_ps(shard, code, index == 0))
     return times
 
 
-def deck_text(settings, wave="sweep.txt"):
-    codes, starts = sequence(), change_times_ps()
+def stop_ps(shard):
+    codes, starts = sequence(shard), change_times_ps(shard)
+    return starts[-1] + dwell_ps(shard, codes[-1], False) + 50.0
+
+
+def deck_text(settings, shard, wave="sweep.txt"):
+    codes, starts = sequence(shard), change_times_ps(shard)
     sources = []
     for port in clock.CODE_PORTS:
         levels = [clock.code_levels(code)[port] for code in codes]
@@ -106,21 +123,40 @@ def deck_text(settings, wave="sweep.txt"):
     # time step collapsing on a trim source's branch current.
     trim = "\n".join(clock.step_source(port, port, [level], [0.0], CODE_EDGE_PS)
                      for port, level in clock.trim_levels(TRIM).items())
-    stop = starts[-1] + dwell_ps(len(codes) - 1) + 50.0
-    return DECK.format(wire_scale=settings["wire_scale"], header=settings["header"],
+    return DECK.format(shard=shard, wire_scale=settings["wire_scale"], header=settings["header"],
                        netlist=settings["netlist"], loads=settings["loads"], edge=EDGE_PS,
                        flat=clock.PERIOD_PS / 2 - EDGE_PS, period=clock.PERIOD_PS,
-                       sources="\n".join(sources), trim=trim, stop=stop, wave=wave,
-                       step=clock.TRAN_STEP)
+                       sources="\n".join(sources), trim=trim, stop=stop_ps(shard), wave=wave,
+                       step=clock.TRAN_STEP, step_limit=STEP_LIMIT)
 
 
 def windows_s():
     """(begin, end) in s over which each code of the way up is read."""
-    starts = change_times_ps()[:62]
-    return [(max(begin, end - SLOW_DWELL_PS) * 1e-12, end * 1e-12) for begin, end in zip(starts, starts[1:])]
+    starts = change_times_ps("up") + [stop_ps("up") - 50.0]
+    return [(begin * 1e-12, end * 1e-12) for begin, end in zip(starts, starts[1:])]
 
 
-def analyse(time, waves, vdd):
+def shortest_pulse_s(time, waves, vdd, shard):
+    """Narrowest high or low pulse of either sampling clock of a shard after its warm-up."""
+    start = (SETTLE_PS - 2 * clock.PERIOD_PS) * 1e-12
+    stop = (stop_ps(shard) - 50.0) * 1e-12
+    if time[-1] < stop:
+        raise clock.ClockError(f"the {shard} sweep ended at {time[-1]:.4g} s, before {stop:.4g} s")
+    inside = time <= stop
+    widths = [clock.pulse_widths(time[inside], waves[name][inside], vdd, start) for name in ("sclk", "sclk_b")]
+    # The delay drifts by up to two periods over a sweep, which the count allows for. A lost
+    # pulse shows as a phase longer than 0.8 period.
+    periods = (stop - start) / (clock.PERIOD_PS * 1e-12)
+    if min(width.size for width in widths) < 2 * periods - 6:
+        raise clock.ClockError(f"too few clock pulses in the {shard} sweep")
+    if max(width.max() for width in widths) > 0.8 * clock.PERIOD_PS * 1e-12:
+        raise clock.ClockError(f"a sampling clock pulse was lost in the {shard} sweep")
+    return float(min(width.min() for width in widths))
+
+
+def analyse(up, down, vdd):
+    """Figures from the (time, waves) of the way up and the way down."""
+    time, waves = up
     period = clock.PERIOD_PS * 1e-12
     windows = windows_s()
     result = {}
@@ -137,12 +173,20 @@ def analyse(time, waves, vdd):
     clk = clock.rising_edges(time, waves["sclk"], vdd)
     clk_b = clock.rising_edges(time, waves["sclk_b"], vdd)
     result["skew"] = np.array([clock.half_skew(clk, clk_b, window, period) for window in windows]) * 1e12
-    start = (SETTLE_PS - SLOW_DWELL_PS) * 1e-12
-    widths = [clock.pulse_widths(time, waves[name], vdd, start) for name in ("sclk", "sclk_b")]
-    if min(len(width) for width in widths) < 2 * (len(windows) + 60):
-        raise clock.ClockError("too few clock pulses in the sweep")
-    result["shortest_pulse"] = float(min(width.min() for width in widths)) * 1e12
+    for shard, (shard_time, shard_waves) in zip(SHARDS, (up, down)):
+        result[f"shortest_{shard}"] = shortest_pulse_s(shard_time, shard_waves, vdd, shard) * 1e12
+    result["shortest_pulse"] = min(result["shortest_up"], result["shortest_down"])
     return result
+
+
+def run_shards(settings, folder):
+    """Both shards at once in their own folders; each is one ngspice process."""
+    def one(shard):
+        time, waves = clock.run_deck(folder / shard, "sweep", deck_text(settings, shard), WAVES)
+        return time, {name[2:-1]: values for name, values in waves.items()}
+
+    with ThreadPoolExecutor(len(SHARDS)) as pool:
+        return list(pool.map(one, SHARDS))
 
 
 def main():
@@ -151,10 +195,8 @@ def main():
         folder = settings["folder"] / "deskew"
         folder.mkdir(parents=True, exist_ok=True)
         settings["loads"] = clock.load_blocks(folder)
-        time, waves = clock.run_deck(folder, "sweep", deck_text(settings),
-                                     ["v(rclk)", "v(rclk_b)", "v(sclk)", "v(sclk_b)"])
-        waves = {name[2:-1]: values for name, values in waves.items()}
-        result = analyse(time, waves, settings["vdd"])
+        up, down = run_shards(settings, folder)
+        result = analyse(up, down, settings["vdd"])
     except clock.ClockError as error:
         print(f"deskew: {error}", file=sys.stderr)
         return 1
@@ -168,6 +210,8 @@ def main():
     print(f"span_ps = {min(result['even']['span'], result['odd']['span']):.3f}")
     print(f"max_step_ps = {max(result['even']['max_step'], result['odd']['max_step']):.3f}")
     print(f"min_step_ps = {min(result['even']['min_step'], result['odd']['min_step']):.3f}")
+    print(f"shortest_pulse_up_ps = {result['shortest_up']:.3f}")
+    print(f"shortest_pulse_down_ps = {result['shortest_down']:.3f}")
     print(f"shortest_pulse_ps = {result['shortest_pulse']:.3f}")
     print(f"duty_error_ps = {np.abs(result['skew']).max():.3f}")
     return 0

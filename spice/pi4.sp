@@ -115,30 +115,48 @@ Cw_s3_b s3_b vss {0.15f*cp_scale*wire_scale}
 
 
 * LEG ENABLES
-* Slot 0 joins late four stages after the code but leaves it at once, and slot 3
+* Slot 0 joins late eight stages after the code but leaves it at once, and slot 3
 * leaves late just as slowly but joins it at once. A tap-boundary step thus takes the weight
 * off a tap before the dly_line mux moves it and puts weight on only after the mux has moved.
+* A mux that moves during an edge of its new tap can swallow that pulse, so the weight
+* joins about a clock period after the mux has moved at ss_hot (65 ps at ff_cold).
 * Each slot takes early exactly when it leaves late, so the drive never drops on a step.
 Xd0a s0 s0_1 vdd vss pi4_slow
 Xd0b s0_1 s0_2 vdd vss pi4_slow
 Xd0c s0_2 s0_3 vdd vss pi4_slow
-Xd0d s0_3 s0_4 vdd vss pi4_inv
-Xnl0 s0 s0_4 late0_b vdd vss pi4_nand2
+Xd0d s0_3 s0_4 vdd vss pi4_slow
+Xd0e s0_4 s0_5 vdd vss pi4_slow
+Xd0f s0_5 s0_6 vdd vss pi4_slow
+Xd0g s0_6 s0_7 vdd vss pi4_slow
+Xd0h s0_7 s0_8 vdd vss pi4_inv
+Xnl0 s0 s0_8 late0_b vdd vss pi4_nand2
 Xil0 late0_b late0 vdd vss pi4_inv2
 Cw_s0_1 s0_1 vss {0.15f*cp_scale*wire_scale}
 Cw_s0_2 s0_2 vss {0.15f*cp_scale*wire_scale}
 Cw_s0_3 s0_3 vss {0.15f*cp_scale*wire_scale}
 Cw_s0_4 s0_4 vss {0.15f*cp_scale*wire_scale}
+Cw_s0_5 s0_5 vss {0.15f*cp_scale*wire_scale}
+Cw_s0_6 s0_6 vss {0.15f*cp_scale*wire_scale}
+Cw_s0_7 s0_7 vss {0.15f*cp_scale*wire_scale}
+Cw_s0_8 s0_8 vss {0.15f*cp_scale*wire_scale}
 Cw_late0 late0 vss {0.15f*cp_scale*wire_scale}
 Cw_late0_b late0_b vss {0.15f*cp_scale*wire_scale}
 Xd3a s3 s3_1 vdd vss pi4_slow
 Xd3b s3_1 s3_2 vdd vss pi4_slow
 Xd3c s3_2 s3_3 vdd vss pi4_slow
-Xnl3 s3_b s3_3 late3 vdd vss pi4_nand2
+Xd3d s3_3 s3_4 vdd vss pi4_slow
+Xd3e s3_4 s3_5 vdd vss pi4_slow
+Xd3f s3_5 s3_6 vdd vss pi4_slow
+Xd3g s3_6 s3_7 vdd vss pi4_slow
+Xnl3 s3_b s3_7 late3 vdd vss pi4_nand2
 Xil3 late3 late3_b vdd vss pi4_inv2
 Cw_s3_1 s3_1 vss {0.15f*cp_scale*wire_scale}
 Cw_s3_2 s3_2 vss {0.15f*cp_scale*wire_scale}
 Cw_s3_3 s3_3 vss {0.15f*cp_scale*wire_scale}
+Cw_s3_4 s3_4 vss {0.15f*cp_scale*wire_scale}
+Cw_s3_5 s3_5 vss {0.15f*cp_scale*wire_scale}
+Cw_s3_6 s3_6 vss {0.15f*cp_scale*wire_scale}
+Cw_s3_7 s3_7 vss {0.15f*cp_scale*wire_scale}
 Cw_late3 late3 vss {0.15f*cp_scale*wire_scale}
 Cw_late3_b late3_b vss {0.15f*cp_scale*wire_scale}
 

@@ -210,7 +210,7 @@ def test_sampler_aperture_follows_its_sign():
 
 # CLOCK PATH
 
-def clock_waves(delays, odd_extra=2.0, dropped=()):
+def clock_waves(delays, odd_extra=2.0, dropped=(), lag=0.0):
     period = 125.0
     _, windows, stop = ch.sweep_schedule(list(range(len(delays))), [8] * len(delays))
     time = np.arange(0.0, stop + 400.0, 0.25)
@@ -221,6 +221,9 @@ def clock_waves(delays, odd_extra=2.0, dropped=()):
     for edge in np.arange(200.0, stop, period):
         started = [k for k, (start, _) in enumerate(windows) if start <= edge]
         delay = delays[started[-1] if started else 0]
+        if lag and started and started[-1] and edge < windows[started[-1]][0] + 125.0:
+            # the first edge after a code step has not settled yet
+            delay -= lag * (delay - delays[started[-1] - 1])
         drive += ramp(time, edge, 0, VDD) - ramp(time, edge + 62.5, 0, VDD)
         receiver += ramp(time, edge + 60.0, 0, VDD) - ramp(time, edge + 122.5, 0, VDD)
         if not any(start < edge < start + period for k, (start, _) in enumerate(windows) if k in dropped):
@@ -243,6 +246,13 @@ def test_clock_delays_follow_the_codes_past_one_period():
 def test_a_dropped_sampling_edge_after_a_code_step_is_passed_over():
     delays = [90.0 + 4.0 * code for code in range(12)]
     time, signals, windows = clock_waves(delays, dropped=(4, 8))
+    even, _ = ch.clock_delays(time, signals, VDD, windows)
+    assert even == pytest.approx(np.array(delays) - 5.0, abs=0.2)
+
+
+def test_the_settled_edge_of_a_hold_is_read():
+    delays = [90.0 + 4.0 * code for code in range(12)]
+    time, signals, windows = clock_waves(delays, lag=0.5)
     even, _ = ch.clock_delays(time, signals, VDD, windows)
     assert even == pytest.approx(np.array(delays) - 5.0, abs=0.2)
 

@@ -127,20 +127,23 @@ def settings(tmp_path, wire_scale=2.0):
             "SIGNOFF_VDD": "0.7", "SIGNOFF_WIRE_SCALE": str(wire_scale)}
 
 
-def test_deck_carries_the_wire_scale(tmp_path):
+@pytest.mark.parametrize("shard", deskew.SHARDS)
+def test_deck_carries_the_wire_scale(tmp_path, shard):
     found = clock.corner_settings(settings(tmp_path, 2.0))
     found["loads"] = tmp_path / "loads.sp"
-    text = deskew.deck_text(found)
+    text = deskew.deck_text(found, shard)
     assert "wire_scale 2.0" in text.splitlines()[0]
     assert "{0.2f*40*cp_scale*wire_scale}" in text
     assert ".param wire_scale" not in text
 
 
-def test_step_limit_is_left_to_truncation_error(tmp_path):
+def test_step_limit_and_saved_nodes(tmp_path):
     found = clock.corner_settings(settings(tmp_path))
     found["loads"] = tmp_path / "loads.sp"
-    tran = [line for line in deskew.deck_text(found).splitlines() if line.startswith(".tran")]
-    assert len(tran) == 1 and tran[0].split()[1] == "2.5p"
+    lines = deskew.deck_text(found, "up").splitlines()
+    tran = [line for line in lines if line.startswith(".tran")]
+    assert len(tran) == 1 and tran[0].split()[1] == "2.5p" and tran[0].split()[4] == "3p"
+    assert [line for line in lines if line.startswith(".save")] == [".save " + " ".join(deskew.WAVES)]
 
 
 def test_header_that_disagrees_with_the_variable_fails(tmp_path):
@@ -164,19 +167,110 @@ def test_code_sources_follow_the_sweep():
     assert "200.000p" not in text
 
 
-def test_slow_steps_are_read_later():
-    starts = deskew.change_times_ps()
-    within, boundary = starts[3] - starts[2], starts[6] - starts[5]  # codes 2 and 5
-    assert boundary - within == pytest.approx(deskew.clock.PERIOD_PS)
-    assert starts[62] - starts[61] == pytest.approx(deskew.RETURN_DWELL_PS)
-    assert len(deskew.windows_s()) == 61
+# SWEEP
+
+def test_each_shard_steps_one_code_at_a_time():
+    assert deskew.sequence("up") == list(range(61))
+    assert deskew.sequence("down") == list(range(60, -1, -1))
+    for shard in deskew.SHARDS:
+        codes = deskew.sequence(shard)
+        assert all(abs(after - before) == 1 for before, after in zip(codes, codes[1:]))
+    with pytest.raises(clock.ClockError):
+        deskew.sequence("sideways")
 
 
-def test_analyse_fails_without_clock(tmp_path):
+def test_holds_follow_the_phase():
+    up = np.diff(deskew.change_times_ps("up"))
+    assert up[0] == pytest.approx(deskew.SETTLE_PS)
+    # codes 4, 5, 6 and 7 hold 4, 5, 3 and 3 periods plus 13 ps
+    assert up[4:8] == pytest.approx([513.0, 638.0, 388.0, 388.0])
+    down = np.diff(deskew.change_times_ps("down"))
+    # codes 59, 58, 57, 56 and 55 on the way down
+    assert down[1:6] == pytest.approx([388.0, 263.0, 263.0, 263.0, 388.0])
+    windows = deskew.windows_s()
+    assert len(windows) == 61
+    assert windows[5][1] - windows[5][0] == pytest.approx(638e-12)
+
+
+def clock_pair(stop, delay_ps, glitch=None, step=0.5 * PS):
+    """rclk and sclk pairs where each output edge lags its source edge by delay_ps(edge time)."""
+    time = np.arange(0, stop, step)
+    # Edges sit between samples, so every crossing is read with the same offset.
+    rises = np.arange(0, stop, PERIOD) + 10.25 * PS
+    waves = {}
+    for source, output, offset in (("rclk", "sclk", 0.0), ("rclk_b", "sclk_b", PERIOD / 2)):
+        edges = rises + offset
+        waves[source] = np.zeros_like(time)
+        waves[output] = np.zeros_like(time)
+        for edge in edges:
+            waves[source][(time >= edge) & (time < edge + PERIOD / 2)] = VDD
+            late = edge + delay_ps(edge) * PS
+            waves[output][(time >= late) & (time < late + PERIOD / 2)] = VDD
+    if glitch is not None:
+        waves["sclk_b"][(time >= glitch) & (time < glitch + 20 * PS)] = VDD
+    return time, waves
+
+
+def code_at(shard, moment):
+    starts = np.array(deskew.change_times_ps(shard)) * PS
+    return deskew.sequence(shard)[int(np.searchsorted(starts, moment, side="right")) - 1]
+
+
+def test_analyse_known_sweep():
+    up = clock_pair(deskew.stop_ps("up") * PS, lambda moment: 20 + 1.5 * code_at("up", moment))
+    down = clock_pair(deskew.stop_ps("down") * PS, lambda moment: 20 + 1.5 * code_at("down", moment))
+    result = deskew.analyse(up, down, VDD)
+    for half in ("even", "odd"):
+        assert result[half]["span"] == pytest.approx(90, abs=0.2)
+        assert result[half]["max_step"] == pytest.approx(1.5, abs=0.2)
+        assert result[half]["min_step"] == pytest.approx(1.5, abs=0.2)
+    # a step down shortens one low phase by the step
+    assert result["shortest_up"] == pytest.approx(PERIOD / PS / 2, abs=0.6)
+    assert result["shortest_down"] == pytest.approx(PERIOD / PS / 2 - 1.5, abs=0.6)
+
+
+@pytest.mark.parametrize("shard", deskew.SHARDS)
+def test_shortest_pulse_comes_from_either_shard(shard):
+    glitch = 5000.25 * PS + PERIOD / 2 + 70 * PS
+    runs = {name: clock_pair(deskew.stop_ps(name) * PS, lambda moment: 100.0,
+                             glitch if name == shard else None) for name in deskew.SHARDS}
+    result = deskew.analyse(runs["up"], runs["down"], VDD)
+    assert result[f"shortest_{shard}"] == pytest.approx(20, abs=0.6)
+    assert result["shortest_pulse"] == pytest.approx(20, abs=0.6)
+    other = "down" if shard == "up" else "up"
+    assert result[f"shortest_{other}"] == pytest.approx(PERIOD / PS / 2, abs=0.6)
+
+
+def test_analyse_fails_without_clock():
     time = np.arange(0, 2e-9, 1e-12)
     waves = {name: np.zeros_like(time) for name in ("rclk", "rclk_b", "sclk", "sclk_b")}
     with pytest.raises(clock.ClockError):
-        deskew.analyse(time, waves, VDD)
+        deskew.analyse((time, waves), (time, waves), VDD)
+
+
+def test_unsettled_code_fails():
+    # every code drifts 1 ps a period, so no hold settles
+    up = clock_pair(deskew.stop_ps("up") * PS, lambda moment: 20 + moment / PERIOD)
+    down = clock_pair(deskew.stop_ps("down") * PS, lambda moment: 100.0)
+    with pytest.raises(clock.ClockError, match="moving"):
+        deskew.analyse(up, down, VDD)
+
+
+def test_missing_pulse_fails():
+    up = clock_pair(deskew.stop_ps("up") * PS, lambda moment: 20.0)
+    down = clock_pair(deskew.stop_ps("down") * PS, lambda moment: 20.0)
+    time, waves = down
+    # one sclk high phase swallowed
+    waves["sclk"][(time > 5000 * PS) & (time < 5000 * PS + PERIOD)] = 0.0
+    with pytest.raises(clock.ClockError, match="lost"):
+        deskew.analyse(up, down, VDD)
+
+
+def test_short_run_fails():
+    up = clock_pair(deskew.stop_ps("up") * PS, lambda moment: 100.0)
+    down = clock_pair(deskew.stop_ps("down") * PS / 2, lambda moment: 100.0)
+    with pytest.raises(clock.ClockError):
+        deskew.analyse(up, down, VDD)
 
 
 def test_main_fails_without_environment(monkeypatch, capsys):
