@@ -388,13 +388,46 @@ Duty bench cost (open)
    two runs of 1.5 ns of the whole clock path at about 17 CPU s a simulated
    ns. The bench runs outside CI.
 
-Deskew short pulse at ss_hot (open)
-   The sampling clock shows a 37.0 ps high pulse about 240 ps after the step
-   from code 56 to 55 on the way back down, against 40 ps, and steps from
-   phase 3 to 2 (31 to 30, 23 to 22) give 41 to 45 ps. The bench's cost floor
-   is about 12 CPU minutes a corner with its settle check, because a code
-   reaches the sampling clock 85 to 100 ps after its step at ss_hot and a tap
-   code needs two more periods.
+Deskew short pulse at ss_hot
+   The sampling clock showed a 37.0 ps high pulse about 240 ps after the step
+   from code 56 to 55 on the way down. Only ``tap1`` changes there: the odd-tap
+   mux in ``dly_line`` moved from tap 15 to tap 13 during a rising edge of tap
+   13 and swallowed that pulse, and ``pi4``'s slot 0 joined ``late`` about 50 ps
+   later, onto a wire one pulse behind. Slot 0's join and slot 3's leave now
+   take seven slow stages instead of three, so the weight moves about a period
+   after the mux at ss_hot (65 ps at ff_cold). The shortest pulse is then 46.7
+   ps at ss_hot and 51.3 to 56.8 ps at the other corners.
+
+Deskew bench cost (open)
+   Larger step limits, other integration settings and a sine-driven clock were
+   tried, and none could be kept. A 5 ps step limit moved the steps by 0.25 ps
+   and a 10 ps limit moved delays by up to 3 ps. trtol, gear and a looser
+   reltol gave no gain, because the step limit and not Newton convergence sets
+   the time points. A sine-driven clock cut 19% of the points but moved delays
+   by up to 4 ps. The bench now runs as two shards (up and down) at 13 to 17
+   CPU minutes a corner, because the slower slot 0 join adds about 4 ns of
+   settling to the sweep.
+
+Characterisation cost (open)
+   The clock sweeps cost about 2 CPU s a clock period, and the deskew sweep is
+   about 250 periods. A breakpoint-free clock source cut a quarter to a third
+   of the sweep but moved the table by up to 1.46 ps, smooth clock edges saved
+   14% and moved the delays, and shorter holds saved 14% with the same
+   result. The other runs were trimmed (one 61-code sweep in place of two
+   joined ones, shorter warm-ups, threshold ramps around the expected codes),
+   for 13 to 15 CPU minutes a corner against 4.
+
+Characterised deskew delays read before settling
+   The characterisation took, within each code's hold, the sampling edge
+   nearest the previous code's delay, which is the least settled one when a
+   code takes more than a period to reach the clock. With ``pi4``'s slower
+   slot 0 join the steps onto phase 1 spread by 0.35 ps at ss_hot. It now
+   takes the last edge of the hold within 20 ps of the previous delay.
+
+Joined deskew sweeps
+   The characterisation swept the codes in two runs that shared code 30, and
+   the join carried one noisy reading of that code into half the table (0.32
+   ps on the odd half at ss_hot). All 61 codes are now one run.
 
 Deskew bench stopped at tt and ff_hot
    In the CI run the deskew transient stopped at tt and ff_hot with the time
