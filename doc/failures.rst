@@ -275,6 +275,17 @@ Operating point of the offset deck at ss_cold
 Samplers and demux
 ------------------
 
+Odd bits lost in the demux at ss_hot (open)
+   With the doubled driver the logic trains every lane at ss_hot, and the
+   transistor lane's latch output carries the PRBS without error when it is
+   sampled at the sampling clock's edges, but the received bytes match no run
+   of 48 bits. The trained duty code leaves the sampling clock low for 56 ps
+   (high 68.8 ps), and the demux's odd latch is open only while the clock is
+   low: the odd sampler's clock-to-q of 34 ps and the latch's own delay do not
+   settle in that window, so ``o1`` catches a mix of two bits (``q7``, taken
+   straight from the odd sampler, is right). A bench of the samplers and the
+   demux alone at ss_hot repeats it. Not mended yet.
+
 Wrong newest bit with the real dividers
    With 1-fin latches the path from the odd sampler through the odd latch into
    the clk2 capture took about 60 ps, so a clk2 edge 10.6 ps after clk8 at tt
