@@ -13,9 +13,9 @@ Operation
 ---------
 
 The transmitter serialises a 2 GHz byte in ``ser_tree`` and ``hr_mux`` to
-16 Gb/s NRZ and drives it through a 100 ohm damping resistor and a 220 fF
-series capacitor onto a 150 fF pad and the 2 mm trace. A step of 84 mV at
-ss_hot, 134 mV at tt and 190 mV at ff_cold reaches the far pad one UI after
+16 Gb/s NRZ and drives it through a 130 ohm damping resistor and a 220 fF
+series capacitor onto a 150 fF pad and the 2 mm trace. A step of 93 mV at
+ss_hot, 140 mV at tt and 192 mV at ff_cold reaches the far pad one UI after
 the edge. There ``rx_latch`` compares the line with a mid-rail replica. The
 input inverter drives ``osp`` and an equal inverter at the replica's reference
 drives ``osn``, and a differential decision pair compares the two. Its
@@ -101,12 +101,12 @@ handover, and compares the received bytes with those sent.
      - lane, 320 bits compared
    * - PRBS7 at every corner
      - 0 errors
-     - 0 errors at ss_cold, ff_hot and ff_cold; no run at ss_hot (pending)
+     - 0 errors at ss_cold, ff_hot and ff_cold; at ss_hot no 48-bit run of the PRBS is received, because the demux loses odd bits (pending)
      - all five
-     - lane, 320 bits at each corner that ran
+     - lane, 320 bits at each corner
    * - Pulse amplitude at the latch input
      - at least 60 mV at slow
-     - 83.85 mV (ss_hot), 93.83 mV (ss_cold)
+     - 92.80 mV (ss_hot), 97.22 mV (ss_cold)
      - slow
      - pulse
    * - Receiver offset after trim
@@ -116,28 +116,28 @@ handover, and compares the received bytes with those sent.
      - offset, 32 named seeds a corner
    * - Energy, data slice and a sixteenth of the clock lane
      - at most 0.6 pJ/b (stretch 0.4)
-     - 0.115 pJ/b
+     - 0.120 pJ/b
      - tt
      - lane, over the PRBS bits
    * - Deskew span, steps and monotonic
      - at least 80 ps, at most 4 ps, monotonic
-     - 105.8 (ff_cold) to 192.9 ps (ss_hot); largest step 3.58 ps (ss_hot), smallest 1.40 ps (ff_cold)
+     - 106.2 (ff_cold) to 193.2 ps (ss_hot); largest step 3.60 ps (ss_hot), smallest 1.37 ps (ff_cold)
      - all five
      - deskew, codes 0 to 60 and back
    * - Wake-up
      - at most 2 µs
-     - 1331.5 ns (tt, ff_hot, ff_cold), 1679.5 ns (ss_cold); none at ss_hot (pending)
+     - 1331.5 ns (tt, ff_hot, ff_cold), 1332.5 ns (ss_hot, ss_cold)
      - all five
      - model, logic in Icarus
    * - Eye width at 1e-12
      - at least 0.3 UI
-     - 0.472 UI (tt), 0.466 (ff_hot), 0.531 (ff_cold); negative at ss_hot and ss_cold (pending)
+     - 0.529 UI (tt), 0.439 (ss_hot), 0.498 (ss_cold), 0.508 (ff_hot), 0.531 (ff_cold)
      - all five
      - model, 1,000,000 bits on each of 16 lanes
    * - Model against transistors
      - at most 20%
-     - 2.5% (tt), 6.1% (ss_cold), 8.2% (ff_hot), 4.3% (ff_cold)
-     - four
+     - 2.3% (tt), 3.9% (ss_cold), 6.1% (ff_hot), 4.1% (ff_cold); none at ss_hot (pending)
+     - all five
      - lane, eye height at the latch input, same phase
 
 .. list-table:: Lane per corner (schematic, 320 PRBS7 bits sent, codes from the logic trained on the model)
@@ -150,42 +150,44 @@ handover, and compares the received bytes with those sent.
      - Latch output edge spread, rising, falling (ps)
      - Energy (pJ/b)
    * - tt
-     - 31, 23, 7
+     - 31, 22, 7
      - 0 in 320
-     - 77.46, 79.39
-     - 23.14, 15.62, 21.42
-     - 0.115
+     - 95.60, 97.83
+     - 16.74, 11.22, 14.87
+     - 0.120
    * - ss_hot
-     - none: the training ends in FAIL
-     - not run
+     - 31, 25, 10
+     - no 48-bit run received (demux)
      -
      -
      -
    * - ss_cold
-     - 31, 12, 8
+     - 31, 36, 9
      - 0 in 320
-     - 68.85, 73.03
-     - 25.46, 21.17, 24.12
-     - 0.090
+     - 84.91, 88.19
+     - 15.70, 13.28, 15.70
+     - 0.094
    * - ff_hot
      - 31, 32, 9
      - 0 in 320
-     - 82.80, 89.54
-     - 20.47, 11.72, 17.91
-     - 0.155
+     - 108.83, 115.44
+     - 16.28, 9.04, 14.57
+     - 0.161
    * - ff_cold
-     - 31, 44, 9
+     - 31, 10, 10
      - 0 in 320
-     - 104.49, 108.99
-     - 15.90, 9.01, 13.80
-     - 0.142
+     - 119.80, 124.66
+     - 14.03, 8.13, 13.06
+     - 0.148
 
 The edge spread is taken from the latch output's edges against the transmit
 bit slots over the 320 bits, peak to peak. The transistor eye is taken half a
 UI after the line's mean crossing, and the model's at the same phase after
 the bit's slot at the driver input.
 ``doc/plots/eye_latch_tt.png`` shows the line at the latch input over the
-320 bits of the tt run, drawn by ``tools/plot_eye.py`` from its waveform.
+320 bits of the tt lane run of the previous landing, before the driver was
+doubled, drawn by ``tools/plot_eye.py`` from its waveform. It was not redrawn
+from this run.
 
 .. list-table:: Model per corner (16 lanes, 1,000,000 PRBS7 bits each, 0.8 ps rms and 6 ps peak-to-peak jitter)
    :header-rows: 1
@@ -197,23 +199,23 @@ the bit's slot at the driver input.
    * - tt
      - 16
      - 1331.5
-     - 0.472 (lane 2); the others 0.480 to 0.514
+     - 0.529 (lane 2); the others 0.537 to 0.565
    * - ss_hot
-     - 0 (CHECK fails on every lane)
-     - none
-     - -1.53 (lane 3) at the codes where the training stopped; -0.08 to -0.14 on most lanes
+     - 16
+     - 1332.5
+     - 0.439 (lane 2); the others 0.446 to 0.532
    * - ss_cold
-     - 13
-     - 1679.5
-     - -1.27 (lane 9); five lanes negative, three of them marked down by the logic; lane 0 0.442
+     - 16
+     - 1332.5
+     - 0.498 (lane 9); the others 0.511 to 0.566
    * - ff_hot
      - 16
      - 1331.5
-     - 0.466 (lane 6)
+     - 0.508 (lane 6); the others 0.519 to 0.540
    * - ff_cold
      - 16
      - 1331.5
-     - 0.531 (lane 6)
+     - 0.531 (lane 6); the others 0.535 to 0.546
 
 ``doc/plots/bathtub_tt.png`` and ``doc/plots/bathtub_ss_hot.png`` show the
 bathtubs of the worst lane at tt and at ss_hot, drawn by
@@ -230,40 +232,40 @@ bathtubs of the worst lane at tt and at ss_hot, drawn by
      - Edge spread, rising, falling (ps)
      - Latch delay, rise and fall (ps)
    * - tt
-     - 134.45
-     - 0
-     - 37.44
-     - 48.4 to 52.2
-     - 21.20, 18.00, 19.76
-     - 34.7, 33.2
+     - 139.88
+     - 2.84
+     - 37.29
+     - 46.2 to 51.0
+     - 17.75, 15.36, 17.75
+     - 35.4, 33.1
    * - ss_hot
-     - 83.85
-     - 0
-     - 31.62
-     - 45.8 to 51.6
-     - 35.37, 23.43, 24.50
-     - 54.6, 52.6
+     - 92.80
+     - 2.87
+     - 36.65
+     - 47.5 to 50.6
+     - 16.35, 9.97, 12.90
+     - 53.6, 51.1
    * - ss_cold
-     - 93.83
-     - 0
-     - 39.67
-     - 50.7 to 53.1
-     - 20.47, 12.36, 14.90
-     - 51.4, 50.7
+     - 97.22
+     - 4.86
+     - 40.22
+     - 49.6 to 51.7
+     - 12.37, 6.82, 11.40
+     - 50.7, 49.3
    * - ff_hot
-     - 185.45
-     - 0
-     - 39.03
-     - 47.6 to 50.6
-     - 23.36, 21.71, 23.36
-     - 25.7, 24.5
+     - 190.89
+     - 0.86
+     - 43.32
+     - 46.4 to 49.7
+     - 19.78, 17.94, 19.78
+     - 26.6, 24.8
    * - ff_cold
-     - 189.42
-     - 0
+     - 192.03
+     - 6.72
      - 42.47
-     - 46.9 to 50.0
-     - 19.67, 16.92, 19.67
-     - 23.0, 21.4
+     - 44.2 to 49.2
+     - 18.26, 15.64, 18.26
+     - 24.0, 21.9
 
 The step is read one UI after the line's own edge. The lone-bit level is the
 line's distance beyond the latch reference half a UI into the lone bit and one
@@ -271,8 +273,10 @@ UI after the edge that returns it, whichever is smaller, held at 20 mV (8 mV of
 hysteresis plus the 12 mV trimmed offset). The latch delay is the median
 from the line crossing the reference to the output, on edges that end a long
 run. The edge spread is held at 10 ps and is not met: R stays near 48 mV while
-the step moves from 84 to 190 mV, and at ss_hot the line's own crossing time
-ranges over about 15 ps.
+the step moves from 93 to 192 mV. The doubled driver brought it from 39.5 to
+16.4 ps at ss_hot and from 23.8 to 12.4 ps at ss_cold (same bench and
+receiver), and the spread within each edge direction is 15 to 20 ps at the
+typical and fast corners.
 
 .. list-table:: Offset bench (32 named seeds a corner, delvtrand at 25 mV/sqrt(nfin) on every device of rx_latch and offset_dac)
    :header-rows: 1
@@ -284,33 +288,33 @@ ranges over about 15 ps.
      - DAC step, reach (mV)
      - 4-sigma margin to the DAC ends (mV)
    * - tt
-     - 2.18
-     - 6.09 to 8.53
-     - 2.34, 16.64
+     - 2.17
+     - 6.10 to 8.53
+     - 2.34, 16.63
      - 3.14, -90.4 to +107.5
      - 21.9
    * - ss_hot
      - 2.40
-     - 7.55 to 10.29
-     - 2.43, 16.71
+     - 7.57 to 10.32
+     - 2.39, 16.72
      - 3.78, -101.6 to +136.7
-     - 32.1
+     - 32.0
    * - ss_cold
      - 2.64
-     - 5.73 to 9.43
-     - 3.07, 16.68
+     - 5.75 to 9.44
+     - 3.05, 16.68
      - 3.60, -97.8 to +129.3
      - 29.4
    * - ff_hot
-     - 1.33
-     - 7.70 to 9.92
-     - 1.93, 16.66
+     - 1.36
+     - 7.74 to 9.98
+     - 1.91, 16.66
      - 3.13, -92.8 to +104.4
-     - 23.1
+     - 23.0
    * - ff_cold
-     - 2.15
-     - 5.22 to 7.56
-     - 2.17, 16.57
+     - 2.14
+     - 5.23 to 7.57 (not met)
+     - 2.18, 16.57
      - 2.63, -79.9 to +86.0
      - 12.0
 
@@ -359,33 +363,31 @@ every seed and misses at ff_cold after the attempts in ``doc/failures.rst``.
      - Largest, smallest step (ps)
      - Narrowest sampling clock pulse (ps)
    * - tt
-     - 139.88
-     - 2.58, 1.88
-     - 52.44
+     - 140.35
+     - 2.64, 1.83
+     - 54.45
    * - ss_hot
-     - 192.91
-     - 3.58, 2.48
-     - 36.94 (not met)
+     - 193.19
+     - 3.60, 2.46
+     - 46.68
    * - ss_cold
-     - 163.49
-     - 2.99, 2.24
-     - 46.92
+     - 163.77
+     - 3.02, 2.26
+     - 51.31
    * - ff_hot
-     - 123.27
-     - 2.38, 1.59
-     - 53.08
+     - 123.77
+     - 2.40, 1.62
+     - 56.28
    * - ff_cold
-     - 105.78
-     - 2.04, 1.40
-     - 55.80
+     - 106.24
+     - 2.14, 1.37
+     - 56.75
 
-These runs were made with ``signoff sim`` on their own after the CI run, once
-the bench started its clock 0.3 ps late and drove its trim pins through a
-source resistance (``doc/failures.rst``). In the CI run the bench stopped at
-tt and ff_hot, and gave the same figures within 0.05 ps at the other three
-corners. Both halves give the same span and steps within 0.05 ps. The
-narrowest pulse at ss_hot follows the step from code 56 to 55 on the way back
-down.
+These figures are from the CI run. The bench runs the way up and the way
+down as two transients at once. Both halves give the same span and steps
+within 0.05 ps. The narrowest pulse at ss_hot is on an ordinary phase step
+from 14 to 13, since ``pi4``'s slot 0 joins and slot 3 leaves a period after
+the odd-tap mux moves (``doc/failures.rst``).
 
 .. list-table:: Duty bench (clk_rx, dly_line and pi4 with the sampler load, 32 named seeds a corner, outside CI)
    :header-rows: 1
@@ -545,23 +547,23 @@ of its energy is counted.
      - fJ/b
    * - ``vdd_txd``
      - ``ser_tree``, ``hr_mux``, ``pulse_drv`` with its capacitor
-     - 22.7
+     - 26.5
    * - ``vdd_rxd``
      - ``rx_latch``, ``offset_dac``, samplers, ``demux`` and its dividers, ``dly_line``, ``pi4``
-     - 67.5
+     - 67.8
    * - ``vdd_txc`` / 16
      - ``clk_in``, transmit dividers and spines, clock ``hr_mux`` and ``pulse_drv`` pairs
-     - 16.6
+     - 17.6
    * - ``vdd_rxc`` / 16
      - ``clk_rx`` and the receive spine
      - 8.3
    * - total
      - against 600 fJ/b specified and 400 stretch
-     - 115.1
+     - 120.2
 
-The two-half deskew path, the receiver's p pair and the larger ``clk_rx``
-raised the 99 fJ/b of the last landing to 115. The lane gives 89.8 fJ/b at
-ss_cold and 154.8 fJ/b at ff_hot.
+The doubled pulse driver, in the data slice and in the clock lane's pair,
+raised the 115 fJ/b of the last landing to 120. The lane gives 93.8 fJ/b at
+ss_cold, 161.3 fJ/b at ff_hot and 147.6 fJ/b at ff_cold.
 
 Logic
 -----
@@ -621,17 +623,17 @@ by code 0, ``cal_en`` is released at code 0, the trimmed code loads a cycle
 later by rising bits, and ALIGN starts at least 5 ns later. The plan put the
 handover at the end of OFFSET with ``cal_en`` released after the code.
 
-The logic bench (``signoff sim signoff/baud_coupler.toml logic`` on the
-regenerated sets, before the CI run) gave 5 failures in 15 cases and 0
+The logic bench in the CI run (parameter sets regenerated with the doubled
+driver and the wider state-bias gate) gave 2 failures in 15 cases and 0
 unknown output bits after reset. Wake-up took 1331.5 ns on the tt set and
-1332.5 ns on ff_hot and ff_cold, against 2000 ns specified and 500 stretch.
-The five failures (``wakeup_ss_hot``, ``wakeup_ss_cold``,
-``calibration_fail``, ``span_skew``, ``duty_rise_fall``) run on the slow
-corners' sets, where the model has no eye at 1e-12 even with ideal codes, so
-lanes fail CHECK. Every failing case stays in as a listed miss.
+1331.5 to 1332.5 ns on the other four, against 2000 ns specified and 500
+stretch. ``wakeup_ff_cold`` trains lane 0 at 154.0 ps against a reference eye
+centre of 33.6 ps, and ``duty_rise_fall`` leaves lanes 14 and 15 of the ss_hot
+set at 4.17 and -3.33 ps after the trim against 3 ps. Every failing case
+stays in as a listed miss.
 
 ``doc/plots/training_tt.png`` shows lane 0's state and codes against time in
-that run on the tt set, drawn by ``tools/plot_training.py`` from the bench's
+the CI run's logic bench on the tt set, drawn by ``tools/plot_training.py`` from the bench's
 ``training_trace.csv``.
 
 Block figures

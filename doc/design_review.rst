@@ -203,7 +203,7 @@ come from the lane's runs and R16 to R20 from that reading.
      - One UI after the edge the step was 66.7 mV at ss_hot against 80 mV
        designed.
      - medium
-     - Cc of 220 fF behind a 100 ohm damping resistor.
+     - Cc of 220 fF behind a 130 ohm damping resistor, and the driver's last two stages doubled so the step rises in about half the time at ss_hot.
      - ``pulse`` at every corner, project row ``pulse_designed`` (80 mV at the
        slow corners).
    * - R15

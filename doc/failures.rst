@@ -230,9 +230,9 @@ Edge timing depends on history (open, three attempts)
    damping resistor from 100 to 130 ohm (100 ohm rang to 21 mV at ff_cold)
    gave ``ddj_ps`` of 16.4 ps at ss_hot and 12.4 ps at ss_cold, against 39.5
    and 23.8 ps for the old driver on the same bench and receiver. The typical
-   and fast corners stay at 17.8 to 19.8 ps, where the untrimmed receiver's
-   rise-to-fall skew (-9 to -11 ps at the bench's middle code) is most of the
-   spread, so the row stays open.
+   and fast corners stay at 17.8 to 19.8 ps, where the spread within each edge
+   direction is itself 15 to 20 ps, because R, set by resistors near 48 mV,
+   stays far from half of a 140 to 192 mV step, so the row stays open.
 
 Latch start state in the pulse bench
    The pulse bench's ``.nodeset`` named the latch's output nets by their inner
