@@ -101,7 +101,7 @@ handover, and compares the received bytes with those sent.
      - lane, 320 bits compared
    * - PRBS7 at every corner
      - 0 errors
-     - 0 errors at ss_cold, ff_hot and ff_cold; at ss_hot no 48-bit run of the PRBS is received, because the demux loses odd bits (pending)
+     - 0 errors at ss_cold, ff_hot and ff_cold; at ss_hot no 48-bit run of the PRBS is received, because the demux's odd latch settles too slowly there (pending)
      - all five
      - lane, 320 bits at each corner
    * - Pulse amplitude at the latch input

@@ -279,12 +279,18 @@ Odd bits lost in the demux at ss_hot (open)
    With the doubled driver the logic trains every lane at ss_hot, and the
    transistor lane's latch output carries the PRBS without error when it is
    sampled at the sampling clock's edges, but the received bytes match no run
-   of 48 bits. The trained duty code leaves the sampling clock low for 56 ps
-   (high 68.8 ps), and the demux's odd latch is open only while the clock is
-   low: the odd sampler's clock-to-q of 34 ps and the latch's own delay do not
-   settle in that window, so ``o1`` catches a mix of two bits (``q7``, taken
-   straight from the odd sampler, is right). A bench of the samplers and the
-   demux alone at ss_hot repeats it. Not mended yet.
+   of 48 bits. ``q7``, taken straight from the odd sampler, is right, and the
+   bits through the odd latch ``ol`` and the first odd flop ``o1`` are not. A
+   bench of the two samplers, the dividers and the demux alone at ss_hot
+   repeats it, at the lane's 68.8 ps high time and also at 50% duty (30 and
+   61 errors in 112 odd bits), so the trained duty code is not the cause. In
+   that bench the odd latch's inner node had reached only 0.47 V of 0.665 V
+   when its window closed, about 40 ps after the odd sampler's output moved:
+   the latch's 2-fin stacked input is too slow for the part of the clock's low
+   phase that is left after the sampler's 34 ps clock-to-q. The odd latch only
+   moves the first odd flop's hold window, since that flop's master closes
+   before the odd sampler's output moves, so removing the latch or widening
+   its input are the candidates. Neither is tried yet.
 
 Wrong newest bit with the real dividers
    With 1-fin latches the path from the odd sampler through the odd latch into

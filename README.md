@@ -88,9 +88,9 @@ a 140 to 192 mV step.
 
 At ss_hot the transistor lane's latch output carries the PRBS without error
 when it is sampled at the sampling clock's edges, but the received bytes
-match no run of 48 bits: the trained duty code leaves the sampling clock low
-for 56 ps, and the demux's odd latch, open only while the clock is low, does
-not settle in that window. This is not mended yet. `signoff/pending` lists
+match no run of 48 bits: the demux's odd latch, open only while the
+sampling clock is low, does not settle there in the time left after the odd
+sampler's clock-to-q. This is not mended yet. `signoff/pending` lists
 every row that is not met or not built, with its reason, and CI prints it.
 The datasheet (`doc/datasheet.rst`) gives the per-corner figures, the
 crossed corners and the block budgets.
