@@ -289,8 +289,13 @@ Odd bits lost in the demux at ss_hot (open)
    the latch's 2-fin stacked input is too slow for the part of the clock's low
    phase that is left after the sampler's 34 ps clock-to-q. The odd latch only
    moves the first odd flop's hold window, since that flop's master closes
-   before the odd sampler's output moves, so removing the latch or widening
-   its input are the candidates. Neither is tried yet.
+   before the odd sampler's output moves. With the latch removed from that
+   bench (``o1`` fed from the odd sampler), the bytes at ss_hot carried 156
+   bits without error and ``o1`` followed the odd sampler one cycle later on
+   112 of 112 bits. The first odd flop's hold against the odd sampler at the
+   fast corners was not checked (the ff_cold run of that bench stopped at its
+   operating point), and the whole lane has not been run with the change, so
+   the demux is unchanged.
 
 Wrong newest bit with the real dividers
    With 1-fin latches the path from the odd sampler through the odd latch into
