@@ -292,10 +292,10 @@ Odd bits lost in the demux at ss_hot (open)
    before the odd sampler's output moves. With the latch removed from that
    bench (``o1`` fed from the odd sampler), the bytes at ss_hot carried 156
    bits without error and ``o1`` followed the odd sampler one cycle later on
-   112 of 112 bits. The first odd flop's hold against the odd sampler at the
-   fast corners was not checked (the ff_cold run of that bench stopped at its
-   operating point), and the whole lane has not been run with the change, so
-   the demux is unchanged.
+   112 of 112 bits. At ff_cold the same bench gave ``o1`` one cycle after the
+   odd sampler on 112 of 112 bits, with the sampler's output moving 19.5 ps
+   after its clock. The whole lane has not been run with the change at any
+   corner, so the demux is unchanged.
 
 Wrong newest bit with the real dividers
    With 1-fin latches the path from the odd sampler through the odd latch into
