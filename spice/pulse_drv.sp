@@ -7,7 +7,7 @@ Mpb b a vdd vdd pmos_lvt l=20n nfin=21 asej=1.932e-14 adej=1.932e-14 psej=1.202e
 Mnb b a vss vss nmos_lvt l=20n nfin=17 asej=1.564e-14 adej=1.564e-14 psej=9.86e-07 pdej=9.86e-07 $ 17 fins: fanout 2.5 onto 94 fins, 10 ps at ss_hot
 Mpc c b vdd vdd pmos_lvt l=20n nfin=52 asej=4.784e-14 adej=4.784e-14 psej=2.876e-06 pdej=2.876e-06 $ 52 fins: p:n 5:4, Ion 1.28/1.24 mA at ss_hot
 Mnc c b vss vss nmos_lvt l=20n nfin=42 asej=3.864e-14 adej=3.864e-14 psej=2.336e-06 pdej=2.336e-06 $ 42 fins: fanout 3.1 onto 288 fins, 12 ps at ss_hot
-Mpd d c vdd vdd pmos_lvt l=20n nfin=160 asej=1.472e-13 adej=1.472e-13 psej=8.708e-06 pdej=8.708e-06 $ 160 fins: p:n 5:4, Ion 4.0/3.8 mA at ss_hot; halves the step's rise at ss_hot against 80 fins (ddj 25.9 to 11.2 ps)
+Mpd d c vdd vdd pmos_lvt l=20n nfin=160 asej=1.472e-13 adej=1.472e-13 psej=8.708e-06 pdej=8.708e-06 $ 160 fins: p:n 5:4, Ion 4.0/3.8 mA at ss_hot; halves the step's rise at ss_hot against 80 fins (pulse bench edge spread 39.5 to 16.4 ps)
 Mnd d c vss vss nmos_lvt l=20n nfin=128 asej=1.178e-13 adej=1.178e-13 psej=6.98e-06 pdej=6.98e-06 $ 128 fins: 3.8 mA at ss_hot, 8.2 mA at ff_cold, into Rd and Cc
 
 * DAMPING AND COUPLING
