@@ -2,9 +2,11 @@
 """Lane and model benches: characterise the corner, train the logic on the model, then run the model or the transistor lane."""
 
 import argparse
+import contextlib
 import json
 import os
 import pathlib
+import resource
 import sys
 import time
 
@@ -21,6 +23,11 @@ from lane_deck import UI, LaneError, corner_environment, simulate_lane, transmit
 MODEL_BITS = 1_000_000
 MODEL_SEED = 1
 TRAIN_SEED = 1
+RESIDUAL_MV = 12.0
+OFFSET_BITS = 200_000
+RUNS_BITS = 200_000
+DUAL_DIRAC_BITS = 20_000
+MARGIN_BITS = 20_000
 
 
 def step(work, text):
@@ -73,13 +80,9 @@ def trained_link(env, work, finished=True):
     params_path = work / "model_params.json"
     model.write_params(params, params_path)
 
-    step(work, "training the logic on the link model in cocotb (about 2 CPU minutes)")
-    record = logic.train(params_path, work / "train", seed=TRAIN_SEED)
+    step(work, "training the logic on the link model in cocotb (about 0.2 CPU minutes)")
+    link, codes, record = train_on_model(params, params_path, work / "train", finished)
     (work / "training.json").write_text(json.dumps(record, indent=1) + "\n")
-    link = model.Link(params, seed=MODEL_SEED)
-    codes = trained_codes(record, len(link.lanes), finished)
-    for lane, (os_code, dsk_code, dcc_code) in zip(link.lanes, codes):
-        lane.set_codes(os_code, dsk_code, dcc_code, False)
     print(f"lanes_up = {bin(record['lane_ok']).count('1')}")
     if record.get("state") == "ACTIVE":
         wakeup = record.get("wakeup_ns")
@@ -89,10 +92,41 @@ def trained_link(env, work, finished=True):
     else:
         step(work, f"the logic ended training in {record.get('state')}: no wake-up time")
     print(f"os_code = {codes[0][0]}\ndsk_code = {codes[0][1]}\ndcc_code = {codes[0][2]}")
-    return link, codes[0]
+    return link, codes[0], params_path
 
 
-def run_model(link, work):
+def train_on_model(params, params_path, folder, finished=True, residual_mv=None):
+    """Trains the logic on the model in cocotb and returns a model link at its codes, the codes and the record.
+
+    With residual_mv the bench adds that residual offset to every model lane
+    once the sequencer leaves OFFSET, and the returned link carries it too.
+    """
+    with residual_environment(residual_mv):
+        record = logic.train(params_path, folder, seed=TRAIN_SEED)
+    link = model.Link(params, seed=MODEL_SEED)
+    codes = trained_codes(record, len(link.lanes), finished)
+    for lane, (os_code, dsk_code, dcc_code) in zip(link.lanes, codes):
+        lane.set_codes(os_code, dsk_code, dcc_code, False)
+        if residual_mv is not None:
+            lane.residual_mv = residual_mv
+    return link, codes, record
+
+
+@contextlib.contextmanager
+def residual_environment(residual_mv):
+    """LOGIC_RESIDUAL_MV for the cocotb run, which takes its environment from this process."""
+    saved = os.environ.pop("LOGIC_RESIDUAL_MV", None)
+    if residual_mv is not None:
+        os.environ["LOGIC_RESIDUAL_MV"] = repr(float(residual_mv))
+    try:
+        yield
+    finally:
+        os.environ.pop("LOGIC_RESIDUAL_MV", None)
+        if saved is not None:
+            os.environ["LOGIC_RESIDUAL_MV"] = saved
+
+
+def run_model(link, work, params_path):
     step(work, f"sixteen model lanes, {MODEL_BITS} PRBS7 bits each")
     began = time.process_time()
     result = model.eye_width_ui(link, bits=MODEL_BITS)
@@ -102,6 +136,46 @@ def run_model(link, work):
     print(f"worst_lane = {result['worst_lane']}")
     print(f"bits = {result['bits']}")
     print(f"model_cpu_s = {time.process_time() - began:.1f}")
+    began = time.process_time()
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    # DUAL-DIRAC ESTIMATES, NOISE AND JITTER OFF
+    step(work, f"dual-Dirac widths: {DUAL_DIRAC_BITS} PRBS7 bits, {RUNS_BITS} PRBS31 bits with long runs")
+    plain = model.eye_width_dual_dirac_ui(link, model.prbs7(DUAL_DIRAC_BITS))
+    print(f"eye_width_dual_dirac_ui = {plain['width_ui']:.4f}")
+    print(f"dual_dirac_worst_lane = {plain['worst_lane']}")
+    print(f"dual_dirac_bits = {plain['bits']}")
+    runs = model.eye_width_dual_dirac_ui(link, model.with_runs(model.prbs31(RUNS_BITS)))
+    print(f"eye_width_runs_ui = {runs['width_ui']:.4f}")
+    print(f"runs_worst_lane = {runs['worst_lane']}")
+    print(f"runs_errors = {sum(lane['errors'] for lane in runs['lanes'])}")
+    print(f"runs_bits = {runs['bits']}")
+
+    # VOLTAGE MARGIN AT THE TRAINED CODES
+    step(work, f"residual offset of the first error in {MARGIN_BITS} PRBS7 bits, each sign")
+    for sign, name in ((1, "pos"), (-1, "neg")):
+        margin = model.voltage_margin_mv(link, sign, bits=MARGIN_BITS)
+        print(f"margin_{name}_mv = {margin['margin_mv']:.2f}")
+        print(f"margin_{name}_lane = {margin['worst_lane']}")
+    print(f"margin_bits = {MARGIN_BITS}")
+
+    # RESIDUAL OFFSET THROUGH TRAINING
+    widths = []
+    for sign, name in ((1, "pos"), (-1, "neg")):
+        residual = sign * RESIDUAL_MV
+        step(work, f"training with {residual:+.0f} mV of residual offset on every lane, then {OFFSET_BITS} PRBS7 bits")
+        shifted, _, record = train_on_model(link.params, params_path, work / f"train_offset_{name}", finished=False,
+                                            residual_mv=residual)
+        print(f"lanes_up_offset_{name} = {bin(record['lane_ok']).count('1')}")
+        result = model.eye_width_ui(shifted, bits=OFFSET_BITS)
+        print(f"eye_width_offset_{name}_ui = {result['width_ui']:.4f}")
+        print(f"offset_{name}_worst_lane = {result['worst_lane']}")
+        widths.append(result["width_ui"])
+    print(f"eye_width_offset_ui = {min(widths):.4f}")
+    print(f"offset_bits = {OFFSET_BITS}")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"estimates_cpu_s = {time.process_time() - began:.1f}")
+    print(f"offset_training_cpu_s = {after.ru_utime + after.ru_stime - children.ru_utime - children.ru_stime:.1f}")
 
 
 def run_lane(env, work, codes, link, bits_count):
@@ -182,9 +256,9 @@ def main():
             parser.error("--codes is for the transistor lane only")
         run_lane(env, work, args.codes, None, args.bits)
         return
-    link, codes = trained_link(dict(os.environ), work, finished=not args.model)
+    link, codes, params_path = trained_link(dict(os.environ), work, finished=not args.model)
     if args.model:
-        run_model(link, work)
+        run_model(link, work, params_path)
     else:
         run_lane(env, work, codes, link, args.bits)
 

@@ -1,24 +1,21 @@
 #!/usr/bin/env python3
-"""Eye width of the sixteen model lanes at one corner's parameters, with ideal training codes."""
+"""Eye width of the sixteen model lanes at one corner's parameters, with ideal training codes or the logic's."""
 
 import argparse
+import json
 import pathlib
 import sys
 import time
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import lane  # noqa: E402
 import model  # noqa: E402
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("params", help="a parameter file written by benches/characterise.py")
-    parser.add_argument("--bits", type=int, default=1_000_000)
-    parser.add_argument("--seed", type=int, default=1)
-    args = parser.parse_args()
-
+def ideal(args):
     link = model.Link(model.load_params(args.params), seed=args.seed)
     codes = model.train(link)
     began = time.process_time()
@@ -34,13 +31,39 @@ def main():
     print(f"eye_width_ui = {result['width_ui']:.4f}")
     print(f"worst_lane = {result['worst_lane']}")
     print(f"model_cpu_s = {cpu:.1f}")
-    if any(lane["errors"] for lane in result["lanes"]):
-        sys.exit(1)
+    return 1 if any(lane["errors"] for lane in result["lanes"]) else 0
+
+
+def trained(args):
+    """The model bench's figures on a parameter file, trained by the logic in cocotb."""
+    params = model.load_params(args.params)
+    work = pathlib.Path(args.work or ROOT / "build" / "model_eye" / params.corner).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    link, codes, record = lane.train_on_model(params, args.params, work / "train", finished=False)
+    (work / "training.json").write_text(json.dumps(record, indent=1) + "\n")
+    print(f"corner = {params.corner}")
+    print(f"state = {record.get('state')}")
+    print(f"lanes_up = {bin(record['lane_ok']).count('1')}")
+    print(f"os_code = {codes[0][0]}\ndsk_code = {codes[0][1]}\ndcc_code = {codes[0][2]}")
+    lane.run_model(link, work, args.params)
+    return 0
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("params", help="a parameter file written by benches/characterise.py")
+    parser.add_argument("--bits", type=int, default=1_000_000, help="PRBS7 bits a lane with ideal codes")
+    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--logic", action="store_true",
+                        help="train with the logic in cocotb and print every figure of the model bench")
+    parser.add_argument("--work", help="run folder with --logic (default build/model_eye/CORNER)")
+    args = parser.parse_args()
+    return trained(args) if args.logic else ideal(args)
 
 
 if __name__ == "__main__":
     try:
-        main()
-    except (model.ParamError, model.EyeError, ValueError) as error:
+        sys.exit(main())
+    except (model.ParamError, model.EyeError, lane.logic.BenchError, ValueError, RuntimeError) as error:
         print(f"model run failed: {error}", file=sys.stderr)
         sys.exit(1)

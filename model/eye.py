@@ -2,11 +2,17 @@ from statistics import NormalDist
 
 import numpy as np
 
-from .link import GRID, UI_PS, Lanes, prbs7
+from .link import CDJ_PS, GRID, RJ_PS, UI_PS, Lanes, prbs7
 
 Q_1E12 = 7.03
+DUAL_DIRAC_Q = 14.07  # both tails at 1e-12
 TAIL_TOP = 1e-2      # tail region fitted on the Q scale
 CHUNK = 16384
+PATTERN_MIN = 1000
+WARMUP = 1024        # bits before the edges of a noise-free run are taken, about 30 bias time constants
+MARGIN_STEP_MV = 0.25
+MARGIN_FIRST_MV = 4.0
+MARGIN_TOP_MV = 64.0
 
 
 class EyeError(RuntimeError):
@@ -39,11 +45,26 @@ def bathtub_width_ps(left, right, window_ps=0.0):
     return _tail_fit(right, upper=False) - _tail_fit(left, upper=True) - window_ps
 
 
+def dual_dirac_width_ps(left, right, window_ps):
+    """Opening at 1e-12 from the noise-free edges: their deterministic spread, then both jitter tails and the window."""
+    edges = []
+    for name, values in (("left", left), ("right", right)):
+        values = np.asarray(values, dtype=float)
+        if values.ndim != 1 or values.size == 0:
+            raise EyeError(f"no {name} edges for a dual-Dirac width")
+        if not np.all(np.isfinite(values)):
+            raise EyeError(f"the {name} edges are not all finite")
+        edges.append(values)
+    if isinstance(window_ps, bool) or not isinstance(window_ps, (int, float)) or not 0.0 <= window_ps < UI_PS:
+        raise EyeError(f"decision window {window_ps!r} is not a time within one UI")
+    return float(edges[1].min() - edges[0].max()) - DUAL_DIRAC_Q * RJ_PS - 2 * CDJ_PS - window_ps
+
+
 def _batch(link, lanes):
     cores = [link.lanes[i] for i in lanes]
     batch = Lanes(link.tables, link.seed, [lane.index for lane in cores], [lane.offset_mv for lane in cores],
                   [lane.skew_ps for lane in cores], [lane.duty_ps for lane in cores],
-                  [lane._phase for lane in cores])
+                  [lane._phase for lane in cores], [lane.residual_mv for lane in cores])
     for row, lane in enumerate(cores):
         os_code, dsk_code, dcc_code, _ = lane.codes
         batch.os_code[row] = os_code
@@ -52,13 +73,25 @@ def _batch(link, lanes):
     return batch
 
 
-def _run(batch, bits, record=True):
-    batch.record = record
-    pattern = prbs7(bits)
+def _run(batch, bits, record=True, pattern=None, warmup=0):
+    """Runs the batch on PRBS7 or a given pattern, taking edges from bit warmup on."""
+    pattern = prbs7(bits) if pattern is None else np.asarray(pattern, dtype=np.uint8)
+    if pattern.size != bits or not 0 <= warmup < bits:
+        raise EyeError(f"a run of {bits} bits with {warmup} warm-up bits")
     received = []
-    for first in range(0, bits, CHUNK):
+    batch.record = False
+    if warmup:
+        received.append(batch.run(pattern[:warmup]))
+    batch.record = record
+    for first in range(warmup, bits, CHUNK):
         received.append(batch.run(pattern[first:first + CHUNK]))
     return pattern, np.concatenate(received, axis=1)
+
+
+def _edges(batch, row, parity):
+    left = np.concatenate(batch.left[row][parity]) if batch.left[row][parity] else np.zeros(0)
+    right = np.concatenate(batch.right[row][parity]) if batch.right[row][parity] else np.zeros(0)
+    return left, right
 
 
 def _errors(pattern, received, latency):
@@ -82,16 +115,90 @@ def eye_width_ui(link, bits=1_000_000):
     window = link.params.sampler_window_ps
     lanes = []
     for row, lane in enumerate(link.lanes):
-        widths = []
-        for parity in (0, 1):
-            left = np.concatenate(batch.left[row][parity]) if batch.left[row][parity] else np.zeros(0)
-            right = np.concatenate(batch.right[row][parity]) if batch.right[row][parity] else np.zeros(0)
-            widths.append(bathtub_width_ps(left, right, window))
+        widths = [bathtub_width_ps(*_edges(batch, row, parity), window) for parity in (0, 1)]
         errors, shift, compared = _errors(pattern, received[row], batch.latency)
         lanes.append({"lane": lane.index, "even_ps": float(widths[0]), "odd_ps": float(widths[1]),
                       "width_ui": float(min(widths)) / UI_PS, "errors": errors, "compared": compared, "shift": shift})
     worst = worst_lane(lanes)
     return {"width_ui": worst["width_ui"], "worst_lane": worst["lane"], "bits": bits, "lanes": lanes}
+
+
+def eye_width_dual_dirac_ui(link, pattern, warmup=WARMUP):
+    """Every lane at its codes on the given pattern with noise and jitter off; the smallest dual-Dirac width."""
+    pattern = np.asarray(pattern)
+    if pattern.ndim != 1 or pattern.size <= warmup + PATTERN_MIN:
+        raise EyeError(f"a pattern of {pattern.size} bits is too short after {warmup} warm-up bits")
+    if not (pattern.dtype.kind in "biu" and 0 <= pattern.min() and pattern.max() <= 1):
+        raise EyeError("the pattern must be 0 and 1")
+    batch = _batch(link, range(len(link.lanes)))
+    batch.noise_on = False
+    batch.jitter_on = False
+    pattern, received = _run(batch, pattern.size, pattern=pattern, warmup=warmup)
+    window = link.params.sampler_window_ps
+    lanes = []
+    for row, lane in enumerate(link.lanes):
+        widths = [dual_dirac_width_ps(*_edges(batch, row, parity), window) for parity in (0, 1)]
+        errors, shift, compared = _errors(pattern, received[row], batch.latency)
+        lanes.append({"lane": lane.index, "even_ps": widths[0], "odd_ps": widths[1], "width_ui": min(widths) / UI_PS,
+                      "errors": errors, "compared": compared})
+    worst = worst_lane(lanes)
+    return {"width_ui": worst["width_ui"], "worst_lane": worst["lane"], "bits": int(pattern.size), "lanes": lanes}
+
+
+def voltage_margin_mv(link, sign, bits=20_000, step_mv=MARGIN_STEP_MV, top_mv=MARGIN_TOP_MV):
+    """Smallest residual offset of the given sign at which a lane errs in `bits` PRBS7 bits at its codes.
+
+    Every lane is searched at once, one row each: doubling from MARGIN_FIRST_MV
+    until it errs, then halving the interval down to one step. Returns the
+    worst lane's first erring residual as a magnitude, and each lane's.
+    """
+    if sign not in (1, -1):
+        raise EyeError(f"sign {sign!r} is not +1 or -1")
+    lanes = len(link.lanes)
+    low = np.zeros(lanes)
+    high = np.full(lanes, np.inf)
+    high[_lane_errors(link, range(lanes), np.zeros(lanes), bits) > 0] = 0.0
+    trial = np.full(lanes, MARGIN_FIRST_MV)
+
+    # DOUBLING
+    while True:
+        rows = np.nonzero(np.isinf(high) & (trial <= top_mv))[0]
+        if not rows.size:
+            break
+        errors = _lane_errors(link, rows, sign * trial[rows], bits)
+        for row, found in zip(rows, errors):
+            if found:
+                high[row] = trial[row]
+            else:
+                low[row] = trial[row]
+                trial[row] *= 2
+    if np.isinf(high).any():
+        missing = [link.lanes[row].index for row in np.nonzero(np.isinf(high))[0]]
+        raise EyeError(f"lanes {missing} ran {bits} bits without error up to {top_mv} mV")
+
+    # HALVING
+    while True:
+        rows = np.nonzero(high - low > step_mv * 1.001)[0]
+        if not rows.size:
+            break
+        middle = (low[rows] + high[rows]) / 2
+        errors = _lane_errors(link, rows, sign * middle, bits)
+        for row, value, found in zip(rows, middle, errors):
+            if found:
+                high[row] = value
+            else:
+                low[row] = value
+    found = [{"lane": lane.index, "margin_mv": float(high[row])} for row, lane in enumerate(link.lanes)]
+    worst = min(found, key=lambda item: item["margin_mv"])
+    return {"margin_mv": worst["margin_mv"], "worst_lane": worst["lane"], "bits": bits, "lanes": found}
+
+
+def _lane_errors(link, rows, residuals, bits):
+    """Errors of the given lanes at their codes with residual offsets added to their own."""
+    batch = _batch(link, rows)
+    batch.residual = batch.residual + np.asarray(residuals, dtype=float)
+    pattern, received = _run(batch, bits, record=False)
+    return np.array([_errors(pattern, received[row], batch.latency)[0] for row in range(batch.count)])
 
 
 def worst_lane(lanes):
@@ -144,6 +251,8 @@ def eye_height_mv(lane, phase_ps, bits=320, idle=16):
     batch = _batch(link, [lane.index])
     batch.keep_line = True
     batch.noise_on = False
+    # The lane bench's aggressor idles with the victim and starts its PRBS7 with it.
+    batch.delay_aggressor(idle)
     pattern = np.concatenate([np.zeros(idle, dtype=np.uint8), prbs7(bits)])
     batch.run(pattern)
     line = np.concatenate(batch.line_trace, axis=1)[0]

@@ -15,6 +15,8 @@ CDJ_PERIOD_UI = 101.3
 SKEW_PS = 20.0
 AGGRESSOR_SHIFT = 63
 PRBS_PERIOD = 127
+RUN_LENGTH = 160
+RUN_EVERY = 10_000
 TAIL_FROM_UI = 2.0  # rise and fall tables mirror each other from here on
 SHORT_SAMPLES = 32  # samples a lane below which list searches beat numpy
 SMALL_CALL = 16 * 8 * 12  # lane-bit ages of one byte on every lane, below OpenBLAS's threading size
@@ -36,6 +38,37 @@ _PRBS7 = _prbs7_period()
 def prbs7(count, start=0):
     """PRBS7 (x^7 + x^6 + 1) from the all-ones seed, bits start to start + count."""
     return _PRBS7[(np.arange(count) + start) % PRBS_PERIOD]
+
+
+def prbs31(count):
+    """PRBS31 (x^31 + x^28 + 1) from the all-ones seed, bit n = bit n-28 xor bit n-31."""
+    if isinstance(count, bool) or not isinstance(count, (int, np.integer)) or count < 0:
+        raise ValueError(f"bit count {count!r} is not a count")
+    bits = np.ones(count + 31, dtype=np.uint8)
+    for first in range(31, count + 31, 28):
+        last = min(first + 28, count + 31)
+        bits[first:last] = bits[first - 28:last - 28] ^ bits[first - 31:last - 31]
+    return bits[31:]
+
+
+def with_runs(bits, every=RUN_EVERY, length=RUN_LENGTH):
+    """bits with a run of each polarity every `every` bits, ones a quarter of the way in and zeros three quarters.
+
+    Each run of `length` equal bits is followed by a lone opposite bit and then
+    1010 on a run of ones (0101 on a run of zeros), written over the bits there.
+    """
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or (bits.size and not (bits.dtype.kind in "biu" and 0 <= bits.min() and bits.max() <= 1)):
+        raise ValueError("bits must be one row of 0 and 1")
+    bits = bits.astype(np.uint8)
+    if length < 1 or every < 2 * (length + 5):
+        raise ValueError(f"runs of {length} bits do not fit twice in {every}")
+    for start in range(0, bits.size, every):
+        for value, at in ((1, start + every // 4), (0, start + 3 * every // 4)):
+            burst = np.array([value] * length + [1 - value] + [value, 1 - value] * 2, dtype=np.uint8)
+            take = max(0, min(burst.size, bits.size - at))
+            bits[at:at + take] = burst[:take]
+    return bits
 
 
 _DRAWS = {}
@@ -168,7 +201,7 @@ class Tables:
         self.latency = int(math.ceil(reach / UI_PS)) + 1
 
 
-ROW_ARRAYS = ("indices", "offset", "skew", "duty", "phase", "os_code", "dsk_code", "dcc_code", "cal_en",
+ROW_ARRAYS = ("indices", "offset", "residual", "skew", "duty", "phase", "os_code", "dsk_code", "dcc_code", "cal_en",
               "row_latency", "history", "aggressor", "state", "target", "slow", "pending_time",
               "pending_target", "last_value", "first_output", "last_sample")
 ROW_LISTS = ("edge_time", "left", "right")
@@ -177,13 +210,15 @@ ROW_LISTS = ("edge_time", "left", "right")
 class Lanes:
     """Bit loop for any number of lanes at once, streaming."""
 
-    def __init__(self, tables, seed, indices, offsets, skews, duties, phases):
+    def __init__(self, tables, seed, indices, offsets, skews, duties, phases, residuals=None):
         self.t = tables
         self.seed = seed
         self.indices = np.asarray(indices)
         count = len(self.indices)
         self.count = count
         self.offset = np.asarray(offsets, dtype=float)
+        # Offset left after the trim, placed once calibration has finished
+        self.residual = np.zeros(count) if residuals is None else np.asarray(residuals, dtype=float)
         self.skew = np.asarray(skews, dtype=float)
         self.duty = np.asarray(duties, dtype=float)
         self.phase = np.asarray(phases, dtype=float)
@@ -200,6 +235,7 @@ class Lanes:
         self.sent = 0
         self.history = np.zeros((count, tables.memory + 1), dtype=np.int8)
         self.aggressor = np.full((count, tables.memory + 1), prbs7(1, AGGRESSOR_SHIFT)[0], dtype=np.int8)
+        self.aggressor_delay = 0
         self.state = np.zeros(count, dtype=bool)
         self.target = np.full(count, -tables.params.rest_low_mv)
         self.slow = self.target.copy()
@@ -213,6 +249,7 @@ class Lanes:
         self.record = False
         self.keep_line = False
         self.noise_on = True
+        self.jitter_on = True
         self.line_trace = []
         self.left = [[[], []] for _ in range(count)]
         self.right = [[[], []] for _ in range(count)]
@@ -226,6 +263,7 @@ class Lanes:
         for core in cores:
             if (core.t is not first.t or core.seed != first.seed or core.sent != first.sent
                     or core.sampled != first.sampled or core.noise_on != first.noise_on
+                    or core.jitter_on != first.jitter_on or core.aggressor_delay != first.aggressor_delay
                     or core.record or core.keep_line):
                 return None
         joined = cls.__new__(cls)
@@ -242,6 +280,8 @@ class Lanes:
         joined.record = False
         joined.keep_line = False
         joined.noise_on = first.noise_on
+        joined.jitter_on = first.jitter_on
+        joined.aggressor_delay = first.aggressor_delay
         joined.line_trace = []
         return joined
 
@@ -257,10 +297,19 @@ class Lanes:
             core.sampled = self.sampled
             start += core.count
 
+    def delay_aggressor(self, bits):
+        """Holds the neighbour at 0 for the first bits, as the idle bytes ahead of the lane bench's PRBS do."""
+        if self.sent:
+            raise ValueError("the aggressor is delayed before the first transfer")
+        if isinstance(bits, bool) or not isinstance(bits, (int, np.integer)) or bits < 0:
+            raise ValueError(f"aggressor delay {bits!r} is not a bit count")
+        self.aggressor_delay = int(bits)
+        self.aggressor[:] = 0 if bits else prbs7(1, AGGRESSOR_SHIFT)[0]
+
     # CODES
 
     def thresholds(self):
-        centre = self.offset - self.t.dac[self.os_code]
+        centre = self.offset + self.residual - self.t.dac[self.os_code]
         half = self.t.params.hysteresis_mv / 2
         return centre, half
 
@@ -277,9 +326,11 @@ class Lanes:
         odd_clock = (self.t.odd[self.dsk_code] - UI_PS + self.t.dcc[self.dcc_code]
                      - self.t.dcc[self.t.params.dcc_reference] + self.duty)[:, None]
         clock = np.where(odd[None, :], odd_clock, even_clock)
+        base = (k[None, :] - self.row_latency[:, None]) * UI_PS - self.t.params.sampler_setup_ps
+        if not self.jitter_on:
+            return base + clock + self.skew[:, None]
         jitter = RJ_PS * _gaussian_rows(self.seed, self.indices.tolist(), 1, first, count)
         jitter = jitter + CDJ_PS * np.sin(2 * np.pi * k[None, :] / CDJ_PERIOD_UI + self.phase[:, None])
-        base = (k[None, :] - self.row_latency[:, None]) * UI_PS - self.t.params.sampler_setup_ps
         return base + clock + self.skew[:, None] + jitter
 
     def clock_delay_ps(self, row, code):
@@ -294,7 +345,10 @@ class Lanes:
         count = bits.shape[1]
         memory = t.memory
         victim = np.concatenate([self.history, bits], axis=1).astype(np.int8)
-        attacker_bits = prbs7(count, self.sent + AGGRESSOR_SHIFT)
+        start = self.sent - self.aggressor_delay
+        attacker_bits = prbs7(count, start + AGGRESSOR_SHIFT)
+        if start < 0:
+            attacker_bits = np.where(np.arange(start, start + count) < 0, 0, attacker_bits)
         running = np.broadcast_to(attacker_bits, (self.count, count)).copy()
         # The neighbour trains with this lane, so it holds its level while cal_en is set. In
         # DESKEW it really sends the same 1010, whose aligned edges only add to each step.
@@ -631,6 +685,7 @@ class Lane:
         self._skew = skew_ps
         self._duty = duty_ps
         self._phase = phase
+        self._residual = 0.0
         self._own = Lanes(link.tables, link.seed, [index], [offset_mv], [skew_ps], [duty_ps], [phase])
 
     @property
@@ -655,6 +710,21 @@ class Lane:
     def duty_ps(self):
         return self._duty
 
+    @property
+    def residual_mv(self):
+        return self._residual
+
+    # The residual can be placed at any bit, so that it lands after the trim; the
+    # lanes stay joined.
+    @residual_mv.setter
+    def residual_mv(self, value):
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)) \
+                or not math.isfinite(value):
+            raise ValueError(f"residual offset {value!r} is not a number of mV")
+        self._residual = float(value)
+        core, row = self._row()
+        core.residual[row] = self._residual
+
     # Test cases place an offset or a skew before the first transfer.
     @offset_mv.setter
     def offset_mv(self, value):
@@ -667,7 +737,7 @@ class Lane:
             raise ValueError("the skew is placed before the first transfer")
         self._skew = float(value)
         self._own = Lanes(self._link.tables, self._link.seed, [self.index], [self._offset], [self._skew],
-                          [self._duty], [self._phase])
+                          [self._duty], [self._phase], [self._residual])
 
     @property
     def codes(self):

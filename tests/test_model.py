@@ -1,5 +1,7 @@
 import json
 import math
+import pathlib
+import sys
 
 import numpy as np
 import pytest
@@ -8,6 +10,12 @@ import model
 from model import eye as eye_module
 from model import link as link_module
 from model.link import GRID, UI_PS, Lanes, mirrored_tails
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tests" / "logic"))
+sys.path.insert(0, str(ROOT / "benches"))
+import lane as lane_bench  # noqa: E402
+import link_bench  # noqa: E402
 
 DT = UI_PS / GRID
 
@@ -372,3 +380,301 @@ def test_prbs7_repeats_every_127_bits_with_64_ones():
     assert int(bits[:127].sum()) == 64
     assert bits[:14].tolist() == [0, 0, 0, 0, 0, 0, 1, 0, 0, 0, 0, 0, 1, 1]
     assert np.array_equal(model.prbs7(10, 120), bits[120:130])
+
+
+# RESIDUAL OFFSET
+
+def test_residual_moves_the_thresholds_with_its_sign():
+    link = model.Link(params(offset_mv=3.0), lanes=2)
+    link.lanes[1].set_codes(30, 10, 8, False)
+    before = link.lanes[1]._own.thresholds()[0][0]
+    drawn = link.lanes[1].offset_mv
+    link.lanes[1].residual_mv = 12.0
+    assert link.lanes[1]._own.thresholds()[0][0] == pytest.approx(before + 12.0)
+    link.lanes[1].residual_mv = -12.0
+    assert link.lanes[1]._own.thresholds()[0][0] == pytest.approx(before - 12.0)
+    assert link.lanes[1].offset_mv == drawn
+    assert link.lanes[0].residual_mv == 0.0
+
+
+def test_residual_placed_between_whole_link_calls_stays_with_its_lane():
+    chosen = params(noise_mv=0.5, rest_high_mv=20.0, rest_low_mv=20.0)
+    together = model.Link(chosen, seed=4, lanes=3)
+    apart = model.Link(chosen, seed=4, lanes=3)
+    bits = np.stack([model.prbs7(800, 17 * lane) for lane in range(3)])
+    for link in (together, apart):
+        for lane in link.lanes:
+            lane.set_codes(32, 10 + 5 * lane.index, 8, False)
+    first = together.transfer(bits[:, :400])
+    together.lanes[2].residual_mv = 21.0
+    joined = np.concatenate([first, together.transfer(bits[:, 400:])], axis=1)
+    apart_first = apart.lanes[2].transfer(bits[2, :400])
+    apart.lanes[2].residual_mv = 21.0
+    alone = np.concatenate([apart_first, apart.lanes[2].transfer(bits[2, 400:])])
+    assert np.array_equal(joined[2], alone)
+    assert together.lanes[2]._row()[0].residual.tolist() == [0.0, 0.0, 21.0]
+
+
+def test_residual_changes_calibration_only_if_placed_before_it():
+    plain = switching_codes(model.Link(params(), lanes=1).lanes[0])
+    early = model.Link(params(), lanes=1).lanes[0]
+    early.residual_mv = 12.0
+    raised = switching_codes(early)
+    # dac steps of 2.5 mV: +12 mV moves both switching codes up by 12 / 2.5 = 4.8 codes
+    assert raised[0] - plain[0] in (4, 5) and raised[1] - plain[1] in (4, 5)
+    late = model.Link(params(), lanes=1).lanes[0]
+    trimmed = switching_codes(late)
+    late.residual_mv = 12.0
+    assert trimmed[:2] == plain[:2]
+
+
+@pytest.mark.parametrize("value", [float("nan"), "12", True, None])
+def test_garbled_residual_fails(value):
+    lane = model.Link(params(), lanes=1).lanes[0]
+    with pytest.raises(ValueError):
+        lane.residual_mv = value
+
+
+def test_bench_places_the_residual_only_after_offset(monkeypatch, tmp_path):
+    monkeypatch.setenv("LOGIC_RESULTS", str(tmp_path / "figures.jsonl"))
+    bench = link_bench.Bench.__new__(link_bench.Bench)
+    bench.link = model.Link(params(), lanes=3)
+    bench.residual_mv = -12.0
+    bench.residual_time = None
+    bench.seen = [(30, 5, 8, True), (33, 5, 8, True), None]
+    for state in ("IDLE", "CLOCK", "OFFSET"):
+        assert not bench.place_residual(state, 1000)
+        assert all(lane.residual_mv == 0.0 for lane in bench.link.lanes)
+    assert bench.place_residual("DESKEW", 213500)
+    assert [lane.residual_mv for lane in bench.link.lanes] == [-12.0] * 3
+    entry = json.loads((tmp_path / "figures.jsonl").read_text())
+    assert entry == {"case": "residual", "residual_mv": -12.0, "state": "DESKEW", "time_ns": 213.5,
+                     "os_codes": [30, 33, None]}
+
+
+@pytest.mark.parametrize("text", ["twelve", "", "nan", "inf"])
+def test_garbled_residual_request_fails(monkeypatch, text):
+    monkeypatch.setenv("LOGIC_RESIDUAL_MV", text)
+    with pytest.raises(ValueError):
+        link_bench.residual_from_environment()
+
+
+def test_no_residual_request_places_none(monkeypatch):
+    monkeypatch.delenv("LOGIC_RESIDUAL_MV", raising=False)
+    assert link_bench.residual_from_environment() is None
+    monkeypatch.setenv("LOGIC_RESIDUAL_MV", "-12")
+    assert link_bench.residual_from_environment() == -12.0
+
+
+def test_residual_environment_is_restored(monkeypatch):
+    monkeypatch.setenv("LOGIC_RESIDUAL_MV", "3")
+    with lane_bench.residual_environment(-12.0):
+        assert float(__import__("os").environ["LOGIC_RESIDUAL_MV"]) == -12.0
+    assert __import__("os").environ["LOGIC_RESIDUAL_MV"] == "3"
+    monkeypatch.delenv("LOGIC_RESIDUAL_MV")
+    with lane_bench.residual_environment(None):
+        assert "LOGIC_RESIDUAL_MV" not in __import__("os").environ
+
+
+def test_logic_trims_the_same_codes_with_a_residual(tmp_path, monkeypatch):
+    """Training at ss_cold in cocotb with and without +12 mV: the residual lands in DESKEW on the trimmed codes."""
+    # Under pytest the cocotb runner exits on a failed case, and the link need not come up here.
+    monkeypatch.delenv("PYTEST_CURRENT_TEST", raising=False)
+    path = ROOT / "tests" / "cases" / "model_params_ss_cold.json"
+    chosen = model.load_params(path)
+    _, plain, _ = lane_bench.train_on_model(chosen, path, tmp_path / "plain", finished=False)
+    link, shifted, _ = lane_bench.train_on_model(chosen, path, tmp_path / "shifted", finished=False,
+                                                 residual_mv=12.0)
+    assert [codes[0] for codes in shifted] == [codes[0] for codes in plain]
+    placed = [entry for entry in map(json.loads, (tmp_path / "shifted" / "figures.jsonl").read_text().splitlines())
+              if entry["case"] == "residual"]
+    assert len(placed) == 1 and placed[0]["state"] == "DESKEW" and placed[0]["residual_mv"] == 12.0
+    assert placed[0]["os_codes"] == [codes[0] for codes in plain]
+    assert all(lane.residual_mv == 12.0 for lane in link.lanes)
+    assert not [entry for entry in map(json.loads, (tmp_path / "plain" / "figures.jsonl").read_text().splitlines())
+                if entry["case"] == "residual"]
+
+
+# DUAL-DIRAC WIDTH
+
+def test_known_edge_spread_gives_the_dual_dirac_width():
+    left = np.array([-30.0, -25.0, -27.5])
+    right = np.array([33.0, 27.0, 30.0])
+    # 27 + 25 ps of opening, less 14.07 x 0.8 ps, 6 ps and the 5 ps window
+    assert model.dual_dirac_width_ps(left, right, 5.0) == pytest.approx(52.0 - 11.256 - 6.0 - 5.0, abs=1e-9)
+    assert model.dual_dirac_width_ps(left, right, 0.0) == pytest.approx(52.0 - 11.256 - 6.0, abs=1e-9)
+
+
+def test_swapped_edges_give_a_closed_dual_dirac_eye():
+    left = np.array([-30.0, -25.0])
+    right = np.array([33.0, 27.0])
+    assert model.dual_dirac_width_ps(right, left, 2.0) < -60.0
+
+
+@pytest.mark.parametrize("left, right, window", [
+    ([], [30.0], 2.0),
+    ([-30.0], [], 2.0),
+    ([-30.0, float("nan")], [30.0], 2.0),
+    ([[-30.0]], [30.0], 2.0),
+    ([-30.0], [30.0], -1.0),
+    ([-30.0], [30.0], "2"),
+    ([-30.0], [30.0], float("nan")),
+])
+def test_missing_or_garbled_edges_fail_the_dual_dirac_width(left, right, window):
+    with pytest.raises(model.EyeError):
+        model.dual_dirac_width_ps(left, right, window)
+
+
+def test_dual_dirac_run_has_noise_and_jitter_off():
+    chosen = params(noise_mv=1.0)
+    widths = []
+    for seed in (1, 2):
+        link = model.Link(chosen, seed=seed, lanes=1)
+        link.lanes[0].set_codes(32, 10, 8, False)
+        widths.append(model.eye_width_dual_dirac_ui(link, model.prbs7(3000))["width_ui"])
+    assert widths[0] == widths[1]
+    noisy = [eye_module._edges(*_recorded(chosen, seed), 0, 0)[0] for seed in (1, 2)]
+    assert not np.array_equal(noisy[0], noisy[1])
+
+
+def _recorded(chosen, seed):
+    link = model.Link(chosen, seed=seed, lanes=1)
+    link.lanes[0].set_codes(32, 10, 8, False)
+    batch = eye_module._batch(link, [0])
+    eye_module._run(batch, 3000)
+    return (batch,)
+
+
+def test_pulse_width_distortion_narrows_the_dual_dirac_eye():
+    flat = {"delay_rise_ps": [30.0] * 3, "delay_fall_ps": [30.0] * 3, "offset_mv": 26.25}
+    widths = []
+    for pwd in (0.0, 8.0):
+        link = model.Link(still(pwd_ps=pwd, **flat), lanes=1)
+        link.lanes[0].set_codes(32, 10, 8, False)
+        widths.append(model.eye_width_dual_dirac_ui(link, model.prbs7(3000))["width_ui"] * UI_PS)
+    # Rising edges 4 ps earlier and falling edges 4 ps later
+    assert widths[0] - widths[1] == pytest.approx(8.0, abs=1.0)
+
+
+def test_dual_dirac_pattern_must_be_long_enough_and_binary():
+    link = model.Link(params(), lanes=1)
+    with pytest.raises(model.EyeError):
+        model.eye_width_dual_dirac_ui(link, model.prbs7(1500))
+    with pytest.raises(model.EyeError):
+        model.eye_width_dual_dirac_ui(link, np.full(5000, 2))
+
+
+# LONG-RUN PATTERN
+
+def lfsr31(count):
+    state = (1 << 31) - 1
+    bits = []
+    for _ in range(count):
+        bit = ((state >> 30) ^ (state >> 27)) & 1
+        state = ((state << 1) | bit) & ((1 << 31) - 1)
+        bits.append(bit)
+    return bits
+
+
+def test_prbs31_follows_its_polynomial():
+    assert model.prbs31(700).tolist() == lfsr31(700)
+    bits = model.prbs31(200_000)
+    changes = np.flatnonzero(np.diff(bits))
+    assert np.diff(changes).max() <= 31
+    assert abs(bits.mean() - 0.5) < 0.01
+
+
+def test_runs_of_160_sit_where_they_should():
+    base = model.prbs31(30_000)
+    bits = model.with_runs(base)
+    for start in (0, 10_000, 20_000):
+        ones = start + 2_500
+        zeros = start + 7_500
+        assert bits[ones:ones + 160].all() and bits[ones + 160:ones + 165].tolist() == [0, 1, 0, 1, 0]
+        assert not bits[zeros:zeros + 160].any() and bits[zeros + 160:zeros + 165].tolist() == [1, 0, 1, 0, 1]
+    written = np.zeros(bits.size, dtype=bool)
+    for start in (2_500, 7_500, 12_500, 17_500, 22_500, 27_500):
+        written[start:start + 165] = True
+    assert np.array_equal(bits[~written], base[~written])
+    assert bits.size == base.size
+
+
+@pytest.mark.parametrize("bits, every", [
+    (np.array([0, 2, 1] * 400), 1000),
+    (np.zeros((2, 600), dtype=np.uint8), 1000),
+    (np.zeros(1000, dtype=np.uint8), 300),
+])
+def test_garbled_run_pattern_fails(bits, every):
+    with pytest.raises(ValueError):
+        model.with_runs(bits, every=every)
+
+
+# VOLTAGE MARGIN
+
+def fake_errors(first_error_mv):
+    """Lane k errs once the residual reaches first_error_mv[k] on its side, and always where that is 0."""
+    def errors(link, rows, residuals, bits):
+        found = []
+        for row, residual in zip(rows, residuals):
+            first = first_error_mv[row]
+            found.append(int(first == 0.0 or (residual * first > 0 and abs(residual) >= abs(first))))
+        return np.array(found)
+    return errors
+
+
+@pytest.mark.parametrize("order", [(7.3, 3.1), (3.1, 7.3)])
+def test_margin_search_finds_the_worst_lane_in_both_orders(monkeypatch, order):
+    monkeypatch.setattr(eye_module, "_lane_errors", fake_errors(list(order)))
+    result = model.voltage_margin_mv(model.Link(params(), lanes=2), 1)
+    assert result["margin_mv"] == 3.25
+    assert result["worst_lane"] == order.index(3.1)
+    assert sorted(lane["margin_mv"] for lane in result["lanes"]) == [3.25, 7.5]
+
+
+def test_margin_search_follows_the_sign(monkeypatch):
+    monkeypatch.setattr(eye_module, "_lane_errors", fake_errors([-5.6, -9.0]))
+    link = model.Link(params(), lanes=2)
+    assert model.voltage_margin_mv(link, -1)["margin_mv"] == 5.75
+    with pytest.raises(model.EyeError):
+        model.voltage_margin_mv(link, 1)
+
+
+def test_margin_is_zero_for_a_lane_that_errs_without_residual(monkeypatch):
+    monkeypatch.setattr(eye_module, "_lane_errors", fake_errors([0.0, 9.0]))
+    assert model.voltage_margin_mv(model.Link(params(), lanes=2), 1)["margin_mv"] == 0.0
+
+
+@pytest.mark.parametrize("sign", [0, 2, "+", None])
+def test_margin_sign_must_be_one_or_minus_one(sign):
+    with pytest.raises(model.EyeError):
+        model.voltage_margin_mv(model.Link(params(), lanes=1), sign)
+
+
+def test_margin_of_a_known_line():
+    # The line steps between -1 and 49 mV (the 1 mV bias stays at its start), and the thresholds
+    # sit 4 mV either side of 25 mV, so rises are lost past +20 mV and falls past -22 mV.
+    link = model.Link(still(offset_mv=26.25, xtalk_rise_mv=[0.0] * (8 * GRID), xtalk_fall_mv=[0.0] * (8 * GRID)),
+                      lanes=1)
+    link.lanes[0].set_codes(32, 10, 8, False)
+    high = model.voltage_margin_mv(link, 1, bits=2000)["margin_mv"]
+    low = model.voltage_margin_mv(link, -1, bits=2000)["margin_mv"]
+    assert 18.0 < high <= 20.0
+    assert 20.0 < low <= 22.0
+
+
+def test_delayed_aggressor_idles_then_starts_its_prbs7():
+    quiet = [0.0] * (8 * GRID)
+    chosen = still(step_rise_mv=quiet, step_fall_mv=quiet)
+    lines = []
+    for delay in (0, 20):
+        core = Lanes(model.Link(chosen, lanes=1).tables, 1, [0], [0.0], [0.0], [0.0], [0.0])
+        core.keep_line = True
+        core.noise_on = False
+        core.delay_aggressor(delay)
+        core.run(np.zeros(60, dtype=np.int8))
+        lines.append(np.concatenate(core.line_trace, axis=1)[0].reshape(-1, GRID))
+    # Only the aggressor moves the line, 5 mV a step
+    assert np.ptp(lines[1][:20]) < 1e-9 and np.ptp(lines[0][:20]) > 4.0
+    assert np.allclose(lines[1][28:50] - lines[1][27, -1], lines[0][8:30] - lines[0][7, -1], atol=1e-6)
+    with pytest.raises(ValueError):
+        core.delay_aggressor(3)

@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import random
 from collections import deque
@@ -15,6 +16,7 @@ CORE_PS = 1000
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
 
 STATES = ("IDLE", "CLOCK", "OFFSET", "DESKEW", "ALIGN", "CHECK", "ACTIVE", "FAIL")
+CALIBRATING = ("IDLE", "CLOCK", "OFFSET")
 MARKER = 0xFF00
 
 # REGISTER MAP
@@ -57,6 +59,20 @@ def record(case, **figures):
     if path:
         with open(path, "a") as handle:
             handle.write(json.dumps({"case": case, **figures}) + "\n")
+
+
+def residual_from_environment():
+    """Residual offset in mV that LOGIC_RESIDUAL_MV asks to place on every lane after OFFSET, or None."""
+    text = os.environ.get("LOGIC_RESIDUAL_MV")
+    if text is None:
+        return None
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"LOGIC_RESIDUAL_MV={text!r} is not a number of mV") from None
+    if not math.isfinite(value):
+        raise ValueError(f"LOGIC_RESIDUAL_MV={text!r} is not a number of mV")
+    return value
 
 
 def prbs7_bits(count):
@@ -106,6 +122,8 @@ class Bench:
         self.trace = []
         self.tracing = False
         self.last_cal = 0
+        self.residual_mv = residual_from_environment()
+        self.residual_time = None
 
     # SET-UP
 
@@ -159,6 +177,9 @@ class Bench:
             if self.cal_en_fall_time is None and self.last_cal and not cal_bus:
                 self.cal_en_fall_time = time_ps
             self.last_cal = cal_bus
+
+            if self.residual_mv is not None and self.residual_time is None:
+                self.place_residual(STATES[as_int(dut.dut.state)], time_ps)
 
             delays_moved = False
             buses = (os_bus, dsk_bus, dcc_bus, cal_bus)
@@ -223,6 +244,17 @@ class Bench:
                 self.trace.append((time_ps / 1000.0, state, os_code, dsk_code, dcc_code, int(cal_en)))
             if self.link_up_time is None and as_int(dut.link_up) == 1:
                 self.link_up_time = time_ps
+
+    def place_residual(self, state, time_ps):
+        """Adds the residual offset to every model lane once the sequencer has left OFFSET, so the trim keeps it."""
+        if state in CALIBRATING:
+            return False
+        for lane in self.link.lanes:
+            lane.residual_mv = self.residual_mv
+        self.residual_time = time_ps
+        record("residual", residual_mv=self.residual_mv, state=state, time_ns=time_ps / 1000.0,
+               os_codes=[None if codes is None else codes[0] for codes in self.seen])
+        return True
 
     def keep_bits(self, received):
         """Bits of the calibration handover and the first training edges, for the checks."""
