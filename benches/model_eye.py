@@ -49,6 +49,24 @@ def trained(args):
     return 0
 
 
+def offset_sweep(args):
+    """Errors of one model lane at each offset code, its deskew and duty codes held, as the hand runs of the transistor lane take them."""
+    params = model.load_params(args.params)
+    dsk_code, dcc_code = args.clock
+    print(f"corner = {params.corner}")
+    for os_code in args.offset_codes:
+        row = []
+        for bits in (320, 20_000):
+            link = model.Link(params, seed=args.seed)
+            lane = link.lanes[args.lane]
+            lane.set_codes(os_code, dsk_code, dcc_code, False)
+            result = model.lane_errors(lane, bits)
+            row.append(f"{result['errors']} in {result['compared']}")
+        residual = link.lanes[args.lane].offset_mv - params.dac_mv[os_code]
+        print(f"os_code {os_code:2d}: residual {residual:+6.2f} mV, errors {row[0]} (320 bits), {row[1]} (20000 bits)")
+    return 0
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("params", help="a parameter file written by benches/characterise.py")
@@ -57,8 +75,22 @@ def main():
     parser.add_argument("--logic", action="store_true",
                         help="train with the logic in cocotb and print every figure of the model bench")
     parser.add_argument("--work", help="run folder with --logic (default build/model_eye/CORNER)")
+    parser.add_argument("--offset-codes", type=codes, help="errors of one lane at each of these offset codes")
+    parser.add_argument("--clock", type=codes, default=(30, 8), help="dsk,dcc held with --offset-codes")
+    parser.add_argument("--lane", type=int, default=0)
     args = parser.parse_args()
+    if args.offset_codes:
+        if len(args.clock) != 2:
+            parser.error("--clock takes dsk,dcc")
+        return offset_sweep(args)
     return trained(args) if args.logic else ideal(args)
+
+
+def codes(text):
+    try:
+        return tuple(int(part) for part in text.split(","))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a list of codes") from None
 
 
 if __name__ == "__main__":

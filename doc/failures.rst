@@ -609,6 +609,69 @@ Ideal trainer of the model
    quantiles from the probe code failed outright. It now takes two passes,
    medians then quantiles, and lane 5 at tt still errs on its odd sampler.
 
+Residual offset trimmed away
+   A residual offset placed on the model lanes before training is found by
+   the offset calibration and trimmed, so it says nothing about the 12 mV
+   that the specification allows after trim. The link bench now adds it to
+   every model lane when the sequencer leaves OFFSET (``LOGIC_RESIDUAL_MV``),
+   and the trimmed codes are the same as without it.
+
+Dual-Dirac width from the first edges after idle
+   The dual-Dirac estimate on PRBS7 took every edge from the idle line on and
+   gave 0.414 UI at tt against 0.567 UI from bit 1,024 on. The first 1 after
+   the idle line is a long-run edge, which the Gaussian tail fit hides among
+   half a million others but a spread estimate cannot. The estimate now takes
+   edges after 1,024 bits, and the long runs are carried by
+   ``eye_width_runs_ui``.
+
+Long-run estimate grows with the bit count
+   At ss_cold lane 9 gave 0.244 UI over 100,000 bits of PRBS31 with long runs
+   and 0.009 UI over 200,000. The worst edges come within about 100 bits after
+   a run of zeros, and how bad they are depends on the PRBS31 bits that
+   follow it, so a later run found a worse case. The estimate is a spread of
+   deterministic edges and grows with the bits run, which is why the bench
+   states them (200,000 bits a lane, as in the design review's run).
+
+Aggressor ahead of the transistor bench's in the eye height
+   The model's eye height for the lane comparison ran its aggressor from the
+   first idle bit, 16 bits ahead of the lane bench's aggressor, which idles
+   with the victim. The aggressor now idles with the victim. This moved the
+   model's height at tt by up to 4 mV at the same phase.
+
+Bias time constant and high rest level taken from the wrong part of the line run (open)
+   The characterisation fits the state bias time constant to the crosstalk
+   tail (0.3 to 1.5 ns, victim low) and reads the high rest level 50 ps before
+   the victim's fall, 5 ns after its rise. The crosstalk tail decays faster
+   than the victim's own line, and 5 ns is two time constants at the slow
+   corners. Fitted to the victim's own tails in the same run (level plus one
+   exponential, rms error under 0.03 mV), the time constant is 1815 ps at tt,
+   2560 ps at ss_hot, 2537 ps at ss_cold, 1328 ps at ff_hot and 1248 ps at
+   ff_cold, against 1105, 1904, 1991, 675 and 614 ps in the parameter sets.
+   The high rest level settles 2.3 to 4.5 mV below the value taken (48.23
+   against 51.48 mV at ss_cold), so the model's rest levels differ by up to
+   5.5 mV where the transistors' differ by at most 2.9 mV, and at ss_hot the
+   other way round. With the line tables taken again from the same run with
+   the fitted levels and time constant, the model's errors at ss_cold with
+   lane 0's offset code four steps above the trained one (-12.1 mV) fell from
+   19 to 1 in 320 bits, against 1 on transistors, and the model's eye at
+   ss_hot fell from 0.439 to 0.017 UI (lanes 1, 2, 9 and 13). The
+   characterisation must take both figures from the victim's own tails.
+
+Falls earlier on transistors at ss_cold (open)
+   With lane 0's offset code two steps below the trained one (+8.0 mV) the
+   transistor lane lost 4 of 320 bits, each a lone 1, whose latch output
+   lasted 38 to 40 ps against 46 to 49 ps in the model, which lost none in
+   20,000 bits. Over the run the transistors' falls come 4 to 5 ps before the
+   model's at +8.0 mV and 15 to 20 ps before at -12.1 mV, where the model's
+   duty and line level run further up than the transistors' do. Part of it is
+   the latch's recovery, which the delay table misses because it starts each
+   decision from a settled state: on the latch alone at ss_cold a decision that
+   starts within about 15 ps of the previous output edge comes 3 to 4 ps
+   sooner on a fall and 1 to 2 ps sooner on a rise. A fall recovery alone in
+   the model gave 4 errors in 20,000 bits at +8.0 mV, but with the rise's it
+   gave 20 in 320 at -12.1 mV, where the transistors gave 1, so the model does
+   not carry it yet.
+
 Faults
 ------
 

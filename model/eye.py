@@ -9,6 +9,7 @@ DUAL_DIRAC_Q = 14.07  # both tails at 1e-12
 TAIL_TOP = 1e-2      # tail region fitted on the Q scale
 CHUNK = 16384
 PATTERN_MIN = 1000
+LANE_BITS_MIN = 100
 WARMUP = 1024        # bits before the edges of a noise-free run are taken, about 30 bias time constants
 MARGIN_STEP_MV = 0.25
 MARGIN_FIRST_MV = 4.0
@@ -121,6 +122,16 @@ def eye_width_ui(link, bits=1_000_000):
                       "width_ui": float(min(widths)) / UI_PS, "errors": errors, "compared": compared, "shift": shift})
     worst = worst_lane(lanes)
     return {"width_ui": worst["width_ui"], "worst_lane": worst["lane"], "bits": bits, "lanes": lanes}
+
+
+def lane_errors(lane, bits):
+    """Errors of one lane at its codes on PRBS7 from the idle line, noise and jitter on."""
+    if isinstance(bits, bool) or not isinstance(bits, (int, np.integer)) or bits < LANE_BITS_MIN:
+        raise EyeError(f"{bits!r} bits are too few to count errors")
+    batch = _batch(lane._link, [lane.index])
+    pattern, received = _run(batch, bits, record=False)
+    errors, shift, compared = _errors(pattern, received[0], batch.latency)
+    return {"errors": errors, "compared": compared, "shift": shift}
 
 
 def eye_width_dual_dirac_ui(link, pattern, warmup=WARMUP):

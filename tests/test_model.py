@@ -678,3 +678,22 @@ def test_delayed_aggressor_idles_then_starts_its_prbs7():
     assert np.allclose(lines[1][28:50] - lines[1][27, -1], lines[0][8:30] - lines[0][7, -1], atol=1e-6)
     with pytest.raises(ValueError):
         core.delay_aggressor(3)
+
+
+def test_lane_errors_follow_the_residual():
+    flat = {"offset_mv": 26.25, "xtalk_rise_mv": [0.0] * (8 * GRID), "xtalk_fall_mv": [0.0] * (8 * GRID)}
+    counts = []
+    for residual in (0.0, 30.0):
+        link = model.Link(still(**flat), lanes=1)
+        link.lanes[0].set_codes(32, 10, 8, False)
+        link.lanes[0].residual_mv = residual
+        counts.append(model.lane_errors(link.lanes[0], 2000))
+    assert counts[0]["errors"] == 0 and counts[0]["compared"] > 1900
+    # Past +20 mV no rise reaches the far threshold, so the output stays at 0 and every 1 is lost.
+    assert counts[1]["errors"] > 0.4 * counts[1]["compared"]
+
+
+@pytest.mark.parametrize("bits", [10, 0, 99.5, True])
+def test_lane_errors_refuse_too_few_bits(bits):
+    with pytest.raises(model.EyeError):
+        model.lane_errors(model.Link(params(), lanes=1).lanes[0], bits)
