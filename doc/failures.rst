@@ -653,24 +653,29 @@ Bias time constant and high rest level taken from the wrong part of the line run
    other way round. With the line tables taken again from the same run with
    the fitted levels and time constant, the model's errors at ss_cold with
    lane 0's offset code four steps above the trained one (-12.1 mV) fell from
-   19 to 1 in 320 bits, against 1 on transistors, and the model's eye at
-   ss_hot fell from 0.439 to 0.017 UI (lanes 1, 2, 9 and 13). The
-   characterisation must take both figures from the victim's own tails.
+   19 to 1 in the 274 bits that it compares of 320, against 1 in 320 on
+   transistors, and the model's eye at ss_hot fell from 0.439 to 0.017 UI
+   (lanes 1, 2, 9 and 13). The characterisation must take both figures from
+   the victim's own tails.
 
 Falls earlier on transistors at ss_cold (open)
    With lane 0's offset code two steps below the trained one (+8.0 mV) the
    transistor lane lost 4 of 320 bits, each a lone 1, whose latch output
    lasted 38 to 40 ps against 46 to 49 ps in the model, which lost none in
-   20,000 bits. Over the run the transistors' falls come 4 to 5 ps before the
-   model's at +8.0 mV and 15 to 20 ps before at -12.1 mV, where the model's
-   duty and line level run further up than the transistors' do. Part of it is
-   the latch's recovery, which the delay table misses because it starts each
-   decision from a settled state: on the latch alone at ss_cold a decision that
-   starts within about 15 ps of the previous output edge comes 3 to 4 ps
-   sooner on a fall and 1 to 2 ps sooner on a rise. A fall recovery alone in
-   the model gave 4 errors in 20,000 bits at +8.0 mV, but with the rise's it
-   gave 20 in 320 at -12.1 mV, where the transistors gave 1, so the model does
-   not carry it yet.
+   20,000 bits. At the trained code the model's line crosses the thresholds
+   1.3 ps (rising) and 2.2 ps (falling) after the transistors' line, and its
+   latch output follows 1.9 and 4.4 ps after the transistors' (medians over
+   320 bits, fitted bias). The falls lag by 4 to 5 ps at +8.0 mV too, and by 15
+   to 20 ps at -12.1 mV, where the model's duty and line level run further up
+   than the transistors' do. Part of the lag on lone bits is the latch's
+   recovery, which the delay table misses because it starts each decision
+   from a settled state: on the latch alone at ss_cold a decision that starts
+   within about 15 ps of the previous output edge comes 3 to 4 ps sooner on a
+   fall and 1 to 2 ps sooner on a rise. The table barely moves with the state
+   bias connected (at most 1.4 ps faster falls) or with the samplers' load on
+   ``out_b``. A fall recovery alone in the model gave 4 errors in 20,000
+   bits at +8.0 mV, but with the rise's it gave 20 in 274 at -12.1 mV, where
+   the transistors gave 1 in 320, so the model does not carry it yet.
 
 Faults
 ------
