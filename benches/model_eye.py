@@ -11,7 +11,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-import lane  # noqa: E402
+import lane as lane_bench  # noqa: E402
 import model  # noqa: E402
 
 
@@ -39,13 +39,13 @@ def trained(args):
     params = model.load_params(args.params)
     work = pathlib.Path(args.work or ROOT / "build" / "model_eye" / params.corner).resolve()
     work.mkdir(parents=True, exist_ok=True)
-    link, codes, record = lane.train_on_model(params, args.params, work / "train", finished=False)
+    link, codes, record = lane_bench.train_on_model(params, args.params, work / "train", finished=False)
     (work / "training.json").write_text(json.dumps(record, indent=1) + "\n")
     print(f"corner = {params.corner}")
     print(f"state = {record.get('state')}")
     print(f"lanes_up = {bin(record['lane_ok']).count('1')}")
     print(f"os_code = {codes[0][0]}\ndsk_code = {codes[0][1]}\ndcc_code = {codes[0][2]}")
-    lane.run_model(link, work, args.params)
+    lane_bench.run_model(link, work, args.params)
     return 0
 
 
@@ -96,6 +96,6 @@ def codes(text):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (model.ParamError, model.EyeError, lane.logic.BenchError, ValueError, RuntimeError) as error:
+    except (model.ParamError, model.EyeError, lane_bench.logic.BenchError, ValueError, RuntimeError) as error:
         print(f"model run failed: {error}", file=sys.stderr)
         sys.exit(1)
