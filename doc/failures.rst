@@ -545,6 +545,40 @@ Short runs taken for windows
    closed, trimmed code by rising bits) follows DESKEW. This replaces the
    handover at the end of OFFSET that the plan gives.
 
+Deskew edges taken from one word
+   ``wakeup_ff_cold`` trained lane 0 at 154.0 ps against a reference eye
+   centre of 33.6 ps. The check folds by one UI, so the miss was 4.6 ps
+   against 4 (158.6 ps is the same centre two UI on), and the same set
+   trained lane 0 at code 43, 1.3 ps early, when the case ran alone. Each
+   deskew code was judged on the newest 16-bit word, eight samples of each
+   sampler over 16 UI, while the model's clock-to-data jitter is a 6 ps
+   peak-to-peak sine with a period of 101 UI. Where that word fell on the
+   sine moved each window edge by up to 3 ps, and an edge was known only to
+   a whole code (1.8 ps at ff_cold, 3.2 ps at ss_hot). At ff_cold the even
+   sampler's second edge fell at code 59 or past 60 with that phase. Without
+   it the two cut windows were folded with a UI taken 3% long, which gave
+   code 7. In ``duty_rise_fall`` (ss_hot, 12 ps of rise-to-fall skew) the
+   trim saw 9.7 ps of duty error on lane 14 against 12.4 ps and 11.3 ps on
+   lane 15 against 7.7 ps, more than one trim step of 2.84 ps, and left 4.17
+   and -3.33 ps.
+
+   Each code is now judged on every sample of five words after the first
+   (40 a sampler, 80 UI), and an edge between two runs is placed inside the
+   mixed codes by the share of samples on each side, in 32nds of a code, so
+   the jitter dithers it finer than a code. A gap that is mostly the
+   window's own level on both sides joins the window. A code is held for 15
+   cycles instead of 13, and the handover runs while the deskew codes step
+   to their targets, so DESKEW ends by about cycle 1010 of its 1024 and the
+   wake-up takes 1428 ns instead of 1332. Four words (64 UI, 14 cycles)
+   still left 3.4 and 4.2 ps of duty error at ss_hot on two of four seeds.
+   Over fifteen wake-ups on the committed parameter sets (``benches/logic.py
+   --spread`` at the five corners with the cases' seeds 11 to 15 and with 21
+   and 22, 240 lane trainings) the worst eye-centre error against the 254-bit
+   PRBS7 reference fell from 6.55 to 3.32 ps and the worst duty error after
+   trim from 5.73 to 3.52 ps. The 3.52 ps is lane 12 at ff_cold, where the
+   trim's step from code 8 to 7 is 2.58 ps and from 8 to 9 is 0.90 ps.
+   ``duty_rise_fall`` now leaves at most 1.90 ps.
+
 Link model
 ----------
 

@@ -171,20 +171,20 @@ module coupler_link (
   // CODES PER UI OF THE SWEEP
   // A lane without a whole UI of its own borrows one from the first lane of
   // the same sweep that has it.
-  logic [6:0]          lane_cpu2 [LANES];
-  logic [LANES-1:0]    lane_cpu_valid, lane_cpu_exact;
-  logic [6:0]          link_cpu2;
-  logic                link_cpu_valid, link_cpu_exact;
+  place_t              lane_span [LANES];
+  logic [LANES-1:0]    lane_span_valid, lane_span_exact;
+  place_t              link_span;
+  logic                link_span_valid, link_span_exact;
 
   always_comb begin
-    link_cpu2      = '0;
-    link_cpu_valid = 1'b0;
-    link_cpu_exact = 1'b0;
+    link_span       = '0;
+    link_span_valid = 1'b0;
+    link_span_exact = 1'b0;
     for (int lane = LANES - 1; lane >= 0; lane--)
-      if (lane_cpu_valid[lane] && !cal_failed[lane] && !(link_cpu_exact && !lane_cpu_exact[lane])) begin
-        link_cpu2      = lane_cpu2[lane];
-        link_cpu_valid = 1'b1;
-        link_cpu_exact = lane_cpu_exact[lane];
+      if (lane_span_valid[lane] && !cal_failed[lane] && !(link_span_exact && !lane_span_exact[lane])) begin
+        link_span       = lane_span[lane];
+        link_span_valid = 1'b1;
+        link_span_exact = lane_span_exact[lane];
       end
   end
 
@@ -203,14 +203,14 @@ module coupler_link (
       .ofs_sample(ofs_sample), .ofs_zero(ofs_zero), .ofs_load(ofs_load),
       .dsk_clear(dsk_clear), .sweep_on(sweep_on), .sweep_code(sweep_code),
       .dsk_sample(dsk_sample), .dsk_finish(dsk_finish),
-      .link_cpu2(link_cpu2), .link_cpu_valid(link_cpu_valid), .link_cpu_exact(link_cpu_exact),
+      .link_span(link_span), .link_span_valid(link_span_valid), .link_span_exact(link_span_exact),
       .dcc_gain(dcc_gain),
       .override(override), .override_os(override_os[6*lane +: 6]),
       .override_dsk(override_dsk[6*lane +: 6]), .override_dcc(override_dcc[4*lane +: 4]),
       .os_code(os_codes[6*lane +: 6]), .dsk_bin(dsk_bin[6*lane +: 6]),
       .dcc_code(dcc_code[4*lane +: 4]), .cal_fail(cal_fail[lane]), .dsk_fail(dsk_fail[lane]),
-      .at_target(at_target[lane]), .cpu2(lane_cpu2[lane]), .cpu_valid(lane_cpu_valid[lane]),
-      .cpu_exact(lane_cpu_exact[lane])
+      .at_target(at_target[lane]), .span(lane_span[lane]), .span_valid(lane_span_valid[lane]),
+      .span_exact(lane_span_exact[lane])
     );
 
     lane_receive receive (

@@ -25,6 +25,20 @@ package coupler_pkg;
   localparam logic [15:0] TRAIN_WORD = 16'h5555;
   localparam logic [6:0]  PRBS_SEED  = 7'h7f;
 
+  // DESKEW DWELL
+  // Words after the first that judge one deskew code, and their samples on
+  // each sampler (eight a word). A sampler's share of ones in a dwell is
+  // scaled to 32nds, the unit of a sweep position within a code.
+  localparam int DWELL_WORDS   = 5;
+  localparam int DWELL_SAMPLES = 8 * DWELL_WORDS;
+  localparam int COUNT_BITS    = $clog2(DWELL_SAMPLES + 1);
+  localparam int SHARE_UNIT    = 32;
+  localparam int PLACE_BITS    = $clog2(61 * SHARE_UNIT + 1);
+
+  typedef logic [COUNT_BITS-1:0] count_t;    // samples of one sampler in a dwell
+  typedef logic [5:0]            share_t;    // 32nds of a dwell
+  typedef logic [PLACE_BITS-1:0] place_t;    // 32nds of a deskew code
+
   // Sixteen PRBS7 bits (x^7 + x^6 + 1), bit 0 first in time
   function automatic logic [22:0] prbs7_step(input logic [6:0] state);
     logic [6:0]  s;

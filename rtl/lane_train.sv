@@ -22,9 +22,9 @@ module lane_train (
   input  logic [5:0]        sweep_code,
   input  logic              dsk_sample,
   input  logic              dsk_finish,
-  input  logic [6:0]        link_cpu2,
-  input  logic              link_cpu_valid,
-  input  logic              link_cpu_exact,
+  input  coupler_pkg::place_t link_span,
+  input  logic              link_span_valid,
+  input  logic              link_span_exact,
   input  logic signed [7:0] dcc_gain,      // duty codes per deskew code, times 16
 
   // register override
@@ -39,31 +39,55 @@ module lane_train (
   output logic              cal_fail,
   output logic              dsk_fail,
   output logic              at_target,
-  output logic [6:0]        cpu2,
-  output logic              cpu_valid,
-  output logic              cpu_exact
+  output coupler_pkg::place_t span,
+  output logic              span_valid,
+  output logic              span_exact
 );
+
+  import coupler_pkg::*;
 
   localparam logic [3:0] DCC_MID = 4'd8;
 
-  // LATEST WORD
-  logic [15:0] last_word;
-  logic [1:0]  fresh_words;
-  logic        sample_ok;
+  // LATEST WORD AND DWELL
+  // The first word after a pointer reset can still hold bits taken at the
+  // old code, so a deskew code is judged on the next DWELL_WORDS words.
+  // Every sample of the dwell counts, because the clock-to-data jitter
+  // moves the edges over a period longer than one word.
+  localparam int FRESH_BITS = $clog2(DWELL_WORDS + 2);
+
+  logic [15:0]           last_word;
+  logic [FRESH_BITS-1:0] fresh_words;
+  count_t                even_ones, odd_ones;
+  logic                  dwell_full;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       last_word   <= '0;
       fresh_words <= '0;
+      even_ones   <= '0;
+      odd_ones    <= '0;
     end else begin
       if (word_valid) last_word <= word;
-      if (fifo_hold) fresh_words <= '0;
-      else if (word_valid && fresh_words != 2'd3) fresh_words <= fresh_words + 2'd1;
+      if (fifo_hold) begin
+        fresh_words <= '0;
+        even_ones   <= '0;
+        odd_ones    <= '0;
+      end else if (word_valid && fresh_words != FRESH_BITS'(DWELL_WORDS + 1)) begin
+        fresh_words <= fresh_words + 1'b1;
+        if (fresh_words != '0) begin
+          even_ones <= even_ones + COUNT_BITS'($countones(word & 16'h5555));
+          odd_ones  <= odd_ones + COUNT_BITS'($countones(word & 16'haaaa));
+        end
+      end
     end
 
-  // The first word after a pointer reset can still hold bits taken at the
-  // old code, so a deskew sample needs two.
-  assign sample_ok = (fresh_words >= 2'd2);
+  assign dwell_full = (fresh_words == FRESH_BITS'(DWELL_WORDS + 1));
+
+  function automatic share_t to_share(input count_t ones);
+    logic [11:0] scaled;
+    scaled = (12'(ones) * 12'(SHARE_UNIT) + 12'(DWELL_SAMPLES / 2)) / 12'(DWELL_SAMPLES);
+    return share_t'(scaled);
+  endfunction
 
   // OFFSET SEARCH
   // The upward search runs from a preset at code 0 over (low, high] and the
@@ -120,35 +144,39 @@ module lane_train (
     else if (ofs_trial)  os_code <= 6'(trial);
 
   // DESKEW WINDOWS
-  logic       even_stable, odd_stable;
-  logic [6:0] even_cpu2, odd_cpu2;
-  logic       even_cpu_valid, odd_cpu_valid;
-  logic       even_cpu_exact, odd_cpu_exact;
-  logic       even_inner, odd_inner;
-  logic [6:0] ui_cpu2;
-  logic       ui_valid, ui_exact;
-  logic [8:0] even_centre4, odd_centre4;
-  logic       even_centre_valid, odd_centre_valid;
-  logic       even_centre_whole, odd_centre_whole;
+  // A dwell cut short counts as an even split, which no run takes for stable.
+  logic        even_stable, odd_stable;
+  share_t      even_share, odd_share;
+  place_t      even_span, odd_span;
+  logic        even_span_valid, odd_span_valid;
+  logic        even_span_exact, odd_span_exact;
+  logic        even_inner, odd_inner;
+  place_t      ui_span;
+  logic        ui_valid, ui_exact;
+  place_t      even_centre, odd_centre;
+  logic        even_centre_valid, odd_centre_valid;
+  logic        even_centre_whole, odd_centre_whole;
 
-  assign even_stable = sample_ok && ((last_word & 16'h5555) == 16'h0000 || (last_word & 16'h5555) == 16'h5555);
-  assign odd_stable  = sample_ok && ((last_word & 16'haaaa) == 16'h0000 || (last_word & 16'haaaa) == 16'haaaa);
+  assign even_share  = dwell_full ? to_share(even_ones) : share_t'(SHARE_UNIT / 2);
+  assign odd_share   = dwell_full ? to_share(odd_ones) : share_t'(SHARE_UNIT / 2);
+  assign even_stable = dwell_full && (even_ones == '0 || even_ones == count_t'(DWELL_SAMPLES));
+  assign odd_stable  = dwell_full && (odd_ones == '0 || odd_ones == count_t'(DWELL_SAMPLES));
 
   window_tracker even_windows (
     .clk(clk), .rst_n(rst_n), .clear(dsk_clear), .sample(dsk_sample), .code(sweep_code),
-    .stable(even_stable), .value(last_word[0]),
-    .ui_cpu2(ui_cpu2), .ui_valid(ui_valid),
-    .cpu2(even_cpu2), .cpu_valid(even_cpu_valid), .cpu_exact(even_cpu_exact), .inner_value(even_inner),
-    .centre4(even_centre4), .centre_valid(even_centre_valid),
+    .stable(even_stable), .value(even_ones != '0), .ones(even_share),
+    .ui_span(ui_span), .ui_valid(ui_valid),
+    .own_span(even_span), .span_valid(even_span_valid), .span_exact(even_span_exact),
+    .inner_value(even_inner), .centre(even_centre), .centre_valid(even_centre_valid),
     .centre_whole(even_centre_whole)
   );
 
   window_tracker odd_windows (
     .clk(clk), .rst_n(rst_n), .clear(dsk_clear), .sample(dsk_sample), .code(sweep_code),
-    .stable(odd_stable), .value(last_word[1]),
-    .ui_cpu2(ui_cpu2), .ui_valid(ui_valid),
-    .cpu2(odd_cpu2), .cpu_valid(odd_cpu_valid), .cpu_exact(odd_cpu_exact), .inner_value(odd_inner),
-    .centre4(odd_centre4), .centre_valid(odd_centre_valid),
+    .stable(odd_stable), .value(odd_ones != '0), .ones(odd_share),
+    .ui_span(ui_span), .ui_valid(ui_valid),
+    .own_span(odd_span), .span_valid(odd_span_valid), .span_exact(odd_span_exact),
+    .inner_value(odd_inner), .centre(odd_centre), .centre_valid(odd_centre_valid),
     .centre_whole(odd_centre_whole)
   );
 
@@ -158,30 +186,30 @@ module lane_train (
   // sampler, adds up to two UI, as do three edges of one sampler. Failing
   // both, the lane borrows a whole estimate from another lane of the sweep.
   always_comb begin
-    cpu_valid = 1'b1;
-    cpu_exact = 1'b1;
-    if (even_cpu_exact)
-      cpu2 = even_cpu2;
-    else if (odd_cpu_exact)
-      cpu2 = odd_cpu2;
-    else if (even_cpu_valid && odd_cpu_valid && even_inner != odd_inner)
-      cpu2 = 7'((int'(even_cpu2) + int'(odd_cpu2) + 1) >> 1);
+    span_valid = 1'b1;
+    span_exact = 1'b1;
+    if (even_span_exact)
+      span = even_span;
+    else if (odd_span_exact)
+      span = odd_span;
+    else if (even_span_valid && odd_span_valid && even_inner != odd_inner)
+      span = place_t'((int'(even_span) + int'(odd_span) + 1) >> 1);
     else begin
-      cpu_exact = 1'b0;
-      cpu2      = even_cpu_valid ? even_cpu2 : odd_cpu2;
-      cpu_valid = even_cpu_valid | odd_cpu_valid;
+      span_exact = 1'b0;
+      span       = even_span_valid ? even_span : odd_span;
+      span_valid = even_span_valid | odd_span_valid;
     end
   end
 
   always_comb begin
-    if (cpu_exact || !link_cpu_valid || (cpu_valid && !link_cpu_exact)) begin
-      ui_cpu2  = cpu2;
-      ui_valid = cpu_valid;
-      ui_exact = cpu_exact;
+    if (span_exact || !link_span_valid || (span_valid && !link_span_exact)) begin
+      ui_span  = span;
+      ui_valid = span_valid;
+      ui_exact = span_exact;
     end else begin
-      ui_cpu2  = link_cpu2;
+      ui_span  = link_span;
       ui_valid = 1'b1;
-      ui_exact = link_cpu_exact;
+      ui_exact = link_span_exact;
     end
   end
 
@@ -193,16 +221,16 @@ module lane_train (
   logic [3:0] duty_code;
 
   always_comb begin
-    int delta4, ui4, trim, centre;
+    int delta, ui, trim, centre;
 
-    ui4 = 2 * int'(ui_cpu2);
-    delta4 = int'(odd_centre4) - int'(even_centre4);
+    ui    = int'(ui_span);
+    delta = int'(odd_centre) - int'(even_centre);
     if (ui_valid)
       for (int pass = 0; pass < 2; pass++) begin
-        if (2 * delta4 > ui4) delta4 = delta4 - ui4;
-        if (2 * delta4 <= -ui4) delta4 = delta4 + ui4;
+        if (2 * delta > ui) delta = delta - ui;
+        if (2 * delta <= -ui) delta = delta + ui;
       end
-    trim = (delta4 * int'(dcc_gain) + 32) >>> 6;
+    trim = (delta * int'(dcc_gain) + 8 * SHARE_UNIT) >>> ($clog2(SHARE_UNIT) + 4);
     trim = trim + int'(DCC_MID);
     // A centre taken from the visible part of a cut window says nothing
     // about the duty error, and a UI from a single interval is off by the
@@ -212,8 +240,7 @@ module lane_train (
     if (trim > 15) trim = 15;
     duty_code = 4'(trim);
 
-    centre = even_centre_valid ? int'(even_centre4) : int'(odd_centre4);
-    centre = (centre + 2) >> 2;
+    centre = (even_centre_valid ? int'(even_centre) : int'(odd_centre)) >> $clog2(SHARE_UNIT);
     if (centre > 60) centre = 60;
     centre_code = 6'(centre);
   end

@@ -68,7 +68,7 @@ module link_sequencer #(
   localparam int OFS_LOAD   = 2;
   localparam int DSK_WAIT   = 32;
   localparam int DSK_HOLD   = 3;
-  localparam int DSK_STEP   = 13;
+  localparam int DSK_STEP   = DSK_HOLD + 7 + DWELL_WORDS;   // hold, FIFO latency, skipped word, dwell
   localparam int HND_IDLE   = 24;
   localparam int ALN_HOLD   = 3;
   localparam int ALN_SEARCH = 8;
@@ -184,7 +184,11 @@ module link_sequencer #(
     else if (ofs_load) cal_failed <= cal_fail;
 
   // DESKEW SCHEDULE
-  logic [3:0] dsk_phase;
+  // The wait, 61 steps and the longest walk back to a target (60 cycles,
+  // under which the handover runs) end by about cycle 1010 of the 1024.
+  localparam int PHASE_BITS = $clog2(DSK_STEP);
+
+  logic [PHASE_BITS-1:0] dsk_phase;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -196,18 +200,18 @@ module link_sequencer #(
       dsk_phase  <= '0;
       sweep_on   <= (next_state == ST_DESKEW);
     end else if (sweep_on && cycles >= 11'(DSK_WAIT)) begin
-      if (dsk_phase == 4'(DSK_STEP - 1)) begin
+      if (dsk_phase == PHASE_BITS'(DSK_STEP - 1)) begin
         dsk_phase <= '0;
         if (sweep_code == LAST_CODE) sweep_on <= 1'b0;
         else sweep_code <= sweep_code + 6'd1;
       end else begin
-        dsk_phase <= dsk_phase + 4'd1;
+        dsk_phase <= dsk_phase + 1'b1;
       end
     end
 
   assign dsk_clear  = (state == ST_DESKEW) && cycles == 11'd0;
   assign dsk_sample = (state == ST_DESKEW) && sweep_on && cycles >= 11'(DSK_WAIT)
-                      && dsk_phase == 4'(DSK_STEP - 1);
+                      && dsk_phase == PHASE_BITS'(DSK_STEP - 1);
 
   logic sweep_done, finish_done;
 
@@ -226,15 +230,16 @@ module link_sequencer #(
   assign dsk_finish = (state == ST_DESKEW) && sweep_done && !finish_done;
 
   // HANDOVER
-  // Once every code is set the transmitter idles and the latch is preset by
-  // code 0. The feedback then closes at code 0, one cycle before the trimmed
+  // Once the sweep is done the transmitter idles and the latch is preset by
+  // code 0, while the deskew codes step to their targets out of the latch's
+  // sight. The feedback then closes at code 0, one cycle before the trimmed
   // code loads. Loaded with the feedback open, the trimmed code leaves the
   // far threshold only H/2 from the resting line, and input noise can flip
   // the latch up before it closes. Closed first, the bias pulls the line
   // toward -R, well clear of every code on the way up, since each bit that
   // changes rises. The first frame edge follows the sideband latency of 16
   // cycles, beyond the 5 ns that the bias needs to settle.
-  assign hnd_on = (state == ST_DESKEW) && finish_done && (&at_target);
+  assign hnd_on = (state == ST_DESKEW) && finish_done;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)                  hnd_count <= '0;
@@ -252,7 +257,7 @@ module link_sequencer #(
   // FIFO POINTER RESET
   assign fifo_hold = ((state == ST_OFFSET) && cycles < 11'(DSK_HOLD))
                      || ((state == ST_DESKEW) && sweep_on && cycles >= 11'(DSK_WAIT)
-                         && dsk_phase < 4'(DSK_HOLD))
+                         && dsk_phase < PHASE_BITS'(DSK_HOLD))
                      || ((state == ST_ALIGN) && cycles < 11'(ALN_HOLD));
 
   // ALIGN
@@ -347,7 +352,7 @@ module link_sequencer #(
   always_comb
     case (state)
       ST_OFFSET: leave = ofs_load && cycles == 11'(OFS_STEPS_END + OFS_LOAD - 1);
-      ST_DESKEW: leave = hnd_load && hnd_count == 6'(HND_IDLE + OFS_ZERO + OFS_LOAD - 1);
+      ST_DESKEW: leave = hnd_load && hnd_count >= 6'(HND_IDLE + OFS_ZERO + OFS_LOAD - 1) && (&at_target);
       ST_ALIGN:  leave = aligned_now;
       ST_CHECK:  leave = (usable & ~passed) == '0;
       default:   leave = 1'b0;
