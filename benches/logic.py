@@ -80,6 +80,45 @@ def wakeup_times(records):
     return times
 
 
+def parse_spread(text):
+    """Corner and seed pairs from 'tt:21,ss_hot:22'."""
+    runs = []
+    for item in text.split(","):
+        corner, _, seed = item.strip().partition(":")
+        if corner not in CORNERS or not seed.isdigit():
+            raise BenchError(f"{item!r} is not CORNER:SEED with a corner of {', '.join(CORNERS)}")
+        runs.append((corner, int(seed)))
+    return runs
+
+
+def spread_figures(records, runs):
+    """Worst eye-centre and duty error over the lanes of each spread run, in ps.
+
+    Every run asked for must have brought the link up and left a centre
+    error and a duty error for each of the sixteen lanes.
+    """
+    figures = {}
+    for corner, seed in runs:
+        found = [entry for entry in records
+                 if entry["case"] == "training_spread" and entry.get("corner") == corner and entry.get("seed") == seed]
+        if len(found) != 1:
+            raise BenchError(f"{len(found)} spread records for {corner} seed {seed}, expected one")
+        entry = found[0]
+        if entry.get("state") != "ACTIVE":
+            raise BenchError(f"{corner} seed {seed} ended in {entry.get('state')!r}")
+        worst = {}
+        for name in ("centre_error_ps", "duty_ps"):
+            values = entry.get(name)
+            if not isinstance(values, list) or len(values) != 16:
+                raise BenchError(f"{corner} seed {seed}: {name} is not sixteen lanes")
+            for lane, value in enumerate(values):
+                if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                    raise BenchError(f"{corner} seed {seed}: {name} of lane {lane} is {value!r}")
+            worst[name] = max(abs(value) for value in values)
+        figures[(corner, seed)] = (worst["centre_error_ps"], worst["duty_ps"], entry.get("wakeup_ns"))
+    return figures
+
+
 def run_cases(folder, testcase=None, environment=None):
     from cocotb_tools.runner import get_runner
 
@@ -124,10 +163,14 @@ def train(params_path, folder, seed=1):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="coupler_link cases in Icarus on the link model")
     parser.add_argument("--case", action="append", help="run only this case (repeatable)")
+    parser.add_argument("--spread", metavar="CORNER:SEED,...",
+                        help="run only the training spread over these corners and seeds")
     options = parser.parse_args(argv)
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic" / "bench").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     try:
+        if options.spread:
+            return spread_main(folder, parse_spread(options.spread))
         results_xml, figures = run_cases(folder, options.case)
         ran, failed = read_results(results_xml)
         records = read_figures(figures)
@@ -146,6 +189,19 @@ def main(argv=None):
     for corner in CORNERS:
         if times.get(corner) is not None:
             print(f"wakeup_ns_{corner} = {times[corner]:.1f}")
+    return 0
+
+
+def spread_main(folder, runs):
+    results_xml, figures = run_cases(folder, "training_spread", {"LOGIC_SPREAD": json.dumps(runs)})
+    ran, failed = read_results(results_xml)
+    spread = spread_figures(read_figures(figures), runs)
+    print(f"failures = {failed}")
+    for (corner, seed), (centre, duty, wakeup) in spread.items():
+        print(f"spread {corner} seed {seed}: centre_worst_ps = {centre:.2f}, duty_worst_ps = {duty:.2f}, "
+              f"wakeup_ns = {wakeup}")
+    print(f"centre_worst_ps = {max(value[0] for value in spread.values()):.2f}")
+    print(f"duty_worst_ps = {max(value[1] for value in spread.values()):.2f}")
     return 0
 
 

@@ -125,3 +125,75 @@ def test_bench_prints_figures(tmp_path, monkeypatch, capsys):
     assert logic.main([]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert lines == ["failures = 2", "tests = 4", "reset_unknown_bits = 0", "wakeup_ns_tt = 1397.5"]
+
+
+# TRAINING SPREAD
+
+def spread_entry(corner, seed, centre, duty, state="ACTIVE"):
+    return {"case": "training_spread", "corner": corner, "seed": seed, "state": state, "wakeup_ns": 1427.5,
+            "centre_error_ps": centre, "duty_ps": duty}
+
+
+def lanes(first, last):
+    return [first] + [0.5] * 14 + [last]
+
+
+def test_spread_runs_parse():
+    assert logic.parse_spread("tt:21, ff_cold:3") == [("tt", 21), ("ff_cold", 3)]
+
+
+def test_spread_runs_garbled_fail():
+    for text in ("tt", "nokit:3", "tt:x", "", "tt:21,,ss_hot:2"):
+        with pytest.raises(logic.BenchError):
+            logic.parse_spread(text)
+
+
+def test_spread_worst_of_each_run_in_both_orders(tmp_path):
+    records = figures(tmp_path, spread_entry("tt", 21, lanes(-3.25, 1.0), lanes(0.2, -2.5)),
+                      spread_entry("ss_hot", 4, lanes(1.0, -3.5), lanes(-2.75, 0.2)))
+    spread = logic.spread_figures(records, [("tt", 21), ("ss_hot", 4)])
+    assert spread[("tt", 21)][:2] == (3.25, 2.5)
+    assert spread[("ss_hot", 4)][:2] == (3.5, 2.75)
+
+
+def test_spread_missing_or_failed_run_fails(tmp_path):
+    records = figures(tmp_path, spread_entry("tt", 21, lanes(1.0, 1.0), lanes(1.0, 1.0)),
+                      spread_entry("ff_hot", 6, [], [], state="FAIL"))
+    with pytest.raises(logic.BenchError):
+        logic.spread_figures(records, [("tt", 22)])
+    with pytest.raises(logic.BenchError):
+        logic.spread_figures(records, [("ff_hot", 6)])
+
+
+def test_spread_garbled_lanes_fail(tmp_path):
+    for centre in (lanes(None, 1.0), lanes(1.0, 1.0)[:15], "1.0", lanes(True, 1.0), lanes(float("nan"), 1.0)):
+        records = figures(tmp_path, spread_entry("tt", 21, centre, lanes(1.0, 1.0)))
+        with pytest.raises(logic.BenchError):
+            logic.spread_figures(records, [("tt", 21)])
+
+
+def test_bench_prints_spread(tmp_path, monkeypatch, capsys):
+    def good(folder, testcase=None, environment=None):
+        assert testcase == "training_spread"
+        assert json.loads(environment["LOGIC_SPREAD"]) == [["tt", 21], ["ff_cold", 3]]
+        write(folder, "results.xml", '<testsuites><testcase name="training_spread"/></testsuites>')
+        figures(folder, spread_entry("tt", 21, lanes(-1.5, 0.0), lanes(2.0, 0.0)),
+                spread_entry("ff_cold", 3, lanes(2.5, 0.0), lanes(-1.0, 0.0)))
+        return folder / "results.xml", folder / "figures.jsonl"
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(logic, "run_cases", good)
+    assert logic.main(["--spread", "tt:21,ff_cold:3"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == "failures = 0"
+    assert lines[-2:] == ["centre_worst_ps = 2.50", "duty_worst_ps = 2.00"]
+
+
+def test_bench_spread_fails_on_missing_results(tmp_path, monkeypatch, capsys):
+    def no_results(folder, testcase=None, environment=None):
+        return folder / "results.xml", folder / "figures.jsonl"
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(logic, "run_cases", no_results)
+    assert logic.main(["--spread", "tt:21"]) != 0
+    assert "worst" not in capsys.readouterr().out

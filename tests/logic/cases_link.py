@@ -1,3 +1,4 @@
+import json
 import os
 
 import cocotb
@@ -241,6 +242,29 @@ async def wakeup_given(dut):
            codes=[list(codes) for codes in bench.seen], lane_ok=as_int(dut.lane_ok))
     await stop(bench)
     report(dut, "wakeup_given", problems)
+
+
+# TRAINING SPREAD
+
+@cocotb.test(skip=not os.environ.get("LOGIC_SPREAD"))
+async def training_spread(dut):
+    """Eye-centre and duty error of every lane after training, for each corner and seed in LOGIC_SPREAD."""
+    problems = []
+    for corner, seed in json.loads(os.environ["LOGIC_SPREAD"]):
+        bench, link, params, state = await wake(dut, corner, seed)
+        found = await common_checks(bench, state, range(LANES), f"training_spread_{corner}_{seed}")
+        errors = []
+        if state == "ACTIVE":
+            for lane in range(LANES):
+                os_code, dsk_code, _, _ = bench.codes[lane]
+                centre = reference_centre(params, seed, lane, os_code)[0]
+                delay = link.lanes[lane].clock_delay_ps(dsk_code)
+                errors.append(None if centre is None else round(phase_error(delay, centre), 2))
+        record("training_spread", corner=corner, seed=seed, state=state, wakeup_ns=bench.wakeup_ns(),
+               centre_error_ps=errors, duty_ps=duty_residuals(bench) if state == "ACTIVE" else [])
+        problems.extend(f"{corner} seed {seed}: {problem}" for problem in found)
+        await stop(bench)
+    report(dut, "training_spread", problems)
 
 
 # FAILURES
