@@ -275,27 +275,112 @@ Operating point of the offset deck at ss_cold
 Samplers and demux
 ------------------
 
-Odd bits lost in the demux at ss_hot (open)
+Odd bits lost in the demux at ss_hot
    With the doubled driver the logic trains every lane at ss_hot, and the
    transistor lane's latch output carries the PRBS without error when it is
-   sampled at the sampling clock's edges, but the received bytes match no run
-   of 48 bits. ``q7``, taken straight from the odd sampler, is right, and the
-   bits through the odd latch ``ol`` and the first odd flop ``o1`` are not. A
+   sampled at the sampling clock's edges, but the received bytes matched no run
+   of 48 bits. ``q7``, taken straight from the odd sampler, was right, and the
+   bits through the odd latch ``ol`` and the first odd flop ``o1`` were not. A
    bench of the two samplers, the dividers and the demux alone at ss_hot
-   repeats it, at the lane's 68.8 ps high time and also at 50% duty (30 and
-   61 errors in 112 odd bits), so the trained duty code is not the cause. In
-   that bench the odd latch's inner node had reached only 0.47 V of 0.665 V
-   when its window closed, about 40 ps after the odd sampler's output moved:
-   the latch's 2-fin stacked input is too slow for the part of the clock's low
-   phase that is left after the sampler's 34 ps clock-to-q. The odd latch only
-   moves the first odd flop's hold window, since that flop's master closes
-   before the odd sampler's output moves. With the latch removed from that
-   bench (``o1`` fed from the odd sampler), the bytes at ss_hot carried 156
-   bits without error and ``o1`` followed the odd sampler one cycle later on
-   112 of 112 bits. At ff_cold the same bench gave ``o1`` one cycle after the
-   odd sampler on 112 of 112 bits, with the sampler's output moving 19.5 ps
-   after its clock. The whole lane has not been run with the change at any
-   corner, so the demux is unchanged.
+   repeated it, at the lane's 68.8 ps high time and also at 50% duty (30 and
+   61 errors in 112 odd bits). In that bench the odd latch's inner node had
+   reached only 0.47 V of 0.665 V when its window closed, about 40 ps after the
+   odd sampler's output moved. With the odd latch taken out, the whole lane at
+   ss_hot (outside CI, at the trained codes) received every odd bit right and
+   lost 42 of its 160 even bits, because the even half's first flop captured
+   on the falling edge of clk8, half a period after the even sampler fired,
+   and the trained duty code left the sampling clock high for 53.6 ps against
+   the sampler's 34 ps clock-to-q. Both halves had only the high phase less
+   the clock-to-q, which grows further as the data edge nears the sampler's
+   decision. Each half is now captured by a flop on the edge of its own
+   sampling clock that launched it, one period later, and the even half
+   crosses to the shift flops on clk8_b flop to flop. The ``demux`` bench
+   gives setup slack of 24.2 ps (ff_cold) to 30.2 ps (ss_cold) and hold slack
+   of 18.1 ps (ff_cold) to 35.4 ps (ss_hot) at the five corners, worst over a
+   50% sampling clock and one high for 50 ps with the odd half 3 ps early,
+   with every byte bit equal to the samplers' decision. The whole lane has not
+   been run with the new demux.
+
+Odd capture latch ahead of the shift flops
+   The first retiming kept a latch for the odd half, open while clk8_b was
+   low, ahead of the shift flops. A decision pushed out past the end of the
+   sampling clock's high phase went straight through the open latch, and at tt
+   the first odd shift flop was left 12.0 ps of setup after a 77 ps
+   clock-to-q at the edge of the decision window (``demux`` bench). The odd
+   half now has a capture flop like the even half.
+
+Shift clock ahead of its complement
+   With the shift flops' ck one stage ahead of ck_b, the master's input let go
+   of a rising inner node while its keeper could only pull it down, and a
+   falling data edge 40 ps ahead of the first even shift flop's clock was lost
+   at ss_hot with doubled wire loads (14 bits of the sweep). The latch setup
+   time measured on the capture flop, whose ck_b leads, did not show it. The
+   shift flops now close on the odd capture buffer's ck_b and a stronger copy
+   of its ck, every flop's ck_b leads its ck, and the bench measures the setup
+   and hold time of a shift flop as well as of a capture flop.
+
+Odd capture flop into a later shift clock
+   Taking the shift flops' ck_b three stages after clk8_b, to let it lead ck,
+   made the shift clock later than the odd capture flop's output, and the
+   first odd shift flop took that output in the same cycle (setup slack -25 ps,
+   a hold failure, at ss_hot with doubled wire loads). The shift flops now
+   share the odd capture buffer's first stage.
+
+Even handover into the shift flops
+   With the first even shift flop closing on ck_b one stage after clk8_b, the
+   even flop's output reached it 4.3 ps short of its setup time at ss_hot with
+   doubled wire loads, and 23 bits of the sweep were lost. That flop now has
+   its own two small inverters after the shift clock, for 26.5 ps of setup
+   slack at ss_hot and 16.0 ps with doubled wire loads.
+
+Byte capture off centre
+   The byte flops closed 13 ps after their setup time at ff_cold and 85 ps
+   before their hold time ran out. Two small inverters ahead of the byte clock
+   move the capture later, to 24.2 ps of setup slack and 74.2 ps of hold slack
+   at ff_cold and 39.4 and 42.8 ps at ss_hot.
+
+Sampler decision window at ss_hot (open)
+   The decision window seen at the bytes, over both data directions, is
+   8.06 ps at ss_hot with the sampling clock high for 50 ps (6.9 ps at 50%
+   duty) against the 8 ps of the horizontal budget, and 13.0 ps with doubled
+   wire loads, because the sampler decides falling data about 7 ps later
+   than rising data there (``demux`` bench). The sampler is unchanged.
+
+Demux bench sweep off the decision window
+   With fixed offset ranges the falling-data decision at ss_hot with doubled
+   wire loads lay beyond the sweep's end, with a settled clock-to-q of 47 ps
+   against 36.8 ps, and the bench stopped. The sampler decides falling data
+   later than rising data (6.6 and 4.1 ps at ff_cold, 13.7 and 6.7 ps at
+   ss_hot) and, with doubled wire loads at ss_hot, leaves decisions unresolved
+   over 6 ps or more. A probe of the samplers alone at the short run's clock
+   now finds each direction's window, unresolved decisions counted, in 2 ps
+   steps, and the sweep covers it and 6 ps either side in 1 ps steps.
+
+Demux bench alignment a pattern away
+   The sweep's data repeats every ten slots away from the decision windows,
+   and the first alignment search settled ten slots off the true shift, with
+   16 bits unlike the samplers' decisions at tt. The bytes are now aligned at
+   the shift with the fewest unlike bits over the sweep, and a tie stops the
+   bench.
+
+Demux bench operating point at ff_cold
+   The operating point of the samplers, dividers and demux failed to converge
+   at ff_cold. The bench's decks start from zero with the supplies ramped over
+   50 ps and the dividers held in reset.
+
+Demux bench step limit
+   A 5 ps step limit saved a quarter of the time points but moved the latch's
+   hold time by 1.6 ps and the setup slack by 1.1 ps at tt. 2.5 ps agreed with
+   1 ps within 0.15 ps on the latch deck.
+
+Demux bench cost (open)
+   The bench costs 4.1 to 5.5 CPU minutes a corner against 2, on a machine
+   shared by six workers (tt: probe 31 s, latch deck 66 s, the two sweeps 94
+   and 100 s). Each sweep carries the two samplers, the two dividers and the
+   demux, about 560 devices, over 7 ns at about 1.7 ps a time point. A 5 ps
+   step limit moved the figures (above), and a sine-driven clock saved only
+   10% of the time points. The latch deck's offsets could be cut to the
+   region around each flop's limits.
 
 Wrong newest bit with the real dividers
    With 1-fin latches the path from the odd sampler through the odd latch into
