@@ -2,13 +2,13 @@ PYTHON ?= python3
 CONFIG := signoff/baud_coupler.toml
 CORNER ?= tt
 
-.PHONY: help setup test unit signoff lane model pulse offset serial duty deskew logic channel tables plots clean
+.PHONY: help setup test unit signoff lane model pulse offset serial duty deskew demux logic channel tables plots clean
 
 help:
 	@echo "make setup    install the Python packages into .venv"
 	@echo "make lane     the transistor lane at CORNER (default tt), with its figures"
 	@echo "make model    the link model's figures at CORNER, trained by the logic"
-	@echo "make pulse    the pulse bench at CORNER (also offset, serial, duty, deskew)"
+	@echo "make pulse    the pulse bench at CORNER (also offset, serial, duty, deskew, demux)"
 	@echo "make logic    the logic's cocotb bench on the model"
 	@echo "make test     unit tests, then signoff run on the whole configuration"
 	@echo "make channel  regenerate channel/trace.sp and its loss plot"
@@ -20,7 +20,7 @@ setup:
 lane model:
 	bash tools/run_bench.sh $@ $(CORNER)
 
-pulse offset serial deskew:
+pulse offset serial deskew demux:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 logic:

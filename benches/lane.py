@@ -244,7 +244,7 @@ def parse_codes(text):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--model", action="store_true", help="the model bench: stop after the model lanes")
-    parser.add_argument("--bits", type=int, default=320)
+    parser.add_argument("--bits", type=int, default=256)
     parser.add_argument("--codes", type=parse_codes,
                         help="os,dsk,dcc for a hand run of the transistor lane; skips characterisation and training")
     args = parser.parse_args()
