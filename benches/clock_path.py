@@ -174,6 +174,87 @@ def run_deck(folder, name, text, wave_names):
         raise ClockError(str(error)) from None
 
 
+class Session:
+    """One ngspice process in pipe mode that runs a transient in stretches.
+
+    A bench reads the waves and alters sources between stretches, so that a search can
+    go on from a settled circuit instead of settling it again in a new run.
+    """
+
+    def __init__(self, folder, name, text):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / ".spiceinit").write_text(SPICEINIT)
+        self.name, self.marks, self.started = name, 0, False
+        (self.folder / f"{name}.sp").write_text(text)
+        self.log = open(self.folder / f"{name}.log", "w")
+        environment = dict(os.environ, SPICE_USERINIT_DIR=str(self.folder), OMP_NUM_THREADS="1")
+        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=self.folder, env=environment,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True)
+        self.command([])
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *error):
+        self.close()
+
+    def command(self, lines):
+        """Send lines and return what ngspice printed for them; any error or abort raises."""
+        self.marks += 1
+        mark = f"session mark {self.marks}"
+        try:
+            self.process.stdin.write("\n".join([*lines, f"echo {mark}"]) + "\n")
+            self.process.stdin.flush()
+        except (BrokenPipeError, ValueError):
+            raise ClockError(f"ngspice stopped in {self.folder / self.name}.sp") from None
+        printed = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == mark:
+                break
+            printed.append(line)
+        else:
+            raise ClockError(f"ngspice stopped in {self.folder / self.name}.sp, see its log")
+        text = "".join(printed)
+        if ("simulation(s) aborted" in text or "Timestep too small" in text
+                or re.search(r"(?m)(^|-> )\s*(Error|ERROR)\b", text)):
+            raise ClockError(f"ngspice failed in {self.folder / self.name}.sp, see its log")
+        return text
+
+    def advance(self, stop_ps):
+        """Run on to the first time point past stop_ps."""
+        text = self.command(["delete all", f"stop when time > {stop_ps:.3f}p", "resume" if self.started else "run"])
+        self.started = True
+        if "condition met" not in text:
+            raise ClockError(f"the run in {self.folder / self.name}.sp ended before {stop_ps:.0f} ps")
+
+    def alter(self, levels):
+        """New DC values for named voltage sources."""
+        self.command([f"alter {name} dc = {value:.5f}" for name, value in levels.items()])
+
+    def waves(self, names):
+        wave = self.folder / f"{self.name}.txt"
+        wave.unlink(missing_ok=True)
+        self.command([f"wrdata {wave.name} {' '.join(names)}"])
+        try:
+            return measure.read_wrdata(wave, names)
+        except measure.MeasureError as error:
+            raise ClockError(str(error)) from None
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+                self.process.wait(timeout=60)
+            except (BrokenPipeError, ValueError, subprocess.TimeoutExpired):
+                self.process.kill()
+                self.process.wait()
+        self.log.close()
+
+
 # MEASUREMENTS
 
 def rising_edges(time, values, vdd):

@@ -13,12 +13,17 @@ MISMATCH_BLOCKS = ("clk_rx", "dly_line", "pi4")
 DESKEW_CODE = 30
 MIDDLE_TRIM = 8
 SETTLE_PS = 8 * clock.PERIOD_PS
+# A seed's run reads its middle code four periods earlier than the nominal run. The pads
+# still drift by about 0.03 ps a period then, which moved untrimmed errors by up to
+# 0.33 ps at ss_hot against a read at 12 periods.
+SEED_SETTLE_PS = 4 * clock.PERIOD_PS
 DWELL_PS = 4 * clock.PERIOD_PS
 SOURCE_EDGE_PS = 20.0
 SETTLED_PS = 0.5
 PARALLEL = 2
 SEARCH_RUNS = 4
-FRONT_BLOCKS = ("pulse_drv", "pad")
+# The forwarded clock's drivers and pads and the demux divider only load the bench.
+BENCH_BLOCKS = ("pulse_drv", "pad", "clk_div2")
 TRACE = clock.SPICE.parent / "channel" / "trace.sp"
 FRONT_PERIODS = 40
 
@@ -79,12 +84,7 @@ Cw_clk4_b clk4_b 0 {{0.15f*cp_scale*wire_scale}}
 * coupling capacitors hold in the steady state.
 {initial}
 .tran {step} {stop}p uic
-.control
-run
-wrdata {wave} v(sclk) v(sclk_b) i(Vdd_line) i(Vdd_rx)
-echo clock run complete
-.endc
-.end
+{control}.end
 """
 
 
@@ -201,17 +201,59 @@ def front_state(settings, netlist, name):
     return state
 
 
+CONTROL = """.control
+run
+wrdata {wave} v(sclk) v(sclk_b) i(Vdd_line) i(Vdd_rx)
+echo clock run complete
+.endc
+"""
+
+
+def code_sources():
+    return [f"V{port} {port} 0 {{{level}*vdd}}" for port, level in clock.code_levels(DESKEW_CODE).items()]
+
+
 def deck_text(settings, netlist, trims, title, wave, state=None):
+    """A batch run that steps the trim codes, each holding DWELL_PS after the first settles."""
     starts, stop = trim_starts_ps(len(trims)), stop_ps(len(trims))
-    sources = [f"V{port} {port} 0 {{{level}*vdd}}" for port, level in clock.code_levels(DESKEW_CODE).items()]
+    sources = code_sources()
     for port in ("dcc0", "dcc1", "dcc2", "dcc3"):
         levels = [clock.trim_levels(trim)[port] for trim in trims]
         sources.append(clock.step_source(port, port, levels, starts, 15.0))
     return DECK.format(title=title, wire_scale=settings["wire_scale"], header=settings["header"],
                        netlist=netlist, loads=settings["loads"], trace=TRACE,
                        front=FRONT.format(points_p=clock_points(stop, False), points_n=clock_points(stop, True)),
-                       sources="\n".join(sources), stop=f"{stop:.1f}", wave=wave, step=clock.TRAN_STEP,
-                       initial=initial_conditions(state or start_guess(settings["vdd"])))
+                       sources="\n".join(sources), stop=f"{stop:.1f}", step=clock.TRAN_STEP,
+                       initial=initial_conditions(state or start_guess(settings["vdd"])),
+                       control=CONTROL.format(wave=wave))
+
+
+def trim_values(trim, vdd):
+    return {f"v{port}": level * vdd for port, level in clock.trim_levels(trim).items()}
+
+
+def session_deck(settings, netlist, title, state):
+    """A run for a seed's trim search, whose trim pins the search sets between stretches.
+
+    Each trim pin is a DC source that the search alters, behind an RC of about the
+    edge that the batch runs give their trim pins.
+    """
+    stop = session_stop_ps()
+    sources = code_sources()
+    for name, value in trim_values(MIDDLE_TRIM, settings["vdd"]).items():
+        port = name[1:]
+        sources += [f"V{port} {port}_set 0 dc {value:.5f}", f"R{port}_edge {port}_set {port}_src 1k",
+                    f"C{port}_edge {port}_src 0 10f", f"R{port} {port}_src {port} {{1k*r_scale}}"]
+    return DECK.format(title=title, wire_scale=settings["wire_scale"], header=settings["header"],
+                       netlist=netlist, loads=settings["loads"], trace=TRACE,
+                       front=FRONT.format(points_p=clock_points(stop, False), points_n=clock_points(stop, True)),
+                       sources="\n".join(sources), stop=f"{stop:.1f}", step=clock.TRAN_STEP,
+                       initial=initial_conditions(state), control="")
+
+
+def session_stop_ps():
+    """Long enough for the middle code and every code that the search can try."""
+    return SEED_SETTLE_PS + DWELL_PS * (1 + 2 * SEARCH_RUNS) + clock.PERIOD_PS
 
 
 def windows_s(count):
@@ -222,20 +264,23 @@ def windows_s(count):
 
 def skews_ps(time, waves, vdd, count):
     """Duty error at each trim code of a run: clk_b rising less clk rising less half a period."""
+    return [window_skew_ps(time, waves, vdd, window) for window in windows_s(count)]
+
+
+def window_skew_ps(time, waves, vdd, window):
+    """Duty error at the last clk_b edge of a window, which must agree with the edge before it."""
     period = clock.PERIOD_PS * 1e-12
     clk = clock.rising_edges(time, waves["sclk"], vdd)
     clk_b = clock.rising_edges(time, waves["sclk_b"], vdd)
-    result = []
-    for begin, end in windows_s(count):
-        inside = clk_b[(clk_b > begin) & (clk_b <= end)]
-        if inside.size < 2:
-            raise clock.ClockError(f"fewer than two clk_b edges between {begin:.4g} and {end:.4g} s")
-        first = clock.half_skew(clk, clk_b, (begin, inside[-2]), period)
-        last = clock.half_skew(clk, clk_b, (begin, end), period)
-        if abs(last - first) > SETTLED_PS * 1e-12:
-            raise clock.ClockError(f"duty error still moving by {abs(last - first) * 1e12:.2f} ps at {end:.4g} s")
-        result.append(last * 1e12)
-    return result
+    begin, end = window
+    inside = clk_b[(clk_b > begin) & (clk_b <= end)]
+    if inside.size < 2:
+        raise clock.ClockError(f"fewer than two clk_b edges between {begin:.4g} and {end:.4g} s")
+    first = clock.half_skew(clk, clk_b, (begin, inside[-2]), period)
+    last = clock.half_skew(clk, clk_b, (begin, end), period)
+    if abs(last - first) > SETTLED_PS * 1e-12:
+        raise clock.ClockError(f"duty error still moving by {abs(last - first) * 1e12:.2f} ps at {end:.4g} s")
+    return last * 1e12
 
 
 def run(settings, name, netlist, trims, state):
@@ -313,15 +358,37 @@ def seed_run(settings, seed, table):
     netlist = folder / "cells.sp"
     netlist.write_text(netlist_text)
     state = front_state(settings, netlist, f"seed{seed}")
-    first = run(settings, f"seed{seed}", netlist, [MIDDLE_TRIM], state)[0][0]
+    with clock.Session(folder, f"seed{seed}", session_deck(settings, netlist, f"seed {seed}", state)) as session:
+        def hold(end):
+            session.advance(end)
+            time, waves = session.waves(["v(sclk)", "v(sclk_b)"])
+            waves = {key[2:-1]: values for key, values in waves.items()}
+            return window_skew_ps(time, waves, settings["vdd"], ((end - DWELL_PS) * 1e-12, end * 1e-12))
+
+        return trim_search(table, hold, lambda trim: session.alter(trim_values(trim, settings["vdd"])))
+
+
+def trim_search(table, hold, set_trim):
+    """Untrimmed duty error and the error at every trim code tried, in one run.
+
+    hold(end) reads the duty error at the end of a hold in ps, and set_trim(code) moves the
+    trim pins. The middle code holds through SEED_SETTLE_PS and DWELL_PS, every later code
+    DWELL_PS.
+    """
+    end = SEED_SETTLE_PS + DWELL_PS
+    first = hold(end)
     measured = {MIDDLE_TRIM: first}
-    trims = next_trims(table, measured)
-    for attempt in range(SEARCH_RUNS):
+    for _ in range(SEARCH_RUNS):
+        trims = next_trims(table, measured)
         if not trims:
             break
-        errors = run(settings, f"seed{seed}_trim{attempt}", netlist, trims, state)[0]
-        measured.update(zip(trims, errors))
-        trims = next_trims(table, measured)
+        # A pair stops early once its first code settles the search.
+        for trim in trims:
+            if trim not in next_trims(table, measured):
+                break
+            set_trim(trim)
+            end += DWELL_PS
+            measured[trim] = hold(end)
     return first, measured
 
 
@@ -329,7 +396,7 @@ def main():
     try:
         settings = clock.corner_settings(os.environ)
         (settings["folder"] / "duty").mkdir(parents=True, exist_ok=True)
-        settings["loads"] = clock.load_blocks(settings["folder"] / "duty", FRONT_BLOCKS)
+        settings["loads"] = clock.load_blocks(settings["folder"] / "duty", BENCH_BLOCKS)
         state = front_state(settings, settings["netlist"], "nominal")
         table, energy = run(settings, "nominal", settings["netlist"], list(range(16)), state)
         with ThreadPoolExecutor(PARALLEL) as pool:

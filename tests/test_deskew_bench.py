@@ -285,3 +285,40 @@ def test_garbled_wave_fails(tmp_path):
     wave.write_text("1e-12 0.1 0.2\n2e-12 x 0.3\n")
     with pytest.raises(Exception):
         clock.measure.read_wrdata(wave, ["v(sclk)"])
+
+
+# SESSION
+
+RC_DECK = """* rc
+V1 a 0 dc 0
+R1 a b 1k
+C1 b 0 1p
+.tran 1p 6n uic
+.end
+"""
+
+
+def test_session_runs_in_stretches_and_alters_sources(tmp_path):
+    with clock.Session(tmp_path, "rc", RC_DECK) as session:
+        session.advance(2000.0)
+        time, waves = session.waves(["v(b)"])
+        assert time[-1] == pytest.approx(2e-9, abs=2e-12) and waves["v(b)"][-1] == pytest.approx(0.0, abs=1e-9)
+        session.alter({"v1": 1.0})
+        session.advance(4000.0)
+        time, waves = session.waves(["v(b)"])
+        # one time constant after the source steps at 2 ns, and one more
+        assert waves["v(b)"][-1] == pytest.approx(1 - np.exp(-2.0 * (time[-1] - 2e-9) / 2e-9), abs=2e-3)
+        assert waves["v(b)"][np.argmin(np.abs(time - 3e-9))] == pytest.approx(1 - np.exp(-1.0), abs=2e-3)
+
+
+def test_session_that_runs_past_the_end_fails(tmp_path):
+    with clock.Session(tmp_path, "rc", RC_DECK) as session:
+        with pytest.raises(clock.ClockError, match="ended before"):
+            session.advance(9000.0)
+
+
+def test_session_on_a_broken_deck_fails(tmp_path):
+    with pytest.raises(clock.ClockError):
+        with clock.Session(tmp_path, "broken", "* broken\nX1 a 0 no_such_cell\n.tran 1p 10p\n.end\n") as session:
+            session.advance(5.0)
+

@@ -261,3 +261,70 @@ def test_search_stops_at_the_end_of_the_range():
 def test_search_with_bad_error_fails():
     with pytest.raises(clock.ClockError):
         duty.next_trims(TABLE, {8: float("nan")})
+
+
+# SEARCH IN ONE RUN
+
+def linear_seed(untrimmed, step):
+    """A seed whose duty error moves by step ps a trim code from untrimmed at the middle code."""
+    state = {"trim": duty.MIDDLE_TRIM, "ends": [], "trims": []}
+
+    def hold(end):
+        state["ends"].append(end)
+        return untrimmed + step * (state["trim"] - duty.MIDDLE_TRIM)
+
+    def set_trim(trim):
+        state["trims"].append(trim)
+        state["trim"] = trim
+
+    return hold, set_trim, state
+
+
+@pytest.mark.parametrize("untrimmed, best", [(5.0, 11), (-5.0, 5)])
+def test_search_finds_the_code_nearest_zero(untrimmed, best):
+    hold, set_trim, state = linear_seed(untrimmed, -1.8)
+    first, measured = duty.trim_search(TABLE, hold, set_trim)
+    assert first == untrimmed
+    assert min(measured, key=lambda code: abs(measured[code])) == best
+    assert min(abs(value) for value in measured.values()) == pytest.approx(abs(untrimmed - 1.8 * (best - 8)))
+
+
+def test_search_holds_each_code_after_the_settling():
+    hold, set_trim, state = linear_seed(5.0, -2.0)
+    _, measured = duty.trim_search(TABLE, hold, set_trim)
+    assert state["ends"][0] == duty.SEED_SETTLE_PS + duty.DWELL_PS
+    assert np.diff(state["ends"]) == pytest.approx(np.full(len(state["ends"]) - 1, duty.DWELL_PS))
+    assert sorted(measured) == sorted([duty.MIDDLE_TRIM] + state["trims"])
+
+
+def test_search_skips_the_second_code_of_a_pair_once_settled():
+    # the table's pick (10, 11) lands at -0.2 ps on code 10, within half a step
+    hold, set_trim, state = linear_seed(4.8, -2.5)
+    _, measured = duty.trim_search(TABLE, hold, set_trim)
+    assert state["trims"] == [10]
+    assert measured[10] == pytest.approx(-0.2)
+
+
+def test_search_that_needs_no_trim_holds_the_middle_code_only():
+    hold, set_trim, state = linear_seed(0.4, -2.0)
+    assert duty.trim_search(TABLE, hold, set_trim) == (0.4, {8: 0.4})
+    assert state["trims"] == []
+
+
+def test_a_failed_hold_fails_the_search():
+    def hold(end):
+        raise clock.ClockError("fewer than two clk_b edges")
+
+    with pytest.raises(clock.ClockError):
+        duty.trim_search(TABLE, hold, lambda trim: None)
+
+
+def test_session_deck_drives_the_trim_pins_from_altered_sources(tmp_path):
+    settings = {"wire_scale": 1.0, "header": tmp_path / "h.sp", "loads": tmp_path / "l.sp", "vdd": VDD}
+    text = duty.session_deck(settings, tmp_path / "cells.sp", "test", duty.start_guess(VDD))
+    assert ".control" not in text
+    assert f"Vdcc3 dcc3_set 0 dc {VDD:.5f}" in text and "Vdcc0 dcc0_set 0 dc 0.00000" in text
+    assert duty.trim_values(9, VDD) == {"vdcc0": VDD, "vdcc1": 0.0, "vdcc2": 0.0, "vdcc3": VDD}
+    stop = float(re.search(r"\.tran \S+ ([0-9.]+)p", text)[1])
+    assert stop >= duty.SEED_SETTLE_PS + duty.DWELL_PS * (1 + 2 * duty.SEARCH_RUNS)
+
