@@ -406,9 +406,46 @@ Trim code from the nominal table
    The bench now follows each seed's own slope (0.42 ps for that seed).
 
 Duty bench cost (open)
-   36 to 46 CPU minutes a corner against 4 in the plan: each seed needs about
-   two runs of 1.5 ns of the whole clock path at about 17 CPU s a simulated
-   ns. The bench runs outside CI.
+   Each seed settled the whole clock path from zero in a run of 12 periods at
+   the middle trim code, and then settled it again in a fresh 12-period run
+   for every pair of codes that its search tried, so the bench cost 41.2 CPU
+   minutes at ss_hot and 44.8 at ff_cold. Each seed is now one ngspice process
+   in pipe mode. It reads the middle code after 8 periods, and the search then
+   sets the trim pins (DC sources behind an RC edge, changed with ``alter``)
+   and reads each code four periods later in the same run. A pair stops after
+   its first code once that code settles the search. The bench now costs
+   27.1 CPU minutes at ss_hot and 26.7 at ff_cold, so it is in the
+   configuration, still above the 8 budgeted. On the same netlist the figures
+   moved by at most 0.32 ps at ss_hot (``untrimmed_ps`` 15.99 to 16.31,
+   ``trimmed_ps`` 1.64 to 1.62) and 0.01 ps at ff_cold (3.18 to 3.19 and 0.68
+   to 0.67), with the trim table unchanged and the same best code for 63 of
+   the 64 seeds. The middle code is now read four periods earlier, while the
+   pads still drift by about 0.03 ps a period at ss_hot. These were tried and
+   dropped:
+
+   - a 5 ps step limit left the last two edges of a hold 1 to 1.9 ps apart at
+     ss_hot, against 0.08 ps at 2.5 ps;
+   - KLU instead of Sparse gave no gain, because the device models take the
+     time (108 against 110 CPU s for the same deck run side by side);
+   - starting a seed's front end from the nominal one for 24 periods moved
+     untrimmed errors by up to 0.39 ps, since the duty error moves by about
+     1 ps for each mV of residual pad bias;
+   - starting the delay line and interpolator from the nominal path's settled
+     state settled a seed no sooner than from zero (about five periods either
+     way at ss_hot).
+
+Mismatch shared by every instance of a helper (open)
+   The duty bench draws one ``delvtrand`` for each device line of ``clk_rx``,
+   ``dly_line`` and ``pi4`` and of their helper subcircuits, so every instance
+   of a helper carries the same offsets. Both halves of the line are chains of
+   the same ``dly_line_tap``, so their taps match exactly, and only the
+   devices written out in ``clk_rx``, ``dly_line`` and ``pi4`` themselves skew
+   one half against the other. The draws also follow the order of the
+   subcircuits in the netlist, which signoff writes in another order than the
+   corner files of ``tools/run_outside.sh``: 64 of the 138 values differ for
+   a seed, and seed 288's untrimmed error at ff_cold moved by 0.28 ps between
+   the two. Drawing per instance needs the blocks flattened in the bench and
+   will move every duty figure.
 
 Deskew short pulse at ss_hot
    The sampling clock showed a 37.0 ps high pulse about 240 ps after the step
@@ -428,7 +465,12 @@ Deskew bench cost (open)
    the time points. A sine-driven clock cut 19% of the points but moved delays
    by up to 4 ps. The bench now runs as two shards (up and down) at 13 to 17
    CPU minutes a corner, because the slower slot 0 join adds about 4 ns of
-   settling to the sweep.
+   settling to the sweep. KLU gave no gain (the device models take the time),
+   and with the present ``pi4`` a 5 ps step limit (with KLU) lost an edge and
+   read one code 124 ps off at 19.6 ns at ss_hot. The
+   holds are set by settling at ss_hot (4, 5, 3 and 3 periods by phase on the
+   way up, 2 to 3 on the way down for the pulses), so the bench stays at
+   16.6 CPU minutes at ss_hot (``signoff sim``) against 5.
 
 Characterisation cost (open)
    The clock sweeps cost about 2 CPU s a clock period, and the deskew sweep is
@@ -437,7 +479,18 @@ Characterisation cost (open)
    14% and moved the delays, and shorter holds saved 14% with the same
    result. The other runs were trimmed (one 61-code sweep in place of two
    joined ones, shorter warm-ups, threshold ramps around the expected codes),
-   for 13 to 15 CPU minutes a corner against 4.
+   for 12.7 CPU minutes at ss_hot and 17.4 at ff_cold against 5. The deskew
+   sweep is 430 and 630 CPU s of that and the trim sweep 131 and 183. Each
+   code is read at the last sampling edge of its four-period hold. At ss_hot
+   a code reaches its delay within 0.1 ps only at the third sampling edge
+   after its step (350 to 420 ps), the edge before is off by up to 1.2 ps
+   after a step onto phase 0 or 1, and from code 43 up no source edge
+   launched after the step reaches the samplers within three periods. At
+   ff_cold the odd half's edges move by up to 0.9 ps from one period to the
+   next, and the edge read is pulled by the next step (see the note below).
+   A hold of two or three periods therefore moves single entries of the
+   table by more than 0.5 ps, and the sweep keeps four periods a code. KLU
+   gave no gain.
 
 Characterised deskew delays read before settling
    The characterisation took, within each code's hold, the sampling edge
@@ -445,6 +498,15 @@ Characterised deskew delays read before settling
    code takes more than a period to reach the clock. With ``pi4``'s slower
    slot 0 join the steps onto phase 1 spread by 0.35 ps at ss_hot. It now
    takes the last edge of the hold within 20 ps of the previous delay.
+
+Characterised odd delays read after the next code step (open)
+   The characterisation reads the odd half's delay from the sampling edge
+   that follows the even edge that it reads, and for codes 10 to 32 at
+   ff_cold that edge lands 2 to 42 ps after the next code step starts. The
+   code bit's edge pulls it early by up to 1.1 ps against the settled edges
+   earlier in the hold (0.1 ps at ss_hot). Reading the odd edge inside the
+   hold would move the odd table by that much, so it waits for the parameter
+   sets to be regenerated.
 
 Joined deskew sweeps
    The characterisation swept the codes in two runs that shared code 30, and
