@@ -192,7 +192,11 @@ class Session:
         self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=self.folder, env=environment,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                         stderr=subprocess.STDOUT, text=True)
-        self.command([])
+        try:
+            self.command([])
+        except ClockError:
+            self.close()
+            raise
 
     def __enter__(self):
         return self
