@@ -20,16 +20,11 @@ setup:
 lane model:
 	bash tools/run_bench.sh $@ $(CORNER)
 
-pulse offset serial deskew demux:
+pulse offset serial deskew demux duty:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 logic:
 	signoff sim $(CONFIG) logic
-
-# The duty bench is not in the configuration (its cost), so it runs on the
-# corner files that benches/characterise.py writes, outside signoff.
-duty:
-	bash tools/run_outside.sh duty $(CORNER)
 
 unit:
 	$(PYTHON) -m pytest -q tests
