@@ -75,7 +75,7 @@ def trained_link(env, work, finished=True):
     reach ACTIVE still gives the model's eye at the codes where it stopped,
     with no wake-up time.
     """
-    step(work, "characterising the blocks at the corner (about 4 CPU minutes)")
+    step(work, "characterising the blocks at the corner (about 13 CPU minutes, two ngspice runs at once)")
     params, _ = characterise.measure_corner(env, work / "characterise")
     params_path = work / "model_params.json"
     model.write_params(params, params_path)
@@ -185,7 +185,7 @@ def run_lane(env, work, codes, link, bits_count):
     timing = transmit_timing(env, work / "txclock")
 
     bits = measure.prbs7(bits_count)
-    step(work, f"transistor lane, {bits_count} PRBS7 bits (about 30 CPU minutes)")
+    step(work, f"transistor lane, {bits_count} PRBS7 bits (about 23 CPU minutes at tt)")
     sim_time, signals, sent, start, first_bit = simulate_lane(env, work / "final", bits, timing, trim, dsk, dcc)
 
     # BYTE COMPARISON

@@ -23,7 +23,7 @@ hysteresis H comes from cross-coupled feedback of the outputs into ``osp`` and
 ``osn`` through resistors and a pair steering a replica-biased tail, and a
 second, p-type pair sums into the same decision node so that rising and
 falling outputs both turn on hard. A weak bias from the latch state (1.25 kohm
-to the replica and 9 kohm from the output) parks the line about 48 mV inside
+to the replica and 11.9 kohm from the output) parks the line about 48 mV inside
 the state that the latch holds, with a time constant of 0.7 to 2 ns.
 ``offset_dac`` is a binary resistor array driven by inverters into ``osp``
 and ``osn``, 3.1 mV a step at tt. Two sense-amplifier samplers on the

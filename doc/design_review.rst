@@ -5,8 +5,9 @@ The plan was reviewed before design work by reviewers who had no part in it and
 had only the requirements and the plan. They worked concrete cases by reading
 and arithmetic, with small bit-level and frequency-domain models of their own,
 and reported only faults that they could show. A second reading of the plan and
-the specification later added cases S1 to S4. Each fix below is in the
-architecture. The last column names the test or run that covers the row; a
+the specification later added cases S1 to S4, and a review of the trained
+lane (its netlists, waveforms and model runs) added R21 to R24. Each fix below
+is in the architecture. The last column names the test or run that covers the row; a
 covering part that is not built yet is listed in ``signoff/pending`` under a key
 with no colon, named in the column.
 
@@ -86,8 +87,8 @@ with no colon, named in the column.
      - high
      - ``pi4`` carries a duty trim, set in DESKEW from the centres of the even
        and odd windows (now 4 bits, R18).
-     - ``duty`` at every corner over 32 named seeds, run outside CI for its
-       cost (``make duty``); its rows are pending (``review_r6_duty``).
+     - ``duty`` at every corner over 32 named seeds (``trimmed_ps``, project
+       row ``duty_trimmed``), in the configuration.
    * - R7
      - An 80 ps span cannot always hold one whole passing window plus one UI
        at ``ff_cold``, so lanes time out or sit off centre.
@@ -234,13 +235,13 @@ come from the lane's runs and R16 to R20 from that reading.
      - DESKEW sets the trim from the centres of the even and odd windows, each
        bounded by a rising and a falling edge.
      - The logic bench's ``duty_rise_fall`` case on the model, on the
-       characterised ss_hot set.
+       characterised ss_hot set (passes).
    * - R18
      - A 3-bit trim cannot give 3 ps steps at slow and ±10 ps at fast.
      - medium
      - A 4-bit trim of 2^i identical units in ``pi4``.
-     - ``duty`` (``trim_step_ps`` at slow, ``trim_range_ps`` at fast), run
-       outside CI (``review_r6_duty``).
+     - ``duty`` (``trim_step_ps`` at slow, ``trim_range_ps`` at fast), in the
+       configuration.
    * - R19
      - A binary deskew step from 31 to 32 changes all six wires and can
        present a distant code.
@@ -254,3 +255,43 @@ come from the lane's runs and R16 to R20 from that reading.
      - low
      - The pass map is folded over one UI and the folded window is centred.
      - The logic bench's ``cut_window`` case on the model.
+   * - R21
+     - The latch decides in 122 ps at 1 mV of overdrive and 46.5 ps at
+       128 mV at ss_hot, so on the model the lane runs 20,000 PRBS7 bits
+       without error only within -2.4 to +0.9 mV of residual offset there,
+       against the 12 mV that the specification allows after trim.
+     - high
+     - A decision whose delay moves little with overdrive from 12 to 64 mV
+       (5 ps of the data-dependent jitter).
+     - ``model.eye_width_offset_ui`` (project row ``eye_width_offset``) at
+       every corner, and ``offset.delay_spread_ps`` (project row
+       ``latch_delay_spread``).
+   * - R22
+     - PRBS7 holds no run longer than 7 bits, against a state bias time
+       constant of 17 to 32 UI. With a run of 160 equal bits every 10,000
+       bits the worst lane's dual-Dirac width at ss_hot falls to 0.005 UI.
+     - high
+     - The eye is also estimated on PRBS31 with such runs, as a dual-Dirac
+       width from the noise-free edge spread.
+     - ``model.eye_width_runs_ui`` (project row ``eye_width_runs``) at every
+       corner.
+   * - R23
+     - At ss_hot the demux's odd latch does not settle after the odd
+       sampler's 34 ps clock-to-q, and the even half's first flop captures
+       half a period after the even sampler, so the lane receives no run of
+       48 bits.
+     - high
+     - Each half is captured on the edge of its own sampling clock one period
+       later, and the even half crosses to ``clk8_b`` flop to flop.
+     - ``demux`` at every corner (project rows ``demux_setup`` and
+       ``demux_hold``, the data edge stepped 1 ps at a time through each
+       sampler's decision), and the lane at every corner.
+   * - R24
+     - With every row in the configuration the plan's bench costs sum to
+       about 485 CPU minutes, past 60 minutes on eight cores.
+     - medium
+     - Cheaper characterisation, deskew and duty benches and a 256-bit
+       transistor run; the rows stay in CI even where the time goes past
+       60 minutes.
+     - The README's CI time and each bench's CPU minutes
+       (``budget_bench_cost``).
