@@ -39,6 +39,21 @@ TRANSFER_SOURCE_OHMS = 2e3
 TRANSFER_SWING = 0.5
 TRANSFER_RAMP = 7.5e-9
 
+# DELAY AGAINST OVERDRIVE
+# Steps from the rest level to each overdrive past the far threshold, as the model's
+# characterisation makes them. The rest level is the pulse bench's long-run rest
+# (47.5 to 50.6 mV at ss_hot). The spread row covers the overdrives that the line gives
+# with 12 mV of residual offset at the slow corners.
+DELAY_OVERDRIVES_MV = (4.0, 8.0, 12.0, 16.0, 24.0, 32.0, 48.0, 64.0, 128.0)
+SPREAD_RANGE_MV = (12.0, 64.0)
+SHORT_MV = 2.0
+REST_MV = 48.0
+DELAY_SOURCE_OHMS = 50
+DELAY_EDGE = 20e-12
+DELAY_SETTLE = 0.3e-9
+DELAY_HOLD = 0.7e-9
+DELAY_RETURN = 0.5e-9
+
 SPICEINIT = "set ngbehavior=hsa\nset num_threads=1\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n"
 
 
@@ -111,7 +126,7 @@ def bit_sources(codes, starts, name="code"):
     return "\n".join(lines)
 
 
-def deck(header, netlist, wire_scale, body, stop, title):
+def deck(header, netlist, wire_scale, body, stop, title, max_step="10p"):
     return f"""* offset {title}
 .include {header}
 .include {netlist}
@@ -128,7 +143,7 @@ coutb out_b 0 {{1.6f*cp_scale*wire_scale}}
 * without this, because the comparator has no hysteresis until out settles at a rail.
 .nodeset v(out)=0 v(xlatch.hc)=0
 {body}
-.tran 2p {stop:.6g} 0 10p
+.tran 2p {stop:.6g} 0 {max_step}
 .control
 run
 set wr_singlescale
@@ -169,6 +184,56 @@ def transfer_body():
                    f"{start + period:.6g} {low}"]
     body += f"\nvin in_src 0 pwl(0 {low} {' '.join(points)})\nrin in_src in {TRANSFER_SOURCE_OHMS:g}\n"
     return body, starts, len(codes) * period
+
+
+def delay_schedule(reference, up, down):
+    """Input steps for the delay run and the marks that name them.
+
+    Each overdrive gets a rising step from the low rest level past the up threshold and
+    a falling step from the high rest level past the down threshold. Two last steps stop
+    SHORT_MV before the far threshold and must not flip the latch.
+    """
+    rest = REST_MV * 1e-3
+    low, high = reference - rest, reference + rest
+    moves, marks = [], []
+    now = DELAY_SETTLE
+    for overdrive in DELAY_OVERDRIVES_MV:
+        moves.append((now, reference + up + overdrive * 1e-3))
+        marks.append(("rise", overdrive, now))
+        now += DELAY_HOLD
+        moves.append((now, high))
+        now += DELAY_RETURN
+        moves.append((now, reference + down - overdrive * 1e-3))
+        marks.append(("fall", overdrive, now))
+        now += DELAY_HOLD
+        moves.append((now, low))
+        now += DELAY_RETURN
+    moves.append((now, reference + up - SHORT_MV * 1e-3))
+    marks.append(("rise", -SHORT_MV, now))
+    now += DELAY_HOLD
+    moves.append((now, low))
+    now += DELAY_RETURN
+    moves.append((now, high))
+    now += DELAY_HOLD
+    moves.append((now, reference + down + SHORT_MV * 1e-3))
+    marks.append(("fall", -SHORT_MV, now))
+    now += DELAY_HOLD
+    moves.append((now, high))
+    now += DELAY_RETURN
+    return low, moves, marks, now
+
+
+def delay_body(code, reference, up, down):
+    """Static code, and the delay run's steps through a low source resistance."""
+    body = bit_sources([code], [0.0])
+    start, moves, marks, stop = delay_schedule(reference, up, down)
+    points = [f"0 {start:.6g}"]
+    level = start
+    for when, value in moves:
+        points.append(f"{when:.6g} {level:.6g} {when + DELAY_EDGE:.6g} {value:.6g}")
+        level = value
+    body += f"\nvin in_src 0 pwl({' '.join(points)})\nrin in_src in {DELAY_SOURCE_OHMS:g}\n"
+    return body, marks, stop
 
 
 # MEASUREMENTS
@@ -250,6 +315,54 @@ def transfer(time, out, line, reference, vdd, starts):
     return np.array(centres)
 
 
+def latch_delays(time, out, line, reference, vdd, marks, up, down):
+    """Delay from the line crossing the far threshold to out crossing mid-rail, per step.
+
+    Every step past the threshold must flip out exactly once before the next step, and
+    the short steps must not flip it. Returns {(direction, overdrive_mv): delay_s}.
+    """
+    half = vdd / 2
+    difference = line - reference
+    delays = {}
+    for direction, overdrive, when in marks:
+        window = (when, when + DELAY_HOLD)
+        flips = measure.crossings(time, out, half, "both", allow_none=True)
+        flips = flips[(flips > window[0]) & (flips < window[1])]
+        if overdrive < 0:
+            if flips.size:
+                raise OffsetError(f"a {direction} step {-overdrive:g} mV short of the threshold flipped the latch")
+            continue
+        level = up if direction == "rise" else down
+        crossed = measure.crossings(time, difference, level, direction, allow_none=True)
+        crossed = crossed[(crossed > window[0]) & (crossed < window[1])]
+        if crossed.size == 0:
+            raise OffsetError(f"the {direction} step to {overdrive:g} mV never crossed the threshold")
+        if flips.size != 1:
+            raise OffsetError(f"the {direction} step to {overdrive:g} mV flipped the latch {flips.size} times")
+        settled = measure.sample_at(time, out, [window[1]])[0] > half
+        if settled != (direction == "rise"):
+            raise OffsetError(f"the {direction} step to {overdrive:g} mV left the latch in the wrong state")
+        delay = flips[0] - crossed[0]
+        if delay <= 0:
+            raise OffsetError(f"the latch answered the {direction} step to {overdrive:g} mV before the line crossed")
+        delays[(direction, overdrive)] = float(delay)
+    return delays
+
+
+def delay_spread(delays, low=SPREAD_RANGE_MV[0], high=SPREAD_RANGE_MV[1]):
+    """Spread of the delays of both directions over overdrives from low to high (mV)."""
+    chosen = {key: value for key, value in delays.items() if low <= key[1] <= high}
+    for direction in ("rise", "fall"):
+        found = sorted(key[1] for key in chosen if key[0] == direction)
+        if not found or found[0] > low or found[-1] < high:
+            raise OffsetError(f"the {direction} delays do not cover {low:g} to {high:g} mV")
+    values = np.array(list(chosen.values()))
+    rise = np.array([value for key, value in chosen.items() if key[0] == "rise"])
+    fall = np.array([value for key, value in chosen.items() if key[0] == "fall"])
+    return {"spread": float(values.max() - values.min()), "rise": float(rise.max() - rise.min()),
+            "fall": float(fall.max() - fall.min()), "skew": float(np.median(rise) - np.median(fall))}
+
+
 def centre_at(centres, code):
     return float(np.interp(code, TRANSFER_CODES, centres))
 
@@ -310,7 +423,7 @@ def environment():
 
 def measure_seed(env, folder, netlist_text, seed):
     folder.mkdir(parents=True, exist_ok=True)
-    text, _ = add_mismatch(netlist_text, seed)
+    text = netlist_text if seed is None else add_mismatch(netlist_text, seed)[0]
     netlist = folder / "cells.spice"
     netlist.write_text(text)
     vdd, header, scale = env["vdd"], env["SIGNOFF_HEADER"], env["wire_scale"]
@@ -328,8 +441,21 @@ def measure_seed(env, folder, netlist_text, seed):
     time, signals = run_ngspice(folder, "input", deck(header, netlist, scale, body, stop, "input"))
     up, down = thresholds(time, signals["v(out)"], signals["v(in)"], signals["v(xlatch.vrc)"], vdd)
     residual, hysteresis = offset_and_hysteresis(up - rest, down - rest)
-    return {"up_code": up_code, "down_code": down_code, "trim": trim,
-            "residual": residual, "hysteresis": hysteresis}
+    return {"up_code": up_code, "down_code": down_code, "trim": trim, "residual": residual,
+            "hysteresis": hysteresis, "rest": rest, "vrc": float(np.mean(signals["v(xlatch.vrc)"])),
+            "up": up - rest, "down": down - rest}
+
+
+def measure_delays(env, folder, netlist_text):
+    """Delay against overdrive at the trimmed code of the latch without mismatch."""
+    nominal = measure_seed(env, folder, netlist_text, None)
+    body, marks, stop = delay_body(nominal["trim"], nominal["vrc"] + nominal["rest"], nominal["up"], nominal["down"])
+    text = deck(env["SIGNOFF_HEADER"], folder / "cells.spice", env["wire_scale"], body, stop, "delay", "2p")
+    time, signals = run_ngspice(folder, "delay", text)
+    reference = signals["v(xlatch.vrc)"] + nominal["rest"]
+    delays = latch_delays(time, signals["v(out)"], signals["v(in)"], reference, env["vdd"], marks,
+                          nominal["up"], nominal["down"])
+    return nominal, delays
 
 
 def measure_transfer(env, folder, netlist_text):
@@ -370,12 +496,37 @@ def report(results, failures, centres):
     return lines
 
 
+def delay_report(nominal, delays):
+    spread = delay_spread(delays)
+    lines = [f"nominal_trim = {nominal['trim']}"]
+    for overdrive in DELAY_OVERDRIVES_MV:
+        lines.append(f"delay_rise_{overdrive:g}mv_ps = {delays[('rise', overdrive)] * 1e12:.2f}")
+        lines.append(f"delay_fall_{overdrive:g}mv_ps = {delays[('fall', overdrive)] * 1e12:.2f}")
+    lines.append(f"delay_rise_spread_ps = {spread['rise'] * 1e12:.2f}")
+    lines.append(f"delay_fall_spread_ps = {spread['fall'] * 1e12:.2f}")
+    lines.append(f"delay_skew_ps = {spread['skew'] * 1e12:.2f}")
+    lines.append(f"delay_spread_ps = {spread['spread'] * 1e12:.2f}")
+    return lines
+
+
 def main(seeds=SEEDS):
     env = environment()
     root = pathlib.Path(env["SIGNOFF_DIR"])
     netlist_text = pathlib.Path(env["SIGNOFF_NETLIST"]).read_text()
 
     centres = measure_transfer(env, root, netlist_text)
+
+    # A latch that misses or adds a flip on the delay run leaves the spread unmeasured,
+    # and the offset rows still stand.
+    try:
+        nominal, delays = measure_delays(env, root / "nominal", netlist_text)
+        for line in delay_report(nominal, delays):
+            print(line)
+    except SeedFailed as error:
+        print(f"no delay spread: the latch without mismatch failed its trim, {error}", file=sys.stderr)
+    except (OffsetError, measure.MeasureError) as error:
+        print(f"no delay spread: {error}", file=sys.stderr)
+
     results, failures = [], []
     for seed in seeds:
         folder = root / f"seed_{seed}"

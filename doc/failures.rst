@@ -272,6 +272,47 @@ Operating point of the offset deck at ss_cold
    One seed's operating point failed to converge at ss_cold. The offset and
    search decks now carry nodesets for the latch state.
 
+Decision delay against overdrive
+   The decision took 122 ps at 1 mV of overdrive and 46.5 ps at 128 mV at
+   ss_hot, so a few mV of residual offset moved the edges after a change.
+   The offset bench's delay run (steps from the 48 mV rest level to 12 to
+   64 mV past the far threshold at the trimmed code, both directions) gives
+   ``delay_spread_ps`` of 29.2 ps at ss_hot for that receiver, against 5 ps
+   for the latch's share of the data-dependent jitter. Most of it came from
+   ``gb``: the tailless pairs' output rested at a rail in the held state and
+   slewed back at a rate set by the overdrive.
+
+   - More gain before the pairs, as one or two pseudo-differential lvt
+     inverters with diode loads between ``osp``/``osn`` and the pairs: 19.7 ps
+     with two stages at ss_hot on a hand deck of the same steps. Each stage
+     added 8 to 10 ps of delay and 1.5 to 3 ps of spread of its own, because
+     its output also rests at a rail and slews back. Four smaller stages gave
+     16.7 ps. Capacitors from ``hd`` and ``hc`` back to ``osp`` and ``osn``
+     made it slower (24.9 ps).
+   - Peaked loads (a resistor from each diode load's drain to its gate) on
+     those stages: 1 to 3 ps per direction at ss_hot, but with 40 kohm and
+     more a step that stopped 4 mV short of the far threshold flipped the
+     latch, and the pseudo-differential stages saturated under the common
+     mode that the DAC puts on ``osp`` and ``osn``, so the latch never flipped
+     at codes 0 and 16 of the offset bench's DAC transfer at ss_cold and
+     ff_cold. Dropped.
+   - Kept: the pairs stay on ``osp`` and ``osn``, ``gb`` is held near
+     mid-rail by a peaked slvt diode pair, and four slvt inverters with diode
+     loads (the first two peaked) restore the swing before ``hc``. The input
+     stage's diode loads are peaked as well. ``delay_spread_ps`` is 3.80 ps
+     at ss_hot and 1.42 ps at ss_cold (offset bench), and no step 2 mV short
+     of the threshold flips the latch.
+
+   Holding ``gb`` at the slvt trip point instead of at the mirror's node
+   ``ga`` leaves the mirrors exact only near the middle codes, so the DAC's
+   end steps grew (8.97 mV between codes 47 and 63 at ss_hot, against
+   5.0 mV) and H rose by about 0.5 mV, to 10.86 mV on the worst seed at
+   ss_hot. A seventh device in the hysteresis tail brought it back to
+   10.08 mV. A load balanced on ``ga`` and ``gc`` (copies of the mirror
+   diodes, with copies of ``Mdb`` and ``Mpb`` as sources) kept the DAC
+   linear and the spread at 4.2 to 4.6 ps, but H fell to 4.32 mV at ss_cold
+   and the 4-sigma margin at ff_cold to 4.15 mV, so it was dropped.
+
 Samplers and demux
 ------------------
 

@@ -110,3 +110,105 @@ def test_garbled_waveform_file_fails(tmp_path):
         offset.read_run(path)
     with pytest.raises(measure.MeasureError):
         offset.read_run(tmp_path / "missing.txt")
+
+
+# DELAY AGAINST OVERDRIVE
+
+REFERENCE = 0.33
+UP, DOWN = 0.004, -0.004
+
+
+def delay_run(delay_of, flip_short=False, skip=None, extra=None):
+    """Line and out for the delay schedule, out flipping delay_of(direction, overdrive) after
+    the line crosses the far threshold."""
+    start, moves, marks, stop = offset.delay_schedule(REFERENCE, UP, DOWN)
+    time = np.arange(0, stop, 0.5e-12)
+    levels = [(0.0, start)]
+    for when, value in moves:
+        levels += [(when, levels[-1][1]), (when + offset.DELAY_EDGE, value)]
+    line = np.interp(time, [t for t, _ in levels], [v for _, v in levels])
+    flips = []
+    for direction, overdrive, when in marks:
+        if overdrive < 0:
+            if flip_short:
+                flips.append(when + 50e-12)
+            continue
+        if (direction, overdrive) == skip:
+            continue
+        level = REFERENCE + (UP if direction == "rise" else DOWN)
+        window = (time > when) & (time < when + offset.DELAY_HOLD)
+        above = line[window] > level if direction == "rise" else line[window] < level
+        crossed = time[window][np.argmax(above)]
+        flips.append(crossed + delay_of(direction, overdrive))
+        if (direction, overdrive) == extra:
+            flips += [crossed + delay_of(direction, overdrive) + 20e-12, crossed + delay_of(direction, overdrive) + 40e-12]
+    # Unmarked moves (the return to the high rest before the last short step) flip out too.
+    out = np.zeros_like(time)
+    state = 0.0
+    events = sorted(flips + [moves[-3][0] + 60e-12])
+    for when in events:
+        state = offset_flip(state)
+        out[time >= when] = state
+    return time, out, line, np.full_like(time, REFERENCE), marks
+
+
+def offset_flip(state):
+    return 0.0 if state else VDD
+
+
+def constant_plus(rise_extra=0.0):
+    return lambda direction, overdrive: 50e-12 + 240e-15 / overdrive + (rise_extra if direction == "rise" else 0.0)
+
+
+def test_latch_delays_are_read_from_the_threshold_crossing():
+    time, out, line, reference, marks = delay_run(constant_plus())
+    delays = offset.latch_delays(time, out, line, reference, VDD, marks, UP, DOWN)
+    for overdrive in offset.DELAY_OVERDRIVES_MV:
+        for direction in ("rise", "fall"):
+            assert delays[(direction, overdrive)] == pytest.approx(50e-12 + 240e-15 / overdrive, abs=1e-12)
+
+
+@pytest.mark.parametrize("rise_extra", [3e-12, -3e-12])
+def test_delay_spread_covers_both_directions_in_both_orders(rise_extra):
+    time, out, line, reference, marks = delay_run(constant_plus(rise_extra))
+    delays = offset.latch_delays(time, out, line, reference, VDD, marks, UP, DOWN)
+    spread = offset.delay_spread(delays)
+    own = 240e-15 / 12 - 240e-15 / 64
+    assert spread["rise"] == pytest.approx(own, abs=1e-12)
+    assert spread["fall"] == pytest.approx(own, abs=1e-12)
+    assert spread["skew"] == pytest.approx(rise_extra, abs=1e-12)
+    assert spread["spread"] == pytest.approx(own + abs(rise_extra), abs=1e-12)
+
+
+def test_delay_spread_leaves_out_overdrives_beyond_its_range():
+    delays = {(direction, overdrive): 50e-12 for direction in ("rise", "fall")
+              for overdrive in offset.DELAY_OVERDRIVES_MV}
+    delays[("rise", 4.0)] = 150e-12
+    delays[("fall", 128.0)] = 10e-12
+    assert offset.delay_spread(delays)["spread"] == pytest.approx(0.0)
+
+
+def test_a_short_step_that_flips_the_latch_fails():
+    time, out, line, reference, marks = delay_run(constant_plus(), flip_short=True)
+    with pytest.raises(offset.OffsetError, match="short"):
+        offset.latch_delays(time, out, line, reference, VDD, marks, UP, DOWN)
+
+
+def test_a_step_that_never_flips_the_latch_fails():
+    time, out, line, reference, marks = delay_run(constant_plus(), skip=("fall", 16.0))
+    with pytest.raises(offset.OffsetError):
+        offset.latch_delays(time, out, line, reference, VDD, marks, UP, DOWN)
+
+
+def test_a_step_that_flips_the_latch_three_times_fails():
+    time, out, line, reference, marks = delay_run(constant_plus(), extra=("rise", 24.0))
+    with pytest.raises(offset.OffsetError, match="3 times"):
+        offset.latch_delays(time, out, line, reference, VDD, marks, UP, DOWN)
+
+
+def test_delay_spread_without_the_whole_range_fails():
+    delays = {("rise", 12.0): 50e-12, ("rise", 64.0): 51e-12, ("fall", 12.0): 50e-12}
+    with pytest.raises(offset.OffsetError):
+        offset.delay_spread(delays)
+    with pytest.raises(offset.OffsetError):
+        offset.delay_spread({})
