@@ -40,7 +40,11 @@ AGGRESSOR_RISE = 15500.0
 AGGRESSOR_FALL = 20500.0
 LINE_STOP = 25500.0
 TABLE_UI = 12
-TAU_FIT = (300.0, 1500.0)
+TAU_FIT = (300.0, 1500.0)   # crosstalk tail, a check only
+TAIL_START = 300.0          # victim's own tails, after its edge
+TAIL_END = 20.0             # before the next edge
+TAIL_SPAN = 1.5             # time constants that a tail must cover
+TAU_AGREEMENT = 0.15        # largest difference of the two states' time constants, over their mean
 LINE_WAVES = ["v(drv_in)", "v(agg_in)", "v(rxpad)", "v(out)", "v(aout)"]
 
 # THRESHOLD RUNS
@@ -302,6 +306,49 @@ def check_printed_low(log, vdd, what):
         raise CharacteriseError(f"{what} found the latch high (out at {level:.3f} V)")
 
 
+def fit_tail(time, values, start, stop, what):
+    """Level, amplitude and time constant of level + amplitude * exp(-(t - start) / tau) over start..stop."""
+    keep = (time >= start) & (time <= stop)
+    if np.count_nonzero(keep) < 50 or time[0] > start or time[-1] < stop:
+        raise CharacteriseError(f"the line run does not cover the {what} tail from {start:.0f} to {stop:.0f} ps")
+    age = time[keep] - start
+    level_values = values[keep]
+    if not np.all(np.isfinite(level_values)):
+        raise CharacteriseError(f"the {what} tail holds values that are not finite")
+
+    def solve(log_tau):
+        basis = np.column_stack([np.ones_like(age), np.exp(-age / math.exp(log_tau))])
+        coefficients, *_ = np.linalg.lstsq(basis, level_values, rcond=None)
+        residual = level_values - basis @ coefficients
+        return float(residual @ residual), coefficients
+
+    # Coarse grid over log tau, then a golden-section search around its best point
+    grid = np.linspace(math.log(10.0), math.log(1e6), 161)
+    costs = [solve(point)[0] for point in grid]
+    best = int(np.argmin(costs))
+    if best in (0, grid.size - 1):
+        raise CharacteriseError(f"the {what} tail has no time constant between 10 ps and 1 us")
+    low, high = grid[best - 1], grid[best + 1]
+    ratio = (math.sqrt(5.0) - 1.0) / 2.0
+    for _ in range(60):
+        left, right = high - ratio * (high - low), low + ratio * (high - low)
+        if solve(left)[0] < solve(right)[0]:
+            high = right
+        else:
+            low = left
+    log_tau = (low + high) / 2.0
+    cost, (level, amplitude) = solve(log_tau)
+    tau = math.exp(log_tau)
+    rms = math.sqrt(cost / age.size)
+    decay = abs(amplitude) * (1.0 - math.exp(-age[-1] / tau))
+    if not decay > 0.1 or rms > 0.02 * decay:
+        raise CharacteriseError(f"the {what} tail is no clean decay (moves {decay:.3f} mV, fit rms {rms:.3f} mV)")
+    if stop - start < TAIL_SPAN * tau:
+        raise CharacteriseError(f"the {what} tail covers {(stop - start) / tau:.2f} time constants of {tau:.0f} ps, "
+                                f"fewer than {TAIL_SPAN}, so the hold must be lengthened")
+    return float(level), float(amplitude), tau, rms
+
+
 def line_tables(time, signals, vdd, reference):
     """Victim and aggressor step tables on the model's grid, the rest levels and the bias time constant."""
     line = (signals["v(rxpad)"] - reference) * 1e3
@@ -320,11 +367,19 @@ def line_tables(time, signals, vdd, reference):
     def at(when):
         return float(np.interp(when, time, line))
 
-    rest_low = -at(victim_rise - 50.0)
-    rest_high = at(victim_fall - 50.0)
+    # REST LEVELS AND BIAS TIME CONSTANT
+    # Both come from the victim's own tails, each fitted as its rest level plus one
+    # exponential, because the line is still a few mV from its level when the next edge comes.
+    rest_high, _, tau_high, _ = fit_tail(time, line, victim_rise + TAIL_START, victim_fall - TAIL_END, "high")
+    low_level, _, tau_low, _ = fit_tail(time, line, victim_fall + TAIL_START, attack_rise - TAIL_END, "low")
+    rest_low = -low_level
     if not (rest_low > 0 and rest_high > 0):
         raise CharacteriseError(f"the state bias does not hold the line beyond the reference "
                                 f"(-{rest_low:.1f} / +{rest_high:.1f} mV)")
+    tau = (tau_high + tau_low) / 2
+    if abs(tau_high - tau_low) > TAU_AGREEMENT * tau:
+        raise CharacteriseError(f"the bias time constants of the two states differ ({tau_high:.0f} and "
+                                f"{tau_low:.0f} ps), and the model has one")
 
     ages = np.arange(TABLE_UI * GRID) * (UI_PS / GRID)
 
@@ -337,26 +392,33 @@ def line_tables(time, signals, vdd, reference):
     xtalk_rise = np.interp(attack_rise + ages, time, line) - baseline(attack_rise, ages)
     xtalk_fall = np.interp(attack_fall + ages, time, line) - baseline(attack_fall, ages)
 
-    # Bias time constant from the tail of the aggressor's step, with the victim state held
+    # The crosstalk tail, with the victim held, must decay. Its time constant is only reported.
     tail_age = np.linspace(*TAU_FIT, 60)
     tail = np.interp(attack_rise + tail_age, time, line) - baseline(attack_rise, tail_age)
     if np.any(np.sign(tail) != np.sign(tail[0])) or np.min(np.abs(tail)) < 1e-3:
-        raise CharacteriseError("the crosstalk tail does not decay cleanly, no time constant")
+        raise CharacteriseError("the crosstalk tail does not decay cleanly")
     slope = np.polyfit(tail_age, np.log(np.abs(tail)), 1)[0]
     if not slope < 0:
         raise CharacteriseError("the crosstalk tail grows")
-    tau = -1.0 / slope
 
-    def bias(when, flip, before, after):
-        return np.where(when < flip, before, after + (before - after) * np.exp(-np.maximum(when - flip, 0) / tau))
+    def bias(when, edge, flip, old, new):
+        # As the model carries it: from the line's own level 50 ps before the edge, still
+        # settling toward the old state's level, until the output flips toward the new one.
+        start = edge - 50.0
+        at_flip = old + (at(start) - old) * math.exp(-(flip - start) / tau)
+        settling = old + (at(start) - old) * np.exp(-(when - start) / tau)
+        return np.where(when < flip, settling, new + (at_flip - new) * np.exp(-np.maximum(when - flip, 0) / tau))
 
-    rise = np.interp(victim_rise + ages, time, line) - bias(victim_rise + ages, out_rise, -rest_low, rest_high)
-    fall = np.interp(victim_fall + ages, time, line) - bias(victim_fall + ages, out_fall, rest_high, -rest_low)
+    rise = np.interp(victim_rise + ages, time, line) - bias(victim_rise + ages, victim_rise, out_rise, -rest_low,
+                                                            rest_high)
+    fall = np.interp(victim_fall + ages, time, line) - bias(victim_fall + ages, victim_fall, out_fall, rest_high,
+                                                            -rest_low)
     return {
         "step_rise_mv": rise.tolist(), "step_fall_mv": fall.tolist(),
         "xtalk_rise_mv": xtalk_rise.tolist(), "xtalk_fall_mv": xtalk_fall.tolist(),
         "tau_ps": tau, "rest_high_mv": rest_high, "rest_low_mv": rest_low,
-        "data_delay_ps": out_rise - victim_rise,
+        "data_delay_ps": out_rise - victim_rise, "tau_high_ps": tau_high, "tau_low_ps": tau_low,
+        "xtalk_tau_ps": -1.0 / slope,
     }
 
 
@@ -961,7 +1023,7 @@ def measure_corner(env, folder):
 
     # LATCH
     tables = dict(got["tables"])
-    data_delay = tables.pop("data_delay_ps")
+    line_figures = {name: tables.pop(name) for name in ("data_delay_ps", "tau_high_ps", "tau_low_ps", "xtalk_tau_ps")}
     dac, offset = dac_table(got["coarse"], got["fine"], COARSE_CODES, got["reference"])
     overdrives, delay_rise, delay_fall = got["delay"]
     # The ramps pass the far threshold a little before the output moves, by the ramp
@@ -976,7 +1038,7 @@ def measure_corner(env, folder):
     setup, window = got["sampler"]
     pwd, widths = got["serial"]
 
-    figures = {"reference_v": got["reference"], "data_delay_ps": data_delay, "widths": widths,
+    figures = {"reference_v": got["reference"], **line_figures, "widths": widths,
                "dac_falling_steps": [int(code) for code in np.nonzero(np.diff(dac) <= 0)[0]],
                "raw_hysteresis_mv": got["raw_hysteresis"] * 1e3, "ramp_lag_ps": lag,
                "front_even_ps": front_even}
@@ -1060,6 +1122,8 @@ def report(params, figures):
     print(f"dac_step_mv = {(params.dac_mv[-1] - params.dac_mv[0]) / 63:.3f}")
     print(f"deskew_span_ps = {params.clock_even_ps[-1] - params.clock_even_ps[0]:.2f}")
     print(f"data_delay_ps = {figures['data_delay_ps']:.2f}")
+    for name in ("tau_high_ps", "tau_low_ps", "xtalk_tau_ps"):
+        print(f"{name} = {figures[name]:.0f}")
     print(f"ngspice_cpu_s = {sum(CPU_SECONDS.values()):.1f}")
     if figures["dac_falling_steps"]:
         print(f"note: the offset DAC falls from code {figures['dac_falling_steps']} to the next")

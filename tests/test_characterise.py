@@ -21,23 +21,29 @@ def step_shape(age):
     return np.clip((age - 30.0) / 20.0, 0.0, 1.0)
 
 
-def synthetic_line(tau=1000.0, step=100.0, rest=45.0, xtalk=5.0, delay=80.0, aggressor_flip=False):
+def synthetic_line(tau=1000.0, step=100.0, rest=45.0, xtalk=5.0, delay=80.0, aggressor_flip=False, rest_low=None,
+                   tau_low=None):
+    rest_low = rest if rest_low is None else rest_low
+    tau_low = tau if tau_low is None else tau_low
     time = np.arange(0.0, ch.LINE_STOP, 0.5)
     drive = ramp(time, ch.VICTIM_RISE, 0, VDD) - ramp(time, ch.VICTIM_FALL, 0, VDD)
     attack = ramp(time, ch.AGGRESSOR_RISE, 0, VDD) - ramp(time, ch.AGGRESSOR_FALL, 0, VDD)
     rise = ch.VICTIM_RISE + 7.5
     fall = ch.VICTIM_FALL + 7.5
 
-    def response(edge, size):
+    def response(edge, size, constant=tau):
         age = time - edge
-        return np.where(age > 0, size * step_shape(age) * np.exp(-np.maximum(age, 0) / tau), 0.0)
+        return np.where(age > 0, size * step_shape(age) * np.exp(-np.maximum(age, 0) / constant), 0.0)
 
-    def bias(flip, before, after):
-        return np.where(time < flip, before, after + (before - after) * np.exp(-np.maximum(time - flip, 0) / tau))
+    def bias(flip, before, after, constant):
+        return np.where(time < flip, before, after + (before - after) * np.exp(-np.maximum(time - flip, 0) / constant))
 
+    # The bias carries on from wherever it has come to when the output falls.
     out_rise, out_fall = rise + delay, fall + delay
-    line = response(rise, step) + response(fall, -step)
-    line += np.where(time < out_fall, bias(out_rise, -rest, rest), bias(out_fall, rest, -rest))
+    line = response(rise, step) + response(fall, -step, tau_low)
+    high = bias(out_rise, -rest_low, rest, tau)
+    at_fall = float(np.interp(out_fall, time, high))
+    line += np.where(time < out_fall, high, bias(out_fall, at_fall, -rest_low, tau_low))
     line += response(ch.AGGRESSOR_RISE + 7.5, xtalk) + response(ch.AGGRESSOR_FALL + 7.5, -xtalk)
     out = np.where((time > out_rise) & (time < out_fall), VDD, 0.0)
     if aggressor_flip:
@@ -66,6 +72,67 @@ def test_line_tables_recover_a_known_step():
 def test_line_tables_track_the_time_constant():
     time, signals, reference = synthetic_line(tau=2000.0)
     assert ch.line_tables(time, signals, VDD, reference)["tau_ps"] == pytest.approx(2000.0, rel=0.01)
+
+
+def test_rest_levels_and_time_constant_from_unsettled_tails():
+    # Two time constants of hold leave the line 7.6 mV above its high level at the fall.
+    time, signals, reference = synthetic_line(tau=2500.0, step=150.0, rest=45.0, rest_low=49.0)
+    line = (signals["v(rxpad)"] - reference) * 1e3
+    assert np.interp(ch.VICTIM_FALL - 50.0, time, line) - 45.0 > 7.0
+    tables = ch.line_tables(time, signals, VDD, reference)
+    assert tables["rest_high_mv"] == pytest.approx(45.0, abs=0.05)
+    assert tables["rest_low_mv"] == pytest.approx(49.0, abs=0.05)
+    assert tables["tau_ps"] == pytest.approx(2500.0, rel=0.005)
+    assert tables["tau_high_ps"] == pytest.approx(2500.0, rel=0.005)
+    assert tables["tau_low_ps"] == pytest.approx(2500.0, rel=0.005)
+
+    # The fall table is the fall's own response, since its bias starts from the unsettled level.
+    ages = np.arange(ch.TABLE_UI * ch.GRID) * UI / ch.GRID
+    expected = 150.0 * step_shape(ages) * np.exp(-ages / 2500.0)
+    assert np.max(np.abs(np.array(tables["step_rise_mv"]) - expected)) < 0.1
+    assert np.max(np.abs(np.array(tables["step_fall_mv"]) + expected)) < 0.1
+
+
+def test_fitted_tail_gives_back_its_level_and_time_constant():
+    time = np.arange(0.0, 6000.0, 2.0)
+    for level, amplitude, tau in ((47.0, 20.0, 2500.0), (-44.0, -90.0, 600.0), (3.0, 5.0, 1200.0)):
+        values = level + amplitude * np.exp(-(time - 500.0) / tau)
+        found = ch.fit_tail(time, values, 500.0, 5500.0, "test")
+        assert found[0] == pytest.approx(level, abs=0.01)
+        assert found[1] == pytest.approx(amplitude, rel=0.002)
+        assert found[2] == pytest.approx(tau, rel=0.002)
+
+
+@pytest.mark.parametrize("damage", ["short", "noise", "flat", "growing", "nan"])
+def test_a_missing_or_garbled_tail_fails(damage):
+    time = np.arange(0.0, 6000.0, 2.0)
+    values = 47.0 + 20.0 * np.exp(-(time - 500.0) / 2500.0)
+    stop = 5500.0
+    if damage == "short":
+        time, values = time[time < 3000.0], values[time < 3000.0]
+    elif damage == "noise":
+        values = values + np.random.default_rng(1).normal(0.0, 1.0, time.size)
+    elif damage == "flat":
+        values = np.full_like(time, 47.0)
+    elif damage == "growing":
+        values = 47.0 + 20.0 * np.exp((time - 6000.0) / 2500.0)
+    elif damage == "nan":
+        values[1000] = np.nan
+    with pytest.raises(ch.CharacteriseError):
+        ch.fit_tail(time, values, 500.0, stop, "test")
+
+
+def test_a_tail_shorter_than_its_time_constant_allows_fails():
+    time = np.arange(0.0, 6000.0, 2.0)
+    values = 47.0 + 20.0 * np.exp(-(time - 500.0) / 4000.0)
+    with pytest.raises(ch.CharacteriseError, match="lengthened"):
+        ch.fit_tail(time, values, 500.0, 5500.0, "test")
+
+
+def test_states_with_different_time_constants_fail():
+    time, signals, reference = synthetic_line(tau=1000.0, tau_low=1400.0)
+    with pytest.raises(ch.CharacteriseError, match="time constants"):
+        ch.line_tables(time, signals, VDD, reference)
 
 
 def test_an_aggressor_that_flips_the_victim_fails():
