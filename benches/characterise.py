@@ -67,6 +67,8 @@ WARM_PERIODS = 6    # the line settles to 0.01 ps in five periods at ss_hot
 HOLD_PERIODS = 4
 CODE_DELAY_PS = 30.0
 FIRST_DELAY_BOUND_PS = 250.0
+CODE_JUMP_PS = 20.0      # largest delay change on a code step that is taken as the same edge
+READ_AFTER_PS = 250.0    # earliest read after a code step: some codes move for two periods at ss_hot
 FRONT_PERIODS = 1
 FRONT_WARM_PERIODS = 12  # the clock lines settle through clk_rx's input bias in about 1 ns
 DCC_REFERENCE = 8
@@ -738,11 +740,8 @@ def sweep_schedule(codes, dcc_codes):
     return schedule, windows, now + PERIOD_PS
 
 
-def clock_delays(time, signals, vdd, windows, drive_name="v(ckp)", previous=None):
-    """Delay from the clock's rising edge at drive_name to sclk and sclk_b rising, per hold.
-
-    previous, when given, is the delay that the first hold's code is known to have.
-    """
+def clock_delays(time, signals, vdd, windows, drive_name="v(ckp)"):
+    """Delay from the clock's rising edge at drive_name to sclk and sclk_b rising, per hold."""
     half = vdd / 2
     drive = crossings(time, signals[drive_name], half, "rise")
     rises = crossings(time, signals["v(rclk)"], half, "rise")
@@ -751,50 +750,59 @@ def clock_delays(time, signals, vdd, windows, drive_name="v(ckp)", previous=None
     if drive.size < 4 or rises.size < 4 or even_edges.size < 4 or odd_edges.size < 4:
         raise CharacteriseError("the forwarded clock or the sampling clocks did not run")
     even, odd = [], []
-    for start, stop in windows:
-        # Source edges whose sampling edge lands before the next code change, so that no
-        # edge in flight meets a change. The line can drop the edge that follows a tap
-        # change, so the hold's edge nearest the last code's delay is taken.
-        reach = (previous if previous is not None else FIRST_DELAY_BOUND_PS) + 20.0
-        usable = drive[(drive > start) & (drive + reach < stop)]
-        if usable.size == 0:
-            raise CharacteriseError(f"no clock edge settles within the hold from {start:.0f} ps")
-        choices = []
-        for edge in usable:
-            edge = float(edge)
-            candidates = even_edges[(even_edges > edge) & (even_edges < edge + 4 * PERIOD_PS)] - edge
-            if candidates.size == 0:
-                continue
-            if previous is None:
-                # The first hold follows the edge through the chain: the receiver's clk rises
-                # on the true side's rising edge, and sclk rises on clk.
-                point = edge
-                if drive_name != "v(rclk)":
-                    receiver = rises[rises > edge]
-                    if receiver.size == 0:
-                        continue
-                    point = float(receiver[0])
-                later = candidates[candidates > point - edge]
-                if later.size:
-                    choices.append((0.0, edge, float(later[0])))
-            else:
-                delay = float(candidates[np.argmin(np.abs(candidates - previous))])
-                choices.append((abs(delay - previous), edge, delay))
-        if not choices:
-            raise CharacteriseError(f"no sampling clock edge follows the source in the hold from {start:.0f} ps")
-        # The last edge within reach of the last code's delay is the most settled one.
-        near = [choice for choice in choices if choice[0] <= 20.0]
-        if not near:
-            jump, edge, delay = min(choices)
-            raise CharacteriseError(f"the sampling clock jumps by {delay - previous:.1f} ps on a code step")
-        jump, edge, delay = max(near, key=lambda choice: choice[1])
-        after = odd_edges[(odd_edges > edge) & (odd_edges < edge + 5 * PERIOD_PS)] - edge
-        if after.size == 0:
-            raise CharacteriseError(f"no odd sampling clock edge after {edge:.0f} ps")
-        odd.append(float(after[np.argmin(np.abs(after - (delay + UI_PS)))]))
-        even.append(delay)
-        previous = delay
+    for index, (start, stop) in enumerate(windows):
+        if index == 0:
+            delay = first_delay(drive, rises, even_edges, start, stop, drive_name != "v(rclk)")
+            even.append(delay)
+            odd.append(held_delay(drive, odd_edges, start, stop, delay + UI_PS, UI_PS / 2, "odd", start))
+        else:
+            even.append(held_delay(drive, even_edges, start, stop, even[-1], CODE_JUMP_PS, "even"))
+            odd.append(held_delay(drive, odd_edges, start, stop, odd[-1], CODE_JUMP_PS, "odd"))
     return np.array(even), np.array(odd)
+
+
+def first_delay(drive, rises, edges, start, stop, through_receiver):
+    """The first hold's delay, followed through the chain from the last source edge that it can carry."""
+    usable = drive[(drive > start) & (drive + FIRST_DELAY_BOUND_PS + CODE_JUMP_PS < stop)]
+    for edge in usable[::-1]:
+        # The receiver's clk rises on the true side's rising edge, and sclk rises on clk.
+        point = float(edge)
+        if through_receiver:
+            receiver = rises[rises > edge]
+            if receiver.size == 0:
+                continue
+            point = float(receiver[0])
+        later = edges[(edges > point) & (edges < stop)]
+        if later.size:
+            return float(later[0] - edge)
+    raise CharacteriseError(f"no sampling clock edge follows the source in the hold from {start:.0f} ps")
+
+
+def held_delay(drive, edges, start, stop, expected, tolerance, what, settled_from=None):
+    """Delay of the last sampling edge inside the hold that lies within tolerance of expected.
+
+    Only edges before the next code step are read, because the step's bit edges pull the
+    sampling clock early as soon as they move. The line can drop the edge that follows a
+    tap change, so an edge out of reach is passed over for an earlier one.
+    """
+    settled_from = start + READ_AFTER_PS if settled_from is None else settled_from
+    inside = edges[(edges > settled_from) & (edges < stop)]
+    if inside.size == 0:
+        raise CharacteriseError(f"no {what} sampling clock edge lies between {settled_from:.0f} and {stop:.0f} ps, "
+                                f"so the hold is too short")
+    nearest = None
+    for edge in inside[::-1]:
+        delays = edge - drive[drive < edge]
+        if delays.size == 0:
+            continue
+        delay = float(delays[np.argmin(np.abs(delays - expected))])
+        if abs(delay - expected) <= tolerance:
+            return delay
+        if nearest is None or abs(delay - expected) < abs(nearest - expected):
+            nearest = delay
+    if nearest is None:
+        raise CharacteriseError(f"no clock source edge precedes the {what} sampling edges of the hold from {start:.0f} ps")
+    raise CharacteriseError(f"the {what} sampling clock jumps by {nearest - expected:.1f} ps on a code step")
 
 
 # TRANSMIT PULSE WIDTH

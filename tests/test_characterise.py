@@ -277,26 +277,41 @@ def test_sampler_aperture_follows_its_sign():
 
 # CLOCK PATH
 
-def clock_waves(delays, odd_extra=2.0, dropped=(), lag=0.0):
+def clock_waves(delays, odd_extra=2.0, dropped=(), lag=0.0, pull=0.0):
     period = 125.0
     _, windows, stop = ch.sweep_schedule(list(range(len(delays))), [8] * len(delays))
+    starts = [start for start, _ in windows]
     time = np.arange(0.0, stop + 400.0, 0.25)
     drive = np.zeros_like(time)
     receiver = np.zeros_like(time)
     even = np.zeros_like(time)
     odd = np.zeros_like(time)
-    for edge in np.arange(200.0, stop, period):
-        started = [k for k, (start, _) in enumerate(windows) if start <= edge]
-        delay = delays[started[-1] if started else 0]
-        if lag and started and started[-1] and edge < windows[started[-1]][0] + 125.0:
+
+    def code_at(when):
+        return max([k for k, start in enumerate(starts) if start <= when], default=0)
+
+    def delay_of(edge, extra):
+        # An edge takes the code that the interpolator held 100 ps before the edge leaves it.
+        delay = delays[code_at(edge)] + extra
+        for _ in range(4):
+            code = code_at(edge + delay - 100.0)
+            delay = delays[code] + extra
+        if lag and code and edge + delay - 100.0 < starts[code] + period:
             # the first edge after a code step has not settled yet
-            delay -= lag * (delay - delays[started[-1] - 1])
+            delay -= lag * (delays[code] - delays[code - 1])
+        if pull and code + 1 < len(starts) and starts[code + 1] < edge + delay < starts[code + 1] + 45.0:
+            # the next step's bit edges pull an edge that is still in flight
+            delay -= pull
+        return delay
+
+    for edge in np.arange(200.0, stop, period):
         drive += ramp(time, edge, 0, VDD) - ramp(time, edge + 62.5, 0, VDD)
         receiver += ramp(time, edge + 60.0, 0, VDD) - ramp(time, edge + 122.5, 0, VDD)
+        delay = delay_of(edge, 0.0)
         if not any(start < edge < start + period for k, (start, _) in enumerate(windows) if k in dropped):
             even += ramp(time, edge + delay, 0, VDD, 5.0) - ramp(time, edge + delay + 62.5, 0, VDD, 5.0)
-        odd += ramp(time, edge + delay + 62.5 + odd_extra, 0, VDD, 5.0) - ramp(time, edge + delay + 125.0 + odd_extra,
-                                                                               0, VDD, 5.0)
+        delay = delay_of(edge, 62.5 + odd_extra)
+        odd += ramp(time, edge + delay, 0, VDD, 5.0) - ramp(time, edge + delay + 62.5, 0, VDD, 5.0)
     signals = {"v(ckp)": drive, "v(rclk)": receiver, "v(rclk_b)": VDD - receiver, "v(sclk)": even, "v(sclk_b)": odd}
     return time, signals, windows
 
@@ -322,6 +337,26 @@ def test_the_settled_edge_of_a_hold_is_read():
     time, signals, windows = clock_waves(delays, lag=0.5)
     even, _ = ch.clock_delays(time, signals, VDD, windows)
     assert even == pytest.approx(np.array(delays) - 5.0, abs=0.2)
+
+
+@pytest.mark.parametrize("base", [90.0, 330.0, 360.0])
+def test_each_half_is_read_before_the_next_code_step(base):
+    # From 330 ps the odd edge that follows the last even edge of a hold lands after the
+    # next step, and from 360 ps the even edge does as well.
+    # The first hold cannot tell delays a period apart, and the tables use differences.
+    delays = [base + 3.0 * code for code in range(12)]
+    time, signals, windows = clock_waves(delays, pull=1.0)
+    even, odd = ch.clock_delays(time, signals, VDD, windows)
+    assert even - even[0] == pytest.approx(3.0 * np.arange(12), abs=0.2)
+    assert odd - even == pytest.approx(np.full(12, 64.5), abs=0.2)
+
+
+def test_a_hold_without_a_settled_edge_fails():
+    delays = [90.0 + 4.0 * code for code in range(6)]
+    time, signals, windows = clock_waves(delays)
+    short = windows[:1] + [(start, start + 200.0) for start, _ in windows[1:]]
+    with pytest.raises(ch.CharacteriseError, match="too short"):
+        ch.clock_delays(time, signals, VDD, short)
 
 
 def test_deskew_table_needs_every_code():
