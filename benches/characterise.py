@@ -36,9 +36,9 @@ MODEL_CARDS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 # STEP RUN TIMES (ps)
 VICTIM_RISE = 500.0
 VICTIM_FALL = 5500.0
-AGGRESSOR_RISE = 15500.0
-AGGRESSOR_FALL = 20500.0
-LINE_STOP = 25500.0
+AGGRESSOR_RISE = 11500.0
+AGGRESSOR_FALL = 16500.0
+LINE_STOP = 17500.0
 TABLE_UI = 12
 TAU_FIT = (300.0, 1500.0)   # crosstalk tail, a check only
 TAIL_START = 300.0          # victim's own tails, after its edge
@@ -64,22 +64,27 @@ SAMPLER_STEP = "1p"
 # CLOCK RUNS
 CLOCK_STEP = "5p"
 WARM_PERIODS = 6    # the line settles to 0.01 ps in five periods at ss_hot
-HOLD_PERIODS = 4
+HOLD_PERIODS = 4         # a code step moves some codes for three periods at ss_hot
+TRIM_HOLD_PERIODS = 3    # a trim step settles within two sampling edges
 CODE_DELAY_PS = 30.0
 FIRST_DELAY_BOUND_PS = 250.0
+STAGE_PS = (40.0, 40.0 + PERIOD_PS)   # the receiver alone, or the line at code 0 alone (73 to 127 ps)
 CODE_JUMP_PS = 20.0      # largest delay change on a code step that is taken as the same edge
 READ_AFTER_PS = 250.0    # earliest read after a code step: some codes move for two periods at ss_hot
 FRONT_PERIODS = 1
-FRONT_WARM_PERIODS = 12  # the clock lines settle through clk_rx's input bias in about 1 ns
+FRONT_END_PERIODS = 64   # the pads settle through clk_rx's input bias with a time constant of about 1 ns
+FRONT_WARM_PERIODS = 4   # the line and interpolator from a quiet start, with the front end settled
 DCC_REFERENCE = 8
 DCC_CODE = 30
-# The codes step one at a time, as the logic steps them.
-DESKEW_CODES = list(range(CODES_DSK))
+# Every tap is measured at phase 0, and every phase on one even and one odd tap (codes 28
+# to 36); the other codes follow from the tap delays and those interpolator fractions.
+PHASE_TAPS = (7, 8)
 SAMPLER_OFFSETS_PS = np.arange(-15.0, 15.01, 0.5)
 PUSH_OUT = 0.5         # window edge: clock-to-q 50% over its settled value
 
 # TRANSMIT PATTERNS
-PATTERNS = (0x01, 0x02, 0xFE, 0xFD)
+# Each byte holds one isolated bit in each half (bits 0 and 5) with at least two equal bits either side.
+PATTERNS = (0x21, 0xDE)
 PATTERN_BYTES = 4
 PATTERN_SKIP = 3      # bytes from a pattern change through the serialiser
 
@@ -373,7 +378,8 @@ def line_tables(time, signals, vdd, reference):
     # Both come from the victim's own tails, each fitted as its rest level plus one
     # exponential, because the line is still a few mV from its level when the next edge comes.
     rest_high, _, tau_high, _ = fit_tail(time, line, victim_rise + TAIL_START, victim_fall - TAIL_END, "high")
-    low_level, _, tau_low, _ = fit_tail(time, line, victim_fall + TAIL_START, attack_rise - TAIL_END, "low")
+    low_start = victim_fall + TAIL_START
+    low_level, low_amplitude, tau_low, _ = fit_tail(time, line, low_start, attack_rise - TAIL_END, "low")
     rest_low = -low_level
     if not (rest_low > 0 and rest_high > 0):
         raise CharacteriseError(f"the state bias does not hold the line beyond the reference "
@@ -385,18 +391,22 @@ def line_tables(time, signals, vdd, reference):
 
     ages = np.arange(TABLE_UI * GRID) * (UI_PS / GRID)
 
+    def victim_tail(age):
+        # The victim's own settling carries on under the aggressor's rise.
+        return low_level + low_amplitude * np.exp(-(attack_rise + age - low_start) / tau_low)
+
     def baseline(edge, age):
-        # The victim's own settling still drifts a little at some corners, so the level
-        # before the aggressor's edge is carried on at its slope over the last nanosecond.
+        # Under the aggressor's fall the rise's tail settles as well, so the level before
+        # the edge is carried on at its slope over the last nanosecond.
         slope = (at(edge - 20.0) - at(edge - 1020.0)) / 1000.0
         return at(edge - 20.0) + slope * (age + 20.0)
 
-    xtalk_rise = np.interp(attack_rise + ages, time, line) - baseline(attack_rise, ages)
+    xtalk_rise = np.interp(attack_rise + ages, time, line) - victim_tail(ages)
     xtalk_fall = np.interp(attack_fall + ages, time, line) - baseline(attack_fall, ages)
 
     # The crosstalk tail, with the victim held, must decay. Its time constant is only reported.
     tail_age = np.linspace(*TAU_FIT, 60)
-    tail = np.interp(attack_rise + tail_age, time, line) - baseline(attack_rise, tail_age)
+    tail = np.interp(attack_rise + tail_age, time, line) - victim_tail(tail_age)
     if np.any(np.sign(tail) != np.sign(tail[0])) or np.min(np.abs(tail)) < 1e-3:
         raise CharacteriseError("the crosstalk tail does not decay cleanly")
     slope = np.polyfit(tail_age, np.log(np.abs(tail)), 1)[0]
@@ -597,16 +607,28 @@ def sampler_window(time, signals, vdd, warm):
 
 # CLOCK PATH AND DESKEW
 
-def clock_sources(stop, prefix, nodes, impedance):
-    """Differential clock from two sources with real edges, rising on the true side at 200 ps."""
+def clock_sources(stop, prefix, nodes, impedance, first=200.0, running=False):
+    """Differential clock from two sources with real edges, rising on the true side at first (ps).
+
+    A running clock has been toggling before t = 0, so it starts at the level that its
+    previous period leaves; otherwise the true side starts low.
+    """
     periods = int(stop // PERIOD_PS) + 1
-    true_side, false_side = [(0.0, "0")], [(0.0, "{vdd}")]
-    for period in range(periods):
-        rise = 200.0 + period * PERIOD_PS
-        true_side += [(rise, "0"), (rise + EDGE_PS, "{vdd}"), (rise + UI_PS, "{vdd}"), (rise + UI_PS + EDGE_PS, "0")]
-        false_side += [(rise, "{vdd}"), (rise + EDGE_PS, "0"), (rise + UI_PS, "0"), (rise + UI_PS + EDGE_PS, "{vdd}")]
-    return [f"V{prefix}p {prefix}p_src 0 {pwl(true_side)}", f"R{prefix}p {prefix}p_src {nodes[0]} {impedance}",
-            f"V{prefix}n {prefix}n_src 0 {pwl(false_side)}", f"R{prefix}n {prefix}n_src {nodes[1]} {impedance}"]
+    earlier = int(math.ceil((first + UI_PS + EDGE_PS) / PERIOD_PS)) if running else 0
+    shape = [(0.0, 0.0), (EDGE_PS, 1.0), (UI_PS, 1.0), (UI_PS + EDGE_PS, 0.0)]
+    points = [(first + period * PERIOD_PS + offset, level)
+              for period in range(-earlier, periods) for offset, level in shape]
+    start = float(np.interp(0.0, [when for when, _ in points], [level for _, level in points])) if running else 0.0
+    points = [(0.0, start)] + [(when, level) for when, level in points if when > 0.0]
+
+    def side(inverted):
+        def text(level):
+            level = 1.0 - level if inverted else level
+            return "0" if level == 0.0 else "{vdd}" if level == 1.0 else f"{{{level:.6f}*vdd}}"
+        return pwl([(when, text(level)) for when, level in points])
+
+    return [f"V{prefix}p {prefix}p_src 0 {side(False)}", f"R{prefix}p {prefix}p_src {nodes[0]} {impedance}",
+            f"V{prefix}n {prefix}n_src 0 {side(True)}", f"R{prefix}n {prefix}n_src {nodes[1]} {impedance}"]
 
 
 def code_pins(schedule):
@@ -656,30 +678,94 @@ def parse_receiver(log):
     return float(found.group(1))
 
 
-def front_deck(corner, stop, bias):
-    """Forwarded clock through its drivers, channel and receiver into the delay line at code 0."""
+FRONT_END = [
+    "Cw_ckp ckp 0 {0.15f*cp_scale*wire_scale}",
+    "Cw_ckn ckn 0 {0.15f*cp_scale*wire_scale}",
+    "Xdrvp ckp txckp vdd 0 pulse_drv",
+    "Xdrvn ckn txckn vdd 0 pulse_drv",
+    "Xtxp txckp 0 pad",
+    "Xtxn txckn 0 pad",
+    "Xrxp rxckp 0 pad",
+    "Xrxn rxckn 0 pad",
+    "Xclock txckp rxckp txckn rxckn 0 trace_pair",
+    "Xrx rxckp rxckn rclk rclk_b vdd 0 clk_rx",
+]
+CHANNEL_PORTS = ("txckp", "rxckp", "txckn", "rxckn")
+
+
+def front_end_nodes(netlist):
+    """Every node of the drivers, pads, channel and receiver that the front end run hands on."""
+    text = pathlib.Path(netlist).read_text(errors="replace")
+    nodes = ["ckp", "ckn", "rclk", "rclk_b", *CHANNEL_PORTS]
+    nodes += [f"xclock.{node}" for node in channel_nodes()]
+    for instance, cell in (("xdrvp", "pulse_drv"), ("xdrvn", "pulse_drv"), ("xtxp", "pad"), ("xtxn", "pad"),
+                           ("xrxp", "pad"), ("xrxn", "pad"), ("xrx", "clk_rx")):
+        nodes += [f"{instance}.{node}" for node in subckt_nodes(text, cell)]
+    return nodes
+
+
+def subckt_nodes(text, name):
+    """Inner nodes of one subcircuit, from its device, resistor and capacitor lines."""
+    inside, found, ports, nodes = False, False, set(), set()
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if not words:
+            continue
+        first = words[0].lower()
+        if first == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == name
+            if inside:
+                found = True
+                ports = {word.lower() for word in words[2:] if "=" not in word}
+        elif first == ".ends":
+            inside = False
+        elif inside and first[0] in "mn":
+            nodes.update(word.lower() for word in words[1:5])
+        elif inside and first[0] in "rc":
+            nodes.update(word.lower() for word in words[1:3])
+    if not found:
+        raise CharacteriseError(f"the netlist holds no subcircuit {name}")
+    return sorted(nodes - ports - {"0", "gnd"})
+
+
+def front_end_deck(corner, stop, bias, nodes):
+    """The forwarded clock's drivers, channel and receiver alone, run until the pads have settled."""
     body = [
         "* The whole path has no reliable operating point, so the run starts from zero with",
         "* the channel's nodes at the level that the toggling clock holds them at.",
-        "Vdd vdd 0 pwl(0 0 50p {vdd})",
-        *channel_start("xclock", ("txckp", "rxckp", "txckn", "rxckn"), bias),
+        "Vdd vdd 0 {vdd}",
+        *channel_start("xclock", CHANNEL_PORTS, bias),
         *clock_sources(stop, "ck", ("ckp", "ckn"), "100"),
-        "Cw_ckp ckp 0 {0.15f*cp_scale*wire_scale}",
-        "Cw_ckn ckn 0 {0.15f*cp_scale*wire_scale}",
+        *FRONT_END,
+    ]
+    return deck("forwarded clock front end", corner, body, f".tran {CLOCK_STEP} {stop:.0f}p uic",
+                [f"v({node})" for node in nodes], "front_end.txt", trace=True)
+
+
+def front_deck(corner, stop, state, first):
+    """Forwarded clock through its drivers, channel and receiver into the delay line at code 0.
+
+    The front end starts from state, the node voltages at the end of its own run, and the
+    clock carries on with its first rise at first (ps).
+    """
+    body = [
+        "Vdd vdd 0 {vdd}",
+        *[f".ic v({node})={value:.6f}" for node, value in state.items()],
+        *clock_sources(stop, "ck", ("ckp", "ckn"), "100", first, running=True),
+        *FRONT_END,
         *code_pins([(0.0, 0, DCC_REFERENCE)]),
-        "Xdrvp ckp txckp vdd 0 pulse_drv",
-        "Xdrvn ckn txckn vdd 0 pulse_drv",
-        "Xtxp txckp 0 pad",
-        "Xtxn txckn 0 pad",
-        "Xrxp rxckp 0 pad",
-        "Xrxn rxckn 0 pad",
-        "Xclock txckp rxckp txckn rxckn 0 trace_pair",
-        "Xrx rxckp rxckn rclk rclk_b vdd 0 clk_rx",
         "Xdly rclk rclk_b tap0 tap1 tap2 tap3 early early_b late late_b odd vdd 0 dly_line",
         *SAMPLING_LOADS,
     ]
     return deck("forwarded clock path", corner, body, f".tran {CLOCK_STEP} {stop:.0f}p uic",
                 ["v(ckp)", "v(rclk)", "v(rclk_b)", "v(sclk)", "v(sclk_b)"], "front.txt", trace=True)
+
+
+def front_end_state(time, signals, stop):
+    """Node voltages at the end of the front end run."""
+    if abs(time[-1] - stop) > 0.01:
+        raise CharacteriseError(f"the front end run ended at {time[-1]:.1f} ps, not {stop:.1f} ps")
+    return {name[2:-1]: float(values[-1]) for name, values in signals.items()}
 
 
 def deskew_deck(corner, name, schedule, stop):
@@ -725,34 +811,107 @@ def bit_source(name, changes):
     return level_source(name, name, steps(moves, start, edge=20.0), "1k")
 
 
-def sweep_schedule(codes, dcc_codes):
-    """(time, deskew code, dcc code) changes and the hold windows, after a warm-up on the first pair."""
-    schedule = [(0.0, codes[0], dcc_codes[0])]
+def sweep_steps():
+    """(deskew code, trim code, hold periods) of the clock sweep, in the order run.
+
+    The taps are stepped at phase 0 and the codes between them only on PHASE_TAPS. The
+    trim codes are stepped at DCC_CODE, up from the reference and then down from below it,
+    so that no trim step is larger than the one across the reference.
+    """
+    phases = {4 * tap + phase for tap in PHASE_TAPS for phase in range(5)}
+    steps = []
+    for code in range(CODES_DSK):
+        if code % 4 and code not in phases:
+            continue
+        steps.append((code, DCC_REFERENCE, HOLD_PERIODS))
+        if code == DCC_CODE:
+            trims = list(range(DCC_REFERENCE + 1, CODES_DCC)) + list(range(DCC_REFERENCE - 1, -1, -1))
+            steps += [(code, trim, TRIM_HOLD_PERIODS) for trim in trims]
+    return steps
+
+
+def sweep_schedule(steps):
+    """(time, deskew code, dcc code) changes and the hold windows, after a warm-up on the first step."""
+    schedule = [(0.0, steps[0][0], steps[0][1])]
     now = 200.0 + WARM_PERIODS * PERIOD_PS
     windows = []
-    for index, (code, dcc) in enumerate(zip(codes, dcc_codes)):
+    for index, (code, dcc, periods) in enumerate(steps):
         # Codes change just after a rising source edge, as the logic's retimed codes do.
         change = now + CODE_DELAY_PS
         if index:
             schedule.append((change, code, dcc))
-        windows.append((change, change + HOLD_PERIODS * PERIOD_PS))
-        now += HOLD_PERIODS * PERIOD_PS
+        windows.append((change, change + periods * PERIOD_PS))
+        now += periods * PERIOD_PS
     return schedule, windows, now + PERIOD_PS
 
 
-def clock_delays(time, signals, vdd, windows, drive_name="v(ckp)"):
-    """Delay from the clock's rising edge at drive_name to sclk and sclk_b rising, per hold."""
+def sweep_tables(steps, even, odd):
+    """Deskew tables of both halves, and the trim table, from the delays of each sweep step."""
+    deskew = {code: (even_delay, odd_delay) for (code, dcc, _), even_delay, odd_delay in zip(steps, even, odd)
+              if dcc == DCC_REFERENCE}
+    trim = {dcc: odd_delay - even_delay for (code, dcc, _), even_delay, odd_delay in zip(steps, even, odd)
+            if code == DCC_CODE}
+    missing = sorted(set(range(CODES_DCC)) - set(trim))
+    if missing:
+        raise CharacteriseError(f"trim codes {missing} were not measured")
+    skew = np.array([trim[dcc] for dcc in range(CODES_DCC)])
+    return (interpolated_table({code: pair[0] for code, pair in deskew.items()}, "even"),
+            interpolated_table({code: pair[1] for code, pair in deskew.items()}, "odd"),
+            skew - skew[DCC_REFERENCE])
+
+
+def interpolated_table(measured, what):
+    """Delay of every deskew code from the measured ones: each code between two taps at phase
+    0 takes the interpolator's fraction of that tap step, from the taps of the same parity
+    whose phases were all measured."""
+    taps = [4 * tap for tap in range(CODES_DSK // 4 + 1)]
+    missing = [code for code in taps if code not in measured]
+    if missing:
+        raise CharacteriseError(f"the {what} half's taps at codes {missing} were not measured")
+    fractions = {0: [], 1: []}
+    for tap in range(len(taps) - 1):
+        codes = range(4 * tap, 4 * tap + 5)
+        if all(code in measured for code in codes):
+            delays = np.array([measured[code] for code in codes])
+            step = delays[-1] - delays[0]
+            if not step > 0:
+                raise CharacteriseError(f"the {what} half's tap {tap} does not add delay ({step:.2f} ps)")
+            fractions[tap % 2].append((delays[1:4] - delays[0]) / step)
+    table = np.empty(CODES_DSK)
+    for parity, rows in fractions.items():
+        if not rows:
+            raise CharacteriseError(f"no {'odd' if parity else 'even'} tap of the {what} half has every phase "
+                                    f"measured")
+        share = np.mean(rows, axis=0)
+        if not (0.0 < share[0] < share[1] < share[2] < 1.0):
+            raise CharacteriseError(f"the {what} half's interpolator fractions {np.round(share, 3).tolist()} on "
+                                    f"{'odd' if parity else 'even'} taps do not rise from 0 to 1")
+        fractions[parity] = share
+    for code in range(CODES_DSK):
+        tap, phase = divmod(code, 4)
+        if code in measured:
+            table[code] = measured[code]
+        else:
+            table[code] = measured[4 * tap] + fractions[tap % 2][phase - 1] * (measured[4 * tap + 4] - measured[4 * tap])
+    return table
+
+
+def clock_delays(time, signals, vdd, windows):
+    """Delay from the source's rising edge at rclk to sclk and sclk_b rising, per hold.
+
+    The first hold cannot tell delays a period apart, which the tables, built from
+    differences, do not need.
+    """
     half = vdd / 2
-    drive = crossings(time, signals[drive_name], half, "rise")
-    rises = crossings(time, signals["v(rclk)"], half, "rise")
+    drive = crossings(time, signals["v(rclk)"], half, "rise")
     even_edges = crossings(time, signals["v(sclk)"], half, "rise")
     odd_edges = crossings(time, signals["v(sclk_b)"], half, "rise")
-    if drive.size < 4 or rises.size < 4 or even_edges.size < 4 or odd_edges.size < 4:
-        raise CharacteriseError("the forwarded clock or the sampling clocks did not run")
+    if drive.size < 4 or even_edges.size < 4 or odd_edges.size < 4:
+        raise CharacteriseError("the clock source or the sampling clocks did not run")
     even, odd = [], []
     for index, (start, stop) in enumerate(windows):
         if index == 0:
-            delay = first_delay(drive, rises, even_edges, start, stop, drive_name != "v(rclk)")
+            delay = first_delay(drive, even_edges, start, stop)
             even.append(delay)
             odd.append(held_delay(drive, odd_edges, start, stop, delay + UI_PS, UI_PS / 2, "odd", start))
         else:
@@ -761,18 +920,45 @@ def clock_delays(time, signals, vdd, windows, drive_name="v(ckp)"):
     return np.array(even), np.array(odd)
 
 
-def first_delay(drive, rises, edges, start, stop, through_receiver):
-    """The first hold's delay, followed through the chain from the last source edge that it can carry."""
+def front_delays(time, signals, vdd, start, stop):
+    """Delay from the forwarded clock's rising edge at ckp to sclk and sclk_b rising.
+
+    The receiver and the line at code 0 each take close to a period at the slow corners,
+    so each stage's delay is placed in STAGE_PS and the whole delay then follows the
+    source edge that launched the last sampling edge of the run.
+    """
+    half = vdd / 2
+    drive = crossings(time, signals["v(ckp)"], half, "rise")
+    rises = crossings(time, signals["v(rclk)"], half, "rise")
+    even_edges = crossings(time, signals["v(sclk)"], half, "rise")
+    odd_edges = crossings(time, signals["v(sclk_b)"], half, "rise")
+    if drive.size < 4 or rises.size < 4 or even_edges.size < 4 or odd_edges.size < 4:
+        raise CharacteriseError("the forwarded clock or the sampling clocks did not run")
+    receiver = stage_delay(drive, rises, start, stop, "receiver")
+    line = stage_delay(rises, even_edges, start, stop, "delay line")
+    even = held_delay(drive, even_edges, start, stop, receiver + line, UI_PS / 2, "even", start)
+    odd = held_delay(drive, odd_edges, start, stop, even + UI_PS, UI_PS / 2, "odd", start)
+    return even, odd
+
+
+def stage_delay(sources, edges, start, stop, what):
+    """Delay from a source edge to the last edge inside start..stop, placed in STAGE_PS."""
+    inside = edges[(edges > start) & (edges < stop)]
+    if inside.size == 0:
+        raise CharacteriseError(f"the {what} gives no rising edge between {start:.0f} and {stop:.0f} ps")
+    delays = inside[-1] - sources
+    found = delays[(delays >= STAGE_PS[0]) & (delays < STAGE_PS[1])]
+    if found.size != 1:
+        raise CharacteriseError(f"the {what}'s delay is not one edge within {STAGE_PS[0]:.0f} to "
+                                f"{STAGE_PS[1]:.0f} ps")
+    return float(found[0])
+
+
+def first_delay(drive, edges, start, stop):
+    """The first hold's delay, from the last source edge that it can carry to the next sampling edge."""
     usable = drive[(drive > start) & (drive + FIRST_DELAY_BOUND_PS + CODE_JUMP_PS < stop)]
     for edge in usable[::-1]:
-        # The receiver's clk rises on the true side's rising edge, and sclk rises on clk.
-        point = float(edge)
-        if through_receiver:
-            receiver = rises[rises > edge]
-            if receiver.size == 0:
-                continue
-            point = float(receiver[0])
-        later = edges[(edges > point) & (edges < stop)]
+        later = edges[(edges > edge) & (edges < stop)]
         if later.size:
             return float(later[0] - edge)
     raise CharacteriseError(f"no sampling clock edge follows the source in the hold from {start:.0f} ps")
@@ -851,7 +1037,7 @@ def pulse_width(time, signals, vdd, holds, stop):
     widths = {1: [], 0: []}
     ends = [when for when, _ in holds[1:]] + [stop]
     for (start, pattern), end in zip(holds, ends):
-        value = 1 if bin(pattern).count("1") == 1 else 0
+        value = 1 if bin(pattern).count("1") < 4 else 0
         begin = start + PATTERN_SKIP * 4 * PERIOD_PS
         up = crossings(time, serial, vdd / 2, "rise", begin, end)
         down = crossings(time, serial, vdd / 2, "fall", begin, end)
@@ -904,13 +1090,6 @@ def parse_noise(log, vdd):
 
 
 # THE WHOLE CHARACTERISATION
-
-def deskew_table(delays):
-    table = np.asarray(delays, dtype=float)
-    if table.size != CODES_DSK:
-        raise CharacteriseError(f"{table.size} deskew codes measured, not {CODES_DSK}")
-    return table
-
 
 def run_lanes(*lanes):
     """Each lane is a list of steps run in order; the lanes run side by side, one ngspice each."""
@@ -994,19 +1173,27 @@ def measure_corner(env, folder):
         got["noise"] = parse_noise(simulate("noise", noise_deck(corner)), vdd)
 
     # CLOCK SIDE
-    def sweep(name, codes, dcc_codes):
-        schedule, windows, stop = sweep_schedule(codes, dcc_codes)
-        simulate(name, deskew_deck(corner, name, schedule, stop))
-        time, signals = read_waves(folder / name, f"{name}.txt", clock_names)
-        got[name] = clock_delays(time, signals, vdd, windows, "v(rclk)")
+    def sweep():
+        schedule, windows, stop = sweep_schedule(steps)
+        simulate("deskew", deskew_deck(corner, "deskew", schedule, stop))
+        time, signals = read_waves(folder / "deskew", "deskew.txt", clock_names)
+        got["deskew"] = clock_delays(time, signals, vdd, windows)
 
     def front():
+        # The front end settles alone first, and the whole path then starts from its state
+        # at the same phase of the clock, which rises 200 ps into the front end run.
         bias = parse_receiver(simulate("receiver", receiver_deck(corner)))
-        start = 200.0 + FRONT_WARM_PERIODS * PERIOD_PS
+        nodes = front_end_nodes(corner.netlist)
+        settled = FRONT_END_PERIODS * PERIOD_PS
+        simulate("front_end", front_end_deck(corner, settled, bias, nodes))
+        time, signals = read_waves(folder / "front_end", "front_end.txt", [f"v({node})" for node in nodes])
+        state = front_end_state(time, signals, settled)
+        first = 200.0 - PERIOD_PS * math.floor(200.0 / PERIOD_PS)
+        start = first + FRONT_WARM_PERIODS * PERIOD_PS
         stop = start + FRONT_PERIODS * PERIOD_PS + FIRST_DELAY_BOUND_PS
-        simulate("front", front_deck(corner, stop, bias))
+        simulate("front", front_deck(corner, stop, state, first))
         time, signals = read_waves(folder / "front", "front.txt", ["v(ckp)"] + clock_names)
-        got["front"] = clock_delays(time, signals, vdd, [(start, stop)])
+        got["front"] = front_delays(time, signals, vdd, start, stop)
 
     def serial():
         text, holds, stop = serial_deck(corner)
@@ -1014,20 +1201,14 @@ def measure_corner(env, folder):
         time, signals = read_waves(folder / "serial", "serial.txt", ["v(serial)"])
         got["serial"] = pulse_width(time, signals, vdd, holds, stop)
 
-    run_lanes(
-        [reference, line, coarse, fine, delay, sampler, noise, serial, front,
-         lambda: sweep("dcc", [DCC_CODE] * CODES_DCC, list(range(CODES_DCC)))],
-        [lambda: sweep("deskew", DESKEW_CODES, [DCC_REFERENCE] * len(DESKEW_CODES))],
-    )
+    steps = sweep_steps()
+    run_lanes([reference, line, coarse, fine, delay, sampler, noise, serial, front], [sweep])
 
     # CLOCK TABLES
-    even = deskew_table(got["deskew"][0])
-    odd = deskew_table(got["deskew"][1])
-    front_even, front_odd = got["front"][0][0], got["front"][1][0]
+    even, odd, dcc = sweep_tables(steps, *got["deskew"])
+    front_even, front_odd = got["front"]
     clock_even = front_even + even - even[0]
     clock_odd = front_odd + odd - odd[0]
-    dcc_even, dcc_odd = got["dcc"]
-    dcc = (dcc_odd - dcc_even) - (dcc_odd - dcc_even)[DCC_REFERENCE]
 
     # LATCH
     tables = dict(got["tables"])

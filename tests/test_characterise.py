@@ -279,11 +279,10 @@ def test_sampler_aperture_follows_its_sign():
 
 def clock_waves(delays, odd_extra=2.0, dropped=(), lag=0.0, pull=0.0):
     period = 125.0
-    _, windows, stop = ch.sweep_schedule(list(range(len(delays))), [8] * len(delays))
+    _, windows, stop = ch.sweep_schedule([(code, 8, ch.HOLD_PERIODS) for code in range(len(delays))])
     starts = [start for start, _ in windows]
     time = np.arange(0.0, stop + 400.0, 0.25)
     drive = np.zeros_like(time)
-    receiver = np.zeros_like(time)
     even = np.zeros_like(time)
     odd = np.zeros_like(time)
 
@@ -306,13 +305,12 @@ def clock_waves(delays, odd_extra=2.0, dropped=(), lag=0.0, pull=0.0):
 
     for edge in np.arange(200.0, stop, period):
         drive += ramp(time, edge, 0, VDD) - ramp(time, edge + 62.5, 0, VDD)
-        receiver += ramp(time, edge + 60.0, 0, VDD) - ramp(time, edge + 122.5, 0, VDD)
         delay = delay_of(edge, 0.0)
         if not any(start < edge < start + period for k, (start, _) in enumerate(windows) if k in dropped):
             even += ramp(time, edge + delay, 0, VDD, 5.0) - ramp(time, edge + delay + 62.5, 0, VDD, 5.0)
         delay = delay_of(edge, 62.5 + odd_extra)
         odd += ramp(time, edge + delay, 0, VDD, 5.0) - ramp(time, edge + delay + 62.5, 0, VDD, 5.0)
-    signals = {"v(ckp)": drive, "v(rclk)": receiver, "v(rclk_b)": VDD - receiver, "v(sclk)": even, "v(sclk_b)": odd}
+    signals = {"v(rclk)": drive, "v(rclk_b)": VDD - drive, "v(sclk)": even, "v(sclk_b)": odd}
     return time, signals, windows
 
 
@@ -359,11 +357,94 @@ def test_a_hold_without_a_settled_edge_fails():
         ch.clock_delays(time, signals, VDD, short)
 
 
-def test_deskew_table_needs_every_code():
-    delays = [100.0 + 3.0 * code for code in ch.DESKEW_CODES]
-    assert ch.deskew_table(delays) == pytest.approx(100.0 + 3.0 * np.arange(61))
-    with pytest.raises(ch.CharacteriseError):
-        ch.deskew_table(delays[:-1])
+def front_waves(receiver, line, odd_extra=2.0, drift=0.0):
+    """ckp into the receiver (rclk) and on through the line at code 0 (sclk, sclk_b), settling by drift."""
+    time = np.arange(0.0, 1500.0, 0.25)
+    waves = {name: np.zeros_like(time) for name in ("v(ckp)", "v(rclk)", "v(sclk)", "v(sclk_b)")}
+    for edge in np.arange(-500.0, 1500.0, 125.0):
+        late = drift * np.exp(-max(edge, 0.0) / 150.0)
+        for name, at in (("v(ckp)", edge), ("v(rclk)", edge + receiver), ("v(sclk)", edge + receiver + line + late),
+                         ("v(sclk_b)", edge + receiver + line + 62.5 + odd_extra - late)):
+            waves[name] += ramp(time, at, 0, VDD, 5.0) - ramp(time, at + 62.5, 0, VDD, 5.0)
+    waves["v(rclk_b)"] = VDD - waves["v(rclk)"]
+    return time, waves
+
+
+@pytest.mark.parametrize("receiver, line", [(124.3, 127.0), (72.8, 69.3), (126.0, 60.0), (50.0, 130.0)])
+def test_front_delay_follows_each_stage_past_a_period(receiver, line):
+    time, waves = front_waves(receiver, line, drift=-3.0)
+    even, odd = ch.front_delays(time, waves, VDD, 700.0, 1375.0)
+    assert even == pytest.approx(receiver + line, abs=0.05)
+    assert odd - even == pytest.approx(64.5, abs=0.05)
+
+
+def test_a_front_without_sampling_edges_in_its_window_fails():
+    time, waves = front_waves(100.0, 100.0)
+    waves["v(sclk)"] = np.where(time < 900.0, waves["v(sclk)"], 0.0)
+    with pytest.raises(ch.CharacteriseError, match="delay line"):
+        ch.front_delays(time, waves, VDD, 950.0, 1375.0)
+
+
+def deskew_delays(tap_steps=None):
+    """Delays of all 61 codes from uneven taps and fractions that differ between even and odd taps."""
+    rng = np.random.default_rng(3)
+    steps = 13.0 + rng.uniform(-0.5, 0.5, 15) if tap_steps is None else tap_steps
+    taps = 120.0 + np.concatenate([[0.0], np.cumsum(steps)])
+    fractions = {0: (0.26, 0.53, 0.79), 1: (0.28, 0.55, 0.77)}
+    table = np.empty(61)
+    for code in range(61):
+        tap, phase = divmod(code, 4)
+        table[code] = taps[tap] + (fractions[tap % 2][phase - 1] * steps[tap] if phase else 0.0)
+    return table
+
+
+def test_codes_between_taps_follow_the_interpolator_fractions():
+    table = deskew_delays()
+    measured = {code: table[code] for code, _, _ in ch.sweep_steps()}
+    assert len(measured) < 25
+    assert ch.interpolated_table(measured, "even") == pytest.approx(table, abs=1e-9)
+
+
+def test_interpolation_needs_every_tap_and_both_parities():
+    table = deskew_delays()
+    measured = {code: table[code] for code, _, _ in ch.sweep_steps()}
+    with pytest.raises(ch.CharacteriseError, match="taps at codes \\[44\\]"):
+        ch.interpolated_table({code: value for code, value in measured.items() if code != 44}, "even")
+    with pytest.raises(ch.CharacteriseError, match="no odd tap"):
+        ch.interpolated_table({code: value for code, value in measured.items() if code not in (29, 30, 31)}, "even")
+
+
+def test_interpolator_fractions_out_of_order_fail():
+    table = deskew_delays()
+    measured = {code: table[code] for code, _, _ in ch.sweep_steps()}
+    measured[34], measured[35] = measured[35], measured[34]
+    with pytest.raises(ch.CharacteriseError, match="do not rise"):
+        ch.interpolated_table(measured, "odd")
+
+
+def test_sweep_tables_split_deskew_and_trim_steps():
+    steps = ch.sweep_steps()
+    table = deskew_delays()
+    trim = np.array([2.8 * (8 - dcc) + (0.4 if dcc == 11 else 0.0) for dcc in range(16)])
+    even = [table[code] - trim[dcc] / 2 for code, dcc, _ in steps]
+    odd = [table[code] + 64.0 + trim[dcc] / 2 for code, dcc, _ in steps]
+    even_table, odd_table, dcc = ch.sweep_tables(steps, even, odd)
+    assert even_table == pytest.approx(table, abs=1e-9)
+    assert odd_table == pytest.approx(table + 64.0, abs=1e-9)
+    assert dcc == pytest.approx(trim, abs=1e-9)
+    assert dcc[0] > 0 > dcc[15]
+    with pytest.raises(ch.CharacteriseError, match="trim codes \\[3\\]"):
+        ch.sweep_tables([step for step in steps if step[:2] != (30, 3)],
+                        *zip(*[(e, o) for step, e, o in zip(steps, even, odd) if step[:2] != (30, 3)]))
+
+
+def test_sweep_visits_every_tap_and_trim_code_in_single_trim_steps():
+    steps = ch.sweep_steps()
+    codes = [code for code, dcc, _ in steps if dcc == ch.DCC_REFERENCE]
+    assert codes == sorted(codes) and set(range(0, 61, 4)) <= set(codes)
+    trims = [dcc for code, dcc, _ in steps if code == ch.DCC_CODE]
+    assert sorted(trims) == list(range(16))
+    assert max(abs(later - earlier) for earlier, later in zip(trims, trims[1:])) <= 8
 
 
 def test_a_jump_of_the_sampling_clock_fails():
@@ -384,15 +465,17 @@ def serial_waves(extra, skipped=None):
         if pattern == skipped:
             serial += VDD * ((time >= start) & (time < start + 500.0 * ch.PATTERN_BYTES))
             continue
-        ones = bin(pattern).count("1") == 1
+        ones = bin(pattern).count("1") < 4
         if not ones:
             serial += VDD * ((time >= start) & (time < start + 500.0 * ch.PATTERN_BYTES))
+        lone = [bit for bit in range(8) if (pattern >> bit) & 1 == ones]
         for byte in range(ch.PATTERN_BYTES):
-            begin = start + byte * 500.0 + 100.0
-            if ones:
-                serial += ramp(time, begin, 0, VDD, 5.0) - ramp(time, begin + UI + extra, 0, VDD, 5.0)
-            else:
-                serial -= ramp(time, begin, 0, VDD, 5.0) - ramp(time, begin + UI - extra, 0, VDD, 5.0)
+            for bit in lone:
+                begin = start + byte * 500.0 + 100.0 + bit * UI
+                if ones:
+                    serial += ramp(time, begin, 0, VDD, 5.0) - ramp(time, begin + UI + extra, 0, VDD, 5.0)
+                else:
+                    serial -= ramp(time, begin, 0, VDD, 5.0) - ramp(time, begin + UI - extra, 0, VDD, 5.0)
     return time, {"v(serial)": serial}, holds, stop
 
 
@@ -401,12 +484,12 @@ def test_pulse_width_distortion_of_known_pulses(extra):
     time, signals, holds, stop = serial_waves(extra)
     pwd, widths = ch.pulse_width(time, signals, VDD, holds, stop)
     assert pwd == pytest.approx(extra, abs=0.1)
-    assert len(widths[1]) >= 2 and len(widths[0]) >= 2
+    assert len(widths[1]) == 2 and len(widths[0]) == 2
 
 
 def test_a_pattern_without_isolated_bits_fails():
-    time, signals, holds, stop = serial_waves(1.0, skipped=0xFE)
-    with pytest.raises(ch.CharacteriseError, match="0xfe"):
+    time, signals, holds, stop = serial_waves(1.0, skipped=0xDE)
+    with pytest.raises(ch.CharacteriseError, match="0xde"):
         ch.pulse_width(time, signals, VDD, holds, stop)
 
 
@@ -496,9 +579,11 @@ def test_a_failing_deck_raises(tmp_path):
 def test_every_transient_deck_loads_its_wires_with_the_corner_scale(tmp_path):
     env = ch.write_corner_files("ss_hot", tmp_path, wire_scale=2.0)
     corner = ch.corner_from_env(env)
-    schedule, _, stop = ch.sweep_schedule([0, 1], [8, 8])
+    schedule, _, stop = ch.sweep_schedule([(0, 8, 4), (1, 8, 4)])
     decks = [ch.line_deck(corner), ch.deskew_deck(corner, "deskew", schedule, stop),
-             ch.front_deck(corner, 2000.0, 0.3), ch.serial_deck(corner)[0], ch.sampler_deck(corner)[0],
+             ch.front_end_deck(corner, 5000.0, 0.3, ["rclk", "xclock.n1"]),
+             ch.front_deck(corner, 2000.0, {"rclk": 0.1, "xrx.a1": 0.3}, 75.0), ch.serial_deck(corner)[0],
+             ch.sampler_deck(corner)[0],
              ch.threshold_deck(corner, "fine", (31, 32), [0.3, 0.3], 0.02, 0.01)[0]]
     for text in decks:
         assert "wire_scale}" in text
