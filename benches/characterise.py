@@ -56,6 +56,8 @@ COARSE_RATE = 0.12     # mV/ps
 FINE_SPAN_MV = 20.0
 FINE_RATE = 0.01       # mV/ps
 OVERDRIVES_MV = (1.0, 2.0, 4.0, 8.0, 16.0, 32.0, 64.0, 128.0)
+DECISION_PS = 400.0      # at each overdrive, before the input returns to its rest level
+RECOVERY_PS = 300.0      # at the rest level before the next step
 # Step limits that move no result by more than 0.13 ps or 0.1 mV against half the step (tt)
 RAMP_STEP = "10p"
 DELAY_STEP = "2p"
@@ -497,14 +499,14 @@ def delay_deck(corner, reference, centre, hysteresis, rest_low, rest_high):
     for overdrive in OVERDRIVES_MV:
         moves.append((now, high_edge + overdrive * 1e-3))
         marks.append(("rise", overdrive, now))
-        now += 700.0
+        now += DECISION_PS
         moves.append((now, reference + rest_high))
-        now += 500.0
+        now += RECOVERY_PS
         moves.append((now, low_edge - overdrive * 1e-3))
         marks.append(("fall", overdrive, now))
-        now += 700.0
+        now += DECISION_PS
         moves.append((now, reference - rest_low))
-        now += 500.0
+        now += RECOVERY_PS
     points = steps(moves, reference - rest_low, edge=20.0)
     body = latch_bench(points, [(0.0, 32)])
     text = deck("latch delay against overdrive", corner, body, f".tran {DELAY_STEP} {now:.0f}p",
@@ -518,7 +520,7 @@ def latch_delays(time, signals, vdd, marks, edges):
     for direction, overdrive, when in marks:
         level = high_edge if direction == "rise" else low_edge
         crossed = crossings(time, signals["v(rxpad)"], level, direction, when - 5.0, when + 60.0)
-        flipped = crossings(time, signals["v(out)"], vdd / 2, direction, when, when + 650.0)
+        flipped = crossings(time, signals["v(out)"], vdd / 2, direction, when, when + DECISION_PS - 50.0)
         if crossed.size and flipped.size:
             table[direction][overdrive] = float(flipped[0] - crossed[0])
     shared = sorted(set(table["rise"]) & set(table["fall"]))
@@ -705,7 +707,7 @@ def front_end_nodes(netlist):
 
 
 def subckt_nodes(text, name):
-    """Inner nodes of one subcircuit, from its device, resistor and capacitor lines."""
+    """Inner nodes of one subcircuit, from its device, resistor, capacitor and instance lines."""
     inside, found, ports, nodes = False, False, set(), set()
     for line in text.splitlines():
         words = line.split("$")[0].split()
@@ -723,6 +725,9 @@ def subckt_nodes(text, name):
             nodes.update(word.lower() for word in words[1:5])
         elif inside and first[0] in "rc":
             nodes.update(word.lower() for word in words[1:3])
+        elif inside and first[0] == "x":
+            pins = [word.lower() for word in words[1:] if "=" not in word]
+            nodes.update(pins[:-1])
     if not found:
         raise CharacteriseError(f"the netlist holds no subcircuit {name}")
     return sorted(nodes - ports - {"0", "gnd"})

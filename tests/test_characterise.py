@@ -398,6 +398,44 @@ def deskew_delays(tap_steps=None):
     return table
 
 
+def test_inner_nodes_of_a_subcircuit():
+    text = "\n".join([
+        ".subckt cell in out vdd vss route_um=760",
+        "Na mid in vss vss nmos_lvt l=20n nfin=2 $ comment naming node x9",
+        "Mb mid in vdd vdd pmos_lvt l=20n nfin=2",
+        "R1 mid out2 {1k*r_scale}",
+        "Xbuf out2 out vdd vss buffer load_ff=2",
+        "Cw_mid mid vss {0.15f*cp_scale*wire_scale}",
+        ".ends",
+        ".subckt other a b",
+        "R9 a inner 1k",
+        ".ends",
+    ])
+    assert ch.subckt_nodes(text, "cell") == ["mid", "out2"]
+    assert ch.subckt_nodes(text, "other") == ["inner"]
+    with pytest.raises(ch.CharacteriseError, match="nokit_cell"):
+        ch.subckt_nodes(text, "nokit_cell")
+
+
+def test_front_end_state_is_the_last_point_of_its_run():
+    time = np.array([0.0, 100.0, 8000.0])
+    signals = {"v(rclk)": np.array([0.0, 0.7, 0.1]), "v(xrx.a1)": np.array([0.3, 0.2, 0.35])}
+    assert ch.front_end_state(time, signals, 8000.0) == {"rclk": 0.1, "xrx.a1": 0.35}
+    with pytest.raises(ch.CharacteriseError, match="ended"):
+        ch.front_end_state(time[:2], {name: values[:2] for name, values in signals.items()}, 8000.0)
+
+
+def test_a_running_clock_starts_where_its_previous_period_leaves_it():
+    quiet = ch.clock_sources(600.0, "ck", ("p", "n"), "100")
+    assert "pwl(0.000p 0 200.000p 0 215.000p {vdd}" in quiet[0]
+    running = ch.clock_sources(600.0, "ck", ("p", "n"), "100", 75.0, running=True)
+    # the previous rise was at -50 ps, so the true side is high and falls from 12.5 ps
+    assert "pwl(0.000p {vdd} 12.500p {vdd} 27.500p 0 75.000p 0 90.000p {vdd}" in running[0]
+    assert "pwl(0.000p 0 12.500p 0 27.500p {vdd} 75.000p {vdd} 90.000p 0" in running[2]
+    halfway = ch.clock_sources(600.0, "ck", ("p", "n"), "100", 55.0, running=True)
+    assert "pwl(0.000p {0.500000*vdd}" in halfway[0]
+
+
 def test_codes_between_taps_follow_the_interpolator_fractions():
     table = deskew_delays()
     measured = {code: table[code] for code, _, _ in ch.sweep_steps()}
