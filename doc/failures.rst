@@ -558,24 +558,65 @@ Deskew bench cost (open)
    16.6 CPU minutes at ss_hot (``signoff sim``) against 5.
 
 Characterisation cost (open)
-   The clock sweeps cost about 2 CPU s a clock period, and the deskew sweep is
-   about 250 periods. A breakpoint-free clock source cut a quarter to a third
-   of the sweep but moved the table by up to 1.46 ps, smooth clock edges saved
-   14% and moved the delays, and shorter holds saved 14% with the same
-   result. The other runs were trimmed (one 61-code sweep in place of two
-   joined ones, shorter warm-ups, threshold ramps around the expected codes),
-   for 12.7 CPU minutes at ss_hot and 17.4 at ff_cold against 5. The deskew
-   sweep is 430 and 630 CPU s of that and the trim sweep 131 and 183. Each
-   code is read at the last sampling edge of its four-period hold. At ss_hot
-   a code reaches its delay within 0.1 ps only at the third sampling edge
-   after its step (350 to 420 ps), the edge before is off by up to 1.2 ps
-   after a step onto phase 0 or 1, and from code 43 up no source edge
-   launched after the step reaches the samplers within three periods. At
-   ff_cold the odd half's edges move by up to 0.9 ps from one period to the
-   next, and the edge read is pulled by the next step (see the note below).
-   A hold of two or three periods therefore moves single entries of the
-   table by more than 0.5 ps, and the sweep keeps four periods a code. KLU
-   gave no gain.
+   The clock sweeps cost about 2 CPU s a clock period, and the deskew and trim
+   sweeps took 250 and 70 periods, 430 to 630 and 131 to 183 CPU s of 12.7 to
+   17.4 CPU minutes a corner. A breakpoint-free clock source cut a quarter to
+   a third of the sweep but moved the table by up to 1.46 ps, smooth clock
+   edges saved 14% and moved the delays, shorter holds saved 14% with the
+   same result, and KLU gave no gain.
+
+   The two sweeps are now one run of 139 periods. Every tap is stepped at
+   phase 0, four codes at a time, and only taps 7 and 8 (codes 28 to 36) take
+   every phase. Each other code takes the step of its own tap times the mean
+   fraction of the measured tap of the same parity, because even and odd taps
+   weight the interpolator in opposite order. The last edge of a four-period
+   hold after a jump of four codes is within 0.07 ps of the single-step
+   sweep's at ss_hot (0.43 ps at ff_cold, where some codes alternate by that
+   much from one period to the next), but 260 ps after the jump it can still
+   be 3.6 ps off, so the holds stay at four periods. The trim codes are
+   stepped at code 30 in holds of three periods, which moves the trim table
+   by at most 0.2 ps. The serialiser run sends two patterns in place of four,
+   the line run holds the victim low for 6 ns and stops 1 ns after the
+   aggressor's fall (tables within 0.03 mV), the latch delay run holds each
+   overdrive 400 ps and each rest 300 ps (table unchanged), and the front end
+   settles in a run of its own (see below).
+
+   Against the full sweeps on the same netlist, every parameter moved by at
+   most 0.27 ps or 0.03 mV at ss_hot. At ff_cold the deskew tables moved by
+   up to 0.84 ps (even) and 1.47 ps (odd) at 21 of the 122 entries, because
+   single codes there step by 0.7 to 3 ps where their neighbours step by
+   about 1.8 ps, and no interpolation follows that. The trim table moved by
+   0.27 ps and ``pwd_ps`` by 0.005 ps. On the model bench (million-bit PRBS7
+   eye, 200,000-bit offset and long-run estimates, training seed 1) the new
+   parameters gave the same wake-up time, lane 0 codes, ``eye_width_ui``,
+   ``eye_width_runs_ui`` and ``eye_width_offset_ui`` as the full sweeps at
+   ff_cold, and at ss_hot the same codes and figures within 0.007 UI. Training
+   seeds 2 and 3 on the full sweeps moved the same figures by up to 0.13 UI
+   at ss_hot and 0.011 UI at ff_cold, and lane 0's deskew code at ff_cold
+   from 43 to 9.
+
+   Run side by side on this machine, the characterisation took 15.3 CPU
+   minutes at ff_cold before and 7.0 after, and 12.3 and 5.4 at ss_hot (9.9
+   and 4.7 on a quieter machine). The clock sweep is still 200 to 280 CPU s
+   of it, so it stays open at ff_cold.
+
+Trim table from fewer codes
+   At ss_hot the trim table is a straight line within 0.18 ps, but at ff_cold
+   its steps run from 0.95 to 2.33 ps and flatten toward both ends. Linear
+   interpolation between every second code missed by up to 0.69 ps there,
+   and the sum of the four bits' own steps by up to 1.7 ps, so every trim
+   code is still measured. Holds of two periods in place of three moved
+   single entries by up to 0.98 ps at ff_cold, read from the edges of the
+   earlier sweep.
+
+One transmit pattern for both isolated values
+   A single repeated byte holding isolated ones and zeros in both halves
+   (0xD2) would cut the serialiser run to 3 ns, but its isolated bits sit two
+   bits from bits of their own value, and the widths moved by up to 1.3 ps
+   (``pwd_ps`` -0.33 against -0.54 ps at ss_hot, -0.61 against -0.44 ps at
+   ff_cold). The run now sends 0x21 and 0xDE, one isolated bit in each half
+   of every byte, whose widths match those of the four single-bit patterns
+   within 0.01 ps.
 
 Characterised deskew delays read before settling
    The characterisation took, within each code's hold, the sampling edge
@@ -584,14 +625,43 @@ Characterised deskew delays read before settling
    slot 0 join the steps onto phase 1 spread by 0.35 ps at ss_hot. It now
    takes the last edge of the hold within 20 ps of the previous delay.
 
-Characterised odd delays read after the next code step (open)
-   The characterisation reads the odd half's delay from the sampling edge
-   that follows the even edge that it reads, and for codes 10 to 32 at
-   ff_cold that edge lands 2 to 42 ps after the next code step starts. The
+Characterised odd delays read after the next code step
+   The characterisation read the odd half's delay from the sampling edge
+   that follows the even edge that it read, and for codes 10 to 32 at
+   ff_cold that edge landed 2 to 42 ps after the next code step started. The
    code bit's edge pulls it early by up to 1.1 ps against the settled edges
-   earlier in the hold (0.1 ps at ss_hot). Reading the odd edge inside the
-   hold would move the odd table by that much, so it waits for the parameter
-   sets to be regenerated.
+   earlier in the hold (0.1 ps at ss_hot), and an even edge 1 ps after the
+   step was already 0.76 ps early. Each half is now read from the last of its
+   own sampling edges before the next step, at least 250 ps after its own
+   step and within 20 ps of its previous delay. On the same waveforms this
+   moved the odd table by up to 0.32 ps at ss_hot (codes 28 to 41) and 0.97
+   ps at ff_cold (codes 9 to 32), the even table by up to 0.6 ps at ff_cold,
+   where a few codes alternate by 0.4 to 0.6 ps from one period to the next,
+   and the trim table by up to 0.31 and 1.22 ps.
+
+Characterised front delay read before the clock receiver settled
+   The front run started the whole clock path from estimated channel levels
+   and read the delay at code 0 after 12 periods, while the pads were still
+   settling through ``clk_rx``'s input bias with a time constant of about
+   1 ns. At ss_hot ``rclk``'s high time fell from 67.7 to 64.2 ps over those
+   periods, the front delays still moved by 0.6 ps (even) and 0.4 ps (odd) a
+   period, and the skew between the halves at code 0 was taken 7 ps wide
+   (247.3 and 316.2 ps against 251.3 and 313.2 ps settled, 1.2 ps at
+   ff_cold). The drivers, trace, pads and ``clk_rx`` now run alone for 64
+   periods (3 to 8 CPU s), and the whole path starts from their node voltages
+   at the same phase of the clock and is read after four periods. Its front
+   delays agree within 0.16 ps with those of a whole-path run of 40 periods
+   at ss_hot and ff_cold. Loaded by ``dly_line``, ``clk_rx`` still settles by
+   about 0.03 ps a period at ss_hot.
+
+Characterised front delay a period short
+   The front delay followed a source edge to the next ``rclk`` edge and on to
+   the next sampling edge. Settled at ss_hot, the receiver takes 124.3 ps
+   and the line at code 0 takes 127 ps from ``rclk``, so the next sampling
+   edge belonged to the previous ``rclk`` edge and the delay came out a
+   period short (126.4 ps against 251.4 ps). Each stage's delay is now placed
+   between 40 and 165 ps (69 to 127 ps at ss_hot and ff_cold), and the
+   sampling edge is taken from the source edge that their sum points to.
 
 Joined deskew sweeps
    The characterisation swept the codes in two runs that shared code 30, and
@@ -819,9 +889,9 @@ Aggressor ahead of the transistor bench's in the eye height
    with the victim. The aggressor now idles with the victim. This moved the
    model's height at tt by up to 4 mV at the same phase.
 
-Bias time constant and high rest level taken from the wrong part of the line run (open)
-   The characterisation fits the state bias time constant to the crosstalk
-   tail (0.3 to 1.5 ns, victim low) and reads the high rest level 50 ps before
+Bias time constant and high rest level taken from the wrong part of the line run
+   The characterisation fitted the state bias time constant to the crosstalk
+   tail (0.3 to 1.5 ns, victim low) and read the high rest level 50 ps before
    the victim's fall, 5 ns after its rise. The crosstalk tail decays faster
    than the victim's own line, and 5 ns is two time constants at the slow
    corners. Fitted to the victim's own tails in the same run (level plus one
@@ -836,8 +906,18 @@ Bias time constant and high rest level taken from the wrong part of the line run
    lane 0's offset code four steps above the trained one (-12.1 mV) fell from
    19 to 1 in the 274 bits that it compares of 320, against 1 in 320 on
    transistors, and the model's eye at ss_hot fell from 0.439 to 0.017 UI
-   (lanes 1, 2, 9 and 13). The characterisation must take both figures from
-   the victim's own tails.
+   (lanes 1, 2, 9 and 13). The characterisation now fits level plus one
+   exponential by least squares to each of the victim's own tails in the line
+   run, from 300 ps after its edge to 20 ps before the next one. The rest
+   levels are the fitted levels and the time constant is the mean of the two
+   (2545 and 2574 ps at ss_hot, 1250 and 1243 ps at ff_cold). It fails when
+   the two differ by more than 15%, when a tail covers fewer than 1.5 time
+   constants, and when a tail is no clean decay. The fall table's bias starts
+   from the line's own level 50 ps before the fall and settles on toward the
+   high level until the output flips, as the model carries it. The crosstalk
+   fit is kept only as a check that the crosstalk decays. A fit over 3.7 ns of
+   the high tail gives the same level within 0.02 mV as one over 4.7 ns, so
+   the holds were not lengthened.
 
 Falls earlier on transistors at ss_cold (open)
    With lane 0's offset code two steps below the trained one (+8.0 mV) the
