@@ -36,11 +36,15 @@ MODEL_CARDS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 # STEP RUN TIMES (ps)
 VICTIM_RISE = 500.0
 VICTIM_FALL = 5500.0
-AGGRESSOR_RISE = 15500.0
-AGGRESSOR_FALL = 20500.0
-LINE_STOP = 25500.0
+AGGRESSOR_RISE = 11500.0
+AGGRESSOR_FALL = 16500.0
+LINE_STOP = 17500.0
 TABLE_UI = 12
-TAU_FIT = (300.0, 1500.0)
+TAU_FIT = (300.0, 1500.0)   # crosstalk tail, a check only
+TAIL_START = 300.0          # victim's own tails, after its edge
+TAIL_END = 20.0             # before the next edge
+TAIL_SPAN = 1.5             # time constants that a tail must cover
+TAU_AGREEMENT = 0.15        # largest difference of the two states' time constants, over their mean
 LINE_WAVES = ["v(drv_in)", "v(agg_in)", "v(rxpad)", "v(out)", "v(aout)"]
 
 # THRESHOLD RUNS
@@ -52,6 +56,8 @@ COARSE_RATE = 0.12     # mV/ps
 FINE_SPAN_MV = 20.0
 FINE_RATE = 0.01       # mV/ps
 OVERDRIVES_MV = (1.0, 2.0, 4.0, 8.0, 16.0, 32.0, 64.0, 128.0)
+DECISION_PS = 400.0      # at each overdrive, before the input returns to its rest level
+RECOVERY_PS = 300.0      # at the rest level before the next step
 # Step limits that move no result by more than 0.13 ps or 0.1 mV against half the step (tt)
 RAMP_STEP = "10p"
 DELAY_STEP = "2p"
@@ -60,20 +66,27 @@ SAMPLER_STEP = "1p"
 # CLOCK RUNS
 CLOCK_STEP = "5p"
 WARM_PERIODS = 6    # the line settles to 0.01 ps in five periods at ss_hot
-HOLD_PERIODS = 4
+HOLD_PERIODS = 4         # a code step moves some codes for three periods at ss_hot
+TRIM_HOLD_PERIODS = 3    # a trim step settles within two sampling edges
 CODE_DELAY_PS = 30.0
 FIRST_DELAY_BOUND_PS = 250.0
+STAGE_PS = (40.0, 40.0 + PERIOD_PS)   # the receiver alone, or the line at code 0 alone (73 to 127 ps)
+CODE_JUMP_PS = 20.0      # largest delay change on a code step that is taken as the same edge
+READ_AFTER_PS = 250.0    # earliest read after a code step: some codes move for two periods at ss_hot
 FRONT_PERIODS = 1
-FRONT_WARM_PERIODS = 12  # the clock lines settle through clk_rx's input bias in about 1 ns
+FRONT_END_PERIODS = 64   # the pads settle through clk_rx's input bias with a time constant of about 1 ns
+FRONT_WARM_PERIODS = 4   # the line and interpolator from a quiet start, with the front end settled
 DCC_REFERENCE = 8
 DCC_CODE = 30
-# The codes step one at a time, as the logic steps them.
-DESKEW_CODES = list(range(CODES_DSK))
+# Every tap is measured at phase 0, and every phase on one even and one odd tap (codes 28
+# to 36); the other codes follow from the tap delays and those interpolator fractions.
+PHASE_TAPS = (7, 8)
 SAMPLER_OFFSETS_PS = np.arange(-15.0, 15.01, 0.5)
 PUSH_OUT = 0.5         # window edge: clock-to-q 50% over its settled value
 
 # TRANSMIT PATTERNS
-PATTERNS = (0x01, 0x02, 0xFE, 0xFD)
+# Each byte holds one isolated bit in each half (bits 0 and 5) with at least two equal bits either side.
+PATTERNS = (0x21, 0xDE)
 PATTERN_BYTES = 4
 PATTERN_SKIP = 3      # bytes from a pattern change through the serialiser
 
@@ -302,6 +315,49 @@ def check_printed_low(log, vdd, what):
         raise CharacteriseError(f"{what} found the latch high (out at {level:.3f} V)")
 
 
+def fit_tail(time, values, start, stop, what):
+    """Level, amplitude and time constant of level + amplitude * exp(-(t - start) / tau) over start..stop."""
+    keep = (time >= start) & (time <= stop)
+    if np.count_nonzero(keep) < 50 or time[0] > start or time[-1] < stop:
+        raise CharacteriseError(f"the line run does not cover the {what} tail from {start:.0f} to {stop:.0f} ps")
+    age = time[keep] - start
+    level_values = values[keep]
+    if not np.all(np.isfinite(level_values)):
+        raise CharacteriseError(f"the {what} tail holds values that are not finite")
+
+    def solve(log_tau):
+        basis = np.column_stack([np.ones_like(age), np.exp(-age / math.exp(log_tau))])
+        coefficients, *_ = np.linalg.lstsq(basis, level_values, rcond=None)
+        residual = level_values - basis @ coefficients
+        return float(residual @ residual), coefficients
+
+    # Coarse grid over log tau, then a golden-section search around its best point
+    grid = np.linspace(math.log(10.0), math.log(1e6), 161)
+    costs = [solve(point)[0] for point in grid]
+    best = int(np.argmin(costs))
+    if best in (0, grid.size - 1):
+        raise CharacteriseError(f"the {what} tail has no time constant between 10 ps and 1 us")
+    low, high = grid[best - 1], grid[best + 1]
+    ratio = (math.sqrt(5.0) - 1.0) / 2.0
+    for _ in range(60):
+        left, right = high - ratio * (high - low), low + ratio * (high - low)
+        if solve(left)[0] < solve(right)[0]:
+            high = right
+        else:
+            low = left
+    log_tau = (low + high) / 2.0
+    cost, (level, amplitude) = solve(log_tau)
+    tau = math.exp(log_tau)
+    rms = math.sqrt(cost / age.size)
+    decay = abs(amplitude) * (1.0 - math.exp(-age[-1] / tau))
+    if not decay > 0.1 or rms > 0.02 * decay:
+        raise CharacteriseError(f"the {what} tail is no clean decay (moves {decay:.3f} mV, fit rms {rms:.3f} mV)")
+    if stop - start < TAIL_SPAN * tau:
+        raise CharacteriseError(f"the {what} tail covers {(stop - start) / tau:.2f} time constants of {tau:.0f} ps, "
+                                f"fewer than {TAIL_SPAN}, so the hold must be lengthened")
+    return float(level), float(amplitude), tau, rms
+
+
 def line_tables(time, signals, vdd, reference):
     """Victim and aggressor step tables on the model's grid, the rest levels and the bias time constant."""
     line = (signals["v(rxpad)"] - reference) * 1e3
@@ -320,43 +376,63 @@ def line_tables(time, signals, vdd, reference):
     def at(when):
         return float(np.interp(when, time, line))
 
-    rest_low = -at(victim_rise - 50.0)
-    rest_high = at(victim_fall - 50.0)
+    # REST LEVELS AND BIAS TIME CONSTANT
+    # Both come from the victim's own tails, each fitted as its rest level plus one
+    # exponential, because the line is still a few mV from its level when the next edge comes.
+    rest_high, _, tau_high, _ = fit_tail(time, line, victim_rise + TAIL_START, victim_fall - TAIL_END, "high")
+    low_start = victim_fall + TAIL_START
+    low_level, low_amplitude, tau_low, _ = fit_tail(time, line, low_start, attack_rise - TAIL_END, "low")
+    rest_low = -low_level
     if not (rest_low > 0 and rest_high > 0):
         raise CharacteriseError(f"the state bias does not hold the line beyond the reference "
                                 f"(-{rest_low:.1f} / +{rest_high:.1f} mV)")
+    tau = (tau_high + tau_low) / 2
+    if abs(tau_high - tau_low) > TAU_AGREEMENT * tau:
+        raise CharacteriseError(f"the bias time constants of the two states differ ({tau_high:.0f} and "
+                                f"{tau_low:.0f} ps), and the model has one")
 
     ages = np.arange(TABLE_UI * GRID) * (UI_PS / GRID)
 
+    def victim_tail(age):
+        # The victim's own settling carries on under the aggressor's rise.
+        return low_level + low_amplitude * np.exp(-(attack_rise + age - low_start) / tau_low)
+
     def baseline(edge, age):
-        # The victim's own settling still drifts a little at some corners, so the level
-        # before the aggressor's edge is carried on at its slope over the last nanosecond.
+        # Under the aggressor's fall the rise's tail settles as well, so the level before
+        # the edge is carried on at its slope over the last nanosecond.
         slope = (at(edge - 20.0) - at(edge - 1020.0)) / 1000.0
         return at(edge - 20.0) + slope * (age + 20.0)
 
-    xtalk_rise = np.interp(attack_rise + ages, time, line) - baseline(attack_rise, ages)
+    xtalk_rise = np.interp(attack_rise + ages, time, line) - victim_tail(ages)
     xtalk_fall = np.interp(attack_fall + ages, time, line) - baseline(attack_fall, ages)
 
-    # Bias time constant from the tail of the aggressor's step, with the victim state held
+    # The crosstalk tail, with the victim held, must decay. Its time constant is only reported.
     tail_age = np.linspace(*TAU_FIT, 60)
-    tail = np.interp(attack_rise + tail_age, time, line) - baseline(attack_rise, tail_age)
+    tail = np.interp(attack_rise + tail_age, time, line) - victim_tail(tail_age)
     if np.any(np.sign(tail) != np.sign(tail[0])) or np.min(np.abs(tail)) < 1e-3:
-        raise CharacteriseError("the crosstalk tail does not decay cleanly, no time constant")
+        raise CharacteriseError("the crosstalk tail does not decay cleanly")
     slope = np.polyfit(tail_age, np.log(np.abs(tail)), 1)[0]
     if not slope < 0:
         raise CharacteriseError("the crosstalk tail grows")
-    tau = -1.0 / slope
 
-    def bias(when, flip, before, after):
-        return np.where(when < flip, before, after + (before - after) * np.exp(-np.maximum(when - flip, 0) / tau))
+    def bias(when, edge, flip, old, new):
+        # As the model carries it: from the line's own level 50 ps before the edge, still
+        # settling toward the old state's level, until the output flips toward the new one.
+        start = edge - 50.0
+        at_flip = old + (at(start) - old) * math.exp(-(flip - start) / tau)
+        settling = old + (at(start) - old) * np.exp(-(when - start) / tau)
+        return np.where(when < flip, settling, new + (at_flip - new) * np.exp(-np.maximum(when - flip, 0) / tau))
 
-    rise = np.interp(victim_rise + ages, time, line) - bias(victim_rise + ages, out_rise, -rest_low, rest_high)
-    fall = np.interp(victim_fall + ages, time, line) - bias(victim_fall + ages, out_fall, rest_high, -rest_low)
+    rise = np.interp(victim_rise + ages, time, line) - bias(victim_rise + ages, victim_rise, out_rise, -rest_low,
+                                                            rest_high)
+    fall = np.interp(victim_fall + ages, time, line) - bias(victim_fall + ages, victim_fall, out_fall, rest_high,
+                                                            -rest_low)
     return {
         "step_rise_mv": rise.tolist(), "step_fall_mv": fall.tolist(),
         "xtalk_rise_mv": xtalk_rise.tolist(), "xtalk_fall_mv": xtalk_fall.tolist(),
         "tau_ps": tau, "rest_high_mv": rest_high, "rest_low_mv": rest_low,
-        "data_delay_ps": out_rise - victim_rise,
+        "data_delay_ps": out_rise - victim_rise, "tau_high_ps": tau_high, "tau_low_ps": tau_low,
+        "xtalk_tau_ps": -1.0 / slope,
     }
 
 
@@ -423,14 +499,14 @@ def delay_deck(corner, reference, centre, hysteresis, rest_low, rest_high):
     for overdrive in OVERDRIVES_MV:
         moves.append((now, high_edge + overdrive * 1e-3))
         marks.append(("rise", overdrive, now))
-        now += 700.0
+        now += DECISION_PS
         moves.append((now, reference + rest_high))
-        now += 500.0
+        now += RECOVERY_PS
         moves.append((now, low_edge - overdrive * 1e-3))
         marks.append(("fall", overdrive, now))
-        now += 700.0
+        now += DECISION_PS
         moves.append((now, reference - rest_low))
-        now += 500.0
+        now += RECOVERY_PS
     points = steps(moves, reference - rest_low, edge=20.0)
     body = latch_bench(points, [(0.0, 32)])
     text = deck("latch delay against overdrive", corner, body, f".tran {DELAY_STEP} {now:.0f}p",
@@ -444,7 +520,7 @@ def latch_delays(time, signals, vdd, marks, edges):
     for direction, overdrive, when in marks:
         level = high_edge if direction == "rise" else low_edge
         crossed = crossings(time, signals["v(rxpad)"], level, direction, when - 5.0, when + 60.0)
-        flipped = crossings(time, signals["v(out)"], vdd / 2, direction, when, when + 650.0)
+        flipped = crossings(time, signals["v(out)"], vdd / 2, direction, when, when + DECISION_PS - 50.0)
         if crossed.size and flipped.size:
             table[direction][overdrive] = float(flipped[0] - crossed[0])
     shared = sorted(set(table["rise"]) & set(table["fall"]))
@@ -533,16 +609,28 @@ def sampler_window(time, signals, vdd, warm):
 
 # CLOCK PATH AND DESKEW
 
-def clock_sources(stop, prefix, nodes, impedance):
-    """Differential clock from two sources with real edges, rising on the true side at 200 ps."""
+def clock_sources(stop, prefix, nodes, impedance, first=200.0, running=False):
+    """Differential clock from two sources with real edges, rising on the true side at first (ps).
+
+    A running clock has been toggling before t = 0, so it starts at the level that its
+    previous period leaves; otherwise the true side starts low.
+    """
     periods = int(stop // PERIOD_PS) + 1
-    true_side, false_side = [(0.0, "0")], [(0.0, "{vdd}")]
-    for period in range(periods):
-        rise = 200.0 + period * PERIOD_PS
-        true_side += [(rise, "0"), (rise + EDGE_PS, "{vdd}"), (rise + UI_PS, "{vdd}"), (rise + UI_PS + EDGE_PS, "0")]
-        false_side += [(rise, "{vdd}"), (rise + EDGE_PS, "0"), (rise + UI_PS, "0"), (rise + UI_PS + EDGE_PS, "{vdd}")]
-    return [f"V{prefix}p {prefix}p_src 0 {pwl(true_side)}", f"R{prefix}p {prefix}p_src {nodes[0]} {impedance}",
-            f"V{prefix}n {prefix}n_src 0 {pwl(false_side)}", f"R{prefix}n {prefix}n_src {nodes[1]} {impedance}"]
+    earlier = int(math.ceil((first + UI_PS + EDGE_PS) / PERIOD_PS)) if running else 0
+    shape = [(0.0, 0.0), (EDGE_PS, 1.0), (UI_PS, 1.0), (UI_PS + EDGE_PS, 0.0)]
+    points = [(first + period * PERIOD_PS + offset, level)
+              for period in range(-earlier, periods) for offset, level in shape]
+    start = float(np.interp(0.0, [when for when, _ in points], [level for _, level in points])) if running else 0.0
+    points = [(0.0, start)] + [(when, level) for when, level in points if when > 0.0]
+
+    def side(inverted):
+        def text(level):
+            level = 1.0 - level if inverted else level
+            return "0" if level == 0.0 else "{vdd}" if level == 1.0 else f"{{{level:.6f}*vdd}}"
+        return pwl([(when, text(level)) for when, level in points])
+
+    return [f"V{prefix}p {prefix}p_src 0 {side(False)}", f"R{prefix}p {prefix}p_src {nodes[0]} {impedance}",
+            f"V{prefix}n {prefix}n_src 0 {side(True)}", f"R{prefix}n {prefix}n_src {nodes[1]} {impedance}"]
 
 
 def code_pins(schedule):
@@ -592,30 +680,97 @@ def parse_receiver(log):
     return float(found.group(1))
 
 
-def front_deck(corner, stop, bias):
-    """Forwarded clock through its drivers, channel and receiver into the delay line at code 0."""
+FRONT_END = [
+    "Cw_ckp ckp 0 {0.15f*cp_scale*wire_scale}",
+    "Cw_ckn ckn 0 {0.15f*cp_scale*wire_scale}",
+    "Xdrvp ckp txckp vdd 0 pulse_drv",
+    "Xdrvn ckn txckn vdd 0 pulse_drv",
+    "Xtxp txckp 0 pad",
+    "Xtxn txckn 0 pad",
+    "Xrxp rxckp 0 pad",
+    "Xrxn rxckn 0 pad",
+    "Xclock txckp rxckp txckn rxckn 0 trace_pair",
+    "Xrx rxckp rxckn rclk rclk_b vdd 0 clk_rx",
+]
+CHANNEL_PORTS = ("txckp", "rxckp", "txckn", "rxckn")
+
+
+def front_end_nodes(netlist):
+    """Every node of the drivers, pads, channel and receiver that the front end run hands on."""
+    text = pathlib.Path(netlist).read_text(errors="replace")
+    nodes = ["ckp", "ckn", "rclk", "rclk_b", *CHANNEL_PORTS]
+    nodes += [f"xclock.{node}" for node in channel_nodes()]
+    for instance, cell in (("xdrvp", "pulse_drv"), ("xdrvn", "pulse_drv"), ("xtxp", "pad"), ("xtxn", "pad"),
+                           ("xrxp", "pad"), ("xrxn", "pad"), ("xrx", "clk_rx")):
+        nodes += [f"{instance}.{node}" for node in subckt_nodes(text, cell)]
+    return nodes
+
+
+def subckt_nodes(text, name):
+    """Inner nodes of one subcircuit, from its device, resistor, capacitor and instance lines."""
+    inside, found, ports, nodes = False, False, set(), set()
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if not words:
+            continue
+        first = words[0].lower()
+        if first == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == name
+            if inside:
+                found = True
+                ports = {word.lower() for word in words[2:] if "=" not in word}
+        elif first == ".ends":
+            inside = False
+        elif inside and first[0] in "mn":
+            nodes.update(word.lower() for word in words[1:5])
+        elif inside and first[0] in "rc":
+            nodes.update(word.lower() for word in words[1:3])
+        elif inside and first[0] == "x":
+            pins = [word.lower() for word in words[1:] if "=" not in word]
+            nodes.update(pins[:-1])
+    if not found:
+        raise CharacteriseError(f"the netlist holds no subcircuit {name}")
+    return sorted(nodes - ports - {"0", "gnd"})
+
+
+def front_end_deck(corner, stop, bias, nodes):
+    """The forwarded clock's drivers, channel and receiver alone, run until the pads have settled."""
     body = [
         "* The whole path has no reliable operating point, so the run starts from zero with",
         "* the channel's nodes at the level that the toggling clock holds them at.",
-        "Vdd vdd 0 pwl(0 0 50p {vdd})",
-        *channel_start("xclock", ("txckp", "rxckp", "txckn", "rxckn"), bias),
+        "Vdd vdd 0 {vdd}",
+        *channel_start("xclock", CHANNEL_PORTS, bias),
         *clock_sources(stop, "ck", ("ckp", "ckn"), "100"),
-        "Cw_ckp ckp 0 {0.15f*cp_scale*wire_scale}",
-        "Cw_ckn ckn 0 {0.15f*cp_scale*wire_scale}",
+        *FRONT_END,
+    ]
+    return deck("forwarded clock front end", corner, body, f".tran {CLOCK_STEP} {stop:.0f}p uic",
+                [f"v({node})" for node in nodes], "front_end.txt", trace=True)
+
+
+def front_deck(corner, stop, state, first):
+    """Forwarded clock through its drivers, channel and receiver into the delay line at code 0.
+
+    The front end starts from state, the node voltages at the end of its own run, and the
+    clock carries on with its first rise at first (ps).
+    """
+    body = [
+        "Vdd vdd 0 {vdd}",
+        *[f".ic v({node})={value:.6f}" for node, value in state.items()],
+        *clock_sources(stop, "ck", ("ckp", "ckn"), "100", first, running=True),
+        *FRONT_END,
         *code_pins([(0.0, 0, DCC_REFERENCE)]),
-        "Xdrvp ckp txckp vdd 0 pulse_drv",
-        "Xdrvn ckn txckn vdd 0 pulse_drv",
-        "Xtxp txckp 0 pad",
-        "Xtxn txckn 0 pad",
-        "Xrxp rxckp 0 pad",
-        "Xrxn rxckn 0 pad",
-        "Xclock txckp rxckp txckn rxckn 0 trace_pair",
-        "Xrx rxckp rxckn rclk rclk_b vdd 0 clk_rx",
         "Xdly rclk rclk_b tap0 tap1 tap2 tap3 early early_b late late_b odd vdd 0 dly_line",
         *SAMPLING_LOADS,
     ]
     return deck("forwarded clock path", corner, body, f".tran {CLOCK_STEP} {stop:.0f}p uic",
                 ["v(ckp)", "v(rclk)", "v(rclk_b)", "v(sclk)", "v(sclk_b)"], "front.txt", trace=True)
+
+
+def front_end_state(time, signals, stop):
+    """Node voltages at the end of the front end run."""
+    if abs(time[-1] - stop) > 0.01:
+        raise CharacteriseError(f"the front end run ended at {time[-1]:.1f} ps, not {stop:.1f} ps")
+    return {name[2:-1]: float(values[-1]) for name, values in signals.items()}
 
 
 def deskew_deck(corner, name, schedule, stop):
@@ -661,78 +816,184 @@ def bit_source(name, changes):
     return level_source(name, name, steps(moves, start, edge=20.0), "1k")
 
 
-def sweep_schedule(codes, dcc_codes):
-    """(time, deskew code, dcc code) changes and the hold windows, after a warm-up on the first pair."""
-    schedule = [(0.0, codes[0], dcc_codes[0])]
+def sweep_steps():
+    """(deskew code, trim code, hold periods) of the clock sweep, in the order run.
+
+    The taps are stepped at phase 0 and the codes between them only on PHASE_TAPS. The
+    trim codes are stepped at DCC_CODE, up from the reference and then down from below it,
+    so that no trim step is larger than the one across the reference.
+    """
+    phases = {4 * tap + phase for tap in PHASE_TAPS for phase in range(5)}
+    steps = []
+    for code in range(CODES_DSK):
+        if code % 4 and code not in phases:
+            continue
+        steps.append((code, DCC_REFERENCE, HOLD_PERIODS))
+        if code == DCC_CODE:
+            trims = list(range(DCC_REFERENCE + 1, CODES_DCC)) + list(range(DCC_REFERENCE - 1, -1, -1))
+            steps += [(code, trim, TRIM_HOLD_PERIODS) for trim in trims]
+    return steps
+
+
+def sweep_schedule(steps):
+    """(time, deskew code, dcc code) changes and the hold windows, after a warm-up on the first step."""
+    schedule = [(0.0, steps[0][0], steps[0][1])]
     now = 200.0 + WARM_PERIODS * PERIOD_PS
     windows = []
-    for index, (code, dcc) in enumerate(zip(codes, dcc_codes)):
+    for index, (code, dcc, periods) in enumerate(steps):
         # Codes change just after a rising source edge, as the logic's retimed codes do.
         change = now + CODE_DELAY_PS
         if index:
             schedule.append((change, code, dcc))
-        windows.append((change, change + HOLD_PERIODS * PERIOD_PS))
-        now += HOLD_PERIODS * PERIOD_PS
+        windows.append((change, change + periods * PERIOD_PS))
+        now += periods * PERIOD_PS
     return schedule, windows, now + PERIOD_PS
 
 
-def clock_delays(time, signals, vdd, windows, drive_name="v(ckp)", previous=None):
-    """Delay from the clock's rising edge at drive_name to sclk and sclk_b rising, per hold.
+def sweep_tables(steps, even, odd):
+    """Deskew tables of both halves, and the trim table, from the delays of each sweep step."""
+    deskew = {code: (even_delay, odd_delay) for (code, dcc, _), even_delay, odd_delay in zip(steps, even, odd)
+              if dcc == DCC_REFERENCE}
+    trim = {dcc: odd_delay - even_delay for (code, dcc, _), even_delay, odd_delay in zip(steps, even, odd)
+            if code == DCC_CODE}
+    missing = sorted(set(range(CODES_DCC)) - set(trim))
+    if missing:
+        raise CharacteriseError(f"trim codes {missing} were not measured")
+    skew = np.array([trim[dcc] for dcc in range(CODES_DCC)])
+    return (interpolated_table({code: pair[0] for code, pair in deskew.items()}, "even"),
+            interpolated_table({code: pair[1] for code, pair in deskew.items()}, "odd"),
+            skew - skew[DCC_REFERENCE])
 
-    previous, when given, is the delay that the first hold's code is known to have.
+
+def interpolated_table(measured, what):
+    """Delay of every deskew code from the measured ones: each code between two taps at phase
+    0 takes the interpolator's fraction of that tap step, from the taps of the same parity
+    whose phases were all measured."""
+    taps = [4 * tap for tap in range(CODES_DSK // 4 + 1)]
+    missing = [code for code in taps if code not in measured]
+    if missing:
+        raise CharacteriseError(f"the {what} half's taps at codes {missing} were not measured")
+    fractions = {0: [], 1: []}
+    for tap in range(len(taps) - 1):
+        codes = range(4 * tap, 4 * tap + 5)
+        if all(code in measured for code in codes):
+            delays = np.array([measured[code] for code in codes])
+            step = delays[-1] - delays[0]
+            if not step > 0:
+                raise CharacteriseError(f"the {what} half's tap {tap} does not add delay ({step:.2f} ps)")
+            fractions[tap % 2].append((delays[1:4] - delays[0]) / step)
+    table = np.empty(CODES_DSK)
+    for parity, rows in fractions.items():
+        if not rows:
+            raise CharacteriseError(f"no {'odd' if parity else 'even'} tap of the {what} half has every phase "
+                                    f"measured")
+        share = np.mean(rows, axis=0)
+        if not (0.0 < share[0] < share[1] < share[2] < 1.0):
+            raise CharacteriseError(f"the {what} half's interpolator fractions {np.round(share, 3).tolist()} on "
+                                    f"{'odd' if parity else 'even'} taps do not rise from 0 to 1")
+        fractions[parity] = share
+    for code in range(CODES_DSK):
+        tap, phase = divmod(code, 4)
+        if code in measured:
+            table[code] = measured[code]
+        else:
+            table[code] = measured[4 * tap] + fractions[tap % 2][phase - 1] * (measured[4 * tap + 4] - measured[4 * tap])
+    return table
+
+
+def clock_delays(time, signals, vdd, windows):
+    """Delay from the source's rising edge at rclk to sclk and sclk_b rising, per hold.
+
+    The first hold cannot tell delays a period apart, which the tables, built from
+    differences, do not need.
     """
     half = vdd / 2
-    drive = crossings(time, signals[drive_name], half, "rise")
+    drive = crossings(time, signals["v(rclk)"], half, "rise")
+    even_edges = crossings(time, signals["v(sclk)"], half, "rise")
+    odd_edges = crossings(time, signals["v(sclk_b)"], half, "rise")
+    if drive.size < 4 or even_edges.size < 4 or odd_edges.size < 4:
+        raise CharacteriseError("the clock source or the sampling clocks did not run")
+    even, odd = [], []
+    for index, (start, stop) in enumerate(windows):
+        if index == 0:
+            delay = first_delay(drive, even_edges, start, stop)
+            even.append(delay)
+            odd.append(held_delay(drive, odd_edges, start, stop, delay + UI_PS, UI_PS / 2, "odd", start))
+        else:
+            even.append(held_delay(drive, even_edges, start, stop, even[-1], CODE_JUMP_PS, "even"))
+            odd.append(held_delay(drive, odd_edges, start, stop, odd[-1], CODE_JUMP_PS, "odd"))
+    return np.array(even), np.array(odd)
+
+
+def front_delays(time, signals, vdd, start, stop):
+    """Delay from the forwarded clock's rising edge at ckp to sclk and sclk_b rising.
+
+    The receiver and the line at code 0 each take close to a period at the slow corners,
+    so each stage's delay is placed in STAGE_PS and the whole delay then follows the
+    source edge that launched the last sampling edge of the run.
+    """
+    half = vdd / 2
+    drive = crossings(time, signals["v(ckp)"], half, "rise")
     rises = crossings(time, signals["v(rclk)"], half, "rise")
     even_edges = crossings(time, signals["v(sclk)"], half, "rise")
     odd_edges = crossings(time, signals["v(sclk_b)"], half, "rise")
     if drive.size < 4 or rises.size < 4 or even_edges.size < 4 or odd_edges.size < 4:
         raise CharacteriseError("the forwarded clock or the sampling clocks did not run")
-    even, odd = [], []
-    for start, stop in windows:
-        # Source edges whose sampling edge lands before the next code change, so that no
-        # edge in flight meets a change. The line can drop the edge that follows a tap
-        # change, so the hold's edge nearest the last code's delay is taken.
-        reach = (previous if previous is not None else FIRST_DELAY_BOUND_PS) + 20.0
-        usable = drive[(drive > start) & (drive + reach < stop)]
-        if usable.size == 0:
-            raise CharacteriseError(f"no clock edge settles within the hold from {start:.0f} ps")
-        choices = []
-        for edge in usable:
-            edge = float(edge)
-            candidates = even_edges[(even_edges > edge) & (even_edges < edge + 4 * PERIOD_PS)] - edge
-            if candidates.size == 0:
-                continue
-            if previous is None:
-                # The first hold follows the edge through the chain: the receiver's clk rises
-                # on the true side's rising edge, and sclk rises on clk.
-                point = edge
-                if drive_name != "v(rclk)":
-                    receiver = rises[rises > edge]
-                    if receiver.size == 0:
-                        continue
-                    point = float(receiver[0])
-                later = candidates[candidates > point - edge]
-                if later.size:
-                    choices.append((0.0, edge, float(later[0])))
-            else:
-                delay = float(candidates[np.argmin(np.abs(candidates - previous))])
-                choices.append((abs(delay - previous), edge, delay))
-        if not choices:
-            raise CharacteriseError(f"no sampling clock edge follows the source in the hold from {start:.0f} ps")
-        # The last edge within reach of the last code's delay is the most settled one.
-        near = [choice for choice in choices if choice[0] <= 20.0]
-        if not near:
-            jump, edge, delay = min(choices)
-            raise CharacteriseError(f"the sampling clock jumps by {delay - previous:.1f} ps on a code step")
-        jump, edge, delay = max(near, key=lambda choice: choice[1])
-        after = odd_edges[(odd_edges > edge) & (odd_edges < edge + 5 * PERIOD_PS)] - edge
-        if after.size == 0:
-            raise CharacteriseError(f"no odd sampling clock edge after {edge:.0f} ps")
-        odd.append(float(after[np.argmin(np.abs(after - (delay + UI_PS)))]))
-        even.append(delay)
-        previous = delay
-    return np.array(even), np.array(odd)
+    receiver = stage_delay(drive, rises, start, stop, "receiver")
+    line = stage_delay(rises, even_edges, start, stop, "delay line")
+    even = held_delay(drive, even_edges, start, stop, receiver + line, UI_PS / 2, "even", start)
+    odd = held_delay(drive, odd_edges, start, stop, even + UI_PS, UI_PS / 2, "odd", start)
+    return even, odd
+
+
+def stage_delay(sources, edges, start, stop, what):
+    """Delay from a source edge to the last edge inside start..stop, placed in STAGE_PS."""
+    inside = edges[(edges > start) & (edges < stop)]
+    if inside.size == 0:
+        raise CharacteriseError(f"the {what} gives no rising edge between {start:.0f} and {stop:.0f} ps")
+    delays = inside[-1] - sources
+    found = delays[(delays >= STAGE_PS[0]) & (delays < STAGE_PS[1])]
+    if found.size != 1:
+        raise CharacteriseError(f"the {what}'s delay is not one edge within {STAGE_PS[0]:.0f} to "
+                                f"{STAGE_PS[1]:.0f} ps")
+    return float(found[0])
+
+
+def first_delay(drive, edges, start, stop):
+    """The first hold's delay, from the last source edge that it can carry to the next sampling edge."""
+    usable = drive[(drive > start) & (drive + FIRST_DELAY_BOUND_PS + CODE_JUMP_PS < stop)]
+    for edge in usable[::-1]:
+        later = edges[(edges > edge) & (edges < stop)]
+        if later.size:
+            return float(later[0] - edge)
+    raise CharacteriseError(f"no sampling clock edge follows the source in the hold from {start:.0f} ps")
+
+
+def held_delay(drive, edges, start, stop, expected, tolerance, what, settled_from=None):
+    """Delay of the last sampling edge inside the hold that lies within tolerance of expected.
+
+    Only edges before the next code step are read, because the step's bit edges pull the
+    sampling clock early as soon as they move. The line can drop the edge that follows a
+    tap change, so an edge out of reach is passed over for an earlier one.
+    """
+    settled_from = start + READ_AFTER_PS if settled_from is None else settled_from
+    inside = edges[(edges > settled_from) & (edges < stop)]
+    if inside.size == 0:
+        raise CharacteriseError(f"no {what} sampling clock edge lies between {settled_from:.0f} and {stop:.0f} ps, "
+                                f"so the hold is too short")
+    nearest = None
+    for edge in inside[::-1]:
+        delays = edge - drive[drive < edge]
+        if delays.size == 0:
+            continue
+        delay = float(delays[np.argmin(np.abs(delays - expected))])
+        if abs(delay - expected) <= tolerance:
+            return delay
+        if nearest is None or abs(delay - expected) < abs(nearest - expected):
+            nearest = delay
+    if nearest is None:
+        raise CharacteriseError(f"no clock source edge precedes the {what} sampling edges of the hold from {start:.0f} ps")
+    raise CharacteriseError(f"the {what} sampling clock jumps by {nearest - expected:.1f} ps on a code step")
 
 
 # TRANSMIT PULSE WIDTH
@@ -781,7 +1042,7 @@ def pulse_width(time, signals, vdd, holds, stop):
     widths = {1: [], 0: []}
     ends = [when for when, _ in holds[1:]] + [stop]
     for (start, pattern), end in zip(holds, ends):
-        value = 1 if bin(pattern).count("1") == 1 else 0
+        value = 1 if bin(pattern).count("1") < 4 else 0
         begin = start + PATTERN_SKIP * 4 * PERIOD_PS
         up = crossings(time, serial, vdd / 2, "rise", begin, end)
         down = crossings(time, serial, vdd / 2, "fall", begin, end)
@@ -834,13 +1095,6 @@ def parse_noise(log, vdd):
 
 
 # THE WHOLE CHARACTERISATION
-
-def deskew_table(delays):
-    table = np.asarray(delays, dtype=float)
-    if table.size != CODES_DSK:
-        raise CharacteriseError(f"{table.size} deskew codes measured, not {CODES_DSK}")
-    return table
-
 
 def run_lanes(*lanes):
     """Each lane is a list of steps run in order; the lanes run side by side, one ngspice each."""
@@ -924,19 +1178,27 @@ def measure_corner(env, folder):
         got["noise"] = parse_noise(simulate("noise", noise_deck(corner)), vdd)
 
     # CLOCK SIDE
-    def sweep(name, codes, dcc_codes):
-        schedule, windows, stop = sweep_schedule(codes, dcc_codes)
-        simulate(name, deskew_deck(corner, name, schedule, stop))
-        time, signals = read_waves(folder / name, f"{name}.txt", clock_names)
-        got[name] = clock_delays(time, signals, vdd, windows, "v(rclk)")
+    def sweep():
+        schedule, windows, stop = sweep_schedule(steps)
+        simulate("deskew", deskew_deck(corner, "deskew", schedule, stop))
+        time, signals = read_waves(folder / "deskew", "deskew.txt", clock_names)
+        got["deskew"] = clock_delays(time, signals, vdd, windows)
 
     def front():
+        # The front end settles alone first, and the whole path then starts from its state
+        # at the same phase of the clock, which rises 200 ps into the front end run.
         bias = parse_receiver(simulate("receiver", receiver_deck(corner)))
-        start = 200.0 + FRONT_WARM_PERIODS * PERIOD_PS
+        nodes = front_end_nodes(corner.netlist)
+        settled = FRONT_END_PERIODS * PERIOD_PS
+        simulate("front_end", front_end_deck(corner, settled, bias, nodes))
+        time, signals = read_waves(folder / "front_end", "front_end.txt", [f"v({node})" for node in nodes])
+        state = front_end_state(time, signals, settled)
+        first = 200.0 - PERIOD_PS * math.floor(200.0 / PERIOD_PS)
+        start = first + FRONT_WARM_PERIODS * PERIOD_PS
         stop = start + FRONT_PERIODS * PERIOD_PS + FIRST_DELAY_BOUND_PS
-        simulate("front", front_deck(corner, stop, bias))
+        simulate("front", front_deck(corner, stop, state, first))
         time, signals = read_waves(folder / "front", "front.txt", ["v(ckp)"] + clock_names)
-        got["front"] = clock_delays(time, signals, vdd, [(start, stop)])
+        got["front"] = front_delays(time, signals, vdd, start, stop)
 
     def serial():
         text, holds, stop = serial_deck(corner)
@@ -944,24 +1206,18 @@ def measure_corner(env, folder):
         time, signals = read_waves(folder / "serial", "serial.txt", ["v(serial)"])
         got["serial"] = pulse_width(time, signals, vdd, holds, stop)
 
-    run_lanes(
-        [reference, line, coarse, fine, delay, sampler, noise, serial, front,
-         lambda: sweep("dcc", [DCC_CODE] * CODES_DCC, list(range(CODES_DCC)))],
-        [lambda: sweep("deskew", DESKEW_CODES, [DCC_REFERENCE] * len(DESKEW_CODES))],
-    )
+    steps = sweep_steps()
+    run_lanes([reference, line, coarse, fine, delay, sampler, noise, serial, front], [sweep])
 
     # CLOCK TABLES
-    even = deskew_table(got["deskew"][0])
-    odd = deskew_table(got["deskew"][1])
-    front_even, front_odd = got["front"][0][0], got["front"][1][0]
+    even, odd, dcc = sweep_tables(steps, *got["deskew"])
+    front_even, front_odd = got["front"]
     clock_even = front_even + even - even[0]
     clock_odd = front_odd + odd - odd[0]
-    dcc_even, dcc_odd = got["dcc"]
-    dcc = (dcc_odd - dcc_even) - (dcc_odd - dcc_even)[DCC_REFERENCE]
 
     # LATCH
     tables = dict(got["tables"])
-    data_delay = tables.pop("data_delay_ps")
+    line_figures = {name: tables.pop(name) for name in ("data_delay_ps", "tau_high_ps", "tau_low_ps", "xtalk_tau_ps")}
     dac, offset = dac_table(got["coarse"], got["fine"], COARSE_CODES, got["reference"])
     overdrives, delay_rise, delay_fall = got["delay"]
     # The ramps pass the far threshold a little before the output moves, by the ramp
@@ -976,7 +1232,7 @@ def measure_corner(env, folder):
     setup, window = got["sampler"]
     pwd, widths = got["serial"]
 
-    figures = {"reference_v": got["reference"], "data_delay_ps": data_delay, "widths": widths,
+    figures = {"reference_v": got["reference"], **line_figures, "widths": widths,
                "dac_falling_steps": [int(code) for code in np.nonzero(np.diff(dac) <= 0)[0]],
                "raw_hysteresis_mv": got["raw_hysteresis"] * 1e3, "ramp_lag_ps": lag,
                "front_even_ps": front_even}
@@ -1060,6 +1316,8 @@ def report(params, figures):
     print(f"dac_step_mv = {(params.dac_mv[-1] - params.dac_mv[0]) / 63:.3f}")
     print(f"deskew_span_ps = {params.clock_even_ps[-1] - params.clock_even_ps[0]:.2f}")
     print(f"data_delay_ps = {figures['data_delay_ps']:.2f}")
+    for name in ("tau_high_ps", "tau_low_ps", "xtalk_tau_ps"):
+        print(f"{name} = {figures[name]:.0f}")
     print(f"ngspice_cpu_s = {sum(CPU_SECONDS.values()):.1f}")
     if figures["dac_falling_steps"]:
         print(f"note: the offset DAC falls from code {figures['dac_falling_steps']} to the next")
