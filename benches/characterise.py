@@ -49,17 +49,25 @@ LINE_WAVES = ["v(drv_in)", "v(agg_in)", "v(rxpad)", "v(out)", "v(aout)"]
 
 # THRESHOLD RUNS
 COARSE_CODES = (0, 8, 16, 24, 31, 32, 40, 48, 56, 63)
-END_CODES = (0, 63)
-COARSE_SPAN_MV = 220.0   # the slow corners switch near +140 mV at code 0
-INNER_SPAN_MV = 60.0     # twice the DAC bow (20 mV at ss_hot), half the hysteresis and the ramp lag
+# Every coarse code is first found on a fast scan from rail to rail, less a guard, because
+# the DAC's reach and bow move with the corner (code 63 near -208 mV and code 40 near -36 mV
+# at ss_hot). Each code then ramps slowly over INNER_SPAN_MV around its scan centre, which
+# the slow ramp finds within 2 mV at ss_hot although the scan's own thresholds lag by 60 mV.
+SCAN_RATE = 0.5        # mV/ps
+SCAN_GUARD_MV = 25.0   # from each rail
+SCAN_EDGE_MV = 10.0    # a flip this near the scan's end may come in its dwell, not on the ramp
+INNER_SPAN_MV = 60.0   # the slow ramp's lag and half the hysteresis (35 mV at code 63 at ss_hot)
 COARSE_RATE = 0.12     # mV/ps
+# With a 10 ps step limit the latch's fastest flips (ff_cold) collapsed the timestep with either
+# integration method. At 5 ps with Gear the thresholds are within 0.05 mV of a 1 ps run.
+RAMP_OPTIONS = (".option method=gear",)
 FINE_SPAN_MV = 20.0
 FINE_RATE = 0.01       # mV/ps
 OVERDRIVES_MV = (1.0, 2.0, 4.0, 8.0, 16.0, 32.0, 64.0, 128.0)
 DECISION_PS = 400.0      # at each overdrive, before the input returns to its rest level
 RECOVERY_PS = 300.0      # at the rest level before the next step
 # Step limits that move no result by more than 0.13 ps or 0.1 mV against half the step (tt)
-RAMP_STEP = "10p"
+RAMP_STEP = "5p"
 DELAY_STEP = "2p"
 SAMPLER_STEP = "1p"
 
@@ -143,14 +151,14 @@ def spiceinit():
     return f"set num_threads=1\nset ngbehavior=hsa\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n"
 
 
-def deck(title, corner, body, analysis, saves, wave, trace=False):
+def deck(title, corner, body, analysis, saves, wave, trace=False, options=()):
     """A run deck: corner header, cells, the bench and a control block that writes the waves."""
     lines = [f"* model characterisation: {title}",
              f".include \"{corner.header}\"",
              f".include \"{corner.netlist}\""]
     if trace:
         lines.append(f".include \"{TRACE}\"")
-    lines += ["", *body, "", analysis, ".control", "run"]
+    lines += ["", *body, "", *options, analysis, ".control", "run"]
     if saves:
         lines += ["set wr_singlescale", "set wr_vecnames", f"wrdata {wave} {' '.join(saves)}"]
     lines += [f"echo {DONE}", ".endc", ".end"]
@@ -477,7 +485,30 @@ def threshold_deck(corner, name, codes, centres, span, rate):
     points, segments, stop = ramp_schedule(centres, span, rate)
     schedule = [(0.0, codes[0])] + [(segment[0] - 250.0, code) for segment, code in zip(segments[1:], codes[1:])]
     body = latch_bench(points, schedule)
-    return deck(name, corner, body, f".tran {RAMP_STEP} {stop:.0f}p", ["v(rxpad)", "v(out)"], f"{name}.txt"), segments
+    return deck(name, corner, body, f".tran {RAMP_STEP} {stop:.0f}p", ["v(rxpad)", "v(out)"], f"{name}.txt",
+                options=RAMP_OPTIONS), segments
+
+
+def scan_span(reference, vdd):
+    """Half the scan's swing (V): the input from one rail's guard to the other's around the reference."""
+    span = min(reference, vdd - reference) - SCAN_GUARD_MV * 1e-3
+    if not span > INNER_SPAN_MV * 1e-3:
+        raise CharacteriseError(f"the reference {reference:.4f} V leaves no room for a scan within {vdd} V")
+    return span
+
+
+def scan_centres(found, codes, reference, span):
+    """The switching centre (V) of each code on the scan, whose flips must both come on its ramps."""
+    centres = []
+    for code in codes:
+        if code not in found:
+            raise CharacteriseError(f"the scan read no thresholds for code {code}")
+        for level in found[code]:
+            if not abs(level - reference) < span - SCAN_EDGE_MV * 1e-3:
+                raise CharacteriseError(f"code {code} flips at {(level - reference) * 1e3:+.1f} mV, at the end of "
+                                        f"the scan (+/-{span * 1e3:.0f} mV)")
+        centres.append(sum(found[code]) / 2)
+    return centres
 
 
 def thresholds(time, signals, vdd, segments):
@@ -1130,23 +1161,21 @@ def measure_corner(env, folder):
         check_start_low(time, signals, vdd, ["v(out)", "v(aout)"], "the line run")
         got["tables"] = line_tables(time, signals, vdd, got["reference"])
 
-    def ramps(name, codes, centres, span):
-        text, segments = threshold_deck(corner, name, codes, centres, span * 1e-3, COARSE_RATE)
+    def ramps(name, codes, centres, span, rate=COARSE_RATE):
+        text, segments = threshold_deck(corner, name, codes, centres, span, rate)
         simulate(name, text)
         time, signals = read_waves(folder / name, f"{name}.txt", ["v(rxpad)", "v(out)"])
         check_start_low(time, signals, vdd, ["v(out)"], f"the {name} threshold run")
         return dict(zip(codes, thresholds(time, signals, vdd, segments)))
 
     def coarse():
-        # The end codes take the whole span. The inner codes ramp at the same rate over a
-        # narrower span around the line between the ends, which reads the same thresholds.
-        ends = ramps("ends", END_CODES, [got["reference"]] * len(END_CODES), COARSE_SPAN_MV)
-        inner_codes = [code for code in COARSE_CODES if code not in END_CODES]
-        middle = [sum(ends[code]) / 2 for code in END_CODES]
-        centres = np.interp(inner_codes, END_CODES, middle)
-        inner = ramps("coarse", inner_codes, list(centres), INNER_SPAN_MV)
-        found = {**ends, **inner}
+        span = scan_span(got["reference"], vdd)
+        scan = ramps("scan", COARSE_CODES, [got["reference"]] * len(COARSE_CODES), span, SCAN_RATE)
+        centres = scan_centres(scan, COARSE_CODES, got["reference"], span)
+        found = ramps("coarse", COARSE_CODES, centres, INNER_SPAN_MV * 1e-3)
         got["coarse"] = [found[code] for code in COARSE_CODES]
+        got["scan"] = [(centre - got["reference"]) * 1e3 for centre in centres]
+        got["inner_miss"] = max(abs(sum(found[code]) / 2 - centre) for code, centre in zip(COARSE_CODES, centres)) * 1e3
 
     def fine():
         codes = (31, 32)
@@ -1235,7 +1264,7 @@ def measure_corner(env, folder):
     figures = {"reference_v": got["reference"], **line_figures, "widths": widths,
                "dac_falling_steps": [int(code) for code in np.nonzero(np.diff(dac) <= 0)[0]],
                "raw_hysteresis_mv": got["raw_hysteresis"] * 1e3, "ramp_lag_ps": lag,
-               "front_even_ps": front_even}
+               "front_even_ps": front_even, "scan_mv": got["scan"], "inner_miss_mv": got["inner_miss"]}
     values = {
         "generated_by": GENERATOR,
         "corner": corner.name,
@@ -1318,6 +1347,8 @@ def report(params, figures):
     print(f"data_delay_ps = {figures['data_delay_ps']:.2f}")
     for name in ("tau_high_ps", "tau_low_ps", "xtalk_tau_ps"):
         print(f"{name} = {figures[name]:.0f}")
+    print("scan_mv = " + " ".join(f"{centre:+.1f}" for centre in figures["scan_mv"]))
+    print(f"inner_miss_mv = {figures['inner_miss_mv']:.1f}")
     print(f"ngspice_cpu_s = {sum(CPU_SECONDS.values()):.1f}")
     if figures["dac_falling_steps"]:
         print(f"note: the offset DAC falls from code {figures['dac_falling_steps']} to the next")

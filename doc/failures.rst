@@ -867,6 +867,34 @@ Threshold ramp too short at ss_cold
    Code 0 switches near +140 mV at ss_cold, past the end of a ±160 mV ramp.
    The ramp now spans ±220 mV.
 
+Offset DAC's reach past the threshold ramp at ss_hot
+   With the peaked receiver, code 63 switches near -208 mV at ss_hot, and its
+   falling threshold lay below the end of the ±220 mV ramp of the end codes.
+   Its bow also grew, so codes 40 to 56 switched 47 to 60 mV off the line
+   through codes 0 and 63, past the ±60 mV ramps of the inner codes that were
+   centred on it. Every coarse code is now found first on a fast scan
+   (0.5 mV/ps) that reaches from 25 mV above ground to 25 mV below the
+   supply, and then ramped slowly (0.12 mV/ps) over ±60 mV around its own
+   scan centre. The scan's thresholds lag by up to 60 mV, but its centres are
+   within 1.3 mV of the slow ones at every corner. The run fails when a scan
+   flip comes within 10 mV of the scan's end, where it could fall in the
+   dwell. At ss_hot the scan's furthest flip is 21 mV inside that, and the
+   slow ramps' furthest flip (35 mV from centre, code 63) is 25 mV inside
+   their span.
+
+Timestep lost at a latch flip at ff_cold
+   The inner threshold run stopped with "timestep too small" (trouble with
+   node ``rxpad``) as the latch output flipped up in its fourth segment, and
+   with Gear at the same 10 ps step limit the scan stopped likewise on a
+   falling flip. At ff_cold the peaked receiver's output moves rail to rail
+   in about 20 ps, two steps of 10 ps. On the same deck, a 1 ps step with
+   Gear and a tighter reltol shows a clean flip: the output dips 10 mV before
+   it rises and stops 2 mV short of the supply, the gain chain's nodes swing
+   back once by 6 to 10 mV and settle within 20 ps, and nothing rings. A 5 ps
+   or 2 ps step (trapezoidal or Gear) also runs through, with thresholds
+   within 0.05 mV of the 1 ps run, so it was numerical. The threshold runs
+   now take a 5 ps step limit with Gear, which runs faster than 10 ps.
+
 Aggressor during calibration
    A running aggressor flipped the model's latch one or two codes early
    during calibration. The neighbour now holds its level while ``cal_en`` is

@@ -194,6 +194,46 @@ def test_dac_direction_is_checked_and_a_local_fall_is_kept():
     assert table[32] < table[31]
 
 
+def test_scan_reaches_from_rail_to_rail_less_the_guard():
+    assert ch.scan_span(0.35, 0.7) == pytest.approx(0.35 - ch.SCAN_GUARD_MV * 1e-3)
+    assert ch.scan_span(0.30, 0.7) == pytest.approx(0.30 - ch.SCAN_GUARD_MV * 1e-3)
+    assert ch.scan_span(0.40, 0.7) == pytest.approx(0.30 - ch.SCAN_GUARD_MV * 1e-3)
+
+
+@pytest.mark.parametrize("reference", [0.05, 0.68, float("nan")])
+def test_a_scan_without_room_fails(reference):
+    with pytest.raises(ch.CharacteriseError):
+        ch.scan_span(reference, 0.7)
+
+
+def test_scan_centres_of_the_end_codes():
+    found = {0: (0.478, 0.440), 63: (0.153, 0.121)}
+    centres = ch.scan_centres(found, (0, 63), 0.326, 0.286)
+    assert centres == pytest.approx([0.459, 0.137])
+    assert ch.scan_centres(found, (63, 0), 0.326, 0.286) == pytest.approx([0.137, 0.459])
+
+
+def test_scan_centres_take_flips_up_to_the_scan_edge():
+    found = {0: (0.600, 0.500), 63: (0.118, 0.052)}
+    assert ch.scan_centres(found, (0, 63), 0.326, 0.286) == pytest.approx([0.550, 0.085])
+
+
+@pytest.mark.parametrize("found", [{0: (0.478, 0.440)}, {0: (0.478, 0.440), 63: (0.153, 0.045)},
+                                   {0: (0.607, 0.560), 63: (0.153, 0.121)},
+                                   {0: (0.478, 0.440), 63: (float("nan"), 0.121)}])
+def test_a_code_missing_or_flipping_at_the_end_of_the_scan_fails(found):
+    with pytest.raises(ch.CharacteriseError):
+        ch.scan_centres(found, (0, 63), 0.326, 0.286)
+
+
+def test_threshold_decks_integrate_with_gear_and_the_others_do_not(tmp_path):
+    corner = ch.corner_from_env(ch.write_corner_files("ff_cold", tmp_path))
+    ramps, _ = ch.threshold_deck(corner, "ends", (0, 63), [0.35, 0.35], 0.3, ch.SCAN_RATE)
+    assert ramps.index(".option method=gear\n") < ramps.index(".tran ")
+    assert "method=gear" not in ch.line_deck(corner)
+    assert "method=gear" not in ch.delay_deck(corner, 0.35, 0.35, 0.008, 0.045, 0.045)[0]
+
+
 def delay_waves(delays, low_edge=0.346, high_edge=0.354):
     """Steps from 0.30 V (and 0.40 V) to each overdrive past the far threshold, output after a known delay."""
     marks, now = [], 300.0
