@@ -880,7 +880,9 @@ Offset DAC's reach past the threshold ramp at ss_hot
    flip comes within 10 mV of the scan's end, where it could fall in the
    dwell. At ss_hot the scan's furthest flip is 21 mV inside that, and the
    slow ramps' furthest flip (35 mV from centre, code 63) is 25 mV inside
-   their span. With the 5 ps step below, the three threshold runs take 44 CPU
+   their span. Against the earlier ramps at tt, ss_cold and ff_hot, the DAC
+   table moved by at most 0.15 mV, the offset by 0.003 mV and the hysteresis
+   by 0.02 mV. With the 5 ps step below, the three threshold runs take 44 CPU
    s at tt against 19 s before, and the characterisation 5.7 to 7.7 CPU
    minutes a corner with all five corners run side by side.
 
