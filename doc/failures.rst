@@ -897,7 +897,8 @@ Timestep lost at a latch flip at ff_cold
    back once by 6 to 10 mV and settle within 20 ps, and nothing rings. A 5 ps
    or 2 ps step (trapezoidal or Gear) also runs through, with thresholds
    within 0.05 mV of the 1 ps run, so it was numerical. The threshold runs
-   now take a 5 ps step limit with Gear, which runs faster than 10 ps.
+   now take a 5 ps step limit with Gear, which ran that deck in 5.1 CPU s
+   against 6.0 s with Gear at 10 ps.
 
 Aggressor during calibration
    A running aggressor flipped the model's latch one or two codes early
