@@ -13,7 +13,7 @@ LANE_BITS_MIN = 100
 WARMUP = 1024        # bits before the edges of a noise-free run are taken, about 30 bias time constants
 MARGIN_STEP_MV = 0.25
 MARGIN_FIRST_MV = 4.0
-MARGIN_TOP_MV = 64.0
+MARGIN_TOP_MV = 128.0   # past the largest step less its rest level (192 - 48 mV at ff_cold)
 
 
 class EyeError(RuntimeError):
