@@ -448,10 +448,10 @@ hot at low supply, and passives against transistors. ``signoff sim`` refuses
 passive crossings were run as hand decks with the same cells and the
 parameters in their own header (``tools/crossed.py``). The serialiser runs
 are from the earlier receiver and driver and were not repeated, since neither
-block is on that path. The pulse and offset runs were repeated with the
-doubled pulse driver and the receiver with its p pair, before the state-bias
-gate was widened (schematic, pulse bench 23 driver edges, offset bench all 32
-seeds).
+block is on that path. The pulse and offset figures are from the receiver
+whose decision node is held near mid-rail by a peaked slvt load, run on the
+schematic with ``tools/crossed.py`` (pulse bench 23 driver edges, offset bench
+all 32 seeds).
 
 .. list-table::
    :header-rows: 1
@@ -460,33 +460,71 @@ seeds).
      - Serial: narrowest, widest lone bit (ps)
      - Pulse: step, overshoot, lone bit (mV); edge spread (ps)
      - Offset: H (mV), margin (mV), trimmed (mV)
+     - Latch delay spread, 12 to 64 mV (ps)
    * - ss, -40 °C, 0.735 V
      - 62.25, 63.10
-     - 110.1, 5.4, 41.7; 9.8
-     - 5.64 to 8.23, 18.5, 2.26
+     - 109.9, 5.4, 39.6; 7.4
+     - 5.55 to 8.11 (fails), 30.8, 2.88
+     - not given (fails)
    * - ff, 125 °C, 0.665 V
      - 62.19, 62.97
-     - 172.7, 0, 38.7; 21.2
-     - 7.09 to 9.52, 26.8, 2.47
+     - 172.4, 0, 41.0; 13.2 (fails)
+     - 7.48 to 9.47, 48.5, 2.81
+     - 2.39
    * - ss, 125 °C, fast passives (cc 1.15, cp 0.85, r 0.8)
      - 62.32, 63.71
-     - 164.8, 0, 33.3; 35.1
-     - 9.53 to 12.54 (fails), 79.4, 4.31
+     - 163.6, 0, 40.1; 17.0 (fails)
+     - 10.22 to 12.63 (fails), not given (fails), 5.32 (31 seeds, fails)
+     - 9.72 (fails)
    * - ff, -40 °C, slow passives (cc 0.85, cp 1.15, r 1.2)
      - 62.37, 62.68
-     - 114.6, 8.3, 38.8; 9.3
-     - 4.26 to 6.35 (fails), -15.9 (fails), 1.18
+     - 114.6, 8.5, 34.7; 6.9
+     - 4.16 to 6.25 (fails), -14.7 (fails), 3.11
+     - not given (fails)
 
-Where passives move against the transistors, H's resistor part and the whole
-DAC follow ``r_scale`` against the input stage's gm, so the DAC step runs from
-1.70 mV (ff, cold, slow passives) to 6.31 mV (ss, hot, fast passives). Only the
-replica-biased tail tracks gm; a receiver whose hysteresis and DAC currents
-come from a device reference would hold both. The edge spread at the two
-crossings with the largest step and a slow latch (35.1 and 21.2 ps) is the
-history effect of the ``ddj`` row. The earlier miss of the lone 0 of a 6-1-6
-group at ss, 125 °C with fast passives came from the old driver: behind it the
-lone bit took the line only about 20 mV past the reference for about 10 ps.
-The failing cases are listed in ``signoff/pending``.
+Where passives move against the transistors, H and the DAC follow ``r_scale``
+against the input stage's gm. At ss, 125 °C with fast passives, which differs
+from ss_hot only in its passives, H rises from at most 10.08 mV to 10.22 to
+12.63 mV. The DAC's currents are 1.5 times those at ss_hot, and the latch no
+longer flips at the DAC's ends. At code 0 the DAC holds ``osn`` at 0.171 V
+(0.323 V at code 32), so the p pair sources more into ``gb`` than the ``osp``
+half can sink, and ``gb`` stops at 0.333 V, above the gain chain's trip point,
+for any input within ±270 mV. A transfer over every second code flips the
+latch only from code 4 to 55, with H on the transfer's ramp growing from 24 mV
+at code 16 to 57 mV at code 4, so the bench stops at its transfer and gives no
+margin. The H, trimmed and delay figures of that row come from the bench's own
+nominal and seed runs without the transfer. Seed 1117 gives no threshold
+there, because with the 1 kohm bias resistor the input ramp through its 10
+kohm source reaches only 12 mV below the rest level, and that seed's down
+threshold lies just beyond it, so the bench gives no trimmed figure either. At
+ff, -40 °C with slow passives the DAC step falls from 2.97 mV at ff_cold to
+1.82 mV and its reach to -56.2 to +58.5 mV, so the 4-sigma codes of a 16.6 mV
+untrimmed sigma pass its end by 14.7 mV, and H is 4.16 to 6.25 mV. At ss, -40
+°C, 0.735 V the worst seed's H is 5.55 mV, against 5.78 mV at ss_cold.
+
+The latch's own delay spread is 2.39 ps at ff, 125 °C, 0.665 V and 9.72 ps at
+ss, 125 °C with fast passives, against 3.80 ps at ss_hot. The only change from
+ss_hot is the passives, which give the peaked loads half the time constant of
+ss_hot. At the two cold crossings at 0.735 V with slow passives a step that
+stops 2 mV short of the threshold flips the latch, so the bench gives no
+spread (read without the short steps, the same runs give 2.37 and 4.42 ps). At
+ss it is a 12 ps runt. At ff the output rings rail to rail with a period of
+about 32 ps, through the whole 0.7 ns hold of the rising short step (40 flips)
+and for 0.35 ns of the falling one (23 flips), after which it stays flipped.
+ss_cold (0.665 V) and ff_cold (fast passives) pass the same test. The input
+ramps of the offset bench show no extra flip, but on its code ramp the output
+rings for most of the 0.2 ns of the switching code, with a period of about 40
+ps, on two seeds at ff (1109 and 1130, 22 flips) and on one at ss (1132, 8
+flips), where ss_cold and ff_cold show at most 4. The pulse bench's latch
+answers every one of its 23 driver edges at all four crossings.
+
+The edge spread follows the step at these crossings. With slow passives the
+step is 110 and 115 mV and the spread 7.4 and 6.9 ps, and with fast passives
+164 and 172 mV and 17.0 and 13.2 ps, while the rest level R stays at 42 to 60
+mV. The latch's own rise-to-fall skew on long-run edges is below 0.8 ps at all
+four crossings, and within each edge direction the spread is 12.9 to 16.0 ps
+at the two crossings with fast passives, so most of it is the history effect
+of the ``ddj`` row. The failing cases are listed in ``signoff/pending``.
 
 The clock receive path (forwarded clock through ``pulse_drv``, pads and
 channel into ``clk_rx``, ``dly_line`` and ``pi4``) was run on the ``duty``

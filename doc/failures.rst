@@ -313,6 +313,38 @@ Decision delay against overdrive
    linear and the spread at 4.2 to 4.6 ps, but H fell to 4.32 mV at ss_cold
    and the 4-sigma margin at ff_cold to 4.15 mV, so it was dropped.
 
+DAC ends lost at ss, 125 °C with fast passives
+   At this crossing (cc 1.15, cp 0.85, r 0.8) the latch never flips at codes 0
+   to 2 and 57 to 63, so the offset bench stops at its DAC transfer and gives
+   no range margin, against 59.81 mV at ss_hot. At code 0 the DAC, 1.5 times
+   stronger than at ss_hot, holds ``osn`` at 0.171 V, ``Mpb`` sources more
+   into ``gb`` than the ``osp`` half can sink, and ``gb`` stops at 0.333 V,
+   above the gain chain's trip point. The seeds' own runs give H of 10.22 to
+   12.63 mV (at most 10.08 mV at ss_hot) and a delay spread of 9.72 ps (3.80
+   ps). Seed 1117 gives no threshold, because with the 1 kohm bias resistor
+   the input ramp through its 10 kohm source reaches only 12 mV below the rest
+   level, so the bench gives no trimmed figure either. Not fixed.
+
+Latch rings near its threshold at the cold crossings
+   In the offset bench's delay run a step that stops 2 mV short of the
+   threshold flipped the latch at ss, -40 °C, 0.735 V (one 12 ps runt) and at
+   ff, -40 °C with slow passives, where ``out`` rang rail to rail with a
+   period of about 32 ps (40 flips in the 0.7 ns hold of the rising step, 23
+   on the falling one), so ``delay_spread_ps`` is not given. ss_cold (0.665 V)
+   and ff_cold (fast passives) pass the same test with 1.42 and 1.66 ps. On
+   the code ramp the output rang for most of the 0.2 ns of the switching code
+   on seeds 1109 and 1130 at ff (22 flips) and 1132 at ss (8 flips), against
+   at most 4 flips at ss_cold and ff_cold, though the switching codes are
+   still read from the first flip. The input ramps and the pulse bench show no
+   extra flip. Not fixed.
+
+H and the DAC's reach at the cold crossings
+   At ss, -40 °C, 0.735 V the worst seed's H is 5.55 mV against 5.6 mV (5.78
+   mV at ss_cold). At ff, -40 °C with slow passives the DAC follows
+   ``r_scale``, its step falls to 1.82 mV (2.97 mV at ff_cold) and its reach
+   to -56.2 to +58.5 mV, so the 4-sigma margin is -14.68 mV (20.48 mV at
+   ff_cold), and H is 4.16 to 6.25 mV. Not fixed.
+
 Samplers and demux
 ------------------
 
