@@ -272,6 +272,79 @@ Operating point of the offset deck at ss_cold
    One seed's operating point failed to converge at ss_cold. The offset and
    search decks now carry nodesets for the latch state.
 
+Decision delay against overdrive
+   The decision took 122 ps at 1 mV of overdrive and 46.5 ps at 128 mV at
+   ss_hot, so a few mV of residual offset moved the edges after a change.
+   The offset bench's delay run (steps from the 48 mV rest level to 12 to
+   64 mV past the far threshold at the trimmed code, both directions) gives
+   ``delay_spread_ps`` of 29.2 ps at ss_hot for that receiver, against 5 ps
+   for the latch's share of the data-dependent jitter. Most of it came from
+   ``gb``: the tailless pairs' output rested at a rail in the held state and
+   slewed back at a rate set by the overdrive.
+
+   - More gain before the pairs, as one or two pseudo-differential lvt
+     inverters with diode loads between ``osp``/``osn`` and the pairs: 19.7 ps
+     with two stages at ss_hot on a hand deck of the same steps. Each stage
+     added 8 to 10 ps of delay and 1.5 to 3 ps of spread of its own, because
+     its output also rests at a rail and slews back. Four smaller stages gave
+     16.7 ps. Capacitors from ``hd`` and ``hc`` back to ``osp`` and ``osn``
+     made it slower (24.9 ps).
+   - Peaked loads (a resistor from each diode load's drain to its gate) on
+     those stages: 1 to 3 ps per direction at ss_hot, but with 40 kohm and
+     more a step that stopped 4 mV short of the far threshold flipped the
+     latch, and the pseudo-differential stages saturated under the common
+     mode that the DAC puts on ``osp`` and ``osn``, so the latch never flipped
+     at codes 0 and 16 of the offset bench's DAC transfer at ss_cold and
+     ff_cold. Dropped.
+   - Kept: the pairs stay on ``osp`` and ``osn``, ``gb`` is held near
+     mid-rail by a peaked slvt diode pair, and four slvt inverters with diode
+     loads (the first two peaked) restore the swing before ``hc``. The input
+     stage's diode loads are peaked as well. ``delay_spread_ps`` is 3.80 ps
+     at ss_hot and 1.42 ps at ss_cold (offset bench), and no step 2 mV short
+     of the threshold flips the latch.
+
+   Holding ``gb`` at the slvt trip point instead of at the mirror's node
+   ``ga`` leaves the mirrors exact only near the middle codes, so the DAC's
+   end steps grew (8.97 mV between codes 47 and 63 at ss_hot, against
+   5.0 mV) and H rose by about 0.5 mV, to 10.86 mV on the worst seed at
+   ss_hot. A seventh device in the hysteresis tail brought it back to
+   10.08 mV. A load balanced on ``ga`` and ``gc`` (copies of the mirror
+   diodes, with copies of ``Mdb`` and ``Mpb`` as sources) kept the DAC
+   linear and the spread at 4.2 to 4.6 ps, but H fell to 4.32 mV at ss_cold
+   and the 4-sigma margin at ff_cold to 4.15 mV, so it was dropped.
+
+DAC ends lost at ss, 125 °C with fast passives
+   At this crossing (cc 1.15, cp 0.85, r 0.8) the latch never flips at codes 0
+   to 2 and 57 to 63, so the offset bench stops at its DAC transfer and gives
+   no range margin, against 59.81 mV at ss_hot. At code 0 the DAC, 1.5 times
+   stronger than at ss_hot, holds ``osn`` at 0.171 V, ``Mpb`` sources more
+   into ``gb`` than the ``osp`` half can sink, and ``gb`` stops at 0.333 V,
+   above the gain chain's trip point. The seeds' own runs give H of 10.22 to
+   12.63 mV (at most 10.08 mV at ss_hot) and a delay spread of 9.72 ps (3.80
+   ps). Seed 1117 gives no threshold, because with the 1 kohm bias resistor
+   the input ramp through its 10 kohm source reaches only 12 mV below the rest
+   level, so the bench gives no trimmed figure either. Not fixed.
+
+Latch rings near its threshold at the cold crossings
+   In the offset bench's delay run a step that stops 2 mV short of the
+   threshold flipped the latch at ss, -40 °C, 0.735 V (one 12 ps runt) and at
+   ff, -40 °C with slow passives, where ``out`` rang rail to rail with a
+   period of about 32 ps (40 flips in the 0.7 ns hold of the rising step, 23
+   on the falling one), so ``delay_spread_ps`` is not given. ss_cold (0.665 V)
+   and ff_cold (fast passives) pass the same test with 1.42 and 1.66 ps. On
+   the code ramp the output rang for most of the 0.2 ns of the switching code
+   on seeds 1109 and 1130 at ff (22 flips) and 1132 at ss (8 flips), against
+   at most 4 flips at ss_cold and ff_cold, though the switching codes are
+   still read from the first flip. The input ramps and the pulse bench show no
+   extra flip. Not fixed.
+
+H and the DAC's reach at the cold crossings
+   At ss, -40 °C, 0.735 V the worst seed's H is 5.55 mV against 5.6 mV (5.78
+   mV at ss_cold). At ff, -40 °C with slow passives the DAC follows
+   ``r_scale``, its step falls to 1.82 mV (2.97 mV at ff_cold) and its reach
+   to -56.2 to +58.5 mV, so the 4-sigma margin is -14.68 mV (20.48 mV at
+   ff_cold), and H is 4.16 to 6.25 mV. Not fixed.
+
 Samplers and demux
 ------------------
 
@@ -558,24 +631,65 @@ Deskew bench cost (open)
    16.6 CPU minutes at ss_hot (``signoff sim``) against 5.
 
 Characterisation cost (open)
-   The clock sweeps cost about 2 CPU s a clock period, and the deskew sweep is
-   about 250 periods. A breakpoint-free clock source cut a quarter to a third
-   of the sweep but moved the table by up to 1.46 ps, smooth clock edges saved
-   14% and moved the delays, and shorter holds saved 14% with the same
-   result. The other runs were trimmed (one 61-code sweep in place of two
-   joined ones, shorter warm-ups, threshold ramps around the expected codes),
-   for 12.7 CPU minutes at ss_hot and 17.4 at ff_cold against 5. The deskew
-   sweep is 430 and 630 CPU s of that and the trim sweep 131 and 183. Each
-   code is read at the last sampling edge of its four-period hold. At ss_hot
-   a code reaches its delay within 0.1 ps only at the third sampling edge
-   after its step (350 to 420 ps), the edge before is off by up to 1.2 ps
-   after a step onto phase 0 or 1, and from code 43 up no source edge
-   launched after the step reaches the samplers within three periods. At
-   ff_cold the odd half's edges move by up to 0.9 ps from one period to the
-   next, and the edge read is pulled by the next step (see the note below).
-   A hold of two or three periods therefore moves single entries of the
-   table by more than 0.5 ps, and the sweep keeps four periods a code. KLU
-   gave no gain.
+   The clock sweeps cost about 2 CPU s a clock period, and the deskew and trim
+   sweeps took 250 and 70 periods, 430 to 630 and 131 to 183 CPU s of 12.7 to
+   17.4 CPU minutes a corner. A breakpoint-free clock source cut a quarter to
+   a third of the sweep but moved the table by up to 1.46 ps, smooth clock
+   edges saved 14% and moved the delays, shorter holds saved 14% with the
+   same result, and KLU gave no gain.
+
+   The two sweeps are now one run of 139 periods. Every tap is stepped at
+   phase 0, four codes at a time, and only taps 7 and 8 (codes 28 to 36) take
+   every phase. Each other code takes the step of its own tap times the mean
+   fraction of the measured tap of the same parity, because even and odd taps
+   weight the interpolator in opposite order. The last edge of a four-period
+   hold after a jump of four codes is within 0.07 ps of the single-step
+   sweep's at ss_hot (0.43 ps at ff_cold, where some codes alternate by that
+   much from one period to the next), but 260 ps after the jump it can still
+   be 3.6 ps off, so the holds stay at four periods. The trim codes are
+   stepped at code 30 in holds of three periods, which moves the trim table
+   by at most 0.2 ps. The serialiser run sends two patterns in place of four,
+   the line run holds the victim low for 6 ns and stops 1 ns after the
+   aggressor's fall (tables within 0.03 mV), the latch delay run holds each
+   overdrive 400 ps and each rest 300 ps (table unchanged), and the front end
+   settles in a run of its own (see below).
+
+   Against the full sweeps on the same netlist, every parameter moved by at
+   most 0.27 ps or 0.03 mV at ss_hot. At ff_cold the deskew tables moved by
+   up to 0.84 ps (even) and 1.47 ps (odd) at 21 of the 122 entries, because
+   single codes there step by 0.7 to 3 ps where their neighbours step by
+   about 1.8 ps, and no interpolation follows that. The trim table moved by
+   0.27 ps and ``pwd_ps`` by 0.005 ps. On the model bench (million-bit PRBS7
+   eye, 200,000-bit offset and long-run estimates, training seed 1) the new
+   parameters gave the same wake-up time, lane 0 codes, ``eye_width_ui``,
+   ``eye_width_runs_ui`` and ``eye_width_offset_ui`` as the full sweeps at
+   ff_cold, and at ss_hot the same codes and figures within 0.007 UI. Training
+   seeds 2 and 3 on the full sweeps moved the same figures by up to 0.13 UI
+   at ss_hot and 0.011 UI at ff_cold, and lane 0's deskew code at ff_cold
+   from 43 to 9.
+
+   Run side by side on this machine, the characterisation took 15.3 CPU
+   minutes at ff_cold before and 7.0 after, and 12.3 and 5.4 at ss_hot (9.9
+   and 4.7 on a quieter machine). The clock sweep is still 200 to 280 CPU s
+   of it, so it stays open at ff_cold.
+
+Trim table from fewer codes
+   At ss_hot the trim table is a straight line within 0.18 ps, but at ff_cold
+   its steps run from 0.95 to 2.33 ps and flatten toward both ends. Linear
+   interpolation between every second code missed by up to 0.69 ps there,
+   and the sum of the four bits' own steps by up to 1.7 ps, so every trim
+   code is still measured. Holds of two periods in place of three moved
+   single entries by up to 0.98 ps at ff_cold, read from the edges of the
+   earlier sweep.
+
+One transmit pattern for both isolated values
+   A single repeated byte holding isolated ones and zeros in both halves
+   (0xD2) would cut the serialiser run to 3 ns, but its isolated bits sit two
+   bits from bits of their own value, and the widths moved by up to 1.3 ps
+   (``pwd_ps`` -0.33 against -0.54 ps at ss_hot, -0.61 against -0.44 ps at
+   ff_cold). The run now sends 0x21 and 0xDE, one isolated bit in each half
+   of every byte, whose widths match those of the four single-bit patterns
+   within 0.01 ps.
 
 Characterised deskew delays read before settling
    The characterisation took, within each code's hold, the sampling edge
@@ -584,14 +698,43 @@ Characterised deskew delays read before settling
    slot 0 join the steps onto phase 1 spread by 0.35 ps at ss_hot. It now
    takes the last edge of the hold within 20 ps of the previous delay.
 
-Characterised odd delays read after the next code step (open)
-   The characterisation reads the odd half's delay from the sampling edge
-   that follows the even edge that it reads, and for codes 10 to 32 at
-   ff_cold that edge lands 2 to 42 ps after the next code step starts. The
+Characterised odd delays read after the next code step
+   The characterisation read the odd half's delay from the sampling edge
+   that follows the even edge that it read, and for codes 10 to 32 at
+   ff_cold that edge landed 2 to 42 ps after the next code step started. The
    code bit's edge pulls it early by up to 1.1 ps against the settled edges
-   earlier in the hold (0.1 ps at ss_hot). Reading the odd edge inside the
-   hold would move the odd table by that much, so it waits for the parameter
-   sets to be regenerated.
+   earlier in the hold (0.1 ps at ss_hot), and an even edge 1 ps after the
+   step was already 0.76 ps early. Each half is now read from the last of its
+   own sampling edges before the next step, at least 250 ps after its own
+   step and within 20 ps of its previous delay. On the same waveforms this
+   moved the odd table by up to 0.32 ps at ss_hot (codes 28 to 41) and 0.97
+   ps at ff_cold (codes 9 to 32), the even table by up to 0.6 ps at ff_cold,
+   where a few codes alternate by 0.4 to 0.6 ps from one period to the next,
+   and the trim table by up to 0.31 and 1.22 ps.
+
+Characterised front delay read before the clock receiver settled
+   The front run started the whole clock path from estimated channel levels
+   and read the delay at code 0 after 12 periods, while the pads were still
+   settling through ``clk_rx``'s input bias with a time constant of about
+   1 ns. At ss_hot ``rclk``'s high time fell from 67.7 to 64.2 ps over those
+   periods, the front delays still moved by 0.6 ps (even) and 0.4 ps (odd) a
+   period, and the skew between the halves at code 0 was taken 7 ps wide
+   (247.3 and 316.2 ps against 251.3 and 313.2 ps settled, 1.2 ps at
+   ff_cold). The drivers, trace, pads and ``clk_rx`` now run alone for 64
+   periods (3 to 8 CPU s), and the whole path starts from their node voltages
+   at the same phase of the clock and is read after four periods. Its front
+   delays agree within 0.16 ps with those of a whole-path run of 40 periods
+   at ss_hot and ff_cold. Loaded by ``dly_line``, ``clk_rx`` still settles by
+   about 0.03 ps a period at ss_hot.
+
+Characterised front delay a period short
+   The front delay followed a source edge to the next ``rclk`` edge and on to
+   the next sampling edge. Settled at ss_hot, the receiver takes 124.3 ps
+   and the line at code 0 takes 127 ps from ``rclk``, so the next sampling
+   edge belonged to the previous ``rclk`` edge and the delay came out a
+   period short (126.4 ps against 251.4 ps). Each stage's delay is now placed
+   between 40 and 165 ps (69 to 127 ps at ss_hot and ff_cold), and the
+   sampling edge is taken from the source edge that their sum points to.
 
 Joined deskew sweeps
    The characterisation swept the codes in two runs that shared code 30, and
@@ -756,6 +899,39 @@ Threshold ramp too short at ss_cold
    Code 0 switches near +140 mV at ss_cold, past the end of a ±160 mV ramp.
    The ramp now spans ±220 mV.
 
+Offset DAC's reach past the threshold ramp at ss_hot
+   With the peaked receiver, code 63 switches near -208 mV at ss_hot, and its
+   falling threshold lay below the end of the ±220 mV ramp of the end codes.
+   Its bow also grew, so codes 40 to 56 switched 47 to 60 mV off the line
+   through codes 0 and 63, past the ±60 mV ramps of the inner codes that were
+   centred on it. Every coarse code is now found first on a fast scan
+   (0.5 mV/ps) that reaches from 25 mV above ground to 25 mV below the
+   supply, and then ramped slowly (0.12 mV/ps) over ±60 mV around its own
+   scan centre. The scan's thresholds lag by up to 60 mV, but its centres are
+   within 1.3 mV of the slow ones at every corner. The run fails when a scan
+   flip comes within 10 mV of the scan's end, where it could fall in the
+   dwell. At ss_hot the scan's furthest flip is 21 mV inside that, and the
+   slow ramps' furthest flip (35 mV from centre, code 63) is 25 mV inside
+   their span. Against the earlier ramps at tt, ss_cold and ff_hot, the DAC
+   table moved by at most 0.15 mV, the offset by 0.003 mV and the hysteresis
+   by 0.02 mV. With the 5 ps step below, the three threshold runs take 44 CPU
+   s at tt against 19 s before, and the characterisation 5.7 to 7.7 CPU
+   minutes a corner with all five corners run side by side.
+
+Timestep lost at a latch flip at ff_cold
+   The inner threshold run stopped with "timestep too small" (trouble with
+   node ``rxpad``) as the latch output flipped up in its fourth segment, and
+   with Gear at the same 10 ps step limit the scan stopped likewise on a
+   falling flip. At ff_cold the peaked receiver's output moves rail to rail
+   in about 20 ps, two steps of 10 ps. On the same deck, a 1 ps step with
+   Gear and a tighter reltol shows a clean flip: the output dips 10 mV before
+   it rises and stops 2 mV short of the supply, the gain chain's nodes swing
+   back once by 6 to 10 mV and settle within 20 ps, and nothing rings. A 5 ps
+   or 2 ps step (trapezoidal or Gear) also runs through, with thresholds
+   within 0.05 mV of the 1 ps run, so it was numerical. The threshold runs
+   now take a 5 ps step limit with Gear, which ran that deck in 5.1 CPU s
+   against 6.0 s with Gear at 10 ps.
+
 Aggressor during calibration
    A running aggressor flipped the model's latch one or two codes early
    during calibration. The neighbour now holds its level while ``cal_en`` is
@@ -819,9 +995,9 @@ Aggressor ahead of the transistor bench's in the eye height
    with the victim. The aggressor now idles with the victim. This moved the
    model's height at tt by up to 4 mV at the same phase.
 
-Bias time constant and high rest level taken from the wrong part of the line run (open)
-   The characterisation fits the state bias time constant to the crosstalk
-   tail (0.3 to 1.5 ns, victim low) and reads the high rest level 50 ps before
+Bias time constant and high rest level taken from the wrong part of the line run
+   The characterisation fitted the state bias time constant to the crosstalk
+   tail (0.3 to 1.5 ns, victim low) and read the high rest level 50 ps before
    the victim's fall, 5 ns after its rise. The crosstalk tail decays faster
    than the victim's own line, and 5 ns is two time constants at the slow
    corners. Fitted to the victim's own tails in the same run (level plus one
@@ -836,8 +1012,18 @@ Bias time constant and high rest level taken from the wrong part of the line run
    lane 0's offset code four steps above the trained one (-12.1 mV) fell from
    19 to 1 in the 274 bits that it compares of 320, against 1 in 320 on
    transistors, and the model's eye at ss_hot fell from 0.439 to 0.017 UI
-   (lanes 1, 2, 9 and 13). The characterisation must take both figures from
-   the victim's own tails.
+   (lanes 1, 2, 9 and 13). The characterisation now fits level plus one
+   exponential by least squares to each of the victim's own tails in the line
+   run, from 300 ps after its edge to 20 ps before the next one. The rest
+   levels are the fitted levels and the time constant is the mean of the two
+   (2545 and 2574 ps at ss_hot, 1250 and 1243 ps at ff_cold). It fails when
+   the two differ by more than 15%, when a tail covers fewer than 1.5 time
+   constants, and when a tail is no clean decay. The fall table's bias starts
+   from the line's own level 50 ps before the fall and settles on toward the
+   high level until the output flips, as the model carries it. The crosstalk
+   fit is kept only as a check that the crosstalk decays. A fit over 3.7 ns of
+   the high tail gives the same level within 0.02 mV as one over 4.7 ns, so
+   the holds were not lengthened.
 
 Falls earlier on transistors at ss_cold (open)
    With lane 0's offset code two steps below the trained one (+8.0 mV) the
