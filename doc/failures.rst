@@ -1067,3 +1067,11 @@ Model-row fault too mild
    (15.0 ps, 0.228 UI). Slips in the sampler stopped the characterisation (a
    1-fin tail) or left the decision window at 3.5 ps (4-fin keepers), and fin
    slips in ``pulse_drv`` cut the step as well as moving its edges.
+
+Model-row fault past the peaked receiver
+   With the peaked receiver the same fault (-15.0 ps of pulse-width
+   distortion at tt) left the model's eye at 0.318 UI at tt, so the
+   ``eye_width`` row no longer caught it, while the long-run eye fell to
+   0.175 UI and the eye with 12 mV of residual to 0.245 UI (model bench at
+   tt, 1,000,000 and 200,000 bits a lane). The fault entry now judges the
+   long-run eye at tt (row ``eye_width_runs_tt``).
