@@ -837,6 +837,32 @@ Deskew edges taken from one word
    trim's step from code 8 to 7 is 2.58 ps and from 8 to 9 is 0.90 ps.
    ``duty_rise_fall`` now leaves at most 1.90 ps.
 
+Duty trim a step off after a five-word dwell
+   On the regenerated parameter sets ``duty_rise_fall`` (ss_hot, 12 ps of
+   rise-to-fall skew, seed 51) left lane 1 at 3.07 ps after trim code 6. The
+   even window was centred at code 48.81 and the odd one at 30.78, with 19.38
+   codes a UI from the odd sampler's edges, so the trim saw 1.34 codes of
+   duty error and asked for 1.51 trim codes, which rounds to two. On the
+   model the lane's duty error at its deskew code 48 is -2.50 ps, so code 7
+   leaves 0.26 ps and code 8 leaves -2.50 ps. Read through the deskew table,
+   the two centres put the error at -3.82 ps, and the fold by a UI taken
+   from codes 3 to 42 with the fixed gain made that -4.22 ps, past the
+   4.17 ps midpoint between codes 7 and 6. With the model's jitter off the
+   same lane took code 8, so the edges were moved by the clock-to-data
+   jitter that an 80 UI dwell catches part of.
+
+   Each code is now judged on ten words (160 UI). A code takes 20 cycles,
+   DESKEW's time-out is 1536 cycles and the wake-up takes 1716 to 1749 ns
+   instead of 1428. Over 20 wake-ups of the failing set (ss_hot, 12 ps skew,
+   seeds 200 to 219, 320 lane trainings) the centres' duty error against the
+   model fell from 0.63 to 0.35 ps rms (2.22 to 0.99 ps at worst), the
+   conversion to trim codes stayed near 0.35 ps rms, and the worst duty
+   error after trim fell from 2.78 to 1.94 ps. ``duty_rise_fall`` now leaves
+   at most 1.32 ps. Averaging the UI of both samplers when both see three
+   edges changed the conversion by less than 0.03 ps rms and was left out.
+   ``cut_window`` (ff_cold, folded windows) has no duty check and leaves up
+   to 3.11 ps of duty error with five words and 3.43 ps with ten.
+
 Link model
 ----------
 

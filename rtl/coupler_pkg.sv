@@ -28,8 +28,10 @@ package coupler_pkg;
   // DESKEW DWELL
   // Words after the first that judge one deskew code, and their samples on
   // each sampler (eight a word). A sampler's share of ones in a dwell is
-  // scaled to 32nds, the unit of a sweep position within a code.
-  localparam int DWELL_WORDS   = 5;
+  // scaled to 32nds, the unit of a sweep position within a code. Ten words
+  // (160 UI) outlast a period of the slow clock-to-data jitter; with five, a
+  // dwell caught part of it and moved a window centre by up to 1.3 ps.
+  localparam int DWELL_WORDS   = 10;
   localparam int DWELL_SAMPLES = 8 * DWELL_WORDS;
   localparam int COUNT_BITS    = $clog2(DWELL_SAMPLES + 1);
   localparam int SHARE_UNIT    = 32;

@@ -55,7 +55,7 @@ module link_sequencer #(
   // TIME-OUTS (core cycles)
   localparam int CLOCK_LIMIT  = 256;
   localparam int OFFSET_LIMIT = 512;
-  localparam int DESKEW_LIMIT = 1024;
+  localparam int DESKEW_LIMIT = 1536;
   localparam int ALIGN_LIMIT  = 256;
   localparam int CHECK_LIMIT  = 512;
 
@@ -185,7 +185,7 @@ module link_sequencer #(
 
   // DESKEW SCHEDULE
   // The wait, 61 steps and the longest walk back to a target (60 cycles,
-  // under which the handover runs) end by about cycle 1010 of the 1024.
+  // under which the handover runs) end by about cycle 1312 of the 1536.
   localparam int PHASE_BITS = $clog2(DSK_STEP);
 
   logic [PHASE_BITS-1:0] dsk_phase;
