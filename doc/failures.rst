@@ -1077,8 +1077,7 @@ Residual offset at ss_hot with the peaked receiver (open)
    0.0011 UI with +12 mV (lane 13), against -0.82 UI with the earlier
    receiver. The first error in 20,000 bits at the trained codes comes at
    +12.75 and -21.25 mV of residual at ss_hot and at +21.25 and -24.75 mV at
-   ss_cold (the latter trained with the five-word dwell of the logic), against
-   +2.5 and -3.75 mV and +5.5 and -4.0 mV before. The
+   ss_cold, against +2.5 and -3.75 mV and +5.5 and -4.0 mV before. The
    step at ss_hot is 93 mV, the rest levels 45.0 and 48.2 mV and H 9.3 mV.
    Why the positive sign closes the eye at ss_hot has not been traced on the
    model's edges yet, so the row stays open after two receivers.
