@@ -18,17 +18,22 @@ series capacitor onto a 150 fF pad and the 2 mm trace. A step of 93 mV at
 ss_hot, 140 mV at tt and 192 mV at ff_cold reaches the far pad one UI after
 the edge. There ``rx_latch`` compares the line with a mid-rail replica. The
 input inverter drives ``osp`` and an equal inverter at the replica's reference
-drives ``osn``, and a differential decision pair compares the two. Its
-hysteresis H comes from cross-coupled feedback of the outputs into ``osp`` and
-``osn`` through resistors and a pair steering a replica-biased tail, and a
-second, p-type pair sums into the same decision node so that rising and
-falling outputs both turn on hard. A weak bias from the latch state (1.25 kohm
-to the replica and 11.9 kohm from the output) parks the line about 48 mV inside
-the state that the latch holds, with a time constant of 0.7 to 2 ns.
-``offset_dac`` is a binary resistor array driven by inverters into ``osp``
-and ``osn``, 3.1 mV a step at tt. Two sense-amplifier samplers on the
-deskewed forwarded clock retime the NRZ, and ``demux`` hands a byte at 2 GHz
-to the logic.
+drives ``osn``, both with diode loads whose gates follow their drains through
+resistors, so the gain peaks for a few ps after an edge. An n pair with a p
+mirror and a p pair with an n mirror compare ``osp`` with ``osn`` and sum into
+the decision node ``gb``, which a peaked slvt diode pair holds near mid-rail
+instead of letting it swing to a rail. Four slvt inverters with diode loads
+then restore the swing, so the decision delay moves by at most 3.8 ps over 12
+to 64 mV of overdrive. The hysteresis H comes from cross-coupled feedback of
+the outputs into ``osp`` and ``osn`` through resistors and a pair steering a
+replica-biased tail. A weak bias from the latch state (1.25 kohm to the
+replica and 11.9 kohm from the output) parks the line about 48 mV inside the
+state that the latch holds, with a time constant of 1.2 to 2.6 ns over the
+corners. ``offset_dac`` is a binary resistor array driven by inverters into
+``osp`` and ``osn``, 3.78 mV a step at tt. Two sense-amplifier samplers on the
+deskewed forwarded clock retime the NRZ. ``demux`` captures each half on the
+edge of the sampling clock that launched it, one period later, and hands a
+byte at 2 GHz to the logic.
 
 The forwarded clock leaves through two copies of ``hr_mux`` with constant
 inputs, so its edges track the data edges, and crosses a second pair of the
@@ -75,16 +80,25 @@ Ports of the slice
 Results
 -------
 
-Lane, model, pulse, offset, serialiser, deskew and logic figures come from
-the CI run of this landing (``.ci/run`` on a clean clone, which runs
-``signoff run signoff/baud_coupler.toml``), on the schematic. The lane and
-model benches characterise the blocks at their corner
+These figures come from runs of this landing's circuits on the schematic
+made outside CI, one corner a run, with the benches and seeds that CI uses.
+The lane and model figures are from ``signoff sim`` runs of the ``lane`` and
+``model`` benches with the logic's earlier five-word deskew dwell, and the
+lane was run at ss_hot, ss_cold and ff_hot only. The pulse and offset figures
+are from ``signoff sim`` runs of the receiver with the peaked loads and the
+gain chain, and the demux figures from the ``demux`` bench run at each corner
+while the block was designed. The serialiser and deskew figures are from the
+CI run of the last landing, whose blocks and benches on those paths are
+unchanged, and the duty figures from runs made while ``clk_rx`` was designed,
+before the bench's cost was cut. The logic bench was not run on this landing.
+
+The lane and model benches characterise the blocks at their corner
 (``benches/characterise.py``), train the logic on the link model in cocotb,
-and then run sixteen model lanes of a million PRBS7 bits (``model``) or the
-whole transistor slice once with lane 0's trained codes (``lane``). The lane
-simulates 320 PRBS7 bits with a second PRBS7, 63 bits apart, on the
-neighbouring trace with edges aligned to the victim's, after the calibration
-handover, and compares the received bytes with those sent.
+and then run sixteen model lanes (``model``) or the whole transistor slice
+once with lane 0's trained codes (``lane``). The lane simulates 256 PRBS7 bits
+with a second PRBS7, 63 bits apart, on the neighbouring trace with edges
+aligned to the victim's, after the calibration handover, and compares every
+received bit with the bit sent.
 
 .. list-table:: Rows of the specification
    :header-rows: 1
@@ -93,135 +107,181 @@ handover, and compares the received bytes with those sent.
      - Limit
      - Figure
      - Corner
-     - Run and bits
+     - Source, run and bits
    * - PRBS7 through pads and channel, aggressor running
      - 0 errors
-     - 0 errors
+     - not run
      - tt
-     - lane, 320 bits compared
+     - schematic, lane, 256 bits compared
    * - PRBS7 at every corner
      - 0 errors
-     - 0 errors at ss_cold, ff_hot and ff_cold; at ss_hot no 48-bit run of the PRBS is received, because the demux's odd latch settles too slowly there (pending)
+     - not run (tt), 0 in 256 (ss_hot), 0 in 256 (ss_cold), 0 in 256 (ff_hot), not run (ff_cold)
      - all five
-     - lane, 320 bits at each corner
+     - schematic, lane, 256 bits at each corner
    * - Pulse amplitude at the latch input
      - at least 60 mV at slow
-     - 92.80 mV (ss_hot), 97.22 mV (ss_cold)
+     - 92.75 mV (ss_hot), 97.56 mV (ss_cold)
      - slow
-     - pulse
+     - schematic, pulse
    * - Receiver offset after trim
      - at most 12 mV
-     - 2.64 mV worst (ss_cold)
+     - 3.47 mV worst (ss_cold), 1.97 to 3.47 mV
      - all five
-     - offset, 32 named seeds a corner
+     - schematic, offset, 32 named seeds a corner
    * - Energy, data slice and a sixteenth of the clock lane
      - at most 0.6 pJ/b (stretch 0.4)
-     - 0.120 pJ/b
+     - not run
      - tt
-     - lane, over the PRBS bits
+     - schematic, lane, over the 256 PRBS bits
    * - Deskew span, steps and monotonic
      - at least 80 ps, at most 4 ps, monotonic
      - 106.2 (ff_cold) to 193.2 ps (ss_hot); largest step 3.60 ps (ss_hot), smallest 1.37 ps (ff_cold)
      - all five
-     - deskew, codes 0 to 60 and back
+     - schematic, deskew, codes 0 to 60 and back
    * - Wake-up
-     - at most 2 µs
-     - 1331.5 ns (tt, ff_hot, ff_cold), 1332.5 ns (ss_hot, ss_cold)
+     - at most 2 µs (stretch 500 ns)
+     - 1427.5 ns (tt, ff_cold), 1428.5 ns (ss_hot, ss_cold, ff_hot); the stretch row is not met
      - all five
-     - model, logic in Icarus
+     - model, logic in cocotb and Icarus
    * - Eye width at 1e-12
      - at least 0.3 UI
-     - 0.529 UI (tt), 0.439 (ss_hot), 0.498 (ss_cold), 0.508 (ff_hot), 0.531 (ff_cold)
+     - 0.5790 UI (tt), 0.4907 UI (ss_hot), 0.5797 UI (ss_cold), 0.5568 UI (ff_hot), 0.5771 UI (ff_cold)
      - all five
-     - model, 1,000,000 bits on each of 16 lanes
+     - model, 1,000,000 PRBS7 bits on each of 16 lanes
    * - Model against transistors
      - at most 20%
-     - 2.3% (tt), 3.9% (ss_cold), 6.1% (ff_hot), 4.1% (ff_cold); none at ss_hot (pending)
+     - not run (tt), 8.57% (ss_hot), 2.74% (ss_cold), 10.51% (ff_hot), not run (ff_cold)
      - all five
-     - lane, eye height at the latch input, same phase
+     - schematic and model, lane, eye height at the latch input over the 256 bits
 
-.. list-table:: Lane per corner (schematic, 320 PRBS7 bits sent, codes from the logic trained on the model)
+.. list-table:: Lane per corner (schematic, ``lane`` bench, 256 PRBS7 bits sent and compared with the aggressor running, lane 0's codes from the logic trained on the model)
    :header-rows: 1
 
    * - Corner
      - Codes of lane 0 (offset, deskew, duty)
      - Errors, bits compared
-     - Eye height at the latch input, transistors and model (mV)
+     - Eye height at the latch input, transistors and model (mV), difference
      - Latch output edge spread, rising, falling (ps)
      - Energy (pJ/b)
    * - tt
-     - 31, 22, 7
-     - 0 in 320
-     - 95.60, 97.83
-     - 16.74, 11.22, 14.87
-     - 0.120
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
    * - ss_hot
-     - 31, 25, 10
-     - no 48-bit run received (demux)
-     -
-     -
-     -
+     - 31, 24, 8
+     - 0 in 256
+     - 72.78, 79.02 (8.57%)
+     - 13.59, 11.31, 12.86
+     - 0.1143
    * - ss_cold
-     - 31, 36, 9
-     - 0 in 320
-     - 84.91, 88.19
-     - 15.70, 13.28, 15.70
-     - 0.094
+     - 31, 32, 8
+     - 0 in 256
+     - 86.05, 88.41 (2.74%)
+     - 9.14, 7.75, 8.13
+     - 0.1063
    * - ff_hot
-     - 31, 32, 9
-     - 0 in 320
-     - 108.83, 115.44
-     - 16.28, 9.04, 14.57
-     - 0.161
+     - 31, 33, 8
+     - 0 in 256
+     - 109.80, 121.34 (10.51%)
+     - 10.69, 7.09, 8.84
+     - 0.1861
    * - ff_cold
-     - 31, 10, 10
-     - 0 in 320
-     - 119.80, 124.66
-     - 14.03, 8.13, 13.06
-     - 0.148
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
 
 The edge spread is taken from the latch output's edges against the transmit
-bit slots over the 320 bits, peak to peak. The transistor eye is taken half a
+bit slots over the 256 bits, peak to peak. The transistor eye is taken half a
 UI after the line's mean crossing, and the model's at the same phase after
-the bit's slot at the driver input.
-``doc/plots/eye_latch_tt.png`` shows the line at the latch input over the
-320 bits of the tt lane run of the previous landing, before the driver was
-doubled, drawn by ``tools/plot_eye.py`` from its waveform. It was not redrawn
-from this run.
+the bit's slot at the driver input. ``doc/plots/eye_latch_tt.png`` shows the
+line at the latch input over the 320 bits of the tt lane run of an earlier
+landing, before the driver was doubled, drawn by ``tools/plot_eye.py`` from
+its waveform. It was not redrawn for this landing.
 
-.. list-table:: Model per corner (16 lanes, 1,000,000 PRBS7 bits each, 0.8 ps rms and 6 ps peak-to-peak jitter)
+.. list-table:: Model per corner (``model`` bench, link model characterised on the schematic at the corner, 16 lanes trained by the logic)
    :header-rows: 1
 
    * - Corner
      - Lanes up after training
      - Wake-up (ns)
-     - Eye width at 1e-12, worst lane (UI)
+     - Eye width at 1e-12, worst lane, 1,000,000 PRBS7 bits a lane (UI)
+     - Dual-Dirac width, 20,000 PRBS7 bits (UI)
+     - Dual-Dirac width with long runs, 200,000 PRBS31 bits (UI)
+     - Eye width at 1e-12 with +12 and -12 mV of residual offset, 200,000 PRBS7 bits a lane and sign (UI)
+     - Voltage margin, first error in 20,000 PRBS7 bits, each sign (mV)
    * - tt
      - 16
-     - 1331.5
-     - 0.529 (lane 2); the others 0.537 to 0.565
+     - 1427.5
+     - 0.5790 (lane 6)
+     - 0.5938 (lane 6)
+     - 0.4445 (lane 6)
+     - 0.5085 (lane 3), 0.5313 (lane 15)
+     - +41.25 (lane 6), -33.75 (lane 15)
    * - ss_hot
      - 16
-     - 1332.5
-     - 0.439 (lane 2); the others 0.446 to 0.532
+     - 1428.5
+     - 0.4907 (lane 13)
+     - 0.5431 (lane 13)
+     - 0.3145 (lane 13)
+     - 0.0011 (lane 13), 0.2246 (lane 1)
+     - +13.00 (lane 7), -20.75 (lane 1)
    * - ss_cold
      - 16
-     - 1332.5
-     - 0.498 (lane 9); the others 0.511 to 0.566
+     - 1428.5
+     - 0.5797 (lane 13)
+     - 0.6079 (lane 2)
+     - 0.5466 (lane 2)
+     - 0.4522 (lane 6), 0.4765 (lane 5)
+     - +21.25 (lane 2), -24.75 (lane 14)
    * - ff_hot
      - 16
-     - 1331.5
-     - 0.508 (lane 6); the others 0.519 to 0.540
+     - 1428.5
+     - 0.5568 (lane 12)
+     - 0.5724 (lane 2)
+     - 0.3943 (lane 2)
+     - 0.5039 (lane 12), 0.5567 (lane 9)
+     - +60.75 (lane 2), -41.25 (lane 9)
    * - ff_cold
      - 16
-     - 1331.5
-     - 0.531 (lane 6); the others 0.535 to 0.546
+     - 1427.5
+     - 0.5771 (lane 5)
+     - 0.5864 (lane 6)
+     - 0.4528 (lane 6)
+     - 0.5371 (lane 5), 0.5678 (lane 15)
+     - +67.25 (lane 6), -39.00 (lane 3)
+
+The eye width is the smallest estimate at 1e-12 over the sixteen lanes, with
+0.8 ps rms random and 6 ps peak-to-peak clock-to-data jitter and the input
+noise that ``.noise`` gives on the schematic. The dual-Dirac widths take each
+lane's edge spread with noise and jitter off and subtract 14.07 × 0.8 ps,
+6 ps and the sampler's decision window. The long-run pattern is PRBS31 with a
+run of 160 equal bits of each polarity every 10,000 bits, each followed by a
+lone opposite bit and 1010. For the residual-offset widths every lane carries
+12 mV of residual offset of one sign, added once its offset calibration has
+finished, and the logic trains deskew and duty with it. The voltage margin is
+the smallest residual offset of each sign, stepped by 0.25 mV at the trained
+codes, at which the worst lane errs in 20,000 PRBS7 bits. A run that short
+proves no error rate, so the margin shows where the eye closes and is no
+margin at 1e-12. Every figure of this table is a model estimate.
+
+At ss_hot +12 mV of residual offset leaves lane 13 with 0.0011 UI, so
+``eye_width_offset`` is not met there (``signoff/pending``), while -12 mV
+leaves 0.2246 UI on lane 1. The first error in 20,000 bits comes at +13.00 and
+-20.75 mV of residual there, against +2.5 and -3.75 mV with the earlier
+receiver. The other four corners keep at least 0.4522 UI with either sign.
+The long-run width is smallest at ss_hot (0.3145 UI on lane 13) and meets
+0.3 UI at every corner.
 
 ``doc/plots/bathtub_tt.png`` and ``doc/plots/bathtub_ss_hot.png`` show the
-bathtubs of the worst lane at tt and at ss_hot, drawn by
-``tools/plot_bathtub.py`` from the model bench's run folders of the CI run.
+bathtubs of the worst lane at tt and at ss_hot from the CI run of an earlier
+landing (the doubled driver with the earlier receiver), drawn by
+``tools/plot_bathtub.py``. They were not redrawn for this landing.
 
-.. list-table:: Pulse bench (driver, pads, channel with the aggressor for and against, latch as load)
+.. list-table:: Pulse bench (schematic; driver, pads, channel with the aggressor for and against, latch as load)
    :header-rows: 1
 
    * - Corner
@@ -232,53 +292,53 @@ bathtubs of the worst lane at tt and at ss_hot, drawn by
      - Edge spread, rising, falling (ps)
      - Latch delay, rise and fall (ps)
    * - tt
-     - 139.88
-     - 2.84
-     - 37.29
-     - 46.2 to 51.0
-     - 17.75, 15.36, 17.75
-     - 35.4, 33.1
+     - 139.84
+     - 2.79
+     - 38.67
+     - 47.0 to 50.9
+     - 9.83, 8.81, 9.83
+     - 37.8, 37.1
    * - ss_hot
-     - 92.80
-     - 2.87
-     - 36.65
-     - 47.5 to 50.6
-     - 16.35, 9.97, 12.90
-     - 53.6, 51.1
+     - 92.75
+     - 2.89
+     - 36.64
+     - 47.2 to 51.4
+     - 10.23, 6.54, 8.25
+     - 55.7, 54.7
    * - ss_cold
-     - 97.22
-     - 4.86
-     - 40.22
-     - 49.6 to 51.7
-     - 12.37, 6.82, 11.40
-     - 50.7, 49.3
+     - 97.56
+     - 4.41
+     - 40.59
+     - 50.0 to 51.6
+     - 7.11, 4.22, 5.87
+     - 47.9, 47.7
    * - ff_hot
-     - 190.89
-     - 0.86
-     - 43.32
-     - 46.4 to 49.7
-     - 19.78, 17.94, 19.78
-     - 26.6, 24.8
+     - 190.86
+     - 0.00
+     - 44.10
+     - 47.4 to 50.2
+     - 12.89, 12.24, 12.89
+     - 31.5, 30.7
    * - ff_cold
      - 192.03
-     - 6.72
-     - 42.47
-     - 44.2 to 49.2
-     - 18.26, 15.64, 18.26
-     - 24.0, 21.9
+     - 6.11
+     - 42.99
+     - 45.0 to 49.2
+     - 11.27, 10.77, 11.27
+     - 26.7, 26.1
 
 The step is read one UI after the line's own edge. The lone-bit level is the
 line's distance beyond the latch reference half a UI into the lone bit and one
 UI after the edge that returns it, whichever is smaller, held at 20 mV (8 mV of
 hysteresis plus the 12 mV trimmed offset). The latch delay is the median
 from the line crossing the reference to the output, on edges that end a long
-run. The edge spread is held at 10 ps and is not met: R stays near 48 mV while
-the step moves from 93 to 192 mV. The doubled driver brought it from 39.5 to
-16.4 ps at ss_hot and from 23.8 to 12.4 ps at ss_cold (same bench and
-receiver), and the spread within each edge direction is 15 to 20 ps at the
-typical and fast corners.
+run. The edge spread is held at 10 ps. It is met at tt (9.83 ps) and ss_cold
+(7.11 ps) and not at ss_hot (10.23 ps), ff_hot (12.89 ps) and ff_cold
+(11.27 ps). The latch's own rise-to-fall skew on long-run edges is 0.20 to
+0.98 ps, so most of the spread is the line's history, because the rest level R
+stays near 48 mV while the step moves from 93 to 192 mV (``signoff/pending``).
 
-.. list-table:: Offset bench (32 named seeds a corner, delvtrand at 25 mV/sqrt(nfin) on every device of rx_latch and offset_dac)
+.. list-table:: Offset bench (schematic, 32 named seeds a corner, delvtrand at 25 mV/sqrt(nfin) on every device of rx_latch and offset_dac; delay spread on the nominal seed at its trimmed code)
    :header-rows: 1
 
    * - Corner
@@ -287,39 +347,50 @@ typical and fast corners.
      - Untrimmed mean, sigma (mV)
      - DAC step, reach (mV)
      - 4-sigma margin to the DAC ends (mV)
+     - Latch delay spread, 12 to 64 mV of overdrive (ps)
    * - tt
-     - 2.17
-     - 6.10 to 8.53
-     - 2.34, 16.63
-     - 3.14, -90.4 to +107.5
-     - 21.9
+     - 2.80
+     - 6.18 to 8.55
+     - 4.08, 17.38
+     - 3.78, -106.0 to +132.4
+     - 36.25
+     - 0.56 (rise 0.56, fall 0.30)
    * - ss_hot
-     - 2.40
-     - 7.57 to 10.32
-     - 2.39, 16.72
-     - 3.78, -101.6 to +136.7
-     - 32.0
+     - 3.02
+     - 7.92 to 10.08
+     - 4.59, 18.17
+     - 5.40, -132.9 to +207.2
+     - 59.81
+     - 3.80 (rise 2.56, fall 3.80)
    * - ss_cold
-     - 2.64
-     - 5.75 to 9.44
-     - 3.05, 16.68
-     - 3.60, -97.8 to +129.3
-     - 29.4
+     - 3.47
+     - 5.78 to 9.40
+     - 4.71, 17.53
+     - 4.36, -119.9 to +154.7
+     - 49.76
+     - 1.42 (rise 0.70, fall 1.42)
    * - ff_hot
-     - 1.36
-     - 7.74 to 9.98
-     - 1.91, 16.66
-     - 3.13, -92.8 to +104.4
-     - 23.0
+     - 1.97
+     - 8.05 to 9.75
+     - 3.83, 18.07
+     - 3.92, -112.2 to +134.4
+     - 38.89
+     - 1.41 (rise 1.00, fall 1.24)
    * - ff_cold
-     - 2.14
-     - 5.23 to 7.57 (not met)
-     - 2.18, 16.57
-     - 2.63, -79.9 to +86.0
-     - 12.0
+     - 2.45
+     - 5.20 to 7.58
+     - 3.63, 17.11
+     - 2.97, -89.1 to +98.0
+     - 20.48
+     - 1.66 (rise 1.52, fall 1.36)
 
 No seed saturated its search at any corner. H is held to 5.6 to 10.4 mV for
-every seed and misses at ff_cold after the attempts in ``doc/failures.rst``.
+every seed and misses at ff_cold (5.20 mV) after the attempts in
+``doc/failures.rst``. The delay spread is the spread of the latch's decision
+delay over steps of 12 to 64 mV past its threshold, both directions together,
+at the nominal seed's trimmed code, held at 5 ps as the latch's share of the
+data-dependent jitter. With the receiver before the peaked loads it was
+29.2 ps at ss_hot.
 
 .. list-table:: Serialiser bench (clk_in, dividers, ser_tree, hr_mux into pulse_drv, 18 bytes, 34 lone bits)
    :header-rows: 1
@@ -383,11 +454,62 @@ every seed and misses at ff_cold after the attempts in ``doc/failures.rst``.
      - 2.14, 1.37
      - 56.75
 
-These figures are from the CI run. The bench runs the way up and the way
-down as two transients at once. Both halves give the same span and steps
-within 0.05 ps. The narrowest pulse at ss_hot is on an ordinary phase step
-from 14 to 13, since ``pi4``'s slot 0 joins and slot 3 leaves a period after
-the odd-tap mux moves (``doc/failures.rst``).
+These serialiser and deskew figures are from the CI run of the last landing.
+The deskew bench runs the way up and the way down as two transients at once.
+Both halves give the same span and steps within 0.05 ps. The narrowest pulse
+at ss_hot is on an ordinary phase step from 14 to 13, since ``pi4``'s slot 0
+joins and slot 3 leaves a period after the odd-tap mux moves
+(``doc/failures.rst``).
+
+.. list-table:: Demux bench (schematic; both samplers, the receive dividers and the demux, the data edge stepped 1 ps at a time through each sampler's decision, at a 50% sampling clock and at a 50 ps high time)
+   :header-rows: 1
+
+   * - Corner
+     - Setup slack, worst (ps)
+     - Hold slack, worst (ps)
+     - Decision window at the bytes (ps)
+     - Sampler clock-to-q, settled and worst (ps)
+     - Byte bits unlike the samplers' decisions
+   * - tt
+     - 29.97
+     - 24.85
+     - 4.31
+     - 26.2, 57.9
+     - 0
+   * - ss_hot
+     - 26.51
+     - 35.43
+     - 8.06
+     - 36.7, 58.0
+     - 0
+   * - ss_cold
+     - 30.24
+     - 31.53
+     - 6.30
+     - 33.0, 63.1
+     - 0
+   * - ff_hot
+     - 28.14
+     - 20.70
+     - 2.33
+     - 22.0, 41.9
+     - 0
+   * - ff_cold
+     - 24.23
+     - 18.12
+     - 3.32
+     - 19.6, 63.2
+     - 0
+
+These demux figures are from the ``demux`` bench at each corner while the
+block was designed (``signoff sim``, outside CI), the runs that the failure
+notes quote. Setup and hold slack are the worst over every retiming latch of both
+halves, less the latch's own setup or hold time, over the data phases that
+the samplers decide right, with the sampling clock at 50% and high for 50 ps
+with the odd half 3 ps early. Both rows hold 5 ps. The decision window at
+ss_hot is 8.06 ps against the 8 ps of the horizontal budget, because the
+sampler decides falling data about 7 ps later than rising data there
+(``signoff/pending``).
 
 .. list-table:: Duty bench (clk_rx, dly_line and pi4 with the sampler load, 32 named seeds a corner, outside CI)
    :header-rows: 1
@@ -431,12 +553,11 @@ the odd-tap mux moves (``doc/failures.rst``).
 
 The duty bench feeds the forwarded clock through the clock lane's
 ``pulse_drv`` pair, pads and channel into ``clk_rx``, and for each seed
-searches the trim code along that seed's own slope. It costs 36 to 46 CPU
-minutes a corner, so it is not in the configuration. These figures were run
-while ``clk_rx`` was designed, on the netlists of this landing: ss_cold,
-ff_hot and ff_cold with the bench as committed, tt and ss_hot with an earlier
-trim search that started from the nominal table. ``clk_rx``'s energy is
-shared by sixteen lanes in the lane bench's count.
+searches the trim code along that seed's own slope. These figures were run
+while ``clk_rx`` was designed, on the netlists of this landing and before the
+bench was made cheaper, which moved its figures by at most 0.32 ps
+(``doc/failures.rst``). ``clk_rx``'s energy is shared by sixteen lanes in the
+lane bench's count.
 
 Crossed corners
 ---------------
@@ -562,12 +683,14 @@ seeds H went from 6.97..8.14 to 7.02..8.23 mV and the DAC margin from 30.5 to
 30.7 mV. The serialiser's narrowest bit went from 62.47 to 61.84 ps and its
 clk8 edge from 11.7 to 21.1 ps. At ss_hot and ss_cold with doubled loads the
 serialiser stops carrying the bytes, with the first-cut blocks as well
-(``doc/failures.rst``). These runs were made on the last landing's blocks.
-On this landing's receiver, the offset bench at tt over 8 seeds moved H from
+(``doc/failures.rst``). These runs were made on the blocks of an earlier
+landing. With the earlier receiver, before the peaked loads and the gain chain
+of this landing, the offset bench at tt over 8 seeds moved H from
 6.28..7.56 to 6.37..7.64 mV with doubled loads, and the duty bench's nominal
 seed at tt moved its duty error from -0.77 to -1.00 ps, its trim step from
-2.11 to 2.56 ps and its reach from 14.0 to 17.1 ps. The other benches and
-corners are not run with doubled loads yet.
+2.11 to 2.56 ps and its reach from 14.0 to 17.1 ps. No bench was run with
+doubled loads on this landing's receiver, and the other benches and corners
+are not run with doubled loads yet.
 
 Energy
 ------
@@ -577,31 +700,7 @@ transmitter and the clock receiver from four sources and integrates each over
 the PRBS bits at tt. The clock lane is shared by sixteen lanes, so a sixteenth
 of its energy is counted.
 
-.. list-table:: Energy per bit at tt (lane, 320 bits, schematic, CI run)
-   :header-rows: 1
-
-   * - Supply
-     - Blocks
-     - fJ/b
-   * - ``vdd_txd``
-     - ``ser_tree``, ``hr_mux``, ``pulse_drv`` with its capacitor
-     - 26.5
-   * - ``vdd_rxd``
-     - ``rx_latch``, ``offset_dac``, samplers, ``demux`` and its dividers, ``dly_line``, ``pi4``
-     - 67.8
-   * - ``vdd_txc`` / 16
-     - ``clk_in``, transmit dividers and spines, clock ``hr_mux`` and ``pulse_drv`` pairs
-     - 17.6
-   * - ``vdd_rxc`` / 16
-     - ``clk_rx`` and the receive spine
-     - 8.3
-   * - total
-     - against 600 fJ/b specified and 400 stretch
-     - 120.2
-
-The doubled pulse driver, in the data slice and in the clock lane's pair,
-raised the 115 fJ/b of the last landing to 120. The lane gives 93.8 fJ/b at
-ss_cold, 161.3 fJ/b at ff_hot and 147.6 fJ/b at ff_cold.
+The lane was not run at tt on this landing, so the energy by supply is not given here.
 
 Logic
 -----
@@ -613,7 +712,7 @@ is dead. Each lane's byte crosses from its own ``rx_lane_clk2`` into
 ``rx_clk2`` through a four-entry FIFO, and received words cross into the core
 clock through a second FIFO with Gray pointers. The wake-up sequencer steps
 through CLOCK, OFFSET, DESKEW, ALIGN and CHECK with time-outs of 256, 512,
-1024, 256 and 512 core cycles. Lane *i* sits at ``[8i+:8]`` of the byte
+1536, 256 and 512 core cycles. Lane *i* sits at ``[8i+:8]`` of the byte
 buses, ``[6i+:6]`` of ``os_code`` and ``dsk_code`` (Gray code), ``[4i+:4]``
 of ``dcc_code`` and ``[16i+:16]`` of the word buses. Bit 0 of ``tx_byte`` and
 ``rx_byte`` is first in time, and bit 0 of ``rx_byte`` comes from the even
@@ -656,23 +755,27 @@ output bit that is X or Z after reset. All five sets were written by
 OFFSET searches each lane's two switching codes with ``cal_en`` set. DESKEW
 then trains on 1010 with ``cal_en`` still set, because with the state bias on
 the latch lost a long 1010 run at the slow corners (``doc/failures.rst``).
-The handover follows DESKEW: the transmitter idles at 0, the latch is preset
-by code 0, ``cal_en`` is released at code 0, the trimmed code loads a cycle
-later by rising bits, and ALIGN starts at least 5 ns later. The plan put the
-handover at the end of OFFSET with ``cal_en`` released after the code.
+The handover runs at the end of DESKEW, while the deskew codes step to their
+targets: the transmitter idles at 0, the latch is preset by code 0,
+``cal_en`` is released at code 0, the trimmed code loads a cycle later by
+rising bits, and ALIGN starts at least 5 ns later. The plan put the handover
+at the end of OFFSET with ``cal_en`` released after the code.
 
-The logic bench in the CI run (parameter sets regenerated with the doubled
-driver and the wider state-bias gate) gave 2 failures in 15 cases and 0
-unknown output bits after reset. Wake-up took 1331.5 ns on the tt set and
-1331.5 to 1332.5 ns on the other four, against 2000 ns specified and 500
-stretch. ``wakeup_ff_cold`` trains lane 0 at 154.0 ps against a reference eye
-centre of 33.6 ps, and ``duty_rise_fall`` leaves lanes 14 and 15 of the ss_hot
-set at 4.17 and -3.33 ps after the trim against 3 ps. Every failing case
-stays in as a listed miss.
+DESKEW judges each code on every sample of ten words after the first (160 UI,
+20 cycles a code), and it places an edge between two runs inside the mixed
+codes by the share of samples on each side (``doc/failures.rst``). It then
+ends by about cycle 1312 of its 1536. The model and lane runs above trained
+with the earlier five-word dwell and woke up in 1427.5 to 1428.5 ns. With ten
+words the failure notes give 1716 to 1749 ns, against 2000 ns specified and
+500 stretch.
+
+The logic bench was not run on this landing, so its failures, cases and
+unknown output bits are not given here.
 
 ``doc/plots/training_tt.png`` shows lane 0's state and codes against time in
-the CI run's logic bench on the tt set, drawn by ``tools/plot_training.py`` from the bench's
-``training_trace.csv``.
+the logic bench of an earlier landing's CI run on the tt set, drawn by
+``tools/plot_training.py`` from the bench's ``training_trace.csv``. It was not
+redrawn for this landing, whose DESKEW holds each code for 15 cycles.
 
 Block figures
 -------------

@@ -264,8 +264,11 @@ come from the lane's runs and R16 to R20 from that reading.
      - A decision whose delay moves little with overdrive from 12 to 64 mV
        (5 ps of the data-dependent jitter).
      - ``model.eye_width_offset_ui`` (project row ``eye_width_offset``) at
-       every corner, and ``offset.delay_spread_ps`` (project row
-       ``latch_delay_spread``).
+       every corner, not met at ss_hot (0.0011 UI with +12 mV of residual,
+       pending) and 0.4522 to 0.5371 UI at the other four corners; and
+       ``offset.delay_spread_ps`` (project row ``latch_delay_spread``), met at
+       every corner, 0.56 (tt) to 3.80 ps (ss_hot). Model and offset runs
+       outside CI.
    * - R22
      - PRBS7 holds no run longer than 7 bits, against a state bias time
        constant of 17 to 32 UI. With a run of 160 equal bits every 10,000
@@ -274,7 +277,7 @@ come from the lane's runs and R16 to R20 from that reading.
      - The eye is also estimated on PRBS31 with such runs, as a dual-Dirac
        width from the noise-free edge spread.
      - ``model.eye_width_runs_ui`` (project row ``eye_width_runs``) at every
-       corner.
+       corner, met, 0.3145 UI worst (ss_hot) on the model outside CI.
    * - R23
      - At ss_hot the demux's odd latch does not settle after the odd
        sampler's 34 ps clock-to-q, and the even half's first flop captures
@@ -285,7 +288,10 @@ come from the lane's runs and R16 to R20 from that reading.
        later, and the even half crosses to ``clk8_b`` flop to flop.
      - ``demux`` at every corner (project rows ``demux_setup`` and
        ``demux_hold``, the data edge stepped 1 ps at a time through each
-       sampler's decision), and the lane at every corner.
+       sampler's decision), met at every corner with 24.23 ps of setup and
+       18.12 ps of hold slack worst (ff_cold) in the bench's runs while the
+       block was designed; and the lane at every corner, 0 errors in 256 bits
+       at ss_hot, ss_cold and ff_hot outside CI.
    * - R24
      - With every row in the configuration the plan's bench costs sum to
        about 485 CPU minutes, past 60 minutes on eight cores.
@@ -294,4 +300,7 @@ come from the lane's runs and R16 to R20 from that reading.
        transistor run; the rows stay in CI even where the time goes past
        60 minutes.
      - The README's CI time and each bench's CPU minutes
-       (``budget_bench_cost``).
+       (``budget_bench_cost``). The CI run of this landing is not timed yet.
+       Characterisation costs 5.7 to 7.7 CPU minutes a corner, the deskew
+       bench 13 to 17, the duty bench about 27 and the transistor run at most
+       21 to 23.

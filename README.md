@@ -5,15 +5,18 @@ interposer, with its share of a forwarded clock lane, on the ASAP7 predictive
 FinFET kit at 0.70 V (±5%) from -40 to 125 °C. The transmitter drives NRZ data
 through a 130 ohm damping resistor and a 220 fF series capacitor, so only a
 step of 93 to 192 mV over the corners reaches the 2 mm trace. At the far end a
-cross-coupled latching receiver flips on each step and holds the bit: an input
-inverter and an equal inverter at the mid-rail reference drive a differential
-decision pair, whose outputs feed back into both of its inputs to set the
-hysteresis. A weak bias fed back from the latch state parks the line a little
-inside the state that it holds. Two half-rate samplers on the deskewed
-forwarded clock retime the restored NRZ, and a 2:8 demultiplexer hands a byte
-at 2 GHz to the logic. The circuits are hand-written SPICE, sized from the
-gm/ID and delay tables in `tools/tables/`. The logic (`rtl/`) trains sixteen
-lanes on the bit-by-bit link model (`model/`) in cocotb.
+cross-coupled latching receiver flips on each step and holds the bit. An input
+inverter and an equal inverter at the mid-rail reference, both with peaked
+diode loads, drive two decision pairs. The pairs sum into a decision node that
+a peaked slvt diode pair holds near mid-rail, and four slvt gain stages restore
+the swing, so the decision delay moves little with overdrive. The outputs feed
+back into both inputs of the pairs to set the hysteresis. A weak bias fed back
+from the latch state parks the line a little inside the state that it holds.
+Two half-rate samplers on the deskewed forwarded clock retime the restored NRZ,
+and a 2:8 demultiplexer hands a byte at 2 GHz to the logic. The circuits are
+hand-written SPICE, sized from the gm/ID and delay tables in `tools/tables/`.
+The logic (`rtl/`) trains sixteen lanes on the bit-by-bit link model
+(`model/`) in cocotb.
 
 ```
  byte[7:0] 2 GHz           clk8 differential (bench)
@@ -36,69 +39,90 @@ lanes on the bit-by-bit link model (`model/`) in cocotb.
 
 ## Results
 
-Every figure is from the schematic (hand-written transistor blocks with
-junction areas and estimated wire loads) in ngspice 45, from the CI run of
-this landing (`.ci/run` on a clean clone, which runs
-`signoff run signoff/baud_coupler.toml`), except where a row names another
-run. ngspice's devices carry no noise in transient, so a bit count proves no
-error rate. No figure comes from a layout. The model's eye widths are
-estimates at 1e-12 from a million PRBS7 bits a lane, with 0.8 ps rms random
-and 6 ps peak-to-peak clock-to-data jitter and the input noise measured by
-`.noise` on the schematic.
+No figure comes from a layout. Transistor figures are from the schematic
+(hand-written blocks with junction areas and estimated wire loads) in ngspice
+45, whose devices carry no noise in transient, so a bit count proves no error
+rate. Model figures are from the link model, characterised by transistor runs
+at the same corner. Its eye widths are estimates at 1e-12 with 0.8 ps rms
+random and 6 ps peak-to-peak clock-to-data jitter and the input noise that
+`.noise` gives on the schematic.
 
-The transistor lane's offset, deskew and duty codes come from the logic
-(`rtl/`), trained in cocotb on the link model characterised at the same
-corner. The training ends ACTIVE with sixteen lanes up at all five corners,
-and the transistor lane runs with lane 0's codes at every corner. At ss_hot
-that run fails in the receive demux (see below), not in the line or the
-latch.
+The figures below come from runs of this landing's circuits made outside CI
+with `signoff sim`, one corner a run: the lane (at ss_hot, ss_cold and ff_hot
+only) and the model with the logic's earlier five-word deskew dwell, the pulse
+and offset benches, and the demux bench while the block was designed. The
+serialiser and deskew figures are from the last landing's CI run, since those
+paths are unchanged. The duty and logic benches were not run on this landing.
+Each row names its run.
 
-| row | limit | figure | corner | source | run, bits |
-|---|---|---|---|---|---|
-| PRBS7 errors, aggressor running | 0 | 0 at tt, ss_cold, ff_hot and ff_cold; at ss_hot no 48-bit run of the PRBS is received (demux, see below) | all five | schematic | lane, 320 bits compared of 320 sent |
-| bits compared | at least 254 | 320 at four corners, none at ss_hot | all five | schematic | lane |
-| energy, data slice + 1/16 clock lane | at most 0.6 pJ/b (0.4 stretch) | 0.120 pJ/b (transmit data 26.5, receive data 67.8, clock lane shares 17.6 and 8.3 fJ/b) | tt | schematic | lane, over the 320 PRBS bits |
-| model against transistors, eye height at the latch input | at most 20% | 2.3% (tt), 3.9% (ss_cold), 6.1% (ff_hot), 4.1% (ff_cold); none at ss_hot | all five | schematic and model | lane, 320 bits, same sampling phase |
-| wake-up | at most 2000 ns (500 stretch) | 1331.5 ns (tt, ff_hot, ff_cold), 1332.5 ns (ss_hot, ss_cold), sixteen lanes up at every corner | all five | model | model, logic in Icarus |
-| eye width at 1e-12, worst of 16 lanes | at least 0.3 UI | 0.529 UI (tt), 0.439 (ss_hot), 0.498 (ss_cold), 0.508 (ff_hot), 0.531 (ff_cold) | all five | model | model, 1,000,000 bits a lane |
-| step one UI after the edge | at least 60 mV at slow (80 designed) | 92.80 (ss_hot), 97.22 (ss_cold) mV | slow | schematic | pulse |
-| overshoot past the step | at most 9 mV (project row) | 6.72 mV worst (ff_cold) | all five | schematic | pulse |
-| lone bit after 80 equal bits, beyond the reference | at least 20 mV (project row) | 36.65 mV worst (ss_hot) | all five | schematic | pulse |
-| latch output edge spread | at most 10 ps (project row) | 12.37 (ss_cold) to 19.78 ps (ff_hot), not met; on the lane's own run 14.0 to 16.7 ps | all five | schematic | pulse; lane, 320 bits |
-| offset after trim | at most 12 mV | 2.64 mV worst (ss_cold) | all five | schematic | offset, 32 named seeds a corner |
-| hysteresis H, every seed | 5.6 to 10.4 mV (project row) | 5.23 to 10.32 mV, not met at ff_cold (5.23) | all five | schematic | offset, 32 seeds |
-| 4-sigma switching codes inside the DAC | at least 0 mV (project row) | 11.99 mV worst (ff_cold) | all five | schematic | offset, 32 seeds |
-| narrowest isolated bit at the driver input | at least 56 ps (project row) | 61.97 ps worst (ff_hot) | all five | schematic | serial, 34 lone bits a corner |
-| deskew span, largest and smallest step | at least 80 ps, at most 4 ps, at least 0 | 106.2 (ff_cold) to 193.2 ps (ss_hot); largest step 3.60 ps (ss_hot), smallest 1.37 ps (ff_cold) | all five | schematic | deskew, codes 0 to 60 and back |
-| narrowest sampling clock pulse on a code step | at least 40 ps (project row) | 46.68 ps worst (ss_hot) | all five | schematic | deskew |
-| duty error after trim | at most 3 ps (project row) | 0.64 to 1.57 ps | all five | schematic | duty, 32 seeds a corner, outside CI (see below) |
-| logic bench failures | 0 | 2 of 15 cases (wakeup_ff_cold, duty_rise_fall), listed misses | one | model | logic |
-| logic cases that ran | at least 8 | 15 | one | model | logic |
-| logic outputs unknown after reset | 0 | 0 | one | Icarus | logic |
+The transistor lane runs with lane 0's offset, deskew and duty codes, found by
+the logic (`rtl/`) trained in cocotb on the link model characterised at the
+same corner. The training ends ACTIVE with sixteen lanes up at all five
+corners, and CI runs the transistor lane with the logic's codes at all five
+corners: 256 PRBS7 bits through pads and channel with a PRBS7 aggressor on the
+neighbouring trace, every received bit compared with the bit sent.
 
-The pulse driver's last two stages were doubled and its damping resistor
-raised to 130 ohm, which halved the step's rise at ss_hot and the latch
-output's edge spread at the slow corners (16.4 ps at ss_hot and 12.4 ps at
-ss_cold on the pulse bench, against 39.5 and 23.8 ps with the old driver), so
-the model now has an eye at every corner and the logic brings every lane up.
-The edge spread still misses its 10 ps row, most at the typical and fast
-corners: the spread within each edge direction is itself 15 to 20 ps there,
-because the rest level R, set by resistors near 48 mV, stays far from half of
-a 140 to 192 mV step.
+| row | limit | figure | source | run, bits or seeds |
+|---|---|---|---|---|
+| `prbs_tt` | 0 errors at tt | not run | schematic | lane, 256 PRBS7 bits sent and compared |
+| `prbs_corners` | 0 errors at every corner | not run (tt), 0 in 256 (ss_hot), 0 in 256 (ss_cold), 0 in 256 (ff_hot), not run (ff_cold) | schematic | lane, 256 bits a corner |
+| `prbs_bits` | at least 254 bits | not run (tt), 256 (ss_hot), 256 (ss_cold), 256 (ff_hot), not run (ff_cold) | schematic | lane |
+| `energy` | at most 0.6 pJ/b at tt | not run | schematic | lane, over the 256 bits |
+| `energy_stretch` | at most 0.4 pJ/b at tt (stretch) | not run | schematic | lane |
+| `model_agreement` | at most 20% | 10.51% worst (ff_hot), 2.74 to 10.51%; not run at tt, ff_cold | schematic and model | lane, eye height at the latch input over the 256 bits |
+| `pulse_slow` | at least 60 mV at ss_hot and ss_cold | 92.75 mV (ss_hot), 97.56 mV (ss_cold) | schematic | pulse |
+| `offset_trimmed` | at most 12 mV | 3.47 mV worst (ss_cold), 1.97 to 3.47 mV | schematic | offset, 32 named seeds a corner |
+| `offset_seeds` | at least 32 seeds | 32 at every corner | schematic | offset |
+| `deskew_span` | at least 80 ps | 106.24 ps worst (ff_cold), 106.24 to 193.19 ps (last landing's CI run) | schematic | deskew, codes 0 to 60 and back, code bits skewed by up to 20 ps |
+| `deskew_step` | at most 4 ps | 3.60 ps worst (ss_hot) (last landing's CI run) | schematic | deskew, codes 0 to 60 and back, code bits skewed by up to 20 ps |
+| `deskew_monotonic` | smallest step at least 0 ps | 1.37 ps worst (ff_cold) (last landing's CI run) | schematic | deskew, codes 0 to 60 and back, code bits skewed by up to 20 ps |
+| `wakeup` | at most 2000 ns | 1427.5 ns (tt, ff_cold), 1428.5 ns (ss_hot, ss_cold, ff_hot) | model | model, logic in cocotb and Icarus |
+| `wakeup_stretch` | at most 500 ns (stretch) | 1428.5 ns worst (ss_hot), 1427.5 to 1428.5 ns, not met (printed, gates nothing) | model | model |
+| `eye_width` | at least 0.3 UI | 0.4907 UI worst (ss_hot, lane 13), 0.4907 to 0.5797 UI | model | model, 1,000,000 PRBS7 bits on each of 16 lanes |
+| `model_bits` | at least 1,000,000 bits | 1,000,000 a lane at every corner | model | model |
+| `logic_bench` | 0 failures | not run on this landing | model | logic, once, on the five committed parameter sets |
+| `logic_tests` | at least 8 cases | not run on this landing | model | logic, once, on the five committed parameter sets |
+| `logic_reset` | 0 unknown output bits | not run on this landing | Icarus | logic, once, on the five committed parameter sets |
+| `setup_slow`, `hold_slow`, `setup_fast`, `hold_fast`, `route_clean`, `flow_derate` | slack at least 0 ps, no violation, derate at least 5% | not run, the flow is not built (pending) | none | none |
+| `long_run_level` | at least 20 mV | 36.64 mV worst (ss_hot), 36.64 to 44.10 mV | schematic | pulse |
+| `pulse_rebound` | at most 9 mV | 6.11 mV worst (ff_cold), 0.00 to 6.11 mV | schematic | pulse |
+| `pulse_designed` | at least 80 mV at ss_hot and ss_cold | 92.75 mV (ss_hot), 97.56 mV (ss_cold) | schematic | pulse |
+| `ddj` | at most 10 ps | 12.89 ps worst (ff_hot), 7.11 to 12.89 ps; not met at ss_hot (10.23), ff_hot (12.89), ff_cold (11.27) (pending) | schematic | pulse, aggressor for and against |
+| `offset_range_margin` | at least 0 mV | 20.48 mV worst (ff_cold), 20.48 to 59.81 mV | schematic | offset, 32 seeds |
+| `hysteresis` | 5.6 to 10.4 mV | 5.20 mV (ff_cold) to 10.08 mV (ss_hot); not met at ff_cold (pending) | schematic | offset, 32 seeds |
+| `latch_delay_spread` | at most 5 ps | 3.80 ps worst (ss_hot), 0.56 to 3.80 ps | schematic | offset, nominal seed, steps of 12 to 64 mV past the threshold |
+| `duty_trimmed` | at most 3 ps | not run on this landing; 1.57 ps worst (ss_hot) in runs while clk_rx was designed | schematic | duty, 32 named seeds a corner |
+| `duty_trim_step` | at most 3 ps at ss_hot and ss_cold | not run on this landing; 2.84 ps (ss_hot), 2.42 ps (ss_cold) in runs while clk_rx was designed | schematic | duty, 32 named seeds a corner |
+| `duty_trim_range` | at least 10 ps at ff_hot and ff_cold | not run on this landing; 12.60 ps (ff_hot), 10.21 ps (ff_cold) in runs while clk_rx was designed | schematic | duty, 32 named seeds a corner |
+| `deskew_short_pulse` | at least 40 ps | 46.68 ps worst (ss_hot) (last landing's CI run) | schematic | deskew, code bits skewed by up to 20 ps |
+| `demux_setup` | at least 5 ps | 24.23 ps worst (ff_cold), 24.23 to 30.24 ps | schematic | demux while the block was designed, data edge stepped 1 ps at a time |
+| `demux_hold` | at least 5 ps | 18.12 ps worst (ff_cold), 18.12 to 35.43 ps | schematic | demux while the block was designed, data edge stepped 1 ps at a time |
+| `serial_width` | at least 56 ps | 61.97 ps worst (ff_hot) (last landing's CI run) | schematic | serial, 34 lone bits a corner |
+| `eye_width_offset` | at least 0.3 UI | 0.0011 UI at ss_hot (lane 13, +12 mV), not met (pending); 0.4522 to 0.5371 UI at the other four corners | model | model, 12 mV of residual offset of each sign on every lane, 200,000 PRBS7 bits a lane and sign |
+| `eye_width_runs` | at least 0.3 UI | 0.3145 UI worst (ss_hot, lane 13), 0.3145 to 0.5466 UI | model | model, 200,000 PRBS31 bits a lane with 160-bit runs |
+| `eye_width_runs_tt` | at least 0.3 UI at tt | 0.4445 UI | model | model, as `eye_width_runs` |
 
-At ss_hot the transistor lane's latch output carries the PRBS without error
-when it is sampled at the sampling clock's edges, but the received bytes
-match no run of 48 bits: the demux's odd latch, open only while the
-sampling clock is low, does not settle there in the time left after the odd
-sampler's clock-to-q. This is not mended yet. `signoff/pending` lists
-every row that is not met or not built, with its reason, and CI prints it.
-The datasheet (`doc/datasheet.rst`) gives the per-corner figures, the
-crossed corners and the block budgets.
+Where a row gives a worst figure, the datasheet (`doc/datasheet.rst`) gives
+the figure at each corner, with the crossed corners, the doubled wire loads
+and the block budgets. The rows not met are `eye_width_offset` at ss_hot,
+`hysteresis` at ff_cold, `ddj` at ss_hot, ff_hot and ff_cold, and the six
+rows of the logic's OpenROAD flow, which is not built. Each stands in
+`signoff/pending` with its best figure and reason, and CI prints that list.
+The stretch rows are printed and gate nothing.
 
-The duty bench (32 named seeds through `clk_rx`, `dly_line` and `pi4`) costs
-36 to 46 CPU minutes a corner, so it is not in the configuration and runs
-through `make duty`. Its figures above come from runs made while the block was
-designed, on the same netlists (see the datasheet).
+The three faults of the configuration are each a patch applied to a copy of
+the project, and CI requires the row named with each to fail. There is no
+layout yet, so the layout fault is not written (`signoff/pending`).
+
+| fault | slip | row that must fail |
+|---|---|---|
+| `coupling_cap_typo` | the coupling capacitor of `pulse_drv` written as 22 fF instead of 220 fF | `pulse_slow` |
+| `logic_handover_preset` | the handover after DESKEW without the preset to code 0 | `logic_bench` |
+| `hr_mux_weak_pullup` | the output pull-up of `hr_mux`'s select written as a 1-fin rvt device instead of a 6-fin lvt one | `eye_width_runs_tt` |
+
+On a patched copy outside CI (`signoff sim`, model bench at tt) the weak
+pull-up brought `eye_width_runs` to 0.1747 UI. The faults were not run in CI
+on this landing.
 
 ## Running it
 
@@ -118,22 +142,32 @@ make setup && PATH=$PWD/.venv/bin:$PATH make test
 ```
 
 `make lane` prints each step as it starts: the characterisation of the
-blocks at the corner (about 7 minutes on two cores), the logic's training on
-the link model in cocotb (under a minute), the transmit clock timing, then the
-320-bit transistor run with lane 0's trained codes (about 30 minutes). It
-exits 0 when the lane's rows are met. `make model` runs the same
-characterisation and training, then sixteen model lanes of a million bits
-each (about 3 CPU minutes), and prints the wake-up time and the eye width.
-`make lane CORNER=ss_cold` runs another corner, `make pulse`, `make offset`,
-`make serial`, `make duty` and `make deskew` the block benches, and
+blocks at the corner (about 6 to 8 CPU minutes, two ngspice runs at once),
+the logic's training on the link model in cocotb (under a minute), the
+transmit clock timing, then the 256-bit transistor run with lane 0's trained
+codes (about 23 CPU minutes at tt). It exits 0 when the lane's rows are met.
+`make model` runs the same characterisation and training, then sixteen model
+lanes of a million PRBS7 bits each, the dual-Dirac, long-run and voltage
+margin estimates and two more trainings with 12 mV of residual offset of each
+sign, and prints the wake-up time and the eye widths. `make lane
+CORNER=ss_cold` runs another corner, `make pulse`, `make offset`, `make serial`,
+`make duty`, `make deskew` and `make demux` the block benches, and
 `make logic` the logic bench. CI (`.ci/run`) runs the second command.
 
-The CI run of this work (`.ci/run` on a clean clone of commit ca158ed,
-with an empty HOME) took 53.5 minutes of wall time and 382 CPU minutes on 8
-cores and ended in SIGNOFF OPEN. The characterisation still costs 13 to 15
-CPU minutes a corner against 4 in the plan and runs twice a corner (lane and
-model), the deskew bench 13 to 17 against 2, and each transistor lane about
-35.
+CI on this landing has not been timed. The plan holds a CI run to 60
+minutes on eight cores. Each bench's cost a corner, from the runs named
+above, is given below. Where a bench prints no CPU figure, the wall time of
+a bench that runs one ngspice process at a time is given as an upper bound.
+
+| bench | CPU minutes a corner | from |
+|---|---|---|
+| lane | characterisation 5.7 to 7.7 (two ngspice runs at once), training about 0.2, transistor run at most 21.1 (ss_hot) to 23.0 (ff_hot) | failure notes; wall time of the transistor run's folder |
+| model | characterisation 5.7 to 7.7, model lanes 2.1 to 3.1 (`model_cpu_s`), estimates 2.4 to 3.2 (`estimates_cpu_s`), trainings with residual offset 0.4 to 0.5 | failure notes; the bench's printed figures |
+| pulse | at most 1.4 to 2.4 | wall time of the run folder |
+| offset | at most 7.3 to 9.3 | wall time of the run folder |
+| demux | 4.1 to 5.5 | the bench's printed ngspice CPU time |
+| duty | 26.7 (ff_cold) to 27.1 (ss_hot) | failure notes |
+| deskew | 13 to 17 | failure notes |
 
 ## Layout
 
@@ -141,11 +175,10 @@ model), the deskew bench 13 to 17 against 2, and each transistor lane about
 |---|---|
 | `spice/` | one leaf block a file, and the level files that only instantiate blocks |
 | `channel/` | the RLGC ladder generator and its written netlist |
-| `benches/` | the lane bench (split by step), the pulse and serialiser decks, the offset and logic benches, the characterisation script and the measurement code |
-| `tools/` | the gm/ID and delay table generator and its tables |
+| `benches/` | the lane bench (split by step), the pulse and serialiser decks, the offset, duty, deskew, demux and logic benches, the characterisation script and the measurement code |
+| `tools/` | the gm/ID and delay table generator and its tables, the crossed-corner runner and the plot scripts |
 | `tests/` | unit tests, with `cases/`, `fixtures/` and `faults/` |
 | `signoff/` | the configuration, the locked limits copy and `pending` |
 | `doc/` | datasheet, design review, failure notes and plots |
 | `model/` | the link model package |
 | `rtl/` | the logic in SystemVerilog, with its cocotb cases in `tests/logic/` |
-| `flow/` | the logic's OpenROAD flow (not built yet) |
