@@ -80,17 +80,10 @@ Ports of the slice
 Results
 -------
 
-These figures come from runs of this landing's circuits on the schematic
-made outside CI, one corner a run, with the benches and seeds that CI uses.
-The lane and model figures are from ``signoff sim`` runs of the ``lane`` and
-``model`` benches with the logic's earlier five-word deskew dwell, and the
-lane was run at ss_hot, ss_cold and ff_hot only. The pulse and offset figures
-are from ``signoff sim`` runs of the receiver with the peaked loads and the
-gain chain, and the demux figures from the ``demux`` bench run at each corner
-while the block was designed. The serialiser and deskew figures are from the
-CI run of the last landing, whose blocks and benches on those paths are
-unchanged, and the duty figures from runs made while ``clk_rx`` was designed,
-before the bench's cost was cut. The logic bench was not run on this landing.
+Every figure in this section comes from the CI run of this landing
+(``.ci/run`` on a clean clone of commit 87c7611, which runs ``signoff run
+signoff/baud_coupler.toml``), on the schematic, except where a note names
+another run.
 
 The lane and model benches characterise the blocks at their corner
 (``benches/characterise.py``), train the logic on the link model in cocotb,
@@ -110,12 +103,12 @@ received bit with the bit sent.
      - Source, run and bits
    * - PRBS7 through pads and channel, aggressor running
      - 0 errors
-     - not run
+     - 0 errors in 256 bits
      - tt
      - schematic, lane, 256 bits compared
    * - PRBS7 at every corner
      - 0 errors
-     - not run (tt), 0 in 256 (ss_hot), 0 in 256 (ss_cold), 0 in 256 (ff_hot), not run (ff_cold)
+     - 0 errors in 256 bits at every corner
      - all five
      - schematic, lane, 256 bits at each corner
    * - Pulse amplitude at the latch input
@@ -130,17 +123,17 @@ received bit with the bit sent.
      - schematic, offset, 32 named seeds a corner
    * - Energy, data slice and a sixteenth of the clock lane
      - at most 0.6 pJ/b (stretch 0.4)
-     - not run
+     - 0.1378 pJ/b
      - tt
      - schematic, lane, over the 256 PRBS bits
    * - Deskew span, steps and monotonic
      - at least 80 ps, at most 4 ps, monotonic
-     - 106.2 (ff_cold) to 193.2 ps (ss_hot); largest step 3.60 ps (ss_hot), smallest 1.37 ps (ff_cold)
+     - 106.24 (ff_cold) to 193.19 ps (ss_hot); largest step 3.60 ps (ss_hot), smallest 1.37 ps (ff_cold)
      - all five
      - schematic, deskew, codes 0 to 60 and back
    * - Wake-up
      - at most 2 µs (stretch 500 ns)
-     - 1427.5 ns (tt, ff_cold), 1428.5 ns (ss_hot, ss_cold, ff_hot); the stretch row is not met
+     - 1715.5 ns (tt), 1716.5 ns (ss_hot, ff_hot), 1748.5 ns (ss_cold), 1747.5 ns (ff_cold); the stretch row is not met
      - all five
      - model, logic in cocotb and Icarus
    * - Eye width at 1e-12
@@ -150,7 +143,7 @@ received bit with the bit sent.
      - model, 1,000,000 PRBS7 bits on each of 16 lanes
    * - Model against transistors
      - at most 20%
-     - not run (tt), 8.57% (ss_hot), 2.74% (ss_cold), 10.51% (ff_hot), not run (ff_cold)
+     - 4.57% (tt), 8.57% (ss_hot), 2.74% (ss_cold), 10.51% (ff_hot), 6.74% (ff_cold)
      - all five
      - schematic and model, lane, eye height at the latch input over the 256 bits
 
@@ -164,11 +157,11 @@ received bit with the bit sent.
      - Latch output edge spread, rising, falling (ps)
      - Energy (pJ/b)
    * - tt
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
+     - 31, 22, 8
+     - 0 in 256
+     - 96.63, 101.05 (4.57%)
+     - 10.14, 7.87, 8.70
+     - 0.1378
    * - ss_hot
      - 31, 24, 8
      - 0 in 256
@@ -188,11 +181,11 @@ received bit with the bit sent.
      - 10.69, 7.09, 8.84
      - 0.1861
    * - ff_cold
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
+     - 31, 44, 7
+     - 0 in 256
+     - 120.51, 128.64 (6.74%)
+     - 9.12, 6.68, 7.21
+     - 0.1749
 
 The edge spread is taken from the latch output's edges against the transmit
 bit slots over the 256 bits, peak to peak. The transistor eye is taken half a
@@ -215,7 +208,7 @@ its waveform. It was not redrawn for this landing.
      - Voltage margin, first error in 20,000 PRBS7 bits, each sign (mV)
    * - tt
      - 16
-     - 1427.5
+     - 1715.5
      - 0.5790 (lane 6)
      - 0.5938 (lane 6)
      - 0.4445 (lane 6)
@@ -223,15 +216,15 @@ its waveform. It was not redrawn for this landing.
      - +41.25 (lane 6), -33.75 (lane 15)
    * - ss_hot
      - 16
-     - 1428.5
+     - 1716.5
      - 0.4907 (lane 13)
      - 0.5431 (lane 13)
      - 0.3145 (lane 13)
      - 0.0011 (lane 13), 0.2246 (lane 1)
-     - +13.00 (lane 7), -20.75 (lane 1)
+     - +12.75 (lane 11), -21.25 (lane 1)
    * - ss_cold
      - 16
-     - 1428.5
+     - 1748.5
      - 0.5797 (lane 13)
      - 0.6079 (lane 2)
      - 0.5466 (lane 2)
@@ -239,7 +232,7 @@ its waveform. It was not redrawn for this landing.
      - +21.25 (lane 2), -24.75 (lane 14)
    * - ff_hot
      - 16
-     - 1428.5
+     - 1716.5
      - 0.5568 (lane 12)
      - 0.5724 (lane 2)
      - 0.3943 (lane 2)
@@ -247,7 +240,7 @@ its waveform. It was not redrawn for this landing.
      - +60.75 (lane 2), -41.25 (lane 9)
    * - ff_cold
      - 16
-     - 1427.5
+     - 1747.5
      - 0.5771 (lane 5)
      - 0.5864 (lane 6)
      - 0.4528 (lane 6)
@@ -270,8 +263,8 @@ margin at 1e-12. Every figure of this table is a model estimate.
 
 At ss_hot +12 mV of residual offset leaves lane 13 with 0.0011 UI, so
 ``eye_width_offset`` is not met there (``signoff/pending``), while -12 mV
-leaves 0.2246 UI on lane 1. The first error in 20,000 bits comes at +13.00 and
--20.75 mV of residual there, against +2.5 and -3.75 mV with the earlier
+leaves 0.2246 UI on lane 1. The first error in 20,000 bits comes at +12.75 and
+-21.25 mV of residual there, against +2.5 and -3.75 mV with the earlier
 receiver. The other four corners keep at least 0.4522 UI with either sign.
 The long-run width is smallest at ss_hot (0.3145 UI on lane 13) and meets
 0.3 UI at every corner.
@@ -392,7 +385,7 @@ at the nominal seed's trimmed code, held at 5 ps as the latch's share of the
 data-dependent jitter. With the receiver before the peaked loads it was
 29.2 ps at ss_hot.
 
-.. list-table:: Serialiser bench (clk_in, dividers, ser_tree, hr_mux into pulse_drv, 18 bytes, 34 lone bits)
+.. list-table:: Serialiser bench (schematic; clk_in, dividers, ser_tree, hr_mux into pulse_drv, 18 bytes, 34 lone bits)
    :header-rows: 1
 
    * - Corner
@@ -403,30 +396,30 @@ data-dependent jitter. With the receiver before the peaked loads it was
    * - tt
      - 62.47
      - 62.78
-     - 5.45
+     - 5.42
      - 11.72, +0.21
    * - ss_hot
      - 62.46
      - 64.40
-     - 8.17
+     - 8.13
      - 19.67, -0.44
    * - ss_cold
      - 62.00
      - 63.70
-     - 5.86
+     - 5.83
      - 15.48, +0.44
    * - ff_hot
      - 61.97
      - 63.17
-     - 5.37
-     - 9.09, -0.11
+     - 5.34
+     - 9.12, -0.11
    * - ff_cold
-     - 62.06
+     - 62.05
      - 62.97
-     - 4.26
+     - 4.24
      - 7.65, +0.26
 
-.. list-table:: Deskew bench (dly_line, pi4, samplers and divider load; codes 0 to 60 and back in one transient, code bits skewed by up to 20 ps)
+.. list-table:: Deskew bench (schematic; dly_line, pi4, samplers and divider load; codes 0 to 60 and back in one transient, code bits skewed by up to 20 ps)
    :header-rows: 1
 
    * - Corner
@@ -447,19 +440,17 @@ data-dependent jitter. With the receiver before the peaked loads it was
      - 51.31
    * - ff_hot
      - 123.77
-     - 2.40, 1.62
+     - 2.40, 1.61
      - 56.28
    * - ff_cold
      - 106.24
-     - 2.14, 1.37
+     - 2.13, 1.37
      - 56.75
 
-These serialiser and deskew figures are from the CI run of the last landing.
-The deskew bench runs the way up and the way down as two transients at once.
-Both halves give the same span and steps within 0.05 ps. The narrowest pulse
-at ss_hot is on an ordinary phase step from 14 to 13, since ``pi4``'s slot 0
-joins and slot 3 leaves a period after the odd-tap mux moves
-(``doc/failures.rst``).
+The deskew bench runs the way up and the way down as two transients at once,
+and the table gives the worse of the two halves. The narrowest pulse at
+ss_hot is on an ordinary phase step, since ``pi4``'s slot 0 joins and slot 3
+leaves a period after the odd-tap mux moves (``doc/failures.rst``).
 
 .. list-table:: Demux bench (schematic; both samplers, the receive dividers and the demux, the data edge stepped 1 ps at a time through each sampler's decision, at a 50% sampling clock and at a 50 ps high time)
    :header-rows: 1
@@ -501,17 +492,16 @@ joins and slot 3 leaves a period after the odd-tap mux moves
      - 19.6, 63.2
      - 0
 
-These demux figures are from the ``demux`` bench at each corner while the
-block was designed (``signoff sim``, outside CI), the runs that the failure
-notes quote. Setup and hold slack are the worst over every retiming latch of both
-halves, less the latch's own setup or hold time, over the data phases that
-the samplers decide right, with the sampling clock at 50% and high for 50 ps
-with the odd half 3 ps early. Both rows hold 5 ps. The decision window at
-ss_hot is 8.06 ps against the 8 ps of the horizontal budget, because the
-sampler decides falling data about 7 ps later than rising data there
+Setup and hold slack are the worst over every retiming latch of both halves,
+less the latch's own setup or hold time, over the data phases that the
+samplers decide right, with the sampling clock at 50% and high for 50 ps with
+the odd half 3 ps early. Both rows hold 5 ps. Every byte bit equalled the
+samplers' decision at every corner. The decision window at ss_hot is
+8.06 ps against the 8 ps of the horizontal budget, because the sampler
+decides falling data about 7 ps later than rising data there
 (``signoff/pending``).
 
-.. list-table:: Duty bench (clk_rx, dly_line and pi4 with the sampler load, 32 named seeds a corner, outside CI)
+.. list-table:: Duty bench (schematic; forwarded clock through pulse_drv, pads and channel into clk_rx, dly_line and pi4 with the sampler load, 32 named seeds a corner)
    :header-rows: 1
 
    * - Corner
@@ -521,43 +511,41 @@ sampler decides falling data about 7 ps later than rising data there
      - Trim reach from the middle code (ps)
      - clk_rx, line energy (fJ/b of one 16 Gb/s lane)
    * - tt
-     - 5.35
-     - 1.02
-     - 2.11
+     - 5.29
+     - 0.93
+     - 2.12
      - 14.05
-     - 132.5 for the whole receiver, 27.5
+     - 132.1, 27.5
    * - ss_hot
-     - 19.53
-     - 1.57
-     - 2.84
-     - 19.49
-     - 126.0, 23.8
+     - 16.48
+     - 1.74
+     - 2.83
+     - 19.65
+     - 125.5, 23.8
    * - ss_cold
-     - 8.46
-     - 1.12
-     - 2.42
-     - 16.37
-     - 122.6, 22.6
+     - 8.25
+     - 1.18
+     - 2.44
+     - 16.35
+     - 122.5, 22.6
    * - ff_hot
-     - 4.01
-     - 0.84
-     - 1.90
-     - 12.60
-     - 148.3, 34.7
+     - 3.81
+     - 0.87
+     - 1.92
+     - 12.56
+     - 147.1, 34.7
    * - ff_cold
-     - 3.17
-     - 0.64
-     - 1.55
-     - 10.21
-     - 138.1, 32.3
+     - 3.24
+     - 0.70
+     - 1.57
+     - 10.22
+     - 137.3, 32.3
 
 The duty bench feeds the forwarded clock through the clock lane's
 ``pulse_drv`` pair, pads and channel into ``clk_rx``, and for each seed
-searches the trim code along that seed's own slope. These figures were run
-while ``clk_rx`` was designed, on the netlists of this landing and before the
-bench was made cheaper, which moved its figures by at most 0.32 ps
-(``doc/failures.rst``). ``clk_rx``'s energy is shared by sixteen lanes in the
-lane bench's count.
+searches the trim code along that seed's own slope. The trim step is held at
+3 ps at the slow corners and the reach at 10 ps at the fast corners.
+``clk_rx``'s energy is shared by sixteen lanes in the lane bench's count.
 
 Crossed corners
 ---------------
@@ -700,7 +688,33 @@ transmitter and the clock receiver from four sources and integrates each over
 the PRBS bits at tt. The clock lane is shared by sixteen lanes, so a sixteenth
 of its energy is counted.
 
-The lane was not run at tt on this landing, so the energy by supply is not given here.
+.. list-table:: Energy per bit at tt (schematic, ``lane`` bench, 256 PRBS7 bits, CI run)
+   :header-rows: 1
+
+   * - Supply
+     - Blocks
+     - fJ/b
+   * - ``vdd_txd``
+     - ``ser_tree``, ``hr_mux``, ``pulse_drv`` with its capacitor
+     - 27.1
+   * - ``vdd_rxd``
+     - ``rx_latch``, ``offset_dac``, samplers, ``demux`` and its dividers, ``dly_line``, ``pi4``
+     - 84.8
+   * - ``vdd_txc`` / 16
+     - ``clk_in``, transmit dividers and spines, clock ``hr_mux`` and ``pulse_drv`` pairs
+     - 17.6
+   * - ``vdd_rxc`` / 16
+     - ``clk_rx`` and the receive spine
+     - 8.3
+   * - total
+     - against 600 fJ/b specified and 400 stretch
+     - 137.8
+
+The supplies are rounded to 0.1 fJ/b from the bench's figures in pJ/b, so they
+need not add up to the total exactly. The lane gives 114.3 fJ/b at ss_hot,
+106.3 fJ/b at ss_cold, 186.1 fJ/b at ff_hot and 174.9 fJ/b at ff_cold. On the
+last landing ``vdd_rxd`` drew 67.8 fJ/b at tt, before the peaked receiver and
+the retimed demux.
 
 Logic
 -----
@@ -763,19 +777,18 @@ at the end of OFFSET with ``cal_en`` released after the code.
 
 DESKEW judges each code on every sample of ten words after the first (160 UI,
 20 cycles a code), and it places an edge between two runs inside the mixed
-codes by the share of samples on each side (``doc/failures.rst``). It then
-ends by about cycle 1312 of its 1536. The model and lane runs above trained
-with the earlier five-word dwell and woke up in 1427.5 to 1428.5 ns. With ten
-words the failure notes give 1716 to 1749 ns, against 2000 ns specified and
-500 stretch.
+codes by the share of samples on each side (``doc/failures.rst``). It ends by
+about cycle 1312 of its 1536.
 
-The logic bench was not run on this landing, so its failures, cases and
-unknown output bits are not given here.
+The logic bench in the CI run gave 0 failures in 15 cases and 0 unknown
+output bits after reset. Wake-up took 1715.5 ns on the tt set and 1716.5 to
+1748.5 ns on the other four, against 2000 ns specified and 500 stretch. The
+model bench's trainings at the five corners gave 1715.5 to 1748.5 ns.
 
 ``doc/plots/training_tt.png`` shows lane 0's state and codes against time in
 the logic bench of an earlier landing's CI run on the tt set, drawn by
 ``tools/plot_training.py`` from the bench's ``training_trace.csv``. It was not
-redrawn for this landing, whose DESKEW holds each code for 15 cycles.
+redrawn for this landing.
 
 Block figures
 -------------

@@ -267,8 +267,7 @@ come from the lane's runs and R16 to R20 from that reading.
        every corner, not met at ss_hot (0.0011 UI with +12 mV of residual,
        pending) and 0.4522 to 0.5371 UI at the other four corners; and
        ``offset.delay_spread_ps`` (project row ``latch_delay_spread``), met at
-       every corner, 0.56 (tt) to 3.80 ps (ss_hot). Model and offset runs
-       outside CI.
+       every corner, 0.56 (tt) to 3.80 ps (ss_hot). CI run.
    * - R22
      - PRBS7 holds no run longer than 7 bits, against a state bias time
        constant of 17 to 32 UI. With a run of 160 equal bits every 10,000
@@ -277,7 +276,7 @@ come from the lane's runs and R16 to R20 from that reading.
      - The eye is also estimated on PRBS31 with such runs, as a dual-Dirac
        width from the noise-free edge spread.
      - ``model.eye_width_runs_ui`` (project row ``eye_width_runs``) at every
-       corner, met, 0.3145 UI worst (ss_hot) on the model outside CI.
+       corner, met, 0.3145 UI worst (ss_hot) in the CI run.
    * - R23
      - At ss_hot the demux's odd latch does not settle after the odd
        sampler's 34 ps clock-to-q, and the even half's first flop captures
@@ -289,9 +288,8 @@ come from the lane's runs and R16 to R20 from that reading.
      - ``demux`` at every corner (project rows ``demux_setup`` and
        ``demux_hold``, the data edge stepped 1 ps at a time through each
        sampler's decision), met at every corner with 24.23 ps of setup and
-       18.12 ps of hold slack worst (ff_cold) in the bench's runs while the
-       block was designed; and the lane at every corner, 0 errors in 256 bits
-       at ss_hot, ss_cold and ff_hot outside CI.
+       18.12 ps of hold slack worst (ff_cold); and the lane at every corner,
+       0 errors in 256 bits at all five. CI run.
    * - R24
      - With every row in the configuration the plan's bench costs sum to
        about 485 CPU minutes, past 60 minutes on eight cores.
@@ -300,7 +298,8 @@ come from the lane's runs and R16 to R20 from that reading.
        transistor run; the rows stay in CI even where the time goes past
        60 minutes.
      - The README's CI time and each bench's CPU minutes
-       (``budget_bench_cost``). The CI run of this landing is not timed yet.
-       Characterisation costs 5.7 to 7.7 CPU minutes a corner, the deskew
-       bench 13 to 17, the duty bench about 27 and the transistor run at most
-       21 to 23.
+       (``budget_bench_cost``). With every row in the configuration the CI
+       run took 88.7 minutes of wall time and 545 CPU minutes on eight cores,
+       past the 60 minutes of the plan. A corner costs 6.9 to 9.3 CPU minutes
+       of characterisation with training, 15.3 to 16.1 of deskew (at four
+       corners), 19.2 to 27.2 of duty and 22.9 to 32.0 for the 256-bit transistor run.

@@ -47,13 +47,11 @@ at the same corner. Its eye widths are estimates at 1e-12 with 0.8 ps rms
 random and 6 ps peak-to-peak clock-to-data jitter and the input noise that
 `.noise` gives on the schematic.
 
-The figures below come from runs of this landing's circuits made outside CI
-with `signoff sim`, one corner a run: the lane (at ss_hot, ss_cold and ff_hot
-only) and the model with the logic's earlier five-word deskew dwell, the pulse
-and offset benches, and the demux bench while the block was designed. The
-serialiser and deskew figures are from the last landing's CI run, since those
-paths are unchanged. The duty and logic benches were not run on this landing.
-Each row names its run.
+Every figure below comes from the CI run of this landing (`.ci/run` on a
+clean clone of commit 87c7611, which runs `signoff run
+signoff/baud_coupler.toml` with every row of the configuration), read from
+its `values.csv` and the command logs of its run folders. The run ended in
+SIGNOFF OPEN.
 
 The transistor lane runs with lane 0's offset, deskew and duty codes, found by
 the logic (`rtl/`) trained in cocotb on the link model characterised at the
@@ -64,25 +62,25 @@ neighbouring trace, every received bit compared with the bit sent.
 
 | row | limit | figure | source | run, bits or seeds |
 |---|---|---|---|---|
-| `prbs_tt` | 0 errors at tt | not run | schematic | lane, 256 PRBS7 bits sent and compared |
-| `prbs_corners` | 0 errors at every corner | not run (tt), 0 in 256 (ss_hot), 0 in 256 (ss_cold), 0 in 256 (ff_hot), not run (ff_cold) | schematic | lane, 256 bits a corner |
-| `prbs_bits` | at least 254 bits | not run (tt), 256 (ss_hot), 256 (ss_cold), 256 (ff_hot), not run (ff_cold) | schematic | lane |
-| `energy` | at most 0.6 pJ/b at tt | not run | schematic | lane, over the 256 bits |
-| `energy_stretch` | at most 0.4 pJ/b at tt (stretch) | not run | schematic | lane |
-| `model_agreement` | at most 20% | 10.51% worst (ff_hot), 2.74 to 10.51%; not run at tt, ff_cold | schematic and model | lane, eye height at the latch input over the 256 bits |
+| `prbs_tt` | 0 errors at tt | 0 errors in 256 bits | schematic | lane, 256 PRBS7 bits sent and compared |
+| `prbs_corners` | 0 errors at every corner | 0 errors in 256 bits at every corner | schematic | lane, 256 bits a corner |
+| `prbs_bits` | at least 254 bits | 256 at every corner | schematic | lane |
+| `energy` | at most 0.6 pJ/b at tt | 0.1378 pJ/b | schematic | lane, over the 256 bits |
+| `energy_stretch` | at most 0.4 pJ/b at tt (stretch) | 0.1378 pJ/b, met | schematic | lane |
+| `model_agreement` | at most 20% | 10.51% worst (ff_hot), 2.74 to 10.51% | schematic and model | lane, eye height at the latch input over the 256 bits |
 | `pulse_slow` | at least 60 mV at ss_hot and ss_cold | 92.75 mV (ss_hot), 97.56 mV (ss_cold) | schematic | pulse |
 | `offset_trimmed` | at most 12 mV | 3.47 mV worst (ss_cold), 1.97 to 3.47 mV | schematic | offset, 32 named seeds a corner |
 | `offset_seeds` | at least 32 seeds | 32 at every corner | schematic | offset |
-| `deskew_span` | at least 80 ps | 106.24 ps worst (ff_cold), 106.24 to 193.19 ps (last landing's CI run) | schematic | deskew, codes 0 to 60 and back, code bits skewed by up to 20 ps |
-| `deskew_step` | at most 4 ps | 3.60 ps worst (ss_hot) (last landing's CI run) | schematic | deskew, codes 0 to 60 and back, code bits skewed by up to 20 ps |
-| `deskew_monotonic` | smallest step at least 0 ps | 1.37 ps worst (ff_cold) (last landing's CI run) | schematic | deskew, codes 0 to 60 and back, code bits skewed by up to 20 ps |
-| `wakeup` | at most 2000 ns | 1427.5 ns (tt, ff_cold), 1428.5 ns (ss_hot, ss_cold, ff_hot) | model | model, logic in cocotb and Icarus |
-| `wakeup_stretch` | at most 500 ns (stretch) | 1428.5 ns worst (ss_hot), 1427.5 to 1428.5 ns, not met (printed, gates nothing) | model | model |
+| `deskew_span` | at least 80 ps | 106.24 ps worst (ff_cold), 106.24 to 193.19 ps | schematic | deskew, codes 0 to 60 and back, code bits skewed by up to 20 ps |
+| `deskew_step` | at most 4 ps | 3.60 ps worst (ss_hot), 2.13 to 3.60 ps | schematic | deskew, codes 0 to 60 and back, code bits skewed by up to 20 ps |
+| `deskew_monotonic` | smallest step at least 0 ps | 1.37 ps worst (ff_cold), 1.37 to 2.46 ps | schematic | deskew, codes 0 to 60 and back, code bits skewed by up to 20 ps |
+| `wakeup` | at most 2000 ns | 1715.5 ns (tt), 1716.5 ns (ss_hot, ff_hot), 1748.5 ns (ss_cold), 1747.5 ns (ff_cold) | model | model, logic in cocotb and Icarus |
+| `wakeup_stretch` | at most 500 ns (stretch) | 1748.5 ns worst (ss_cold), 1715.5 to 1748.5 ns, not met (printed, gates nothing) | model | model |
 | `eye_width` | at least 0.3 UI | 0.4907 UI worst (ss_hot, lane 13), 0.4907 to 0.5797 UI | model | model, 1,000,000 PRBS7 bits on each of 16 lanes |
 | `model_bits` | at least 1,000,000 bits | 1,000,000 a lane at every corner | model | model |
-| `logic_bench` | 0 failures | not run on this landing | model | logic, once, on the five committed parameter sets |
-| `logic_tests` | at least 8 cases | not run on this landing | model | logic, once, on the five committed parameter sets |
-| `logic_reset` | 0 unknown output bits | not run on this landing | Icarus | logic, once, on the five committed parameter sets |
+| `logic_bench` | 0 failures | 0 | model | logic, once, on the five committed parameter sets |
+| `logic_tests` | at least 8 cases | 15 | model | logic, once, on the five committed parameter sets |
+| `logic_reset` | 0 unknown output bits | 0 | Icarus | logic, once, on the five committed parameter sets |
 | `setup_slow`, `hold_slow`, `setup_fast`, `hold_fast`, `route_clean`, `flow_derate` | slack at least 0 ps, no violation, derate at least 5% | not run, the flow is not built (pending) | none | none |
 | `long_run_level` | at least 20 mV | 36.64 mV worst (ss_hot), 36.64 to 44.10 mV | schematic | pulse |
 | `pulse_rebound` | at most 9 mV | 6.11 mV worst (ff_cold), 0.00 to 6.11 mV | schematic | pulse |
@@ -91,13 +89,13 @@ neighbouring trace, every received bit compared with the bit sent.
 | `offset_range_margin` | at least 0 mV | 20.48 mV worst (ff_cold), 20.48 to 59.81 mV | schematic | offset, 32 seeds |
 | `hysteresis` | 5.6 to 10.4 mV | 5.20 mV (ff_cold) to 10.08 mV (ss_hot); not met at ff_cold (pending) | schematic | offset, 32 seeds |
 | `latch_delay_spread` | at most 5 ps | 3.80 ps worst (ss_hot), 0.56 to 3.80 ps | schematic | offset, nominal seed, steps of 12 to 64 mV past the threshold |
-| `duty_trimmed` | at most 3 ps | not run on this landing; 1.57 ps worst (ss_hot) in runs while clk_rx was designed | schematic | duty, 32 named seeds a corner |
-| `duty_trim_step` | at most 3 ps at ss_hot and ss_cold | not run on this landing; 2.84 ps (ss_hot), 2.42 ps (ss_cold) in runs while clk_rx was designed | schematic | duty, 32 named seeds a corner |
-| `duty_trim_range` | at least 10 ps at ff_hot and ff_cold | not run on this landing; 12.60 ps (ff_hot), 10.21 ps (ff_cold) in runs while clk_rx was designed | schematic | duty, 32 named seeds a corner |
-| `deskew_short_pulse` | at least 40 ps | 46.68 ps worst (ss_hot) (last landing's CI run) | schematic | deskew, code bits skewed by up to 20 ps |
-| `demux_setup` | at least 5 ps | 24.23 ps worst (ff_cold), 24.23 to 30.24 ps | schematic | demux while the block was designed, data edge stepped 1 ps at a time |
-| `demux_hold` | at least 5 ps | 18.12 ps worst (ff_cold), 18.12 to 35.43 ps | schematic | demux while the block was designed, data edge stepped 1 ps at a time |
-| `serial_width` | at least 56 ps | 61.97 ps worst (ff_hot) (last landing's CI run) | schematic | serial, 34 lone bits a corner |
+| `duty_trimmed` | at most 3 ps | 1.74 ps worst (ss_hot), 0.70 to 1.74 ps | schematic | duty, 32 named seeds a corner |
+| `duty_trim_step` | at most 3 ps at ss_hot and ss_cold | 2.83 ps (ss_hot), 2.44 ps (ss_cold) | schematic | duty |
+| `duty_trim_range` | at least 10 ps at ff_hot and ff_cold | 12.56 ps (ff_hot), 10.22 ps (ff_cold) | schematic | duty |
+| `deskew_short_pulse` | at least 40 ps | 46.68 ps worst (ss_hot), 46.68 to 56.75 ps | schematic | deskew, code bits skewed by up to 20 ps |
+| `demux_setup` | at least 5 ps | 24.23 ps worst (ff_cold), 24.23 to 30.24 ps | schematic | demux, data edge stepped 1 ps at a time through each sampler's decision |
+| `demux_hold` | at least 5 ps | 18.12 ps worst (ff_cold), 18.12 to 35.43 ps | schematic | demux, data edge stepped 1 ps at a time through each sampler's decision |
+| `serial_width` | at least 56 ps | 61.97 ps worst (ff_hot), 61.97 to 62.47 ps | schematic | serial, 34 lone bits a corner |
 | `eye_width_offset` | at least 0.3 UI | 0.0011 UI at ss_hot (lane 13, +12 mV), not met (pending); 0.4522 to 0.5371 UI at the other four corners | model | model, 12 mV of residual offset of each sign on every lane, 200,000 PRBS7 bits a lane and sign |
 | `eye_width_runs` | at least 0.3 UI | 0.3145 UI worst (ss_hot, lane 13), 0.3145 to 0.5466 UI | model | model, 200,000 PRBS31 bits a lane with 160-bit runs |
 | `eye_width_runs_tt` | at least 0.3 UI at tt | 0.4445 UI | model | model, as `eye_width_runs` |
@@ -108,21 +106,19 @@ and the block budgets. The rows not met are `eye_width_offset` at ss_hot,
 `hysteresis` at ff_cold, `ddj` at ss_hot, ff_hot and ff_cold, and the six
 rows of the logic's OpenROAD flow, which is not built. Each stands in
 `signoff/pending` with its best figure and reason, and CI prints that list.
-The stretch rows are printed and gate nothing.
+The stretch rows are printed and gate nothing, and `wakeup_stretch` is not
+met.
 
 The three faults of the configuration are each a patch applied to a copy of
-the project, and CI requires the row named with each to fail. There is no
-layout yet, so the layout fault is not written (`signoff/pending`).
+the project, and CI requires the row named with each to fail. All three
+failed their rows in the CI run. There is no layout yet, so the layout fault
+is not written (`signoff/pending`).
 
-| fault | slip | row that must fail |
-|---|---|---|
-| `coupling_cap_typo` | the coupling capacitor of `pulse_drv` written as 22 fF instead of 220 fF | `pulse_slow` |
-| `logic_handover_preset` | the handover after DESKEW without the preset to code 0 | `logic_bench` |
-| `hr_mux_weak_pullup` | the output pull-up of `hr_mux`'s select written as a 1-fin rvt device instead of a 6-fin lvt one | `eye_width_runs_tt` |
-
-On a patched copy outside CI (`signoff sim`, model bench at tt) the weak
-pull-up brought `eye_width_runs` to 0.1747 UI. The faults were not run in CI
-on this landing.
+| fault | slip | row that must fail | figure in the CI run |
+|---|---|---|---|
+| `coupling_cap_typo` | the coupling capacitor of `pulse_drv` written as 22 fF instead of 220 fF | `pulse_slow` | 11.72 mV at ss_hot, 11.90 mV at ss_cold |
+| `logic_handover_preset` | the handover after DESKEW without the preset to code 0 | `logic_bench` | 12 failures |
+| `hr_mux_weak_pullup` | the output pull-up of `hr_mux`'s select written as a 1-fin rvt device instead of a 6-fin lvt one | `eye_width_runs_tt` | 0.1747 UI at tt |
 
 ## Running it
 
@@ -141,33 +137,44 @@ make setup && PATH=$PWD/.venv/bin:$PATH make lane
 make setup && PATH=$PWD/.venv/bin:$PATH make test
 ```
 
-`make lane` prints each step as it starts: the characterisation of the
-blocks at the corner (about 6 to 8 CPU minutes, two ngspice runs at once),
-the logic's training on the link model in cocotb (under a minute), the
-transmit clock timing, then the 256-bit transistor run with lane 0's trained
-codes (about 23 CPU minutes at tt). It exits 0 when the lane's rows are met.
-`make model` runs the same characterisation and training, then sixteen model
-lanes of a million PRBS7 bits each, the dual-Dirac, long-run and voltage
-margin estimates and two more trainings with 12 mV of residual offset of each
-sign, and prints the wake-up time and the eye widths. `make lane
-CORNER=ss_cold` runs another corner, `make pulse`, `make offset`, `make serial`,
-`make duty`, `make deskew` and `make demux` the block benches, and
+`make lane` prints each step as it starts: the characterisation of the blocks
+at the corner (two ngspice runs at once), the logic's training on the link
+model in cocotb and the transmit clock timing (together about 7 to 9 CPU
+minutes, 7.8 at tt in the CI run), then the 256-bit transistor run with lane
+0's trained codes (23.7 CPU minutes at tt). It exits 0 when the lane's rows
+are met. `make model` runs the same characterisation and training, then
+sixteen model lanes of a million PRBS7 bits each, the dual-Dirac, long-run and
+voltage margin estimates and two more trainings with 12 mV of residual offset
+of each sign, and prints the wake-up time and the eye widths. `make lane
+CORNER=ss_cold` runs another corner, `make pulse`, `make offset`, `make
+serial`, `make duty`, `make deskew` and `make demux` the block benches, and
 `make logic` the logic bench. CI (`.ci/run`) runs the second command.
 
-CI on this landing has not been timed. The plan holds a CI run to 60
-minutes on eight cores. Each bench's cost a corner, from the runs named
-above, is given below. Where a bench prints no CPU figure, the wall time of
-a bench that runs one ngspice process at a time is given as an upper bound.
+The CI run of this landing took 88.7 minutes of wall time and 545 CPU
+minutes (541.9 user, 3.1 system) on 8 cores, from `time` around `.ci/run`.
+That is more than the 60 minutes of the plan. Every row of the configuration
+runs in CI, and several benches cost more than their budgets
+(`budget_bench_cost` in `signoff/pending`). The rows took 76.4 minutes of the
+run and the three faults 10.9 minutes. Other simulations shared the machine
+during the run (a load average of about 15), so its wall time is longer than
+on an idle machine.
 
-| bench | CPU minutes a corner | from |
-|---|---|---|
-| lane | characterisation 5.7 to 7.7 (two ngspice runs at once), training about 0.2, transistor run at most 21.1 (ss_hot) to 23.0 (ff_hot) | failure notes; wall time of the transistor run's folder |
-| model | characterisation 5.7 to 7.7, model lanes 2.1 to 3.1 (`model_cpu_s`), estimates 2.4 to 3.2 (`estimates_cpu_s`), trainings with residual offset 0.4 to 0.5 | failure notes; the bench's printed figures |
-| pulse | at most 1.4 to 2.4 | wall time of the run folder |
-| offset | at most 7.3 to 9.3 | wall time of the run folder |
-| demux | 4.1 to 5.5 | the bench's printed ngspice CPU time |
-| duty | 26.7 (ff_cold) to 27.1 (ss_hot) | failure notes |
-| deskew | 13 to 17 | failure notes |
+Each bench's cost a corner in that run is given below. The CPU time of each
+bench's processes was read from the system while they ran. Where a run had
+ended before it was read, the wall time of its folder is given as an upper
+bound for a bench that runs one ngspice process at a time.
+
+| bench | CPU minutes a corner |
+|---|---|
+| lane | 29.8 (ss_hot) to 41.3 (ff_cold), 31.5 at tt: characterisation, training and transmit clock timing 6.9 to 9.3, the 256-bit transistor run 22.9 (ss_hot) to 32.0 (ff_cold), 23.7 at tt |
+| model | 11.5 (ss_hot) to 15.3 (ff_cold): characterisation and the three trainings 7.0 to 9.3, model lanes 2.1 to 3.1 (`model_cpu_s`), the dual-Dirac, margin and residual-offset estimates 2.4 to 3.1 (`estimates_cpu_s`) |
+| pulse | 1.8 at tt, ff_hot and ff_cold; at most 3.2 (ss_cold) and 3.7 (ss_hot), wall time |
+| offset | at most 8.9 (ff_cold) to 12.1 (tt), wall time |
+| serial | 2.6 to 3.3 |
+| deskew | 15.3 to 16.1 at ss_hot, ss_cold, ff_hot and ff_cold; at tt it ended before it was read (12.6 minutes of wall time with its two shards at once) |
+| demux | 3.6 to 4.5 (the bench's printed ngspice CPU time) |
+| duty | 19.2 (tt) to 27.2 (ff_cold) |
+| logic | 2.9, once |
 
 ## Layout
 
