@@ -75,7 +75,7 @@ def trained_link(env, work, finished=True):
     reach ACTIVE still gives the model's eye at the codes where it stopped,
     with no wake-up time.
     """
-    step(work, "characterising the blocks at the corner (about 6 to 8 CPU minutes, two ngspice runs at once)")
+    step(work, "characterising the blocks at the corner (about 7 to 9 CPU minutes, two ngspice runs at once)")
     params, _ = characterise.measure_corner(env, work / "characterise")
     params_path = work / "model_params.json"
     model.write_params(params, params_path)
