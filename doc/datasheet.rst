@@ -661,6 +661,69 @@ bench's nominal seed at three crossings, outside CI.
 
 The clock path holds its rows at all three crossings.
 
+The receive samplers, dividers and demux (``demux`` bench, schematic, data
+edge stepped 1 ps at a time through each sampler's decision) were run once at
+each crossing, outside CI. Only the wire loads scale with the passives in
+these blocks, so the passive crossings set ``cp_scale`` alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Setup slack (ps)
+     - Hold slack (ps)
+     - Decision window at the byte (ps)
+   * - ss, -40 °C, 0.735 V
+     - 29.19
+     - 27.24
+     - 4.36
+   * - ff, 125 °C, 0.665 V
+     - 31.46
+     - 23.10
+     - 3.18
+   * - ss, 125 °C, fast passives (cp 0.85)
+     - 30.08
+     - 32.58
+     - 8.11
+   * - ff, -40 °C, slow passives (cp 1.15)
+     - 23.39
+     - 19.09
+     - 2.51
+
+Both slacks hold their 5 ps rows at every crossing. The window at ss, 125 °C
+with fast passives is 8.11 ps, as at ss_hot (``budget_sampler_window``).
+
+The delay line and interpolator (``deskew`` bench, schematic, codes 0 to 60
+and back with the code bits skewed by up to 20 ps) were run once at each
+crossing as well, outside CI, with ``cp_scale`` alone at the passive
+crossings for the same reason.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Span (ps)
+     - Largest, smallest step (ps)
+     - Narrowest sampling clock pulse (ps)
+   * - ss, -40 °C, 0.735 V
+     - 149.19
+     - 2.75, 2.08
+     - 52.67
+   * - ff, 125 °C, 0.665 V
+     - 133.90
+     - 2.50, 1.75
+     - 55.22
+   * - ss, 125 °C, fast passives (cp 0.85)
+     - 185.18
+     - 3.46, 2.45
+     - 49.09
+   * - ff, -40 °C, slow passives (cp 1.15)
+     - 110.19
+     - 2.13, 1.43
+     - 56.67
+
+The deskew rows hold at every crossing.
+
 Doubled wire loads
 ------------------
 

@@ -262,7 +262,9 @@ come from the lane's runs and R16 to R20 from that reading.
        against the 12 mV that the specification allows after trim.
      - high
      - A decision whose delay moves little with overdrive from 12 to 64 mV
-       (5 ps of the data-dependent jitter).
+       (5 ps of the data-dependent jitter): peaked slvt loads, the decision
+       node held near mid-rail, and a four-stage slvt gain chain before the
+       cross-coupled pair.
      - ``model.eye_width_offset_ui`` (project row ``eye_width_offset``) at
        every corner, not met at ss_hot (0.0011 UI with +12 mV of residual,
        pending) and 0.4522 to 0.5371 UI at the other four corners; and
