@@ -637,7 +637,9 @@ of the ``ddj`` row. The failing cases are listed in ``signoff/pending``.
 
 The clock receive path (forwarded clock through ``pulse_drv``, pads and
 channel into ``clk_rx``, ``dly_line`` and ``pi4``) was run on the ``duty``
-bench's nominal seed at three crossings, outside CI.
+bench's nominal seed at three crossings, outside CI, and on the whole bench
+(32 named seeds, ``signoff sim ... duty --corner ss_cold --at vdd=0.735``) at
+the fourth, where the worst trimmed duty error over the seeds is 1.06 ps.
 
 .. list-table::
    :header-rows: 1
@@ -646,6 +648,10 @@ bench's nominal seed at three crossings, outside CI.
      - Duty error, nominal (ps)
      - Trim step (ps)
      - Trim reach from the middle code (ps)
+   * - ss, -40 °C, 0.735 V
+     - -0.83
+     - 2.27
+     - 15.03
    * - ff, 125 °C, 0.665 V
      - -0.79
      - 2.01
@@ -659,7 +665,7 @@ bench's nominal seed at three crossings, outside CI.
      - 1.67
      - 11.19
 
-The clock path holds its rows at all three crossings.
+The clock path holds its rows at all four crossings.
 
 The receive samplers, dividers and demux (``demux`` bench, schematic, data
 edge stepped 1 ps at a time through each sampler's decision) were run once at
