@@ -784,6 +784,13 @@ Lane simulation time
    was replaced by a source on its driver input aligned to the victim's bit
    slots (420 transistors), and the step limit was raised to 2.5 ps.
 
+Lone bit lost at ss_hot with the earlier receiver
+   With the retimed demux the lane at ss_hot lost one bit in 256 (a lone 1
+   after three 0s, in the even sampler), while the latch output sampled at
+   the sampling clock's edges was right. The earlier receiver's slow decision
+   at small overdrive left the sampler too little eye there. With the peaked
+   receiver the lane carries the 256 bits without error at every corner.
+
 Logic
 -----
 
@@ -1069,6 +1076,13 @@ Falls earlier on transistors at ss_cold (open)
    ``out_b``. A fall recovery alone in the model gave 4 errors in 20,000
    bits at +8.0 mV, but with the rise's it gave 20 in 274 at -12.1 mV, where
    the transistors gave 1 in 320, so the model does not carry it yet.
+
+Voltage margin search capped below the fast corners' margin
+   The model bench searched the residual offset of the first error up to
+   64 mV and failed when no lane erred there. With the peaked receiver every
+   lane at ff_cold ran 20,000 bits clean at 64 mV, so the bench stopped before
+   its offset and long-run rows. The search now goes to 128 mV, past the
+   largest step less its rest level; ff_cold gives +67.25 and -39.0 mV.
 
 Residual offset at ss_hot with the peaked receiver (open)
    With the peaked receiver the model's eye with 12 mV of residual offset
