@@ -1084,17 +1084,55 @@ Voltage margin search capped below the fast corners' margin
    its offset and long-run rows. The search now goes to 128 mV, past the
    largest step less its rest level; ff_cold gives +67.25 and -39.0 mV.
 
-Residual offset at ss_hot with the peaked receiver (open)
-   With the peaked receiver the model's eye with 12 mV of residual offset
-   (``eye_width_offset_ui``, 200,000 PRBS7 bits a lane and sign) is 0.45 to
-   0.51 UI at tt, ss_cold and ff_hot. At ss_hot it is 0.22 UI with -12 mV and
-   0.0011 UI with +12 mV (lane 13), against -0.82 UI with the earlier
-   receiver. The first error in 20,000 bits at the trained codes comes at
-   +12.75 and -21.25 mV of residual at ss_hot and at +21.25 and -24.75 mV at
-   ss_cold, against +2.5 and -3.75 mV and +5.5 and -4.0 mV before. The
-   step at ss_hot is 93 mV, the rest levels 45.0 and 48.2 mV and H 9.3 mV.
-   Why the positive sign closes the eye at ss_hot has not been traced on the
-   model's edges yet, so the row stays open after two receivers.
+Residual offset at ss_hot (open, three attempts)
+   The project row ``eye_width_offset`` asks 0.3 UI with 12 mV of residual
+   offset of either sign. It is met at tt, ss_cold, ff_hot and ff_cold (0.45
+   to 0.54 UI) and missed at ss_hot (model bench, 200,000 PRBS7 bits a lane
+   and sign, training seed 1).
+
+   - The earlier receiver, whose decision took 122 ps at 1 mV of overdrive at
+     ss_hot: -0.82 UI.
+   - The peaked receiver: 0.0011 UI with +12 mV (lane 13) and 0.2246 UI with
+     -12 mV. The first error in 20,000 bits at the trained codes comes at
+     +12.75 and -21.25 mV.
+   - A 308 fF coupling capacitor in place of 220 fF (``pulse`` and ``model``
+     benches at ss_hot, ``pulse`` at tt and ff_hot, outside CI). The step one
+     UI after the edge rose only from 92.75 to 103.91 mV at ss_hot (139.84 to
+     161.73 at tt, 190.86 to 226.94 at ff_hot), because 130 ohm and the
+     driver's own resistance into the larger capacitor slow the first UI. The
+     edge spread grew to 27.21, 18.74 and 20.49 ps against 10, and the
+     lone bit after 80 equal bits stopped 9.47 mV short of the reference at
+     ss_hot. On the model at ss_hot ``eye_width_ui`` fell to 0.3056, the long
+     runs to 0.0613, the margins to +9.75 and -13.75 mV, and with +12 mV only
+     10 lanes trained (-1.11 UI). Dropped.
+
+   The latest edges at ss_hot come from a rise after two zeros that follow
+   1010 (model, lane 10, noise and jitter off). The falling step there is
+   still settling, because it reaches 93 mV one UI after its edge and about
+   115 mV two UI later, so the line sits at -66 to -75 mV and climbs to only
+   +24 mV by the end of the next bit. With +12 mV the threshold is at
+   +16.7 mV (with half of H), that rise crosses 13 ps later, and the latest
+   edge before the even sample moves from -23.5 to -10.4 ps. On the ss_hot
+   parameter set (ideal training, 40,000 bits a lane and sign, the widths
+   for +12 and -12 mV) the base gives 0.063 and 0.090 UI. A step scaled by
+   1.2, 1.3 and 1.4 gives 0.232 and 0.208, 0.283 and 0.324, and 0.291 and
+   0.294 UI. A rest level R scaled by 0.8 gives 0.171 and 0.247, and by 1.2
+   -1.34 and 0.029. The step by 1.4 with R by 0.8 gives 0.382 and 0.069,
+   and both by 1.4 give 0.231 and 0.335. The step shape of tt at
+   the amplitude of ss_hot gives 0.25 and 0.516, and H of 7.7 mV instead of
+   9.3 gives 0.052 and 0.209.
+
+   The row needs about 40% more step one UI after the edge at ss_hot with
+   R held. The step follows the coupling ratio, which the slow and fast
+   passives move by a factor of two between ss_hot and ff_hot, while R is a
+   ratio of two resistors and stays near 48 mV at every corner. The edge
+   spread at tt (9.83 ps against 10) and at the fast corners needs R near
+   half the step, so a larger step needs a larger R there, and at ss_hot a
+   larger R closes the eye again. With one fixed R the row is out of
+   reach at ss_hot. A rest level trimmed per lane (a code on the state
+   resistor, set by the logic to half the measured step) would lift the
+   conflict, and is left for a later revision. Best figure: 0.0011 UI at
+   ss_hot.
 
 Faults
 ------
