@@ -266,6 +266,13 @@ At ss_hot +12 mV of residual offset leaves lane 13 with 0.0011 UI, so
 leaves 0.2246 UI on lane 1. The first error in 20,000 bits comes at +12.75 and
 -21.25 mV of residual there, against +2.5 and -3.75 mV with the earlier
 receiver. The other four corners keep at least 0.4522 UI with either sign.
+At ss_hot the slow passives leave a step of 93 mV one UI after the edge
+against a rest level of 45 to 48 mV, and the model needs about 40% more step
+with the same rest level to hold 0.3 UI with 12 mV. A larger coupling
+capacitor was tried and made every figure at ss_hot worse (``doc/failures.rst``,
+"Residual offset at ss_hot"). The trimmed offset over the 32 seeds of the
+offset bench is at most 3.47 mV, well inside the +12.75 mV at which the first
+error appears.
 The long-run width is smallest at ss_hot (0.3145 UI on lane 13) and meets
 0.3 UI at every corner.
 

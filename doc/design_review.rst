@@ -267,7 +267,9 @@ come from the lane's runs and R16 to R20 from that reading.
        cross-coupled pair.
      - ``model.eye_width_offset_ui`` (project row ``eye_width_offset``) at
        every corner, not met at ss_hot (0.0011 UI with +12 mV of residual,
-       pending) and 0.4522 to 0.5371 UI at the other four corners; and
+       pending after three recorded attempts, the last a 308 fF coupling
+       capacitor, which made ss_hot worse) and 0.4522 to 0.5371 UI at the
+       other four corners; and
        ``offset.delay_spread_ps`` (project row ``latch_delay_spread``), met at
        every corner, 0.56 (tt) to 3.80 ps (ss_hot). CI run.
    * - R22
