@@ -21,7 +21,7 @@ import logic  # noqa: E402
 import measure  # noqa: E402
 import model  # noqa: E402
 from lane_compare import compare_prbs, edge_spread, latch_eye  # noqa: E402
-from lane_deck import UI, LaneError, corner_environment, simulate_lane, transmit_timing  # noqa: E402
+from lane_deck import CODE_LOAD, DATA_START, UI, LaneError, corner_environment, simulate_lane, transmit_timing  # noqa: E402
 
 MODEL_BITS = 1_000_000
 MODEL_SEED = 1
@@ -229,7 +229,7 @@ def run_model(link, work, params_path):
     print(f"offset_training_cpu_s = {after.ru_utime + after.ru_stime - children.ru_utime - children.ru_stime:.1f}")
 
 
-def run_lane(env, work, codes, link, bits_count):
+def run_lane(env, work, codes, link, bits_count, data_start=DATA_START):
     trim, dsk, dcc = codes
     vdd = env["vdd"]
     step(work, "transmit clock timing")
@@ -237,12 +237,15 @@ def run_lane(env, work, codes, link, bits_count):
 
     bits = measure.prbs7(bits_count)
     step(work, f"transistor lane, {bits_count} PRBS7 bits (about 23 CPU minutes at tt)")
-    sim_time, signals, sent, start, first_bit = simulate_lane(env, work / "final", bits, timing, trim, dsk, dcc)
+    sim_time, signals, sent, start, first_bit = simulate_lane(env, work / "final", bits, timing, trim, dsk, dcc,
+                                                              data_start)
 
     # BYTE COMPARISON
     received = measure.sample_bytes(sim_time, signals["v(rxclk2)"], [signals[f"v(q{i})"] for i in range(8)],
                                     vdd, edge="fall")
     errors, compared = compare_prbs(received, sent, first_bit, len(bits))
+    print(f"first_data_ns = {start * 1e9:.3f}")
+    print(f"handover_ns = {(start - CODE_LOAD) * 1e9:.3f}")
     print(f"errors = {errors}")
     print(f"bits = {compared}")
 
@@ -296,6 +299,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--model", action="store_true", help="the model bench: stop after the model lanes")
     parser.add_argument("--bits", type=int, default=256)
+    parser.add_argument("--handover-ns", type=float, default=(DATA_START - CODE_LOAD) * 1e9,
+                        help="time from the trimmed code's load to the first data byte, for a hand run of the handover")
     parser.add_argument("--codes", type=parse_codes,
                         help="os,dsk,dcc for a hand run of the transistor lane; skips characterisation and training")
     args = parser.parse_args()
@@ -305,7 +310,7 @@ def main():
     if args.codes is not None:
         if args.model:
             parser.error("--codes is for the transistor lane only")
-        run_lane(env, work, args.codes, None, args.bits)
+        run_lane(env, work, args.codes, None, args.bits, CODE_LOAD + args.handover_ns * 1e-9)
         return
     link, codes, params_path = trained_link(dict(os.environ), work, finished=not args.model)
     if args.model:

@@ -176,10 +176,10 @@ def transmit_timing(env, folder):
 
 # LANE DECK
 
-def lane_stimulus(env, bits, first_capture, latency):
+def lane_stimulus(env, bits, first_capture, latency, data_start=DATA_START):
     """Victim bytes changing on clk2 falls, and the aggressor's driver input on the same bit slots."""
     vdd = env["vdd"]
-    idle = math.ceil((DATA_START - first_capture) / BYTE)
+    idle = math.ceil((data_start - first_capture) / BYTE)
     nbytes = idle + len(bits) // 8 + 4
     victim = [0] * (8 * idle) + list(bits) + [0] * (8 * (nbytes - idle) - len(bits))
     shifted = measure.prbs7(len(bits) + AGGRESSOR_SHIFT)[AGGRESSOR_SHIFT:]
@@ -219,9 +219,9 @@ def handover(vdd, trim_code):
     return lines
 
 
-def lane_deck(env, bits, first_capture, latency, trim_code, dsk_code, dcc_code, stop):
+def lane_deck(env, bits, first_capture, latency, trim_code, dsk_code, dcc_code, stop, data_start=DATA_START):
     vdd = env["vdd"]
-    data, sent, start, first_bit = lane_stimulus(env, bits, first_capture, latency)
+    data, sent, start, first_bit = lane_stimulus(env, bits, first_capture, latency, data_start)
     gray = dsk_code ^ (dsk_code >> 1)
     includes = [f".include {ROOT / 'spice' / name}.sp" for name in LEVEL_FILES]
     lines = [
@@ -330,11 +330,13 @@ def initial_conditions(vdd, cc_scale, cp_scale):
 
 # LANE RUN
 
-def simulate_lane(env, folder, bits, timing, trim, dsk, dcc):
+def simulate_lane(env, folder, bits, timing, trim, dsk, dcc, data_start=DATA_START):
+    if data_start < DATA_START:
+        raise LaneError(f"data at {data_start * 1e9:.2f} ns starts before the handover's {DATA_START * 1e9:.2f} ns")
     write_spiceinit(folder)
     first_capture, latency = timing
-    stop = first_capture + math.ceil((DATA_START - first_capture) / BYTE) * BYTE + len(bits) * UI + latency + TAIL
-    deck, sent, start, first_bit = lane_deck(env, bits, first_capture, latency, trim, dsk, dcc, stop)
+    stop = first_capture + math.ceil((data_start - first_capture) / BYTE) * BYTE + len(bits) * UI + latency + TAIL
+    deck, sent, start, first_bit = lane_deck(env, bits, first_capture, latency, trim, dsk, dcc, stop, data_start)
     (folder / "lane.sp").write_text(deck)
     run_ngspice(folder, "lane.sp")
     time, signals = measure.read_wrdata(folder / "lane.txt", SAVED)

@@ -153,3 +153,23 @@ def test_edge_spread_needs_edges():
     time = np.arange(0.0, 1e-9, 1e-12)
     with pytest.raises(lane_deck.LaneError):
         lane_compare.edge_spread(time, np.zeros_like(time), 0.0, VDD, 0.0, time[-1])
+
+
+# HANDOVER TIME
+
+def test_a_later_data_start_adds_whole_idle_bytes():
+    env = {"vdd": 0.7}
+    bits = lane_deck.measure.prbs7(16)
+    _, short, start_short, first_short = lane_deck.lane_stimulus(env, bits, 0.4e-9, 0.2e-9)
+    _, longer, start_long, first_long = lane_deck.lane_stimulus(env, bits, 0.4e-9, 0.2e-9,
+                                                                 lane_deck.CODE_LOAD + 5e-9)
+    assert start_short >= lane_deck.DATA_START and start_long >= lane_deck.CODE_LOAD + 5e-9
+    assert start_long - start_short == pytest.approx((first_long - first_short) / 8 * lane_deck.BYTE)
+    assert 5e-9 <= start_long - lane_deck.CODE_LOAD < 5e-9 + lane_deck.BYTE
+    assert list(longer[first_long:first_long + 16]) == list(bits)
+
+
+def test_data_cannot_start_inside_the_handover(tmp_path):
+    with pytest.raises(lane_deck.LaneError):
+        lane_deck.simulate_lane({"vdd": 0.7}, tmp_path, [1, 0], (0.4e-9, 0.2e-9), 31, 30, 8,
+                                lane_deck.DATA_START - 1e-9)
