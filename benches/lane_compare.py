@@ -19,18 +19,20 @@ def circular_mean(times, period):
 
 
 def compare_prbs(received, sent, first_bit, nbits):
-    """Errors and bits compared over the whole received bytes that carry the PRBS bits sent.
+    """Errors over the whole received bytes that carry the PRBS bits sent, and the PRBS bits among them.
 
     The alignment search can land a whole PRBS period away from the true one,
     because the pattern repeats, so the shifts a period either side are tried
     too and the one that matches most bits is kept. Every whole received byte
-    from the one that holds the first PRBS bit is compared, so an early error
-    cannot hide in front of the alignment point.
+    from the one that holds the first PRBS bit is compared, idle bits either
+    side included, so an early error cannot hide in front of the alignment
+    point. Only the PRBS bits among them are counted as compared, so a stream
+    that stops short of the last PRBS bit shows as fewer bits.
     """
-    sent = list(sent[:first_bit + nbits])
+    sent = list(sent)
     # The idle zeros in front would line up with the receiver's own idle zeros,
     # so only the PRBS part is searched.
-    alignment = measure.find_alignment(received, sent[first_bit:], min_bits=ALIGN_BITS)
+    alignment = measure.find_alignment(received, sent[first_bit:first_bit + nbits], min_bits=ALIGN_BITS)
     best = None
     for periods in range(-3, 4):
         shift = alignment.shift - first_bit + periods * PRBS_PERIOD
@@ -41,8 +43,9 @@ def compare_prbs(received, sent, first_bit, nbits):
             errors, compared = measure.compare_aligned(received, sent, shift, first)
         except measure.MeasureError:
             continue
-        if best is None or compared - errors > best[1] - best[0]:
-            best = (errors, compared)
+        prbs = max(0, min(first + compared - shift, first_bit + nbits) - max(first - shift, first_bit))
+        if best is None or prbs - errors > best[1] - best[0]:
+            best = (errors, prbs)
     if best is None:
         raise LaneError("no whole received byte lines up with the PRBS bits sent")
     return best

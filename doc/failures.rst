@@ -791,6 +791,17 @@ Lone bit lost at ss_hot with the earlier receiver
    at small overdrive left the sampler too little eye there. With the peaked
    receiver the lane carries the 256 bits without error at every corner.
 
+Idle bits counted as compared
+   The comparison started at the received byte that holds the first PRBS bit
+   and stopped at the end of the PRBS stream shifted by the lane's latency,
+   so 2 idle zeros at tt, ff_hot and ff_cold and 3 at ss_hot and ss_cold
+   counted as compared bits, and as many PRBS bits at the end went unchecked:
+   256 bits sent checked 253 or 254 PRBS bits while the bench printed 256.
+   The comparison now runs over the idle zeros that follow the PRBS as well
+   and counts only the PRBS bits as compared (an error in an idle bit still
+   counts). Recounted from the waveforms of the last CI run, every corner
+   compares all 256 PRBS bits with no error.
+
 Logic
 -----
 

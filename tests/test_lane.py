@@ -34,9 +34,9 @@ def test_corner_environment_fails_outside_signoff(monkeypatch):
 
 # BIT COMPARISON
 
-def stream(idle, shift, bits):
-    """Received stream: the sent one delayed by shift bits behind idle zeros, with zeros after."""
-    sent = [0] * idle + bits
+def stream(idle, shift, bits, tail=16):
+    """Received stream: the sent one (idle zeros, PRBS, tail zeros) delayed by shift bits, with zeros after."""
+    sent = [0] * idle + bits + [0] * tail
     received = [0] * shift + sent + [0] * 40
     return sent, received
 
@@ -47,6 +47,22 @@ def test_compare_prbs_finds_the_shift_behind_idle_zeros():
     errors, compared = lane_compare.compare_prbs(received, sent, 80, 320)
     assert errors == 0
     assert compared == 320
+
+
+def test_compare_prbs_counts_only_the_prbs_bits_as_compared():
+    bits = measure.prbs7(320)
+    sent, received = stream(80, 7, bits, tail=0)
+    errors, compared = lane_compare.compare_prbs(received, sent, 80, 320)
+    assert errors == 0
+    assert compared == 313
+
+
+def test_compare_prbs_counts_an_error_in_the_idle_bits():
+    bits = measure.prbs7(320)
+    sent, received = stream(80, 7, bits)
+    received[80 + 2] ^= 1
+    errors, compared = lane_compare.compare_prbs(received, sent, 80, 320)
+    assert (errors, compared) == (1, 320)
 
 
 def test_compare_prbs_counts_a_planted_error_once_and_an_early_one_too():
