@@ -10,6 +10,7 @@ help:
 	@echo "make model    the link model's figures at CORNER, trained by the logic"
 	@echo "make pulse    the pulse bench at CORNER (also offset, serial, duty, deskew, demux)"
 	@echo "make logic    the logic's cocotb bench on the model"
+	@echo "make margins  deskew and offset margin scans of the transistor lane at tt and ss_hot, wire scale 1 and 2 (JOBS=N)"
 	@echo "make test     unit tests, then signoff run on the whole configuration"
 	@echo "make channel  regenerate channel/trace.sp and its loss plot"
 	@echo "make tables   regenerate the gm/ID and delay tables in tools/tables"
@@ -25,6 +26,12 @@ pulse offset serial deskew demux duty:
 
 logic:
 	signoff sim $(CONFIG) logic
+
+# Runs the lane and deskew benches first where their run folders are missing.
+.PHONY: margins
+margins:
+	$(PYTHON) tools/margin_scan.py scan --prepare --jobs $(or $(JOBS),1)
+	$(PYTHON) tools/margin_scan.py report
 
 unit:
 	$(PYTHON) -m pytest -q tests
