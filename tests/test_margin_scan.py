@@ -447,3 +447,50 @@ def test_report_refuses_a_garbled_point(tmp_path):
     (tmp_path / "tt-w1" / "scan.json").write_text(json.dumps(broken))
     with pytest.raises(scan.ScanError):
         scan.report(SimpleNamespace(work=tmp_path, table=tmp_path / "table.rst", plot=tmp_path / "plot.png"))
+
+
+# WHOLE SCAN ON A FAKE LANE
+
+def fake_model_scan(params, trained, kind, compared=None, sent=None):
+    centre = trained[scan.CODE_INDEX[kind]]
+    low, high = (centre - 6, centre + 9) if compared is not None else (centre - 5, centre + 8)
+    count = compared or sent - 46
+    return {code: {"errors": 0 if low <= code <= high else 7, "compared": count, "sent": count + 46}
+            for code in range(scan.RANGES[kind] + 1)}
+
+
+def fake_point(work, case, codes, bits):
+    os_code, dsk_code, _ = codes
+    good = 26 <= os_code <= 39 and 18 <= dsk_code <= 27
+    return {"errors": 0 if good else 5, "compared": bits, "aligned": True, "note": "", "corner": case.corner,
+            "wire_scale": case.wire, "codes": list(codes), "bits_sent": bits, "cpu_s": 600.0, "wall_s": 610.0}
+
+
+def test_whole_scan_on_a_fake_lane(runs, tmp_path, monkeypatch):
+    monkeypatch.setattr(scan, "model_scan", fake_model_scan)
+    monkeypatch.setattr(scan, "run_point", fake_point)
+    work = tmp_path / "work"
+    assert scan.main(["scan", "--cases", "tt:1", "--inputs", pattern(runs), "--jobs", "3", "--work", str(work)]) == 0
+    summary = scan.read_scan(work / "tt-w1" / "scan.json")
+    offset, deskew = summary["scans"]["offset"], summary["scans"]["deskew"]
+    assert [offset["transistors"][side]["code"] for side in ("low", "high")] == [26, 39]
+    assert [deskew["transistors"][side]["code"] for side in ("low", "high")] == [18, 27]
+    assert [offset["model"]["same_bits"]["edges"][side]["code"] for side in ("low", "high")] == [25, 40]
+    assert [deskew["model"]["reference"]["edges"][side]["code"] for side in ("low", "high")] == [17, 30]
+    assert deskew["transistors"]["high"]["shift"] == pytest.approx((4.6 + 4.62) / 2 * 2.5, abs=0.05)
+    codes = [tuple(point["codes"]) for point in summary["points"]]
+    assert len(codes) == len(set(codes)) and (31, 22, 8) in codes
+    assert scan.main(["report", "--work", str(work), "--table", str(tmp_path / "t.rst"),
+                      "--plot", str(tmp_path / "p.png")]) == 0
+    assert "26 to 39" in (tmp_path / "t.rst").read_text()
+
+
+def test_prepare_runs_both_benches_at_the_case(monkeypatch, tmp_path):
+    seen = []
+    monkeypatch.setattr(scan, "WORK", tmp_path)
+    monkeypatch.setattr(scan.subprocess, "run", lambda command, **kwargs: seen.append(command))
+    scan.prepare(scan.Case("ss_hot", 2.0), "signoff/baud_coupler.toml", 1)
+    assert seen == [["signoff", "sim", "signoff/baud_coupler.toml", "lane", "deskew", "--corner", "ss_hot",
+                     "--at", "wire_scale=2", "--out", str(tmp_path / "inputs" / "ss_hot-w2"), "-j", "1"]]
+    assert scan.input_folder(scan.INPUTS, scan.Case("ss_hot", 2.0), "lane").parts[-4:] == \
+        ("ss_hot-w2", "spec", "lane", "ss_hot_wire_scale_2.0")

@@ -41,7 +41,7 @@ MIN_COMPARED = 128
 REFERENCE_BITS = 20_000
 MODEL_SEED = lane_bench.MODEL_SEED
 MODEL_WARMUP = 40        # bits that model.lane_errors leaves out ahead of its comparison
-COARSE = 2
+COARSE = 3
 RANGES = {"offset": 63, "deskew": 60}
 CODE_INDEX = {"offset": 0, "deskew": 1}
 ALIGNMENT_FAILURES = ("no run of", "no whole received byte", "shorter than")
@@ -69,7 +69,8 @@ def find_edge(evaluate, trained, direction, limit, start=None, coarse=1):
     evaluate takes a list of codes and returns {code: passed}. The search goes
     out from the trained code (from start first, if given, with its outer
     neighbour in the same call) in steps of coarse codes until a code fails,
-    then comes back one code at a time toward the last passing code.
+    then comes back toward the last passing code, coarse while the gap is
+    wider than a step and then one code at a time.
     """
     if direction not in (1, -1):
         raise ScanError(f"direction {direction!r} is not +1 or -1")
@@ -101,9 +102,10 @@ def find_edge(evaluate, trained, direction, limit, start=None, coarse=1):
         run([trained])
         return Edge(trained if results[trained] else None, None)
 
-    first, stride = [trained], coarse
+    # A guess from the model is often within a code of the edge, so the first two steps past it are single codes
+    first, strides = [trained], [coarse]
     if start is not None:
-        start, stride = clamp(start), 1
+        start, strides = clamp(start), [1, 1, coarse]
         first += [start] + ([start + direction] if start != limit else [])
     else:
         start = clamp(trained + direction * coarse)
@@ -121,9 +123,16 @@ def find_edge(evaluate, trained, direction, limit, start=None, coarse=1):
         last_pass = probe
         if probe == limit:
             return Edge(limit, None)
-        probe, stride = clamp(probe + direction * stride), coarse
+        probe = clamp(probe + direction * strides[0])
+        strides = strides[1:] or strides
 
-    # Close the bracket in coarse steps from the passing side
+    # The code before the first failure, then the bracket closed in coarse steps from the passing side
+    code = first_fail - direction
+    if code != last_pass:
+        run([code])
+        if results[code]:
+            return Edge(code, first_fail)
+        first_fail = code
     while abs(first_fail - last_pass) > coarse:
         probe = last_pass + direction * coarse
         run([probe])
@@ -450,8 +459,9 @@ class Slots:
 class Points:
     """Transistor points shared by every search of a case, each run once."""
 
-    def __init__(self, work, bits, slots, stop, runner=run_point):
-        self.work, self.bits, self.slots, self.stop, self.runner = work, bits, slots, stop, runner
+    def __init__(self, work, bits, slots, stop, runner=None):
+        self.work, self.bits, self.slots, self.stop = work, bits, slots, stop
+        self.runner = runner or run_point
         self.lock = threading.Lock()
         self.futures = {}
 
