@@ -494,3 +494,29 @@ def test_prepare_runs_both_benches_at_the_case(monkeypatch, tmp_path):
                      "--at", "wire_scale=2", "--out", str(tmp_path / "inputs" / "ss_hot-w2"), "-j", "1"]]
     assert scan.input_folder(scan.INPUTS, scan.Case("ss_hot", 2.0), "lane").parts[-4:] == \
         ("ss_hot-w2", "spec", "lane", "ss_hot_wire_scale_2.0")
+
+
+def test_whole_scan_stops_at_a_failing_trained_point(runs, tmp_path, monkeypatch):
+    def failing(work, case, codes, bits):
+        return dict(fake_point(work, case, codes, bits), errors=4)
+    monkeypatch.setattr(scan, "model_scan", fake_model_scan)
+    monkeypatch.setattr(scan, "run_point", failing)
+    work = tmp_path / "work"
+    assert scan.main(["scan", "--cases", "tt:1", "--inputs", pattern(runs), "--work", str(work)]) == 0
+    summary = scan.read_scan(work / "tt-w1" / "scan.json")
+    assert [point["codes"] for point in summary["points"]] == [[31, 22, 8]]
+    for entry in summary["scans"].values():
+        assert entry["transistors"]["low"]["code"] is None and entry["transistors"]["high"]["code"] is None
+    assert scan.main(["report", "--work", str(work), "--table", str(tmp_path / "t.rst"),
+                      "--plot", str(tmp_path / "p.png")]) == 0
+    assert "fails at the trained code" in (tmp_path / "t.rst").read_text()
+
+
+def test_a_crashed_point_fails_the_whole_scan(runs, tmp_path, monkeypatch):
+    def crashed(work, case, codes, bits):
+        raise scan.ScanError("the lane bench printed no errors or bits (exit 1): ngspice did not finish")
+    monkeypatch.setattr(scan, "model_scan", fake_model_scan)
+    monkeypatch.setattr(scan, "run_point", crashed)
+    with pytest.raises(scan.ScanError):
+        scan.main(["scan", "--cases", "tt:1", "--inputs", pattern(runs), "--work", str(tmp_path / "work")])
+    assert not (tmp_path / "work" / "tt-w1" / "scan.json").exists()

@@ -567,7 +567,7 @@ def scan_case(case, args, points, slots):
     params, trained = inputs["params"], inputs["codes"]
     tables = {"delays": inputs["delays"], "dac_mv": inputs["dac_mv"]}
 
-    report = {"corner": case.corner, "wire_scale": case.wire, "trained": trained, "bits_sent": args.bits,
+    summary = {"corner": case.corner, "wire_scale": case.wire, "trained": trained, "bits_sent": args.bits,
               "lane_run": inputs["lane_run"], "delay_source": inputs["delay_source"],
               "delays": inputs["delays"], "dac_mv": inputs["dac_mv"], "scans": {}}
     for scan in ("deskew", "offset"):
@@ -581,16 +581,20 @@ def scan_case(case, args, points, slots):
                 "errors": {str(code): value for code, value in table.items()},
                 "edges": {side: edge_record(scan, tables, centre, edge) for side, edge in edges.items()},
             }
-        report["scans"][scan] = entry
+        summary["scans"][scan] = entry
 
-    if args.points != "none":
-        points.get(case, trained)
-    if args.points == "all":
+    # A lane that fails at its trained codes has no margin to search
+    trained_passes = args.points != "none" and passed(points.get(case, trained))
+    if args.points == "all" and not trained_passes:
+        for scan in ("deskew", "offset"):
+            failed = edge_record(scan, tables, trained[CODE_INDEX[scan]], Edge(None, None))
+            summary["scans"][scan]["transistors"] = {"low": failed, "high": failed}
+    elif args.points == "all":
         searches = {}
         with concurrent.futures.ThreadPoolExecutor(4) as pool:
             for scan in ("deskew", "offset"):
                 centre = trained[CODE_INDEX[scan]]
-                guide = report["scans"][scan]["model"]["same_bits"]["edges"]
+                guide = summary["scans"][scan]["model"]["same_bits"]["edges"]
                 for side, direction in (("low", -1), ("high", 1)):
                     start = guide[side]["code"]
                     searches[scan, side] = pool.submit(
@@ -599,17 +603,17 @@ def scan_case(case, args, points, slots):
                         start=start if start is not None and start != centre else None, coarse=args.coarse)
             for (scan, side), future in searches.items():
                 centre = trained[CODE_INDEX[scan]]
-                entry = report["scans"][scan]
+                entry = summary["scans"][scan]
                 entry["transistors"] = entry["transistors"] or {}
                 entry["transistors"][side] = edge_record(scan, tables, centre, future.result())
 
-    report["points"] = sorted(points.done(case), key=lambda point: point["codes"])
+    summary["points"] = sorted(points.done(case), key=lambda point: point["codes"])
     folder = args.work / case.name
     folder.mkdir(parents=True, exist_ok=True)
     written = folder / "scan.json.part"
-    written.write_text(json.dumps(report, indent=1) + "\n")
+    written.write_text(json.dumps(summary, indent=1) + "\n")
     written.replace(folder / "scan.json")
-    return report
+    return summary
 
 
 def edge_record(scan, tables, trained, edge):
