@@ -13,6 +13,7 @@ help:
 	@echo "make test     unit tests, then signoff run on the whole configuration"
 	@echo "make channel  regenerate channel/trace.sp and its loss plot"
 	@echo "make tables   regenerate the gm/ID and delay tables in tools/tables"
+	@echo "make wires    every bench and corner at wire_scale 2, then doc/wire_loads.csv (WIRE_BENCHES, WIRE_CORNERS, WIRE_BASE)"
 
 setup:
 	bash tools/setup.sh
@@ -40,6 +41,24 @@ channel:
 
 tables:
 	$(PYTHON) tools/sizing.py
+
+# DOUBLED WIRE LOADS
+# Outside CI. WIRE_BASE=sim runs the same benches at wire_scale 1 as well, in place of the
+# results of the last whole signoff run. WIRE_NOT_RUN takes --not-run entries for the table.
+WIRE_BENCHES ?= lane model pulse offset duty deskew serial demux logic
+WIRE_CORNERS ?= tt ss_hot ss_cold ff_hot ff_cold
+WIRE_BASE ?= build/signoff/baud_coupler/spec
+WIRE_NOT_RUN ?=
+WIRE_FIRST = $(if $(filter sim,$(WIRE_BASE)),build/wires/wire_scale_1,$(WIRE_BASE))
+
+.PHONY: wires
+wires:
+ifeq ($(WIRE_BASE),sim)
+	$(PYTHON) tools/wire_loads.py sweep --wire-scale 1 --benches "$(WIRE_BENCHES)" --corners "$(WIRE_CORNERS)"
+endif
+	$(PYTHON) tools/wire_loads.py sweep --wire-scale 2 --benches "$(WIRE_BENCHES)" --corners "$(WIRE_CORNERS)"
+	$(PYTHON) tools/wire_loads.py write --base $(WIRE_FIRST) --doubled build/wires/wire_scale_2 \
+		--benches "$(WIRE_BENCHES)" --corners "$(WIRE_CORNERS)" $(WIRE_NOT_RUN) --out doc/wire_loads.csv
 
 clean:
 	rm -rf build

@@ -1,0 +1,418 @@
+#!/usr/bin/env python3
+"""Every bench's figures at wire_scale 1 and 2, side by side in doc/wire_loads.csv."""
+
+import argparse
+import csv
+import io
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CONFIG = "signoff/baud_coupler.toml"
+OUTPUT = "doc/wire_loads.csv"
+SWEEP = "build/wires"
+COLUMNS = ["bench", "corner", "figure", "row", "limit", "wire_scale_1", "wire_scale_2", "change_pct",
+           "margin_1", "margin_2", "run_1", "run_2"]
+SCALES = (1.0, 2.0)
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+# A figure line is "name = number", as the benches print them. ngspice's .meas lines
+# add the time after the value.
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(?:\s+(?:at|from|targ|trig|with)\b.*)?\s*$")
+PARAM = re.compile(rf"(?im)^\.param\b.*?\bwire_scale\s*=\s*({NUMBER})")
+
+
+class WireLoadsError(RuntimeError):
+    pass
+
+
+# CONFIGURATION
+
+def configuration(path=CONFIG, root=ROOT):
+    """Benches, corners and rows of the configuration and the limits file it includes."""
+    path = pathlib.Path(root) / path
+    try:
+        settings = tomllib.loads(path.read_text())
+        limits = tomllib.loads((pathlib.Path(root) / settings["include"]).read_text())
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        raise WireLoadsError(f"cannot read the configuration {path}: {error}") from None
+    benches = {entry["name"]: entry for entry in settings.get("bench", [])}
+    corners = [entry["name"] for entry in limits.get("corner", [])]
+    rows = limits.get("spec", []) + settings.get("spec", [])
+    if not benches or not corners:
+        raise WireLoadsError(f"{path} names no bench or no corner")
+    return {"benches": benches, "corners": corners, "rows": rows}
+
+
+def rows_for(config, bench, corner, figure):
+    name = f"{bench}.{figure}"
+    return [row for row in config["rows"] if row["figure"] == name and corner in row.get("corners", config["corners"])]
+
+
+def row_figures(config, bench, corner):
+    found = []
+    for row in config["rows"]:
+        owner, _, figure = row["figure"].partition(".")
+        if owner == bench and corner in row.get("corners", config["corners"]) and figure not in found:
+            found.append(figure)
+    return found
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g}{unit}")
+    if "max" in row:
+        parts.append(f"at most {row['max']:g}{unit}")
+    return " and ".join(parts) + " (stretch)" * bool(row.get("stretch"))
+
+
+def margin(row, value):
+    """Distance inside the row's limits, negative where the figure misses."""
+    inside = []
+    if "min" in row:
+        inside.append(value - row["min"])
+    if "max" in row:
+        inside.append(row["max"] - value)
+    if not inside:
+        raise WireLoadsError(f"the row {row['name']} has no limit")
+    return min(inside)
+
+
+# RUN FOLDERS
+
+def read_figures(paths, what):
+    """{name: (value, text)} of the figure lines in the logs, in printed order."""
+    figures = {}
+    for path in paths:
+        try:
+            text = path.read_text(errors="replace")
+        except OSError:
+            raise WireLoadsError(f"{what}: {path} is missing") from None
+        for line in text.splitlines():
+            match = FIGURE.match(line)
+            if not match:
+                continue
+            name, word = match[1].lower(), match[2]
+            if not re.fullmatch(NUMBER, word) or not math.isfinite(float(word)):
+                raise WireLoadsError(f"{what}: {name} = {word!r} is not a number ({path})")
+            value = float(word)
+            if name in figures and not math.isclose(figures[name][0], value, rel_tol=1e-9, abs_tol=1e-12):
+                raise WireLoadsError(f"{what}: {name} is printed as both {figures[name][1]} and {word} ({path})")
+            figures.setdefault(name, (value, word))
+    return figures
+
+
+def wire_scale_of(folder, deck):
+    """The last .param wire_scale of the run's deck (deck bench) or header (command bench)."""
+    path = folder / ("run.sp" if deck else "header.spice")
+    try:
+        found = PARAM.findall(path.read_text(errors="replace"))
+    except OSError:
+        raise WireLoadsError(f"{path} is missing, so the run's wire scale is unknown") from None
+    if not found:
+        raise WireLoadsError(f"{path} sets no wire_scale")
+    return float(found[-1])
+
+
+def point_corner(name, corners):
+    """Corner and wire scale named by a run folder: tt, or ss_hot_wire_scale_2.0 after --at."""
+    for corner in sorted(corners, key=len, reverse=True):
+        if name == corner:
+            return corner, None
+        found = re.fullmatch(rf"{re.escape(corner)}_wire_scale_({NUMBER})", name)
+        if found:
+            return corner, float(found[1])
+    return None, None
+
+
+def table_values(path, config):
+    """{(row, where): value} of a values.csv that signoff leaves beside its run folders."""
+    try:
+        lines = list(csv.DictReader(io.StringIO(path.read_text())))
+    except OSError as error:
+        raise WireLoadsError(f"cannot read {path}: {error}") from None
+    known = {row["name"] for row in config["rows"]}
+    values = {}
+    for line in lines:
+        if not {"row", "where", "value"} <= set(line) or line["row"] not in known:
+            raise WireLoadsError(f"{path} holds a line that names no row of the configuration: {line}")
+        try:
+            values[(line["row"], line["where"])] = float(line["value"])
+        except (TypeError, ValueError):
+            raise WireLoadsError(f"{path}: the value {line['value']!r} of {line['row']} is not a number") from None
+    return values
+
+
+def collect(folder, label, config):
+    """{(bench, corner, wire_scale): run} of every signoff run folder under folder."""
+    folder = pathlib.Path(folder)
+    tables = sorted(folder.rglob("values.csv")) if folder.is_dir() else []
+    if not tables:
+        raise WireLoadsError(f"{folder} holds no signoff results (no values.csv under it)")
+    runs = {}
+    for table in tables:
+        checked = table_values(table, config)
+        for bench_folder in sorted(path for path in table.parent.iterdir() if path.is_dir()):
+            bench = bench_folder.name
+            if bench not in config["benches"]:
+                continue
+            deck = "deck" in config["benches"][bench]
+            for point in sorted(path for path in bench_folder.iterdir() if path.is_dir()):
+                corner, named_scale = point_corner(point.name, config["corners"])
+                if corner is None:
+                    raise WireLoadsError(f"{point} is not a run at a corner of the configuration")
+                scale = wire_scale_of(point, deck)
+                if named_scale is not None and not math.isclose(scale, named_scale):
+                    raise WireLoadsError(f"{point} is named for wire_scale {named_scale:g} and ran at {scale:g}")
+                what = f"{bench} at {corner}, wire_scale {scale:g}"
+                logs = [point / "run.log", point / "post.log"] if deck else [point / "command.log"]
+                if deck and "post" not in config["benches"][bench]:
+                    logs = logs[:1]
+                figures = read_figures(logs, what)
+                where = corner if named_scale is None else f"{corner} wire_scale={named_scale}"
+                for (row_name, at), value in checked.items():
+                    row = next(row for row in config["rows"] if row["name"] == row_name)
+                    owner, _, figure = row["figure"].partition(".")
+                    if owner != bench or at != where:
+                        continue
+                    if figure not in figures:
+                        raise WireLoadsError(f"{what}: {table} gives {row_name} but the run printed no {figure}")
+                    if not math.isclose(figures[figure][0], value, rel_tol=1e-6, abs_tol=1e-9):
+                        raise WireLoadsError(f"{what}: {table} gives {row_name} = {value:g}, the run printed "
+                                             f"{figure} = {figures[figure][1]}")
+                key = (bench, corner, scale)
+                if key in runs:
+                    raise WireLoadsError(f"two runs of {what}: {runs[key]['folder']} and {point}")
+                try:
+                    shown = point.relative_to(folder)
+                except ValueError:
+                    shown = point
+                runs[key] = {"figures": figures, "folder": point, "run": f"{label}: {shown}"}
+    return runs
+
+
+# NOT RUN
+
+def parse_not_run(entries):
+    """{(wire_scale, bench, corner or None, figure or None): reason} from SCALE:BENCH[:CORNER[:FIGURE]]=REASON."""
+    declared = {}
+    for entry in entries:
+        key, _, reason = entry.partition("=")
+        parts = key.split(":")
+        if not reason.strip() or not 2 <= len(parts) <= 4 or not re.fullmatch(NUMBER, parts[0]):
+            raise WireLoadsError(f"--not-run {entry!r} is not SCALE:BENCH[:CORNER[:FIGURE]]=REASON")
+        parts += [None] * (4 - len(parts))
+        declared[(float(parts[0]), parts[1], parts[2], parts[3])] = reason.strip()
+    return declared
+
+
+def reason_for(declared, used, scale, bench, corner, figure=None):
+    for key in ((scale, bench, None, None), (scale, bench, corner, None), (scale, bench, corner, figure)):
+        if key in declared:
+            used.add(key)
+            return declared[key]
+    return None
+
+
+# TABLE
+
+def number_text(value):
+    return f"{value:.4g}"
+
+
+def change_text(before, after):
+    if before == after:
+        return "0.0"
+    if before == 0:
+        return "n/a"
+    return f"{(after - before) / abs(before) * 100:.1f}"
+
+
+def build_rows(config, base, doubled, benches=None, corners=None, not_run=()):
+    """The table's lines, with every bench, corner and figure in both sets of runs or declared not run."""
+    benches = list(benches or config["benches"])
+    corners = list(corners or config["corners"])
+    for name in benches:
+        if name not in config["benches"]:
+            raise WireLoadsError(f"there is no bench {name} in the configuration")
+    for name in corners:
+        if name not in config["corners"]:
+            raise WireLoadsError(f"there is no corner {name} in the configuration")
+    declared = parse_not_run(not_run)
+    used = set()
+    sources = {1.0: base, 2.0: doubled}
+    lines = []
+    for bench in benches:
+        entry = config["benches"][bench]
+        if entry.get("no_corners"):
+            # The bench's rows stand at one corner, and no wire load enters it.
+            bench_corners = sorted({corner for row in config["rows"] if row["figure"].startswith(bench + ".")
+                                    for corner in row.get("corners", config["corners"])})
+            fixed = {2.0: f"no analog corner: {entry['no_corners']}"}
+        else:
+            bench_corners, fixed = corners, {}
+        for corner in bench_corners:
+            runs, reasons = {}, {}
+            for scale in SCALES:
+                key = (bench, corner, scale)
+                reason = fixed.get(scale) or reason_for(declared, used, scale, bench, corner)
+                if key in sources[scale] and reason:
+                    raise WireLoadsError(f"{bench} at {corner}, wire_scale {scale:g} is declared not run "
+                                         f"but is in {sources[scale][key]['folder']}")
+                if key not in sources[scale] and not reason:
+                    raise WireLoadsError(f"no run of {bench} at {corner} with wire_scale {scale:g}")
+                runs[scale] = sources[scale].get(key)
+                reasons[scale] = reason
+            figures = []
+            for scale in SCALES:
+                if runs[scale]:
+                    figures += [name for name in runs[scale]["figures"] if name not in figures]
+            figures += [name for name in row_figures(config, bench, corner) if name not in figures]
+            for figure in figures:
+                cells = {}
+                for scale in SCALES:
+                    run = runs[scale]
+                    if run and figure in run["figures"]:
+                        cells[scale] = run["figures"][figure]
+                        continue
+                    reason = reasons[scale] or reason_for(declared, used, scale, bench, corner, figure)
+                    if not reason:
+                        raise WireLoadsError(f"{bench} at {corner}, wire_scale {scale:g} printed no {figure}")
+                    cells[scale] = reason
+                lines += table_lines(config, bench, corner, figure, cells, runs)
+    unused = [key for key in declared if key not in used]
+    if unused:
+        names = ", ".join(":".join(f"{part:g}" if isinstance(part, float) else part for part in key if part is not None)
+                          for key in unused)
+        raise WireLoadsError(f"declared not run but nothing of it was missing: {names}")
+    return lines
+
+
+def table_lines(config, bench, corner, figure, cells, runs):
+    """One line for each row that judges the figure at the corner, or one line if none does."""
+    values = {scale: cell[0] if isinstance(cell, tuple) else None for scale, cell in cells.items()}
+    shown = {scale: cell[1] if isinstance(cell, tuple) else f"not run: {cell}" for scale, cell in cells.items()}
+    if None in values.values():
+        change = "not run"
+    else:
+        change = change_text(values[1.0], values[2.0])
+    places = {scale: runs[scale]["run"] if runs[scale] and values[scale] is not None else "not run" for scale in SCALES}
+    judged = rows_for(config, bench, corner, figure) or [None]
+    lines = []
+    for row in judged:
+        margins = {}
+        for scale in SCALES:
+            if row is None:
+                margins[scale] = "n/a"
+            elif values[scale] is None:
+                margins[scale] = "not run"
+            else:
+                margins[scale] = number_text(margin(row, values[scale]))
+        lines.append({
+            "bench": bench, "corner": corner, "figure": figure,
+            "row": row["name"] if row else "no row", "limit": limit_text(row) if row else "n/a",
+            "wire_scale_1": shown[1.0], "wire_scale_2": shown[2.0], "change_pct": change,
+            "margin_1": margins[1.0], "margin_2": margins[2.0], "run_1": places[1.0], "run_2": places[2.0],
+        })
+    return lines
+
+
+def write_table(lines, path, generated_from):
+    path = pathlib.Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as stream:
+        stream.write(f"# generated by tools/wire_loads.py from {generated_from}; do not edit by hand\n")
+        table = csv.DictWriter(stream, COLUMNS, lineterminator="\n")
+        table.writeheader()
+        table.writerows(lines)
+
+
+# SWEEP
+
+def sweep(config, benches, corners, scale, out, root=ROOT):
+    """One signoff sim a bench and corner, each in its own folder under out; the exit codes."""
+    results = {}
+    for bench in benches:
+        entry = config["benches"][bench]
+        if entry.get("no_corners") and scale != 1.0:
+            print(f"{bench}: not run at wire_scale {scale:g}, no analog corner ({entry['no_corners']})", flush=True)
+            continue
+        for corner in [None] if entry.get("no_corners") else corners:
+            folder = pathlib.Path(out) / bench / (corner or "once")
+            folder.parent.mkdir(parents=True, exist_ok=True)
+            command = ["signoff", "sim", CONFIG, bench, "--out", str(folder)]
+            if corner:
+                command += ["--corner", corner]
+            if scale != 1.0:
+                command += ["--at", f"wire_scale={scale:g}"]
+            print(" ".join(command), flush=True)
+            log = folder.parent / f"{folder.name}.log"
+            with open(log, "w") as stream:
+                done = subprocess.run(command, cwd=root, stdout=stream, stderr=subprocess.STDOUT, check=False)
+            results[(bench, folder.name)] = done.returncode
+            print(f"{bench} at {folder.name}: exit {done.returncode}, log {log}", flush=True)
+    return results
+
+
+# COMMAND LINE
+
+def words(text):
+    return [word for word in re.split(r"[\s,]+", text or "") if word]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+    run = commands.add_parser("sweep", help="run benches at corners with signoff sim at one wire scale")
+    run.add_argument("--wire-scale", type=float, default=2.0)
+    run.add_argument("--benches", default="", help="names with spaces or commas between them (default: all)")
+    run.add_argument("--corners", default="", help="names with spaces or commas between them (default: all)")
+    run.add_argument("--out", help="folder for the runs (default build/wires/wire_scale_N)")
+    write = commands.add_parser("write", help="write the table from runs at wire_scale 1 and 2")
+    write.add_argument("--base", required=True, help="signoff results at wire_scale 1 (a CI run's spec folder or sim runs)")
+    write.add_argument("--base-label", help="how the table names the wire_scale 1 runs")
+    write.add_argument("--doubled", required=True, help="signoff results at wire_scale 2")
+    write.add_argument("--doubled-label", help="how the table names the wire_scale 2 runs")
+    write.add_argument("--benches", default="")
+    write.add_argument("--corners", default="")
+    write.add_argument("--not-run", action="append", default=[], metavar="SCALE:BENCH[:CORNER[:FIGURE]]=REASON",
+                       help="a run or figure that is missing on purpose, and why")
+    write.add_argument("--out", default=OUTPUT)
+    args = parser.parse_args(argv)
+
+    try:
+        config = configuration()
+        benches = words(args.benches) or list(config["benches"])
+        corners = words(args.corners) or list(config["corners"])
+        unknown = [name for name in benches if name not in config["benches"]] + \
+                  [name for name in corners if name not in config["corners"]]
+        if unknown:
+            raise WireLoadsError(f"not in the configuration: {', '.join(unknown)}")
+        if args.command == "sweep":
+            out = args.out or f"{SWEEP}/wire_scale_{args.wire_scale:g}"
+            failed = {key: code for key, code in sweep(config, benches, corners, args.wire_scale, out).items() if code}
+            for (bench, corner), code in failed.items():
+                print(f"{bench} at {corner} exited {code}: its rows missed or a run failed", flush=True)
+            return 0
+        labels = {}
+        for name, folder, label in (("base", args.base, args.base_label), ("doubled", args.doubled, args.doubled_label)):
+            labels[name] = label or os.path.relpath(pathlib.Path(folder).resolve(), ROOT)
+        base = {key: run for key, run in collect(args.base, labels["base"], config).items() if key[2] == 1.0}
+        doubled = {key: run for key, run in collect(args.doubled, labels["doubled"], config).items() if key[2] == 2.0}
+        lines = build_rows(config, base, doubled, benches, corners, args.not_run)
+        write_table(lines, args.out, f"{labels['base']} (wire_scale 1) and {labels['doubled']} (wire_scale 2)")
+        print(f"{len(lines)} lines written to {args.out}")
+        return 0
+    except WireLoadsError as error:
+        print(f"wire_loads: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
