@@ -197,22 +197,28 @@ def collect(folder, label, config):
     return runs
 
 
-# NOT RUN
+# DECLARED GAPS
+# A run left out on purpose is "not run" and must have no folder. A run that ended without
+# some figures is "failed" and must have its folder, which the table names.
 
-def parse_not_run(entries):
-    """{(wire_scale, bench, corner or None, figure or None): reason} from SCALE:BENCH[:CORNER[:FIGURE]]=REASON."""
+def parse_declared(not_run=(), failed=()):
+    """{(wire_scale, bench, corner or None, figure or None): (kind, reason)} from the command line."""
     declared = {}
-    for entry in entries:
-        key, _, reason = entry.partition("=")
-        parts = key.split(":")
-        if not reason.strip() or not 2 <= len(parts) <= 4 or not re.fullmatch(NUMBER, parts[0]):
-            raise WireLoadsError(f"--not-run {entry!r} is not SCALE:BENCH[:CORNER[:FIGURE]]=REASON")
-        parts += [None] * (4 - len(parts))
-        declared[(float(parts[0]), parts[1], parts[2], parts[3])] = reason.strip()
+    for kind, entries, longest in (("not run", not_run, 3), ("failed", failed, 4)):
+        shape = "SCALE:BENCH[:CORNER]=REASON" if longest == 3 else "SCALE:BENCH:CORNER[:FIGURE]=REASON"
+        for entry in entries:
+            key, _, reason = entry.partition("=")
+            parts = key.split(":")
+            shortest = 2 if kind == "not run" else 3
+            if not reason.strip() or not shortest <= len(parts) <= longest or not re.fullmatch(NUMBER, parts[0]) \
+                    or not all(parts[1:]):
+                raise WireLoadsError(f"--{kind.replace(' ', '-')} {entry!r} is not {shape}")
+            parts += [None] * (4 - len(parts))
+            declared[(float(parts[0]), parts[1], parts[2], parts[3])] = (kind, reason.strip())
     return declared
 
 
-def reason_for(declared, used, scale, bench, corner, figure=None):
+def declared_for(declared, used, scale, bench, corner, figure=None):
     for key in ((scale, bench, None, None), (scale, bench, corner, None), (scale, bench, corner, figure)):
         if key in declared:
             used.add(key)
@@ -234,8 +240,8 @@ def change_text(before, after):
     return f"{(after - before) / abs(before) * 100:.1f}"
 
 
-def build_rows(config, base, doubled, benches=None, corners=None, not_run=()):
-    """The table's lines, with every bench, corner and figure in both sets of runs or declared not run."""
+def build_rows(config, base, doubled, benches=None, corners=None, not_run=(), failed=()):
+    """The table's lines, with every bench, corner and figure in both sets of runs or declared missing."""
     benches = list(benches or config["benches"])
     corners = list(corners or config["corners"])
     for name in benches:
@@ -244,7 +250,7 @@ def build_rows(config, base, doubled, benches=None, corners=None, not_run=()):
     for name in corners:
         if name not in config["corners"]:
             raise WireLoadsError(f"there is no corner {name} in the configuration")
-    declared = parse_not_run(not_run)
+    declared = parse_declared(not_run, failed)
     used = set()
     sources = {1.0: base, 2.0: doubled}
     lines = []
@@ -254,26 +260,29 @@ def build_rows(config, base, doubled, benches=None, corners=None, not_run=()):
             # The bench's rows stand at one corner, and no wire load enters it.
             bench_corners = sorted({corner for row in config["rows"] if row["figure"].startswith(bench + ".")
                                     for corner in row.get("corners", config["corners"])})
-            fixed = {2.0: f"no analog corner: {entry['no_corners']}"}
+            fixed = {2.0: ("not run", f"no analog corner: {entry['no_corners']}")}
         else:
             bench_corners, fixed = corners, {}
         for corner in bench_corners:
-            runs, reasons = {}, {}
+            runs, gaps = {}, {}
             for scale in SCALES:
-                key = (bench, corner, scale)
-                reason = fixed.get(scale) or reason_for(declared, used, scale, bench, corner)
-                if key in sources[scale] and reason:
-                    raise WireLoadsError(f"{bench} at {corner}, wire_scale {scale:g} is declared not run "
-                                         f"but is in {sources[scale][key]['folder']}")
-                if key not in sources[scale] and not reason:
+                what = f"{bench} at {corner}, wire_scale {scale:g}"
+                run = sources[scale].get((bench, corner, scale))
+                gap = fixed.get(scale) or declared_for(declared, used, scale, bench, corner)
+                if run and gap and gap[0] == "not run":
+                    raise WireLoadsError(f"{what} is declared not run but is in {run['folder']}")
+                if not run and gap and gap[0] == "failed":
+                    raise WireLoadsError(f"{what} is declared failed but has no run")
+                if not run and not gap:
                     raise WireLoadsError(f"no run of {bench} at {corner} with wire_scale {scale:g}")
-                runs[scale] = sources[scale].get(key)
-                reasons[scale] = reason
+                runs[scale], gaps[scale] = run, gap
             figures = []
             for scale in SCALES:
                 if runs[scale]:
                     figures += [name for name in runs[scale]["figures"] if name not in figures]
             figures += [name for name in row_figures(config, bench, corner) if name not in figures]
+            if not figures:
+                raise WireLoadsError(f"{bench} at {corner} printed no figure at either wire scale")
             for figure in figures:
                 cells = {}
                 for scale in SCALES:
@@ -281,28 +290,29 @@ def build_rows(config, base, doubled, benches=None, corners=None, not_run=()):
                     if run and figure in run["figures"]:
                         cells[scale] = run["figures"][figure]
                         continue
-                    reason = reasons[scale] or reason_for(declared, used, scale, bench, corner, figure)
-                    if not reason:
+                    gap = gaps[scale] or declared_for(declared, used, scale, bench, corner, figure)
+                    if not gap:
                         raise WireLoadsError(f"{bench} at {corner}, wire_scale {scale:g} printed no {figure}")
-                    cells[scale] = reason
+                    cells[scale] = gap
                 lines += table_lines(config, bench, corner, figure, cells, runs)
     unused = [key for key in declared if key not in used]
     if unused:
         names = ", ".join(":".join(f"{part:g}" if isinstance(part, float) else part for part in key if part is not None)
                           for key in unused)
-        raise WireLoadsError(f"declared not run but nothing of it was missing: {names}")
+        raise WireLoadsError(f"declared missing but nothing of it was missing: {names}")
     return lines
 
 
 def table_lines(config, bench, corner, figure, cells, runs):
-    """One line for each row that judges the figure at the corner, or one line if none does."""
-    values = {scale: cell[0] if isinstance(cell, tuple) else None for scale, cell in cells.items()}
-    shown = {scale: cell[1] if isinstance(cell, tuple) else f"not run: {cell}" for scale, cell in cells.items()}
-    if None in values.values():
-        change = "not run"
-    else:
-        change = change_text(values[1.0], values[2.0])
-    places = {scale: runs[scale]["run"] if runs[scale] and values[scale] is not None else "not run" for scale in SCALES}
+    """One line for each row that judges the figure at the corner, or one line if none does.
+
+    A cell is (value, printed text) or (kind, reason) for a declared gap.
+    """
+    values = {scale: cell[0] if isinstance(cell[0], float) else None for scale, cell in cells.items()}
+    shown = {scale: cell[1] if values[scale] is not None else f"{cell[0]}: {cell[1]}" for scale, cell in cells.items()}
+    gaps = [cells[scale][0] for scale in SCALES if values[scale] is None]
+    change = gaps[0] if gaps else change_text(values[1.0], values[2.0])
+    places = {scale: runs[scale]["run"] if runs[scale] else "not run" for scale in SCALES}
     judged = rows_for(config, bench, corner, figure) or [None]
     lines = []
     for row in judged:
@@ -311,7 +321,7 @@ def table_lines(config, bench, corner, figure, cells, runs):
             if row is None:
                 margins[scale] = "n/a"
             elif values[scale] is None:
-                margins[scale] = "not run"
+                margins[scale] = cells[scale][0]
             else:
                 margins[scale] = number_text(margin(row, values[scale]))
         lines.append({
@@ -327,7 +337,7 @@ def write_table(lines, path, generated_from):
     path = pathlib.Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as stream:
-        stream.write(f"# generated by tools/wire_loads.py from {generated_from}; do not edit by hand\n")
+        stream.write(f"# generated by tools/wire_loads.py, {generated_from}; do not edit by hand\n")
         table = csv.DictWriter(stream, COLUMNS, lineterminator="\n")
         table.writeheader()
         table.writerows(lines)
@@ -381,8 +391,10 @@ def main(argv=None):
     write.add_argument("--doubled-label", help="how the table names the wire_scale 2 runs")
     write.add_argument("--benches", default="")
     write.add_argument("--corners", default="")
-    write.add_argument("--not-run", action="append", default=[], metavar="SCALE:BENCH[:CORNER[:FIGURE]]=REASON",
-                       help="a run or figure that is missing on purpose, and why")
+    write.add_argument("--not-run", action="append", default=[], metavar="SCALE:BENCH[:CORNER]=REASON",
+                       help="runs left out on purpose, and why")
+    write.add_argument("--failed", action="append", default=[], metavar="SCALE:BENCH:CORNER[:FIGURE]=REASON",
+                       help="a run that printed none or only some of its figures, and why")
     write.add_argument("--out", default=OUTPUT)
     args = parser.parse_args(argv)
 
@@ -405,8 +417,8 @@ def main(argv=None):
             labels[name] = label or os.path.relpath(pathlib.Path(folder).resolve(), ROOT)
         base = {key: run for key, run in collect(args.base, labels["base"], config).items() if key[2] == 1.0}
         doubled = {key: run for key, run in collect(args.doubled, labels["doubled"], config).items() if key[2] == 2.0}
-        lines = build_rows(config, base, doubled, benches, corners, args.not_run)
-        write_table(lines, args.out, f"{labels['base']} (wire_scale 1) and {labels['doubled']} (wire_scale 2)")
+        lines = build_rows(config, base, doubled, benches, corners, args.not_run, args.failed)
+        write_table(lines, args.out, f"wire_scale 1 from {labels['base']}, wire_scale 2 from {labels['doubled']}")
         print(f"{len(lines)} lines written to {args.out}")
         return 0
     except WireLoadsError as error:
