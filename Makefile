@@ -44,11 +44,13 @@ tables:
 
 # DOUBLED WIRE LOADS
 # Outside CI. WIRE_BASE=sim runs the same benches at wire_scale 1 as well, in place of the
-# results of the last whole signoff run. WIRE_NOT_RUN takes --not-run entries for the table.
+# results of the last whole signoff run. WIRE_GAPS takes the --not-run and --failed entries
+# that name, with the reason, each run left out or ended without its figures.
 WIRE_BENCHES ?= lane model pulse offset duty deskew serial demux logic
 WIRE_CORNERS ?= tt ss_hot ss_cold ff_hot ff_cold
 WIRE_BASE ?= build/signoff/baud_coupler/spec
-WIRE_NOT_RUN ?=
+WIRE_GAPS ?=
+WIRE_TABLE ?= doc/wire_loads.csv
 WIRE_FIRST = $(if $(filter sim,$(WIRE_BASE)),build/wires/wire_scale_1,$(WIRE_BASE))
 
 .PHONY: wires
@@ -58,7 +60,7 @@ ifeq ($(WIRE_BASE),sim)
 endif
 	$(PYTHON) tools/wire_loads.py sweep --wire-scale 2 --benches "$(WIRE_BENCHES)" --corners "$(WIRE_CORNERS)"
 	$(PYTHON) tools/wire_loads.py write --base $(WIRE_FIRST) --doubled build/wires/wire_scale_2 \
-		--benches "$(WIRE_BENCHES)" --corners "$(WIRE_CORNERS)" $(WIRE_NOT_RUN) --out doc/wire_loads.csv
+		--benches "$(WIRE_BENCHES)" --corners "$(WIRE_CORNERS)" $(WIRE_GAPS) --out $(WIRE_TABLE)
 
 clean:
 	rm -rf build

@@ -5,7 +5,6 @@ import argparse
 import csv
 import io
 import math
-import os
 import pathlib
 import re
 import subprocess
@@ -414,7 +413,8 @@ def main(argv=None):
             return 0
         labels = {}
         for name, folder, label in (("base", args.base, args.base_label), ("doubled", args.doubled, args.doubled_label)):
-            labels[name] = label or os.path.relpath(pathlib.Path(folder).resolve(), ROOT)
+            place = pathlib.Path(folder).resolve()
+            labels[name] = label or str(place.relative_to(ROOT) if place.is_relative_to(ROOT) else place)
         base = {key: run for key, run in collect(args.base, labels["base"], config).items() if key[2] == 1.0}
         doubled = {key: run for key, run in collect(args.doubled, labels["doubled"], config).items() if key[2] == 2.0}
         lines = build_rows(config, base, doubled, benches, corners, args.not_run, args.failed)
