@@ -323,13 +323,21 @@ def compare_aligned(received_bits, sent_bits, shift, start_bit):
 
 # LINE STEPS
 
-def line_edge_times(t, v, edge_times, ui):
+def line_edge_times(t, v, edge_times, ui, directions=None):
     """Steepest point of the line within 2 UI after each transmit edge.
 
     The search also stops at the next transmit edge, so a step is never taken for the one before it.
+    With directions (+1 for a rising edge, -1 for a falling one) only the slope of the edge's own
+    sign counts, because the line can still be slewing from the step before when the window opens.
     """
     t, v = _waveform(t, v, "line voltage")
     edge_times = _array(np.atleast_1d(edge_times), "edge times")
+    if directions is None:
+        signs = None
+    else:
+        signs = np.atleast_1d(np.asarray(directions))
+        if signs.shape != edge_times.shape or not np.all((signs == 1) | (signs == -1)):
+            raise MeasureError("directions must be +1 or -1 for every edge")
     ui = _number(ui, "ui")
     if ui <= 0:
         raise MeasureError(f"ui must be positive, got {ui:g}")
@@ -341,11 +349,12 @@ def line_edge_times(t, v, edge_times, ui):
     ends = np.minimum(edge_times + 2 * ui, np.append(edge_times[1:], np.inf))
     step = ui / 250
     line_times = []
-    for start, end in zip(edge_times, ends):
+    for number, (start, end) in enumerate(zip(edge_times, ends)):
         grid = np.arange(start, end + step / 2, step)
         if grid.size < 2:
             raise MeasureError(f"transmit edges at {start:g} and {end:g} are too close")
-        slope = np.abs(np.diff(np.interp(grid, t, v)))
+        slope = np.diff(np.interp(grid, t, v))
+        slope = np.abs(slope) if signs is None else slope * signs[number]
         index = int(np.argmax(slope))
         line_times.append(grid[index] + step / 2)
     return np.array(line_times)

@@ -150,8 +150,8 @@ def figures(time, signals, vdd):
     picked = long_run_edges(edges)
     if len(picked) < 4:
         raise measure.MeasureError("the long runs with a lone opposite bit were not found")
-    line_times = measure.line_edge_times(time, line, edges, UI)
     rising = measure.sample_at(time, drive, edges + UI / 4) > vdd / 2
+    line_times = measure.line_edge_times(time, line, edges, UI, np.where(rising, 1, -1))
     levels = []
     rests = []
     for number, k in enumerate(picked):

@@ -246,6 +246,27 @@ Latch start state in the pulse bench
    the characterisation now hold only the latch's inner nodes ``hc`` and
    ``hd``, and the characterisation checks the state at t = 0.
 
+Long-run level read on the step before
+   At ss_hot with doubled wire loads the pulse bench gave a long-run level of
+   -0.12 mV. The line edge was the steepest point of either sign after each
+   driver edge, and at the edge that returns the lone bit the line was still
+   slewing from the lone bit's own step when the search opened, so the level
+   was read half a UI early. The search now takes only the slope of the
+   edge's own direction, which gives 36.33 mV there. Rerun on the waveforms of
+   the last CI run, every figure of the pulse bench at the five corners with
+   estimated loads is unchanged.
+
+Latch runt on a step short of its threshold with doubled loads (open)
+   With ``wire_scale = 2`` the offset bench's delay run stops at tt, ss_hot,
+   ss_cold and ff_cold. Its step that stops 2 mV short of the slow-ramp
+   threshold must leave the latch alone, but the rising one makes an 8 to
+   24 ps runt on ``out`` and the falling one crosses mid-rail three to nine
+   times, so the latch ends flipped. The threshold for a fast step sits below
+   the slow-ramp one there. With the short steps left out (read from the same
+   runs) the delay spread over 12 to 64 mV of overdrive is 2.96, 3.48, 2.43
+   and 3.17 ps, so the decision itself is no slower. ff_hot keeps its figures.
+   It is the runt seen at ss, -40 C and 0.735 V.
+
 Unequal rest levels close the slow model eye
    With the 2-fin transmission gate in the state path, the rest level was 44.8
    mV with the latch in one state and 51.9 mV in the other at ss_hot, because

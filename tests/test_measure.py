@@ -308,6 +308,26 @@ def test_line_edges_follow_their_own_transmit_edge():
     assert measure.line_edge_times(t, v, edges, UI) == pytest.approx(edges + 20e-12, abs=5.1e-12)
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_line_edge_follows_the_edge_direction_past_a_faster_slew_before_it(sign):
+    t = np.arange(0.0, 0.6e-9, 0.5e-12)
+    edges = np.array([0.1e-9, 0.2e-9])
+    # The first step is still slewing hard when the second edge's window opens.
+    v = sign * piecewise(t, [(0.19e-9, 0.0), (0.205e-9, 0.15), (0.215e-9, 0.15), (0.245e-9, 0.05)])
+    directions = [sign, -sign]
+    found = measure.line_edge_times(t, v, edges, UI, directions)
+    assert found[1] == pytest.approx(0.23e-9, abs=16e-12)
+    assert measure.line_edge_times(t, v, edges, UI)[1] < 0.206e-9
+
+
+@pytest.mark.parametrize("directions", [[1], [1, 0], [1, 2], ["up", "down"]])
+def test_line_edge_refuses_garbled_directions(directions):
+    t = np.arange(0.0, 0.6e-9, 0.5e-12)
+    v = piecewise(t, [(0.1e-9, 0.0), (0.12e-9, 0.1)])
+    with pytest.raises(MeasureError):
+        measure.line_edge_times(t, v, [0.1e-9, 0.2e-9], UI, directions)
+
+
 def test_step_needs_a_steady_input():
     t = np.arange(0.0, 0.6e-9, 0.5e-12)
     edges = [0.2e-9, 0.2e-9 + UI]
