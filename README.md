@@ -150,6 +150,19 @@ CORNER=ss_cold` runs another corner, `make pulse`, `make offset`, `make
 serial`, `make duty`, `make deskew` and `make demux` the block benches, and
 `make logic` the logic bench. CI (`.ci/run`) runs the second command.
 
+The lane and model benches of one corner characterise the same netlist, so
+the first of them leaves the parameters in `build/characterised`, under a key
+made from the corner's header and netlist and the sources of the benches,
+blocks, channel and model, and the other reads them there. Two commands run
+longer sweeps outside CI. `make wires` runs every bench of the configuration
+at every corner with doubled wire loads (`--at wire_scale=2`) and writes
+`doc/wire_loads.csv` beside the figures of a run at estimated loads
+(`tools/wire_loads.py`). `make margins JOBS=8` steps the transistor lane's
+deskew and offset codes away from the trained ones at tt and ss_hot, with
+both wire scales, until PRBS7 errors appear, and writes `doc/margin_scan.rst`
+and `doc/plots/margin_scan.png` (`tools/margin_scan.py`, about 15 CPU minutes
+a point of 136 bits).
+
 The CI run of this landing took 88.7 minutes of wall time and 545 CPU
 minutes (541.9 user, 3.1 system) on 8 cores, from `time` around `.ci/run`.
 That is more than the 60 minutes of the plan. Every row of the configuration
