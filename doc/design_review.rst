@@ -68,9 +68,12 @@ with no colon, named in the column.
        ``cal_en`` high, ``cal_en`` released, the trimmed code by rising bits,
        data 2.3 ns later), and ``pulse`` starts both latches in the idle
        state by operating point. The logic bench's ``handover`` case checks
-       the order and the 5 ns on the model. The transistor handover run at
-       the slow corners with the full 5 ns is pending
-       (``review_r4_handover``).
+       the order and the 5 ns on the model. The full handover ran once on
+       the transistor lane at ss_hot and ss_cold, outside CI
+       (``benches/lane.py --codes 31,24,8`` and ``31,32,8``, lane 0's
+       trained codes from the CI run, ``--handover-ns 5 --bits 128``): the
+       first data byte left 5.49 and 5.46 ns after the trimmed code loaded,
+       and 128 PRBS7 bits came through with no error at both corners.
    * - R5
      - A binary deskew code step passes through any code, so the receive
        dividers can slip and a byte lands on the capture edge.
