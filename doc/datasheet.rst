@@ -740,21 +740,135 @@ The deskew rows hold at every crossing.
 Doubled wire loads
 ------------------
 
-Only tt was run with ``wire_scale = 2`` (``signoff sim ... --at
-wire_scale=2``). The pulse step went from 134.1 to 132.0 mV, the lone-bit
-level from 37.1 to 36.8 mV and the edge spread from 21.0 to 19.7 ps. Over 8
-seeds H went from 6.97..8.14 to 7.02..8.23 mV and the DAC margin from 30.5 to
-30.7 mV. The serialiser's narrowest bit went from 62.47 to 61.84 ps and its
-clk8 edge from 11.7 to 21.1 ps. At ss_hot and ss_cold with doubled loads the
-serialiser stops carrying the bytes, with the first-cut blocks as well
-(``doc/failures.rst``). These runs were made on the blocks of an earlier
-landing. With the earlier receiver, before the peaked loads and the gain chain
-of this landing, the offset bench at tt over 8 seeds moved H from
-6.28..7.56 to 6.37..7.64 mV with doubled loads, and the duty bench's nominal
-seed at tt moved its duty error from -0.77 to -1.00 ps, its trim step from
-2.11 to 2.56 ps and its reach from 14.0 to 17.1 ps. No bench was run with
-doubled loads on this landing's receiver, and the other benches and corners
-are not run with doubled loads yet.
+No analog block is drawn, so every bench was run once more at every corner
+with every wire load doubled (``signoff sim ... --at wire_scale=2``, outside
+CI, through ``make wires``). ``doc/wire_loads.csv`` gives every figure that
+the benches print at both wire scales, the change, the margin to its limit
+and the run behind each value (``tools/wire_loads.py``). The figures at
+``wire_scale = 1`` are those of the CI run. Source: schematic, with the same
+bits and seeds as in CI (256 PRBS7 bits, 32 seeds, 1,000,000 model bits a
+lane).
+
+The margin of a row is the distance of its figure from its limit, in the
+limit's unit, positive when the row is met. The table gives the rows that
+moved or stopped with doubled loads. Every other row moved by less than 5%
+and kept its sign.
+
+.. list-table:: Margins at wire_scale 1 and 2 (schematic, or model for the model rows)
+   :header-rows: 1
+
+   * - Row (limit)
+     - Corner
+     - Figure at 1
+     - Figure at 2
+     - Margin at 1
+     - Margin at 2
+   * - ``prbs_corners`` (0 errors)
+     - tt, ff_hot, ff_cold
+     - 0 in 256 bits
+     - 0 in 256 bits
+     - 0
+     - 0
+   * - ``prbs_corners``, ``model_agreement`` and every model row
+     - ss_hot, ss_cold
+     - met (see above)
+     - not run: the characterisation's serialiser run sent no isolated bit
+     - 
+     - none
+   * - ``energy`` (at most 0.6 pJ/b)
+     - tt
+     - 0.1378 pJ/b
+     - 0.1593 pJ/b
+     - 0.4622
+     - 0.4407
+   * - ``eye_width`` (at least 0.3 UI, model)
+     - tt, ff_hot, ff_cold
+     - 0.5790, 0.5568, 0.5771
+     - 0.6008, 0.5801, 0.5909
+     - 0.257 UI worst (ff_hot)
+     - 0.280 UI worst (ff_hot)
+   * - ``eye_width_offset`` (at least 0.3 UI, model)
+     - tt, ff_hot, ff_cold
+     - 0.5085, 0.5039, 0.5371
+     - 0.5270, 0.5397, 0.5394
+     - 0.204 UI worst (ff_hot)
+     - 0.227 UI worst (tt)
+   * - ``serial_width`` (at least 56 ps)
+     - ss_hot, ss_cold
+     - 62.46, 62.00 ps
+     - no byte carried
+     - 6.46, 6.00 ps
+     - none
+   * - ``latch_delay_spread`` (at most 5 ps)
+     - tt, ss_hot, ss_cold, ff_cold
+     - 0.56, 3.80, 1.42, 1.66 ps
+     - not given: the latch flips on the step 2 mV short of its threshold
+     - 1.20 ps worst
+     - none
+   * - ``duty_trimmed`` and the trim rows (at most 3 ps, step at most 3 ps)
+     - ss_hot, ss_cold
+     - 1.74, 1.18 ps
+     - not given: the bench's settling checks stopped it
+     - 1.26 ps worst
+     - none
+   * - ``deskew_*`` rows
+     - ss_hot
+     - span 193.19, step 3.60 ps
+     - not given: a delay still moving by 1.86 ps at 6.66 ns
+     - 0.40 ps (step)
+     - none
+   * - ``deskew_short_pulse`` (at least 40 ps)
+     - ss_cold
+     - 51.31 ps
+     - 42.67 ps
+     - 11.31 ps
+     - 2.67 ps
+   * - ``demux_setup`` (at least 5 ps)
+     - ss_hot, ss_cold
+     - 26.51, 30.24 ps
+     - 15.97, 20.26 ps
+     - 21.51 ps worst
+     - 10.97 ps worst
+   * - ``pulse_rebound`` (at most 9 mV)
+     - ff_cold
+     - 6.11 mV
+     - 7.70 mV
+     - 2.89 mV
+     - 1.30 mV
+   * - ``ddj`` (at most 10 ps, pending)
+     - ss_hot, ff_hot, ff_cold
+     - 10.23, 12.89, 11.27 ps
+     - 10.47, 12.96, 11.93 ps
+     - -2.89 ps worst
+     - -2.96 ps worst
+   * - ``hysteresis`` (5.6 to 10.4 mV, pending at ff_cold)
+     - ff_cold, ss_hot
+     - 5.20, 10.08 mV
+     - 5.23, 10.18 mV
+     - -0.40, 0.32 mV
+     - -0.37, 0.22 mV
+
+Doubled loads leave the typical and fast corners working: the transistor lane
+carries its 256 bits without error at tt, ff_hot and ff_cold, the lane's
+energy at tt rises by 16% to 0.1593 pJ/b, and the model's eye widths at
+those corners grow by 0.01 to 0.04 UI. At the slow corners doubled loads break four things, each in
+``doc/failures.rst`` and on ``signoff/pending`` (``doubled_wire_loads``):
+
+- the serialiser stops carrying bytes at ss_hot and ss_cold, because clk4
+  arrives 108 ps after the clk8 fall and leaves the ``hr_mux`` retiming flop
+  10 ps of setup, so neither the lane nor the model's characterisation can
+  run there;
+- the offset bench's step that stops 2 mV short of the threshold flips the
+  latch at tt, ss_hot, ss_cold and ff_cold, so ``latch_delay_spread`` is not
+  given there (2.96, 3.48, 2.43 and 3.17 ps with that step left out);
+- the duty bench stops at ss_hot and ss_cold and the deskew bench at ss_hot
+  on their own settling checks.
+
+The sampler's decision window at the byte grows from 8.06 to 13.03 ps at
+ss_hot (``demux`` bench), and the pulse bench's lone-bit level at ss_hot is
+36.33 mV with doubled loads once the line edge is taken in its own direction.
+The lane's transistor margin scan (``make margins``) has not run with doubled
+loads.
 
 Energy
 ------
