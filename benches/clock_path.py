@@ -317,9 +317,32 @@ def half_skew(clk_edges, clk_b_edges, window, period):
         raise ClockError(f"no clk_b edge between {begin:.4g} and {end:.4g} s")
     last = ones[-1]
     earlier = clk_edges[clk_edges < last]
-    if earlier.size == 0:
-        raise ClockError(f"no clk edge before {last:.4g} s")
+    # An edge a period or more back belongs to a clk that has stopped.
+    if earlier.size == 0 or last - earlier[-1] >= period:
+        raise ClockError(f"no clk edge within a period before {last:.4g} s")
     return wrap(last - earlier[-1] - period / 2, period)
+
+
+def check_running(edges, window, period, name):
+    """Fail unless a clock rises at least once a period, give or take a quarter, through a window."""
+    begin, end = window
+    inside = edges[(edges > begin) & (edges <= end)]
+    gaps = np.diff(np.concatenate(([begin], inside, [end])))
+    if inside.size == 0 or gaps.max() > 1.25 * period:
+        raise ClockError(f"{name} stopped between {begin:.4g} and {end:.4g} s")
+
+
+def high_widths(time, values, vdd, window):
+    """Widths in s of the high pulses that start inside a window and end before the run does."""
+    begin, end = window
+    rises = measure.crossings(time, values, vdd / 2, "rise", allow_none=True)
+    falls = measure.crossings(time, values, vdd / 2, "fall", allow_none=True)
+    widths = []
+    for rise in rises[(rises > begin) & (rises <= end)]:
+        after = falls[falls > rise]
+        if after.size:
+            widths.append(after[0] - rise)
+    return np.array(widths)
 
 
 def step_figures(delays):

@@ -272,6 +272,9 @@ def window_skew_ps(time, waves, vdd, window):
     period = clock.PERIOD_PS * 1e-12
     clk = clock.rising_edges(time, waves["sclk"], vdd)
     clk_b = clock.rising_edges(time, waves["sclk_b"], vdd)
+    # A sampling clock that stops leaves old edges behind, which would read as a duty error.
+    clock.check_running(clk, window, period, "clk")
+    clock.check_running(clk_b, window, period, "clk_b")
     begin, end = window
     inside = clk_b[(clk_b > begin) & (clk_b <= end)]
     if inside.size < 2:
@@ -283,15 +286,25 @@ def window_skew_ps(time, waves, vdd, window):
     return last * 1e12
 
 
+def narrowest_high_ps(time, waves, vdd, window):
+    """Narrowest high pulse of either sampling clock that starts inside a window, in ps."""
+    widths = np.concatenate([clock.high_widths(time, waves[name], vdd, window) for name in ("sclk", "sclk_b")])
+    if widths.size == 0:
+        raise clock.ClockError(f"no whole sampling clock pulse between {window[0]:.4g} and {window[1]:.4g} s")
+    return float(widths.min()) * 1e12
+
+
 def run(settings, name, netlist, trims, state):
-    """Duty error at each trim code in ps, and the energy per bit in fJ of clk_rx and of dly_line with pi4."""
+    """Duty error at each trim code in ps, the narrowest sampling clock pulse in ps, and the
+    energy per bit in fJ of clk_rx and of dly_line with pi4."""
     folder = settings["folder"] / "duty" / name
     deck = deck_text(settings, netlist, trims, name, f"{name}.txt", state)
     time, waves = clock.run_deck(folder, name, deck, ["v(sclk)", "v(sclk_b)", "i(Vdd_line)", "i(Vdd_rx)"])
     energy = {"line": supply_energy_fj(time, waves.pop("i(Vdd_line)"), settings["vdd"]),
               "receiver": supply_energy_fj(time, waves.pop("i(Vdd_rx)"), settings["vdd"])}
     waves = {key[2:-1]: values for key, values in waves.items()}
-    return skews_ps(time, waves, settings["vdd"], len(trims)), energy
+    narrowest = min(narrowest_high_ps(time, waves, settings["vdd"], window) for window in windows_s(len(trims)))
+    return skews_ps(time, waves, settings["vdd"], len(trims)), narrowest, energy
 
 
 def supply_energy_fj(time, current, vdd):
@@ -351,21 +364,34 @@ def next_trims(table, measured):
 
 
 def seed_run(settings, seed, table):
-    """Untrimmed duty error of a seed and its duty error at every trim code tried."""
+    """Untrimmed duty error of a seed, its duty error at every trim code tried and its
+    narrowest sampling clock pulse."""
     netlist_text, _ = clock.mismatch_netlist(settings["netlist"].read_text(), seed, MISMATCH_BLOCKS)
     folder = settings["folder"] / "duty" / f"seed{seed}"
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "cells.sp"
     netlist.write_text(netlist_text)
     state = front_state(settings, netlist, f"seed{seed}")
+    narrowest = []
     with clock.Session(folder, f"seed{seed}", session_deck(settings, netlist, f"seed {seed}", state)) as session:
         def hold(end):
             session.advance(end)
             time, waves = session.waves(["v(sclk)", "v(sclk_b)"])
             waves = {key[2:-1]: values for key, values in waves.items()}
-            return window_skew_ps(time, waves, settings["vdd"], ((end - DWELL_PS) * 1e-12, end * 1e-12))
+            window = ((end - DWELL_PS) * 1e-12, end * 1e-12)
+            skew = window_skew_ps(time, waves, settings["vdd"], window)
+            narrowest.append(narrowest_high_ps(time, waves, settings["vdd"], window))
+            return skew
 
-        return trim_search(table, hold, lambda trim: session.alter(trim_values(trim, settings["vdd"])))
+        first, measured = trim_search(table, hold, lambda trim: session.alter(trim_values(trim, settings["vdd"])))
+    return first, measured, min(narrowest)
+
+
+def named_seed_run(settings, seed, table):
+    try:
+        return seed_run(settings, seed, table)
+    except clock.ClockError as error:
+        raise clock.ClockError(f"seed {seed}: {error}") from None
 
 
 def trim_search(table, hold, set_trim):
@@ -398,11 +424,12 @@ def main():
         (settings["folder"] / "duty").mkdir(parents=True, exist_ok=True)
         settings["loads"] = clock.load_blocks(settings["folder"] / "duty", BENCH_BLOCKS)
         state = front_state(settings, settings["netlist"], "nominal")
-        table, energy = run(settings, "nominal", settings["netlist"], list(range(16)), state)
+        table, nominal_high, energy = run(settings, "nominal", settings["netlist"], list(range(16)), state)
         with ThreadPoolExecutor(PARALLEL) as pool:
-            results = list(pool.map(lambda seed: seed_run(settings, seed, table), SEEDS))
-        untrimmed = [first for first, _ in results]
-        trimmed = [min(measured.values(), key=abs) for _, measured in results]
+            results = list(pool.map(lambda seed: named_seed_run(settings, seed, table), SEEDS))
+        untrimmed = [first for first, _, _ in results]
+        trimmed = [min(measured.values(), key=abs) for _, measured, _ in results]
+        narrowest = min([nominal_high] + [high for _, _, high in results])
         figures = duty_figures(untrimmed, trimmed) | trim_figures(table)
     except clock.ClockError as error:
         print(f"duty: {error}", file=sys.stderr)
@@ -410,9 +437,9 @@ def main():
 
     for trim, value in enumerate(table):
         print(f"trim {trim:2d}  nominal duty error {value:7.2f} ps")
-    for seed, (first, measured) in zip(SEEDS, results):
+    for seed, (first, measured, high) in zip(SEEDS, results):
         tried = ", ".join(f"{trim}: {measured[trim]:.2f}" for trim in sorted(measured))
-        print(f"seed {seed}  untrimmed {first:7.2f} ps  by trim code {tried}")
+        print(f"seed {seed}  untrimmed {first:7.2f} ps  by trim code {tried}  narrowest high {high:.1f} ps")
     print(f"seeds = {len(SEEDS)}")
     print(f"nominal_ps = {table[MIDDLE_TRIM]:.3f}")
     print(f"line_energy_fj = {energy['line']:.2f}")
@@ -421,6 +448,7 @@ def main():
     print(f"trimmed_ps = {figures['trimmed']:.3f}")
     print(f"trim_step_ps = {figures['trim_step']:.3f}")
     print(f"trim_range_ps = {figures['trim_range']:.3f}")
+    print(f"narrowest_high_ps = {narrowest:.3f}")
     return 0
 
 

@@ -61,6 +61,45 @@ def test_dead_clock_fails():
         duty.skews_ps(time, waves, VDD, 1)
 
 
+def test_clock_stopped_before_the_window_fails():
+    # sclk stops a nanosecond ahead of the window, so only old clk edges remain
+    stop = duty.windows_s(1)[-1][1] + 5 * PS
+    time, waves = clock_pair(stop, 2.0 * PS)
+    waves["sclk"][time > duty.windows_s(1)[-1][0] - 1000 * PS] = 0.0
+    with pytest.raises(clock.ClockError, match="clk stopped"):
+        duty.skews_ps(time, waves, VDD, 1)
+
+
+@pytest.mark.parametrize("name", ["sclk", "sclk_b"])
+def test_one_lost_pulse_in_the_window_fails(name):
+    stop = duty.windows_s(1)[-1][1] + 5 * PS
+    time, waves = clock_pair(stop, 0.0)
+    begin = duty.windows_s(1)[-1][0]
+    waves[name][(time > begin + 100 * PS) & (time < begin + 100 * PS + 1.5 * PERIOD)] = 0.0
+    with pytest.raises(clock.ClockError, match="stopped"):
+        duty.skews_ps(time, waves, VDD, 1)
+
+
+def test_narrowest_high_pulse():
+    stop = duty.windows_s(1)[-1][1] + 5 * PS
+    time, waves = clock_pair(stop, 0.0)
+    window = duty.windows_s(1)[-1]
+    # one sclk_b high phase cut to 21 ps inside the window
+    rises = clock.rising_edges(time, waves["sclk_b"], VDD)
+    cut = rises[(rises > window[0]) & (rises < window[1] - PERIOD)][0]
+    waves["sclk_b"][(time >= cut + 21 * PS) & (time < cut + PERIOD / 2)] = 0.0
+    assert duty.narrowest_high_ps(time, waves, VDD, window) == pytest.approx(21.0, abs=0.2)
+    time, waves = clock_pair(stop, 0.0)
+    assert duty.narrowest_high_ps(time, waves, VDD, window) == pytest.approx(62.5, abs=0.2)
+
+
+def test_no_whole_pulse_fails():
+    time = np.arange(0, 2e-9, 0.5 * PS)
+    waves = {"sclk": np.zeros_like(time), "sclk_b": np.zeros_like(time)}
+    with pytest.raises(clock.ClockError):
+        duty.narrowest_high_ps(time, waves, VDD, (0.5e-9, 1.5e-9))
+
+
 @pytest.mark.parametrize("untrimmed, trimmed, worst", [
     ([1.0, -5.0], [0.5, -1.5], (5.0, 1.5)),
     ([-5.0, 1.0], [-1.5, 0.5], (5.0, 1.5)),
