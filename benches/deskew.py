@@ -23,6 +23,10 @@ EDGE_PS = 20.0
 CODE_EDGE_PS = 15.0
 SKEW_PS = {"ph0": 0.0, "ph1": 8.0, "tap0": 20.0, "tap1": 4.0, "tap2": 16.0, "tap3": 12.0}
 SETTLED_PS = 0.5
+# Slower select stages (doubled wire loads at ss_hot) can leave a phase still moving at the
+# end of its hold. The way up then runs again with that phase held one period longer, at
+# most this many times.
+LONGER_HOLD_RUNS = 3
 TRIM = 8
 # A step limit of 3 ps moved delays by at most 0.12 ps and steps by 0.06 ps against 2.5 ps
 # at ss_hot, for 13% fewer time points. At 5 ps steps moved by 0.25 ps.
@@ -90,29 +94,34 @@ def sequence(shard):
     raise clock.ClockError(f"unknown shard {shard!r}")
 
 
-def dwell_ps(shard, code, first):
-    """How long a code of a shard holds; the first code of a shard holds through the warm-up."""
+def dwell_ps(shard, code, first, longer=None):
+    """How long a code of a shard holds; the first code of a shard holds through the warm-up.
+
+    longer maps a phase to the whole periods added to its holds on the way up.
+    """
     if first:
         return SETTLE_PS
-    return (DWELL_PS if shard == "up" else RETURN_DWELL_PS)[code % 4]
+    if shard == "up":
+        return DWELL_PS[code % 4] + (longer or {}).get(code % 4, 0) * clock.PERIOD_PS
+    return RETURN_DWELL_PS[code % 4]
 
 
-def change_times_ps(shard):
+def change_times_ps(shard, longer=None):
     """Start of each code of a shard; the first code holds from time zero."""
     codes = sequence(shard)
     times = [0.0]
     for index, code in enumerate(codes[:-1]):
-        times.append(times[-1] + dwell_ps(shard, code, index == 0))
+        times.append(times[-1] + dwell_ps(shard, code, index == 0, longer))
     return times
 
 
-def stop_ps(shard):
-    codes, starts = sequence(shard), change_times_ps(shard)
-    return starts[-1] + dwell_ps(shard, codes[-1], False) + 50.0
+def stop_ps(shard, longer=None):
+    codes, starts = sequence(shard), change_times_ps(shard, longer)
+    return starts[-1] + dwell_ps(shard, codes[-1], False, longer) + 50.0
 
 
-def deck_text(settings, shard, wave="sweep.txt"):
-    codes, starts = sequence(shard), change_times_ps(shard)
+def deck_text(settings, shard, wave="sweep.txt", longer=None):
+    codes, starts = sequence(shard), change_times_ps(shard, longer)
     sources = []
     for port in clock.CODE_PORTS:
         levels = [clock.code_levels(code)[port] for code in codes]
@@ -126,20 +135,20 @@ def deck_text(settings, shard, wave="sweep.txt"):
     return DECK.format(shard=shard, wire_scale=settings["wire_scale"], header=settings["header"],
                        netlist=settings["netlist"], loads=settings["loads"], edge=EDGE_PS,
                        flat=clock.PERIOD_PS / 2 - EDGE_PS, period=clock.PERIOD_PS,
-                       sources="\n".join(sources), trim=trim, stop=stop_ps(shard), wave=wave,
+                       sources="\n".join(sources), trim=trim, stop=stop_ps(shard, longer), wave=wave,
                        step=clock.TRAN_STEP, step_limit=STEP_LIMIT)
 
 
-def windows_s():
+def windows_s(longer=None):
     """(begin, end) in s over which each code of the way up is read."""
-    starts = change_times_ps("up") + [stop_ps("up") - 50.0]
+    starts = change_times_ps("up", longer) + [stop_ps("up", longer) - 50.0]
     return [(begin * 1e-12, end * 1e-12) for begin, end in zip(starts, starts[1:])]
 
 
-def shortest_pulse_s(time, waves, vdd, shard):
+def shortest_pulse_s(time, waves, vdd, shard, longer=None):
     """Narrowest high or low pulse of either sampling clock of a shard after its warm-up."""
     start = (SETTLE_PS - 2 * clock.PERIOD_PS) * 1e-12
-    stop = (stop_ps(shard) - 50.0) * 1e-12
+    stop = (stop_ps(shard, longer if shard == "up" else None) - 50.0) * 1e-12
     if time[-1] < stop:
         raise clock.ClockError(f"the {shard} sweep ended at {time[-1]:.4g} s, before {stop:.4g} s")
     inside = time <= stop
@@ -154,11 +163,29 @@ def shortest_pulse_s(time, waves, vdd, shard):
     return float(min(width.min() for width in widths))
 
 
-def analyse(up, down, vdd):
+def moving_phases(up, vdd, longer=None):
+    """Phases of the codes on the way up whose delay on either half still moves at the end of its hold."""
+    time, waves = up
+    period = clock.PERIOD_PS * 1e-12
+    phases = set()
+    for source, output in (("rclk", "sclk"), ("rclk_b", "sclk_b")):
+        source_edges = clock.rising_edges(time, waves[source], vdd)
+        output_edges = clock.rising_edges(time, waves[output], vdd)
+        for code, window in enumerate(windows_s(longer)):
+            try:
+                clock.settled_phase(source_edges, output_edges, window, period, SETTLED_PS * 1e-12)
+            except clock.ClockError as error:
+                if "moving" not in str(error):
+                    raise
+                phases.add(code % 4)
+    return phases
+
+
+def analyse(up, down, vdd, longer=None):
     """Figures from the (time, waves) of the way up and the way down."""
     time, waves = up
     period = clock.PERIOD_PS * 1e-12
-    windows = windows_s()
+    windows = windows_s(longer)
     result = {}
     for half, source in (("even", "rclk"), ("odd", "rclk_b")):
         output = "sclk" if half == "even" else "sclk_b"
@@ -174,19 +201,36 @@ def analyse(up, down, vdd):
     clk_b = clock.rising_edges(time, waves["sclk_b"], vdd)
     result["skew"] = np.array([clock.half_skew(clk, clk_b, window, period) for window in windows]) * 1e12
     for shard, (shard_time, shard_waves) in zip(SHARDS, (up, down)):
-        result[f"shortest_{shard}"] = shortest_pulse_s(shard_time, shard_waves, vdd, shard) * 1e12
+        result[f"shortest_{shard}"] = shortest_pulse_s(shard_time, shard_waves, vdd, shard, longer) * 1e12
     result["shortest_pulse"] = min(result["shortest_up"], result["shortest_down"])
     return result
 
 
+def run_shard(settings, folder, shard, longer=None):
+    time, waves = clock.run_deck(folder, "sweep", deck_text(settings, shard, longer=longer), WAVES)
+    return time, {name[2:-1]: values for name, values in waves.items()}
+
+
 def run_shards(settings, folder):
     """Both shards at once in their own folders; each is one ngspice process."""
-    def one(shard):
-        time, waves = clock.run_deck(folder / shard, "sweep", deck_text(settings, shard), WAVES)
-        return time, {name[2:-1]: values for name, values in waves.items()}
-
     with ThreadPoolExecutor(len(SHARDS)) as pool:
-        return list(pool.map(one, SHARDS))
+        return list(pool.map(lambda shard: run_shard(settings, folder / shard, shard), SHARDS))
+
+
+def settled_sweep(settings, folder, up):
+    """The way up, run again with longer holds on each phase that had not settled.
+
+    Returns the run and the periods added to each phase.
+    """
+    longer = {}
+    for attempt in range(1, LONGER_HOLD_RUNS + 1):
+        moving = moving_phases(up, settings["vdd"], longer)
+        if not moving:
+            break
+        for phase in moving:
+            longer[phase] = longer.get(phase, 0) + 1
+        up = run_shard(settings, folder / f"up_longer{attempt}", "up", longer)
+    return up, longer
 
 
 def main():
@@ -196,7 +240,8 @@ def main():
         folder.mkdir(parents=True, exist_ok=True)
         settings["loads"] = clock.load_blocks(folder)
         up, down = run_shards(settings, folder)
-        result = analyse(up, down, settings["vdd"])
+        up, longer = settled_sweep(settings, folder, up)
+        result = analyse(up, down, settings["vdd"], longer)
     except clock.ClockError as error:
         print(f"deskew: {error}", file=sys.stderr)
         return 1
@@ -204,6 +249,8 @@ def main():
     for code in range(61):
         print(f"code {code:2d}  duty error {result['skew'][code]:6.2f} ps  even {result['even']['delays'][code]:8.2f} ps"
               f"  odd {result['odd']['delays'][code]:8.2f} ps")
+    for phase in sorted(longer):
+        print(f"phase {phase} held {longer[phase]} periods longer on the way up")
     for name in ("span", "max_step", "min_step"):
         for half in ("even", "odd"):
             print(f"{name}_{half}_ps = {result[half][name]:.3f}")

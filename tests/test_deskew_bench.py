@@ -192,6 +192,18 @@ def test_holds_follow_the_phase():
     assert windows[5][1] - windows[5][0] == pytest.approx(638e-12)
 
 
+def test_longer_holds_only_on_the_named_phase_of_the_way_up():
+    base = np.diff(deskew.change_times_ps("up"))
+    longer = np.diff(deskew.change_times_ps("up", {0: 2}))
+    # codes 4 to 7 hold 2 periods longer at phase 0 only
+    assert longer[4:8] - base[4:8] == pytest.approx([250.0, 0.0, 0.0, 0.0])
+    assert longer[0] == pytest.approx(deskew.SETTLE_PS)
+    assert deskew.stop_ps("up", {0: 2}) - deskew.stop_ps("up") == pytest.approx(250.0 * 15)
+    assert deskew.change_times_ps("down") == deskew.change_times_ps("down", {0: 2})
+    windows = deskew.windows_s({0: 2})
+    assert windows[4][1] - windows[4][0] == pytest.approx(763e-12)
+
+
 def clock_pair(stop, delay_ps, glitch=None, step=0.5 * PS):
     """rclk and sclk pairs where each output edge lags its source edge by delay_ps(edge time)."""
     time = np.arange(0, stop, step)
@@ -322,3 +334,56 @@ def test_session_on_a_broken_deck_fails(tmp_path):
         with clock.Session(tmp_path, "broken", "* broken\nX1 a 0 no_such_cell\n.tran 1p 10p\n.end\n") as session:
             session.advance(5.0)
 
+
+
+# LONGER HOLDS
+
+def late_settling(longer, periods):
+    """Delay of the way up that moves 1 ps a period for the first periods of each phase 0 hold."""
+    starts = np.array(deskew.change_times_ps("up", longer)) * PS
+    codes = deskew.sequence("up")
+
+    def delay(moment):
+        index = int(np.searchsorted(starts, moment, side="right")) - 1
+        code = codes[index]
+        settled = 20 + 1.5 * code
+        if code % 4 or index == 0:
+            return settled
+        elapsed = (moment - starts[index]) / PERIOD
+        return settled - max(periods - elapsed, 0.0)
+
+    return clock_pair(deskew.stop_ps("up", longer) * PS, delay)
+
+
+def test_moving_phases_names_the_late_phase():
+    assert deskew.moving_phases(late_settling({}, 4.5), VDD) == {0}
+    assert deskew.moving_phases(late_settling({}, 0.0), VDD) == set()
+
+
+def test_settled_sweep_holds_the_late_phase_longer(monkeypatch, tmp_path):
+    runs = []
+
+    def run_shard(settings, folder, shard, longer=None):
+        runs.append((shard, dict(longer)))
+        return late_settling(longer, 3.5)
+
+    monkeypatch.setattr(deskew, "run_shard", run_shard)
+    up, longer = deskew.settled_sweep({"vdd": VDD}, tmp_path, late_settling({}, 3.5))
+    # the sampling edge trails its source edge, so the drift reaches it up to a period later
+    assert longer == {0: 2} and runs == [("up", {0: 1}), ("up", {0: 2})]
+    result = deskew.analyse(up, clock_pair(deskew.stop_ps("down") * PS, lambda moment: 100.0), VDD, longer)
+    assert result["even"]["max_step"] == pytest.approx(1.5, abs=0.2)
+
+
+def test_settled_sweep_needs_no_rerun_when_settled(monkeypatch, tmp_path):
+    monkeypatch.setattr(deskew, "run_shard", lambda *args, **kwargs: pytest.fail("rerun"))
+    up = late_settling({}, 0.0)
+    assert deskew.settled_sweep({"vdd": VDD}, tmp_path, up) == (up, {})
+
+
+def test_sweep_that_never_settles_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(deskew, "run_shard", lambda settings, folder, shard, longer=None: late_settling(longer, 12.0))
+    up, longer = deskew.settled_sweep({"vdd": VDD}, tmp_path, late_settling({}, 12.0))
+    assert longer == {0: deskew.LONGER_HOLD_RUNS}
+    with pytest.raises(clock.ClockError, match="moving"):
+        deskew.analyse(up, clock_pair(deskew.stop_ps("down") * PS, lambda moment: 100.0), VDD, longer)
