@@ -264,7 +264,34 @@ def windows_s(count):
 
 def skews_ps(time, waves, vdd, count):
     """Duty error at each trim code of a run: clk_b rising less clk rising less half a period."""
-    return [window_skew_ps(time, waves, vdd, window) for window in windows_s(count)]
+    skews, failures = table_reads(time, waves, vdd, count)
+    if failures:
+        raise clock.ClockError("; ".join(failures))
+    return skews
+
+
+def table_reads(time, waves, vdd, count):
+    """Duty error at each trim code of a run, None where the read failed, and each failure by code."""
+    skews, failures = [], []
+    for trim, window in enumerate(windows_s(count)):
+        try:
+            skews.append(window_skew_ps(time, waves, vdd, window))
+        except clock.ClockError as error:
+            skews.append(None)
+            failures.append(f"trim {trim}: {error}")
+    return skews, failures
+
+
+def search_table(table):
+    """The nominal table for a seed's trim search, a straight line through the codes read
+    where some code failed."""
+    codes = [code for code, value in enumerate(table) if value is not None]
+    if len(codes) == len(table):
+        return table
+    if len(codes) < 2:
+        raise clock.ClockError("fewer than two trim codes of the nominal run were read")
+    slope, offset = np.polyfit(codes, [table[code] for code in codes], 1)
+    return [offset + slope * code for code in range(len(table))]
 
 
 def window_skew_ps(time, waves, vdd, window):
@@ -295,16 +322,18 @@ def narrowest_high_ps(time, waves, vdd, window):
 
 
 def run(settings, name, netlist, trims, state):
-    """Duty error at each trim code in ps, the narrowest sampling clock pulse in ps, and the
-    energy per bit in fJ of clk_rx and of dly_line with pi4."""
+    """Duty error at each trim code in ps (None where it failed), the failures, the narrowest
+    sampling clock pulse in ps, and the energy per bit in fJ of clk_rx and of dly_line with pi4."""
     folder = settings["folder"] / "duty" / name
     deck = deck_text(settings, netlist, trims, name, f"{name}.txt", state)
     time, waves = clock.run_deck(folder, name, deck, ["v(sclk)", "v(sclk_b)", "i(Vdd_line)", "i(Vdd_rx)"])
     energy = {"line": supply_energy_fj(time, waves.pop("i(Vdd_line)"), settings["vdd"]),
               "receiver": supply_energy_fj(time, waves.pop("i(Vdd_rx)"), settings["vdd"])}
     waves = {key[2:-1]: values for key, values in waves.items()}
-    narrowest = min(narrowest_high_ps(time, waves, settings["vdd"], window) for window in windows_s(len(trims)))
-    return skews_ps(time, waves, settings["vdd"], len(trims)), narrowest, energy
+    table, failures = table_reads(time, waves, settings["vdd"], len(trims))
+    windows = [window for window, value in zip(windows_s(len(trims)), table) if value is not None]
+    narrowest = min((narrowest_high_ps(time, waves, settings["vdd"], window) for window in windows), default=None)
+    return table, failures, narrowest, energy
 
 
 def supply_energy_fj(time, current, vdd):
@@ -387,11 +416,20 @@ def seed_run(settings, seed, table):
     return first, measured, min(narrowest)
 
 
-def named_seed_run(settings, seed, table):
+def seed_outcome(settings, seed, table):
+    """A seed's results, or the error that stopped it, so that every seed is run."""
     try:
         return seed_run(settings, seed, table)
     except clock.ClockError as error:
-        raise clock.ClockError(f"seed {seed}: {error}") from None
+        return error
+
+
+def seed_line(seed, outcome):
+    if isinstance(outcome, clock.ClockError):
+        return f"seed {seed}  failed: {outcome}"
+    first, measured, high = outcome
+    tried = ", ".join(f"{trim}: {measured[trim]:.2f}" for trim in sorted(measured))
+    return f"seed {seed}  untrimmed {first:7.2f} ps  by trim code {tried}  narrowest high {high:.1f} ps"
 
 
 def trim_search(table, hold, set_trim):
@@ -424,9 +462,21 @@ def main():
         (settings["folder"] / "duty").mkdir(parents=True, exist_ok=True)
         settings["loads"] = clock.load_blocks(settings["folder"] / "duty", BENCH_BLOCKS)
         state = front_state(settings, settings["netlist"], "nominal")
-        table, nominal_high, energy = run(settings, "nominal", settings["netlist"], list(range(16)), state)
+        table, table_failures, nominal_high, energy = run(settings, "nominal", settings["netlist"],
+                                                          list(range(16)), state)
+        guide = search_table(table)
         with ThreadPoolExecutor(PARALLEL) as pool:
-            results = list(pool.map(lambda seed: named_seed_run(settings, seed, table), SEEDS))
+            results = list(pool.map(lambda seed: seed_outcome(settings, seed, guide), SEEDS))
+        failed = [seed for seed, outcome in zip(SEEDS, results) if isinstance(outcome, clock.ClockError)]
+        if failed or table_failures:
+            for trim, value in enumerate(table):
+                print(f"trim {trim:2d}  " + ("failed" if value is None else f"nominal duty error {value:7.2f} ps"))
+            for seed, outcome in zip(SEEDS, results):
+                print(seed_line(seed, outcome))
+            messages = [f"nominal {failure}" for failure in table_failures]
+            if failed:
+                messages.append(f"{len(failed)} of {len(SEEDS)} seeds failed: " + ", ".join(str(seed) for seed in failed))
+            raise clock.ClockError("; ".join(messages))
         untrimmed = [first for first, _, _ in results]
         trimmed = [min(measured.values(), key=abs) for _, measured, _ in results]
         narrowest = min([nominal_high] + [high for _, _, high in results])
@@ -437,9 +487,8 @@ def main():
 
     for trim, value in enumerate(table):
         print(f"trim {trim:2d}  nominal duty error {value:7.2f} ps")
-    for seed, (first, measured, high) in zip(SEEDS, results):
-        tried = ", ".join(f"{trim}: {measured[trim]:.2f}" for trim in sorted(measured))
-        print(f"seed {seed}  untrimmed {first:7.2f} ps  by trim code {tried}  narrowest high {high:.1f} ps")
+    for seed, outcome in zip(SEEDS, results):
+        print(seed_line(seed, outcome))
     print(f"seeds = {len(SEEDS)}")
     print(f"nominal_ps = {table[MIDDLE_TRIM]:.3f}")
     print(f"line_energy_fj = {energy['line']:.2f}")

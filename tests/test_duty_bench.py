@@ -367,3 +367,83 @@ def test_session_deck_drives_the_trim_pins_from_altered_sources(tmp_path):
     stop = float(re.search(r"\.tran \S+ ([0-9.]+)p", text)[1])
     assert stop >= duty.SEED_SETTLE_PS + duty.DWELL_PS * (1 + 2 * duty.SEARCH_RUNS)
 
+
+
+# EVERY SEED
+
+def test_each_stopped_trim_is_named():
+    stop = duty.windows_s(3)[-1][1] + 5 * PS
+    time, waves = clock_pair(stop, 1.0 * PS)
+    waves["sclk"][time > duty.windows_s(3)[1][0]] = 0.0
+    with pytest.raises(clock.ClockError, match=r"trim 1: clk stopped.*; trim 2: clk stopped"):
+        duty.skews_ps(time, waves, VDD, 3)
+
+
+def test_every_seed_runs_and_each_failed_seed_is_named(monkeypatch, capsys, tmp_path):
+    stopped = {152: "clk stopped between 5e-10 and 1e-09 s", 441: "clk_b stopped between 1e-09 and 1.5e-09 s"}
+    ran = []
+
+    def seed_run(settings, seed, table):
+        ran.append(seed)
+        if seed in stopped:
+            raise clock.ClockError(stopped[seed])
+        return -1.5, {8: -1.5, 7: 0.5}, 50.0
+
+    monkeypatch.setattr(duty.clock, "corner_settings", lambda environment: {"folder": tmp_path, "vdd": VDD, "netlist": tmp_path / "cells.sp"})
+    monkeypatch.setattr(duty.clock, "load_blocks", lambda folder, names: tmp_path / "loads.sp")
+    monkeypatch.setattr(duty, "front_state", lambda settings, netlist, name: {})
+    monkeypatch.setattr(duty, "run", lambda *args: (TABLE, [], 55.0, {"line": 1.0, "receiver": 1.0}))
+    monkeypatch.setattr(duty, "seed_run", seed_run)
+    monkeypatch.setattr(duty, "SEEDS", [101, 152, 169, 441])
+    assert duty.main() == 1
+    out, err = capsys.readouterr()
+    assert sorted(ran) == [101, 152, 169, 441]
+    assert "2 of 4 seeds failed: 152, 441" in err
+    assert "seed 152  failed: clk stopped" in out and "seed 169  untrimmed   -1.50 ps" in out
+    assert "trimmed_ps" not in out
+
+
+def test_all_seeds_passing_gives_the_figures(monkeypatch, capsys, tmp_path):
+    monkeypatch.setattr(duty.clock, "corner_settings", lambda environment: {"folder": tmp_path, "vdd": VDD, "netlist": tmp_path / "cells.sp"})
+    monkeypatch.setattr(duty.clock, "load_blocks", lambda folder, names: tmp_path / "loads.sp")
+    monkeypatch.setattr(duty, "front_state", lambda settings, netlist, name: {})
+    monkeypatch.setattr(duty, "run", lambda *args: (TABLE, [], 55.0, {"line": 1.0, "receiver": 1.0}))
+    monkeypatch.setattr(duty, "seed_run", lambda settings, seed, table: (-3.0 + seed / 100, {8: -3.0, 9: -0.8}, 48.0))
+    monkeypatch.setattr(duty, "SEEDS", [101, 118])
+    assert duty.main() == 0
+    out = capsys.readouterr().out
+    assert "untrimmed_ps = 1.990" in out and "trimmed_ps = 0.800" in out and "narrowest_high_ps = 48.000" in out
+
+
+def test_search_table_is_a_line_through_the_codes_read():
+    table = list(TABLE)
+    table[15] = None
+    table[0] = None
+    assert duty.search_table(table) == pytest.approx(TABLE)
+    assert duty.search_table(TABLE) is TABLE
+    with pytest.raises(clock.ClockError):
+        duty.search_table([None] * 15 + [1.0])
+
+
+def test_a_failed_nominal_code_still_runs_every_seed(monkeypatch, capsys, tmp_path):
+    table = list(TABLE)
+    table[15] = None
+    guides = []
+
+    def seed_run(settings, seed, guide):
+        guides.append(guide)
+        return -1.5, {8: -1.5, 7: 0.5}, 50.0
+
+    monkeypatch.setattr(duty.clock, "corner_settings",
+                        lambda environment: {"folder": tmp_path, "vdd": VDD, "netlist": tmp_path / "cells.sp"})
+    monkeypatch.setattr(duty.clock, "load_blocks", lambda folder, names: tmp_path / "loads.sp")
+    monkeypatch.setattr(duty, "front_state", lambda settings, netlist, name: {})
+    monkeypatch.setattr(duty, "run", lambda *args: (table, ["trim 15: clk stopped"], 55.0,
+                                                    {"line": 1.0, "receiver": 1.0}))
+    monkeypatch.setattr(duty, "seed_run", seed_run)
+    monkeypatch.setattr(duty, "SEEDS", [101, 118])
+    assert duty.main() == 1
+    out, err = capsys.readouterr()
+    assert len(guides) == 2 and guides[0][15] == pytest.approx(-14.0)
+    assert "nominal trim 15: clk stopped" in err and "seeds failed" not in err
+    assert "trim 15  failed" in out and "seed 118  untrimmed" in out and "trimmed_ps" not in out
