@@ -22,6 +22,9 @@ SOURCE_EDGE_PS = 20.0
 SETTLED_PS = 0.5
 PARALLEL = 2
 SEARCH_RUNS = 4
+# With doubled wire loads at ss_hot a seed's duty error can still creep by 0.5 to 1.5 ps a
+# period at the end of a hold. Such a hold goes on a period at a time, at most this often.
+LONGER_READS = 4
 # The forwarded clock's drivers and pads and the demux divider only load the bench.
 BENCH_BLOCKS = ("pulse_drv", "pad", "clk_div2")
 TRACE = clock.SPICE.parent / "channel" / "trace.sp"
@@ -253,7 +256,7 @@ def session_deck(settings, netlist, title, state):
 
 def session_stop_ps():
     """Long enough for the middle code and every code that the search can try."""
-    return SEED_SETTLE_PS + DWELL_PS * (1 + 2 * SEARCH_RUNS) + clock.PERIOD_PS
+    return SEED_SETTLE_PS + (DWELL_PS + LONGER_READS * clock.PERIOD_PS) * (1 + 2 * SEARCH_RUNS) + clock.PERIOD_PS
 
 
 def windows_s(count):
@@ -401,9 +404,9 @@ def seed_run(settings, seed, table):
     netlist = folder / "cells.sp"
     netlist.write_text(netlist_text)
     state = front_state(settings, netlist, f"seed{seed}")
-    narrowest = []
+    narrowest, late = [], [0.0]
     with clock.Session(folder, f"seed{seed}", session_deck(settings, netlist, f"seed {seed}", state)) as session:
-        def hold(end):
+        def read(end):
             session.advance(end)
             time, waves = session.waves(["v(sclk)", "v(sclk_b)"])
             waves = {key[2:-1]: values for key, values in waves.items()}
@@ -412,8 +415,27 @@ def seed_run(settings, seed, table):
             narrowest.append(narrowest_high_ps(time, waves, settings["vdd"], window))
             return skew
 
+        # A longer hold moves every later hold of the run by as much.
+        def hold(end):
+            skew, read_end = settled_hold(read, end + late[0])
+            late[0] = read_end - end
+            return skew
+
         first, measured = trim_search(table, hold, lambda trim: session.alter(trim_values(trim, settings["vdd"])))
     return first, measured, min(narrowest)
+
+
+def settled_hold(read, end):
+    """Duty error of a hold that ends at end, or up to LONGER_READS periods later while it
+    still moves, and the end of the hold that was read."""
+    for _ in range(LONGER_READS):
+        try:
+            return read(end), end
+        except clock.ClockError as error:
+            if "moving" not in str(error):
+                raise
+        end += clock.PERIOD_PS
+    return read(end), end
 
 
 def seed_outcome(settings, seed, table):

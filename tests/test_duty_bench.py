@@ -365,7 +365,7 @@ def test_session_deck_drives_the_trim_pins_from_altered_sources(tmp_path):
     assert f"Vdcc3 dcc3_set 0 dc {VDD:.5f}" in text and "Vdcc0 dcc0_set 0 dc 0.00000" in text
     assert duty.trim_values(9, VDD) == {"vdcc0": VDD, "vdcc1": 0.0, "vdcc2": 0.0, "vdcc3": VDD}
     stop = float(re.search(r"\.tran \S+ ([0-9.]+)p", text)[1])
-    assert stop >= duty.SEED_SETTLE_PS + duty.DWELL_PS * (1 + 2 * duty.SEARCH_RUNS)
+    assert stop >= duty.SEED_SETTLE_PS + (duty.DWELL_PS + duty.LONGER_READS * 125.0) * (1 + 2 * duty.SEARCH_RUNS)
 
 
 
@@ -447,3 +447,49 @@ def test_a_failed_nominal_code_still_runs_every_seed(monkeypatch, capsys, tmp_pa
     assert len(guides) == 2 and guides[0][15] == pytest.approx(-14.0)
     assert "nominal trim 15: clk stopped" in err and "seeds failed" not in err
     assert "trim 15  failed" in out and "seed 118  untrimmed" in out and "trimmed_ps" not in out
+
+
+# LONGER HOLDS
+
+def creeping(periods):
+    """A read that finds the duty error still moving until periods after the first end asked for."""
+    ends = []
+
+    def read(end):
+        ends.append(end)
+        if end < ends[0] + periods * 125.0:
+            raise clock.ClockError(f"duty error still moving by 0.8 ps at {end * 1e-12:.4g} s")
+        return 1.25
+
+    return read, ends
+
+
+def test_settled_hold_reads_once_when_settled():
+    read, ends = creeping(0)
+    assert duty.settled_hold(read, 1000.0) == (1.25, 1000.0)
+    assert ends == [1000.0]
+
+
+def test_settled_hold_goes_on_a_period_at_a_time():
+    read, ends = creeping(2)
+    assert duty.settled_hold(read, 1000.0) == (1.25, 1250.0)
+    assert ends == [1000.0, 1125.0, 1250.0]
+
+
+def test_settled_hold_gives_up_after_its_count():
+    read, ends = creeping(duty.LONGER_READS + 1)
+    with pytest.raises(clock.ClockError, match="moving"):
+        duty.settled_hold(read, 1000.0)
+    assert len(ends) == duty.LONGER_READS + 1
+
+
+def test_settled_hold_passes_a_stopped_clock_on_at_once():
+    ends = []
+
+    def read(end):
+        ends.append(end)
+        raise clock.ClockError("clk stopped between 5e-10 and 1e-09 s")
+
+    with pytest.raises(clock.ClockError, match="stopped"):
+        duty.settled_hold(read, 1000.0)
+    assert ends == [1000.0]
