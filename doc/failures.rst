@@ -757,6 +757,114 @@ Two-half clock path in the lane
    parity net and never rose above 0.15 V, and the demux passed only even
    bits. The parity net is now ``tap_odd``.
 
+Duty bench read a stopped sampling clock
+   With doubled wire loads at ss_cold, the clk half of seed 152 stopped 260 ps
+   into the run (it stayed under 0.051 V to 2 ns), but the duty bench paired
+   the last ``clk_b`` edge of each hold with a ``clk`` edge 0.7 to 1.7 ns old
+   and returned a duty error. Each read now needs both sampling clocks to rise
+   once a period through its hold, and the ``clk`` edge must lie within a
+   period of the ``clk_b`` edge. A failed seed or nominal trim code no longer
+   stops the bench: every seed runs, the seeds search from a line through the
+   nominal codes that were read, and the failure names each seed and code. The
+   bench also prints ``narrowest_high_ps``, the narrowest high pulse of either
+   sampling clock over every hold. A seed's hold that still moves at its end
+   goes on a period at a time, up to four periods, and moves the seed's later
+   holds with it. Replayed on the CI waveforms of commit 87c7611 the reads
+   give the logged figures at all five corners.
+
+Sampling clock lost with doubled wire loads (open)
+   With ``wire_scale = 2`` the duty bench failed at ss_cold ("fewer than two
+   clk_b edges") and at ss_hot ("duty error still moving"). Both are the
+   circuit. At ss_cold the clk half of seed 441 stopped from 0.35 to 1.08 ns
+   at trim code 8 and its clk_b half after 1.05 ns at code 4. At ss_hot the
+   clk half of seed 101 stopped from 0.40 to 1.60 ns at codes 8 and 5 and was
+   still settling after it restarted at code 0, which gave the message, and
+   seed 152's clk half never rose above 0.38 V. The nominal trim table at
+   ss_hot ran from 29.0 to -31.2 ps in steps of 3.8 to 6.9 ps, with the
+   narrowest pulse 7 ps at code 0 and ``clk`` stopped at code 15. With the
+   bench that runs every seed, ss_cold loses ``clk`` at the middle code for
+   seeds 152 and 441 only. The other 30 seeds trim to within 1.57 ps (8.88 ps
+   untrimmed at worst) with pulses of 27.7 ps or more, but the nominal trim
+   table steps by up to 3.16 ps against 3. At ss_hot, with every seed run and
+   holds that go on while the duty error still creeps, 17 seeds lose a
+   sampling clock at the middle code and seed 118 at a later one. The 14 seeds
+   that are read trim to within 2.71 ps, and their narrowest pulses run from
+   4.0 to 56.4 ps.
+
+   Hand runs of the duty deck at ss_hot and code 30 show where the pulse is
+   lost. The line itself keeps its pulses: seed 152's halves are high for 65.0
+   and 57.1 ps at its taps (63.2 and 59.4 ps at ``wire_scale = 1``), which is
+   the duty error that ``clk_rx``'s mismatch gives and the trim is there to
+   take out. Three nodes then turn that error into a narrower pulse, because
+   their transitions take most of a half period and they never reach the
+   rails:
+
+   - the ``dly_line`` mux nodes, nine three-state legs with one stacked fin of
+     drive each way, swing only 0.15 to 0.57 V and 0.22 to 0.62 V for seed
+     152, whose ``mux_ep`` sits high for 91 ps, so ``early`` is high for 15 ps
+     and peaks at 0.375 V;
+   - ``pi4``'s trim node ``t_p`` swings 0.02 to 0.51 V in the nominal case
+     (0.01 to 0.59 V at ``wire_scale = 1``), and for seed 152 ``mix_p`` no
+     longer falls below 0.46 V, so ``t_p`` and ``clk`` stay low;
+   - the spine from ``clk_rx`` swings 0.08 to 0.55 V against 0.005 to 0.65 V,
+     which doubles the duty error that reaches the line.
+
+   The trim's step also grows with the wire load, because each trim unit's
+   switched node carries 0.17 fF of wire at the slow corners against about 0.2
+   fF of gates, so ``duty_trim_step`` fails at ss_hot with doubled loads
+   whatever the bench does. At ``wire_scale = 1`` the same mechanism leaves
+   seed 152 at ss_hot with a 24.0 ps sampling clock pulse that peaks at 0.55 V
+   before trim (31.9 ps for seed 441), where the other four corners keep 45.6
+   ps or more. These were tried on hand runs and dropped, none keeping seed
+   152's clock at ss_hot with doubled loads:
+
+   - 1-fin cross-coupled inverters between ``early`` and ``early_b`` and
+     between ``late`` and ``late_b``, so each pair switches at its crossing.
+     The nominal narrowest pulse at ss_hot with doubled loads rose to 47.3,
+     50.5 and 36.2 ps at trim codes 0, 8 and 15, seed 152 at ``wire_scale =
+     1`` rose from 24.0 to 44.5 ps (untrimmed -11.3 against -16.5 ps), and the
+     ff_cold trim table stayed within 0.15 ps of CI's (reach 10.35 ps), but
+     the steps at ss_hot with doubled loads were still 3.15 ps on average;
+   - the same coupling on the mux nodes themselves, which latched the pair and
+     stopped both halves;
+   - slvt devices in the mux legs (swing 0.13 to 0.59 V) and 1-fin select
+     devices (a smaller swing);
+   - trim units with no switched net, a MOS capacitor on ``t`` whose source
+     and drain follow the code. With 4 fins ``t_p`` swung rail to rail and the
+     narrowest pulse was 56 ps, but the step fell to 1 ps, and with 11 fins
+     the step came back and ``clk_b`` stopped at code 8;
+   - spine drivers of 1.5 times the fins (with the coupling above), which gave
+     a spine swing of 0.02 to 0.63 V and ``rclk`` high for 59.5 and 63.2 ps
+     (61.0 and 64.1 ps at ``wire_scale = 1``) without saving seed 152.
+
+   A trim of ±20 ps at the slow corners on one loaded node stretches that
+   node's transition past the half period, and a mux node shared by nine legs
+   cannot be made faster by sizing its legs. The mux needs fewer legs a node
+   (a two-level tree), and the trim must be spread over more than one stage,
+   before the duty rows can be measured with doubled loads.
+
+Deskew holds with doubled wire loads
+   With ``wire_scale = 2`` the deskew bench failed at ss_hot ("delay still
+   moving by 1.86 ps"). The circuit settles, only later: the slow select
+   stages of ``dly_line`` and ``pi4`` carry their share of the doubled load,
+   so codes of phases 0, 2 and 3 were still moving by up to 1.9 ps at the end
+   of their holds and reached their settled delay one or two periods later
+   (code 12 read 58.3, 57.3, 59.0 and 60.9 ps, then 61.0 and 61.0 ps into the
+   next hold). The way up now runs again with each phase whose codes moved
+   held one period longer, at most three times. At ``wire_scale = 1`` no phase
+   moves at any corner of the CI run, so the bench and its cost are unchanged
+   there. At ss_hot with doubled loads one rerun was needed, and the bench
+   cost about 25 CPU minutes.
+
+Deskew step and short pulses with doubled wire loads (open)
+   Read with settled holds at ss_hot with doubled loads, the span is 223.7 ps,
+   the largest step 4.41 ps against 4 (the taps are 16% slower than at
+   ``wire_scale = 1``, 193.2 ps), and the way down shows a 15.4 ps ``sclk``
+   pulse on the step from code 59 to 58 and 14 more pulses of 18.6 to 31.8 ps
+   on other steps, against 40 ps. At ss_cold with doubled loads no phase
+   moves, and every row is met (span 190.3 ps, step 3.44 ps, shortest pulse
+   42.7 ps).
+
 Lane bench
 ----------
 
