@@ -22,6 +22,9 @@ SOURCE_EDGE_PS = 20.0
 SETTLED_PS = 0.5
 PARALLEL = 2
 SEARCH_RUNS = 4
+# With doubled wire loads at ss_hot a seed's duty error can still creep by 0.5 to 1.5 ps a
+# period at the end of a hold. Such a hold goes on a period at a time, at most this often.
+LONGER_READS = 4
 # The forwarded clock's drivers and pads and the demux divider only load the bench.
 BENCH_BLOCKS = ("pulse_drv", "pad", "clk_div2")
 TRACE = clock.SPICE.parent / "channel" / "trace.sp"
@@ -253,7 +256,7 @@ def session_deck(settings, netlist, title, state):
 
 def session_stop_ps():
     """Long enough for the middle code and every code that the search can try."""
-    return SEED_SETTLE_PS + DWELL_PS * (1 + 2 * SEARCH_RUNS) + clock.PERIOD_PS
+    return SEED_SETTLE_PS + (DWELL_PS + LONGER_READS * clock.PERIOD_PS) * (1 + 2 * SEARCH_RUNS) + clock.PERIOD_PS
 
 
 def windows_s(count):
@@ -264,7 +267,34 @@ def windows_s(count):
 
 def skews_ps(time, waves, vdd, count):
     """Duty error at each trim code of a run: clk_b rising less clk rising less half a period."""
-    return [window_skew_ps(time, waves, vdd, window) for window in windows_s(count)]
+    skews, failures = table_reads(time, waves, vdd, count)
+    if failures:
+        raise clock.ClockError("; ".join(failures))
+    return skews
+
+
+def table_reads(time, waves, vdd, count):
+    """Duty error at each trim code of a run, None where the read failed, and each failure by code."""
+    skews, failures = [], []
+    for trim, window in enumerate(windows_s(count)):
+        try:
+            skews.append(window_skew_ps(time, waves, vdd, window))
+        except clock.ClockError as error:
+            skews.append(None)
+            failures.append(f"trim {trim}: {error}")
+    return skews, failures
+
+
+def search_table(table):
+    """The nominal table for a seed's trim search, a straight line through the codes read
+    where some code failed."""
+    codes = [code for code, value in enumerate(table) if value is not None]
+    if len(codes) == len(table):
+        return table
+    if len(codes) < 2:
+        raise clock.ClockError("fewer than two trim codes of the nominal run were read")
+    slope, offset = np.polyfit(codes, [table[code] for code in codes], 1)
+    return [offset + slope * code for code in range(len(table))]
 
 
 def window_skew_ps(time, waves, vdd, window):
@@ -272,6 +302,9 @@ def window_skew_ps(time, waves, vdd, window):
     period = clock.PERIOD_PS * 1e-12
     clk = clock.rising_edges(time, waves["sclk"], vdd)
     clk_b = clock.rising_edges(time, waves["sclk_b"], vdd)
+    # A sampling clock that stops leaves old edges behind, which would read as a duty error.
+    clock.check_running(clk, window, period, "clk")
+    clock.check_running(clk_b, window, period, "clk_b")
     begin, end = window
     inside = clk_b[(clk_b > begin) & (clk_b <= end)]
     if inside.size < 2:
@@ -283,15 +316,27 @@ def window_skew_ps(time, waves, vdd, window):
     return last * 1e12
 
 
+def narrowest_high_ps(time, waves, vdd, window):
+    """Narrowest high pulse of either sampling clock that starts inside a window, in ps."""
+    widths = np.concatenate([clock.high_widths(time, waves[name], vdd, window) for name in ("sclk", "sclk_b")])
+    if widths.size == 0:
+        raise clock.ClockError(f"no whole sampling clock pulse between {window[0]:.4g} and {window[1]:.4g} s")
+    return float(widths.min()) * 1e12
+
+
 def run(settings, name, netlist, trims, state):
-    """Duty error at each trim code in ps, and the energy per bit in fJ of clk_rx and of dly_line with pi4."""
+    """Duty error at each trim code in ps (None where it failed), the failures, the narrowest
+    sampling clock pulse in ps, and the energy per bit in fJ of clk_rx and of dly_line with pi4."""
     folder = settings["folder"] / "duty" / name
     deck = deck_text(settings, netlist, trims, name, f"{name}.txt", state)
     time, waves = clock.run_deck(folder, name, deck, ["v(sclk)", "v(sclk_b)", "i(Vdd_line)", "i(Vdd_rx)"])
     energy = {"line": supply_energy_fj(time, waves.pop("i(Vdd_line)"), settings["vdd"]),
               "receiver": supply_energy_fj(time, waves.pop("i(Vdd_rx)"), settings["vdd"])}
     waves = {key[2:-1]: values for key, values in waves.items()}
-    return skews_ps(time, waves, settings["vdd"], len(trims)), energy
+    table, failures = table_reads(time, waves, settings["vdd"], len(trims))
+    windows = [window for window, value in zip(windows_s(len(trims)), table) if value is not None]
+    narrowest = min((narrowest_high_ps(time, waves, settings["vdd"], window) for window in windows), default=None)
+    return table, failures, narrowest, energy
 
 
 def supply_energy_fj(time, current, vdd):
@@ -351,21 +396,62 @@ def next_trims(table, measured):
 
 
 def seed_run(settings, seed, table):
-    """Untrimmed duty error of a seed and its duty error at every trim code tried."""
+    """Untrimmed duty error of a seed, its duty error at every trim code tried and its
+    narrowest sampling clock pulse."""
     netlist_text, _ = clock.mismatch_netlist(settings["netlist"].read_text(), seed, MISMATCH_BLOCKS)
     folder = settings["folder"] / "duty" / f"seed{seed}"
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "cells.sp"
     netlist.write_text(netlist_text)
     state = front_state(settings, netlist, f"seed{seed}")
+    narrowest, late = [], [0.0]
     with clock.Session(folder, f"seed{seed}", session_deck(settings, netlist, f"seed {seed}", state)) as session:
-        def hold(end):
+        def read(end):
             session.advance(end)
             time, waves = session.waves(["v(sclk)", "v(sclk_b)"])
             waves = {key[2:-1]: values for key, values in waves.items()}
-            return window_skew_ps(time, waves, settings["vdd"], ((end - DWELL_PS) * 1e-12, end * 1e-12))
+            window = ((end - DWELL_PS) * 1e-12, end * 1e-12)
+            skew = window_skew_ps(time, waves, settings["vdd"], window)
+            narrowest.append(narrowest_high_ps(time, waves, settings["vdd"], window))
+            return skew
 
-        return trim_search(table, hold, lambda trim: session.alter(trim_values(trim, settings["vdd"])))
+        # A longer hold moves every later hold of the run by as much.
+        def hold(end):
+            skew, read_end = settled_hold(read, end + late[0])
+            late[0] = read_end - end
+            return skew
+
+        first, measured = trim_search(table, hold, lambda trim: session.alter(trim_values(trim, settings["vdd"])))
+    return first, measured, min(narrowest)
+
+
+def settled_hold(read, end):
+    """Duty error of a hold that ends at end, or up to LONGER_READS periods later while it
+    still moves, and the end of the hold that was read."""
+    for _ in range(LONGER_READS):
+        try:
+            return read(end), end
+        except clock.ClockError as error:
+            if "moving" not in str(error):
+                raise
+        end += clock.PERIOD_PS
+    return read(end), end
+
+
+def seed_outcome(settings, seed, table):
+    """A seed's results, or the error that stopped it, so that every seed is run."""
+    try:
+        return seed_run(settings, seed, table)
+    except clock.ClockError as error:
+        return error
+
+
+def seed_line(seed, outcome):
+    if isinstance(outcome, clock.ClockError):
+        return f"seed {seed}  failed: {outcome}"
+    first, measured, high = outcome
+    tried = ", ".join(f"{trim}: {measured[trim]:.2f}" for trim in sorted(measured))
+    return f"seed {seed}  untrimmed {first:7.2f} ps  by trim code {tried}  narrowest high {high:.1f} ps"
 
 
 def trim_search(table, hold, set_trim):
@@ -398,11 +484,24 @@ def main():
         (settings["folder"] / "duty").mkdir(parents=True, exist_ok=True)
         settings["loads"] = clock.load_blocks(settings["folder"] / "duty", BENCH_BLOCKS)
         state = front_state(settings, settings["netlist"], "nominal")
-        table, energy = run(settings, "nominal", settings["netlist"], list(range(16)), state)
+        table, table_failures, nominal_high, energy = run(settings, "nominal", settings["netlist"],
+                                                          list(range(16)), state)
+        guide = search_table(table)
         with ThreadPoolExecutor(PARALLEL) as pool:
-            results = list(pool.map(lambda seed: seed_run(settings, seed, table), SEEDS))
-        untrimmed = [first for first, _ in results]
-        trimmed = [min(measured.values(), key=abs) for _, measured in results]
+            results = list(pool.map(lambda seed: seed_outcome(settings, seed, guide), SEEDS))
+        failed = [seed for seed, outcome in zip(SEEDS, results) if isinstance(outcome, clock.ClockError)]
+        if failed or table_failures:
+            for trim, value in enumerate(table):
+                print(f"trim {trim:2d}  " + ("failed" if value is None else f"nominal duty error {value:7.2f} ps"))
+            for seed, outcome in zip(SEEDS, results):
+                print(seed_line(seed, outcome))
+            messages = [f"nominal {failure}" for failure in table_failures]
+            if failed:
+                messages.append(f"{len(failed)} of {len(SEEDS)} seeds failed: " + ", ".join(str(seed) for seed in failed))
+            raise clock.ClockError("; ".join(messages))
+        untrimmed = [first for first, _, _ in results]
+        trimmed = [min(measured.values(), key=abs) for _, measured, _ in results]
+        narrowest = min([nominal_high] + [high for _, _, high in results])
         figures = duty_figures(untrimmed, trimmed) | trim_figures(table)
     except clock.ClockError as error:
         print(f"duty: {error}", file=sys.stderr)
@@ -410,9 +509,8 @@ def main():
 
     for trim, value in enumerate(table):
         print(f"trim {trim:2d}  nominal duty error {value:7.2f} ps")
-    for seed, (first, measured) in zip(SEEDS, results):
-        tried = ", ".join(f"{trim}: {measured[trim]:.2f}" for trim in sorted(measured))
-        print(f"seed {seed}  untrimmed {first:7.2f} ps  by trim code {tried}")
+    for seed, outcome in zip(SEEDS, results):
+        print(seed_line(seed, outcome))
     print(f"seeds = {len(SEEDS)}")
     print(f"nominal_ps = {table[MIDDLE_TRIM]:.3f}")
     print(f"line_energy_fj = {energy['line']:.2f}")
@@ -421,6 +519,7 @@ def main():
     print(f"trimmed_ps = {figures['trimmed']:.3f}")
     print(f"trim_step_ps = {figures['trim_step']:.3f}")
     print(f"trim_range_ps = {figures['trim_range']:.3f}")
+    print(f"narrowest_high_ps = {narrowest:.3f}")
     return 0
 
 

@@ -61,6 +61,45 @@ def test_dead_clock_fails():
         duty.skews_ps(time, waves, VDD, 1)
 
 
+def test_clock_stopped_before_the_window_fails():
+    # sclk stops a nanosecond ahead of the window, so only old clk edges remain
+    stop = duty.windows_s(1)[-1][1] + 5 * PS
+    time, waves = clock_pair(stop, 2.0 * PS)
+    waves["sclk"][time > duty.windows_s(1)[-1][0] - 1000 * PS] = 0.0
+    with pytest.raises(clock.ClockError, match="clk stopped"):
+        duty.skews_ps(time, waves, VDD, 1)
+
+
+@pytest.mark.parametrize("name", ["sclk", "sclk_b"])
+def test_one_lost_pulse_in_the_window_fails(name):
+    stop = duty.windows_s(1)[-1][1] + 5 * PS
+    time, waves = clock_pair(stop, 0.0)
+    begin = duty.windows_s(1)[-1][0]
+    waves[name][(time > begin + 100 * PS) & (time < begin + 100 * PS + 1.5 * PERIOD)] = 0.0
+    with pytest.raises(clock.ClockError, match="stopped"):
+        duty.skews_ps(time, waves, VDD, 1)
+
+
+def test_narrowest_high_pulse():
+    stop = duty.windows_s(1)[-1][1] + 5 * PS
+    time, waves = clock_pair(stop, 0.0)
+    window = duty.windows_s(1)[-1]
+    # one sclk_b high phase cut to 21 ps inside the window
+    rises = clock.rising_edges(time, waves["sclk_b"], VDD)
+    cut = rises[(rises > window[0]) & (rises < window[1] - PERIOD)][0]
+    waves["sclk_b"][(time >= cut + 21 * PS) & (time < cut + PERIOD / 2)] = 0.0
+    assert duty.narrowest_high_ps(time, waves, VDD, window) == pytest.approx(21.0, abs=0.2)
+    time, waves = clock_pair(stop, 0.0)
+    assert duty.narrowest_high_ps(time, waves, VDD, window) == pytest.approx(62.5, abs=0.2)
+
+
+def test_no_whole_pulse_fails():
+    time = np.arange(0, 2e-9, 0.5 * PS)
+    waves = {"sclk": np.zeros_like(time), "sclk_b": np.zeros_like(time)}
+    with pytest.raises(clock.ClockError):
+        duty.narrowest_high_ps(time, waves, VDD, (0.5e-9, 1.5e-9))
+
+
 @pytest.mark.parametrize("untrimmed, trimmed, worst", [
     ([1.0, -5.0], [0.5, -1.5], (5.0, 1.5)),
     ([-5.0, 1.0], [-1.5, 0.5], (5.0, 1.5)),
@@ -326,5 +365,131 @@ def test_session_deck_drives_the_trim_pins_from_altered_sources(tmp_path):
     assert f"Vdcc3 dcc3_set 0 dc {VDD:.5f}" in text and "Vdcc0 dcc0_set 0 dc 0.00000" in text
     assert duty.trim_values(9, VDD) == {"vdcc0": VDD, "vdcc1": 0.0, "vdcc2": 0.0, "vdcc3": VDD}
     stop = float(re.search(r"\.tran \S+ ([0-9.]+)p", text)[1])
-    assert stop >= duty.SEED_SETTLE_PS + duty.DWELL_PS * (1 + 2 * duty.SEARCH_RUNS)
+    assert stop >= duty.SEED_SETTLE_PS + (duty.DWELL_PS + duty.LONGER_READS * 125.0) * (1 + 2 * duty.SEARCH_RUNS)
 
+
+
+# EVERY SEED
+
+def test_each_stopped_trim_is_named():
+    stop = duty.windows_s(3)[-1][1] + 5 * PS
+    time, waves = clock_pair(stop, 1.0 * PS)
+    waves["sclk"][time > duty.windows_s(3)[1][0]] = 0.0
+    with pytest.raises(clock.ClockError, match=r"trim 1: clk stopped.*; trim 2: clk stopped"):
+        duty.skews_ps(time, waves, VDD, 3)
+
+
+def test_every_seed_runs_and_each_failed_seed_is_named(monkeypatch, capsys, tmp_path):
+    stopped = {152: "clk stopped between 5e-10 and 1e-09 s", 441: "clk_b stopped between 1e-09 and 1.5e-09 s"}
+    ran = []
+
+    def seed_run(settings, seed, table):
+        ran.append(seed)
+        if seed in stopped:
+            raise clock.ClockError(stopped[seed])
+        return -1.5, {8: -1.5, 7: 0.5}, 50.0
+
+    monkeypatch.setattr(duty.clock, "corner_settings", lambda environment: {"folder": tmp_path, "vdd": VDD, "netlist": tmp_path / "cells.sp"})
+    monkeypatch.setattr(duty.clock, "load_blocks", lambda folder, names: tmp_path / "loads.sp")
+    monkeypatch.setattr(duty, "front_state", lambda settings, netlist, name: {})
+    monkeypatch.setattr(duty, "run", lambda *args: (TABLE, [], 55.0, {"line": 1.0, "receiver": 1.0}))
+    monkeypatch.setattr(duty, "seed_run", seed_run)
+    monkeypatch.setattr(duty, "SEEDS", [101, 152, 169, 441])
+    assert duty.main() == 1
+    out, err = capsys.readouterr()
+    assert sorted(ran) == [101, 152, 169, 441]
+    assert "2 of 4 seeds failed: 152, 441" in err
+    assert "seed 152  failed: clk stopped" in out and "seed 169  untrimmed   -1.50 ps" in out
+    assert "trimmed_ps" not in out
+
+
+def test_all_seeds_passing_gives_the_figures(monkeypatch, capsys, tmp_path):
+    monkeypatch.setattr(duty.clock, "corner_settings", lambda environment: {"folder": tmp_path, "vdd": VDD, "netlist": tmp_path / "cells.sp"})
+    monkeypatch.setattr(duty.clock, "load_blocks", lambda folder, names: tmp_path / "loads.sp")
+    monkeypatch.setattr(duty, "front_state", lambda settings, netlist, name: {})
+    monkeypatch.setattr(duty, "run", lambda *args: (TABLE, [], 55.0, {"line": 1.0, "receiver": 1.0}))
+    monkeypatch.setattr(duty, "seed_run", lambda settings, seed, table: (-3.0 + seed / 100, {8: -3.0, 9: -0.8}, 48.0))
+    monkeypatch.setattr(duty, "SEEDS", [101, 118])
+    assert duty.main() == 0
+    out = capsys.readouterr().out
+    assert "untrimmed_ps = 1.990" in out and "trimmed_ps = 0.800" in out and "narrowest_high_ps = 48.000" in out
+
+
+def test_search_table_is_a_line_through_the_codes_read():
+    table = list(TABLE)
+    table[15] = None
+    table[0] = None
+    assert duty.search_table(table) == pytest.approx(TABLE)
+    assert duty.search_table(TABLE) is TABLE
+    with pytest.raises(clock.ClockError):
+        duty.search_table([None] * 15 + [1.0])
+
+
+def test_a_failed_nominal_code_still_runs_every_seed(monkeypatch, capsys, tmp_path):
+    table = list(TABLE)
+    table[15] = None
+    guides = []
+
+    def seed_run(settings, seed, guide):
+        guides.append(guide)
+        return -1.5, {8: -1.5, 7: 0.5}, 50.0
+
+    monkeypatch.setattr(duty.clock, "corner_settings",
+                        lambda environment: {"folder": tmp_path, "vdd": VDD, "netlist": tmp_path / "cells.sp"})
+    monkeypatch.setattr(duty.clock, "load_blocks", lambda folder, names: tmp_path / "loads.sp")
+    monkeypatch.setattr(duty, "front_state", lambda settings, netlist, name: {})
+    monkeypatch.setattr(duty, "run", lambda *args: (table, ["trim 15: clk stopped"], 55.0,
+                                                    {"line": 1.0, "receiver": 1.0}))
+    monkeypatch.setattr(duty, "seed_run", seed_run)
+    monkeypatch.setattr(duty, "SEEDS", [101, 118])
+    assert duty.main() == 1
+    out, err = capsys.readouterr()
+    assert len(guides) == 2 and guides[0][15] == pytest.approx(-14.0)
+    assert "nominal trim 15: clk stopped" in err and "seeds failed" not in err
+    assert "trim 15  failed" in out and "seed 118  untrimmed" in out and "trimmed_ps" not in out
+
+
+# LONGER HOLDS
+
+def creeping(periods):
+    """A read that finds the duty error still moving until periods after the first end asked for."""
+    ends = []
+
+    def read(end):
+        ends.append(end)
+        if end < ends[0] + periods * 125.0:
+            raise clock.ClockError(f"duty error still moving by 0.8 ps at {end * 1e-12:.4g} s")
+        return 1.25
+
+    return read, ends
+
+
+def test_settled_hold_reads_once_when_settled():
+    read, ends = creeping(0)
+    assert duty.settled_hold(read, 1000.0) == (1.25, 1000.0)
+    assert ends == [1000.0]
+
+
+def test_settled_hold_goes_on_a_period_at_a_time():
+    read, ends = creeping(2)
+    assert duty.settled_hold(read, 1000.0) == (1.25, 1250.0)
+    assert ends == [1000.0, 1125.0, 1250.0]
+
+
+def test_settled_hold_gives_up_after_its_count():
+    read, ends = creeping(duty.LONGER_READS + 1)
+    with pytest.raises(clock.ClockError, match="moving"):
+        duty.settled_hold(read, 1000.0)
+    assert len(ends) == duty.LONGER_READS + 1
+
+
+def test_settled_hold_passes_a_stopped_clock_on_at_once():
+    ends = []
+
+    def read(end):
+        ends.append(end)
+        raise clock.ClockError("clk stopped between 5e-10 and 1e-09 s")
+
+    with pytest.raises(clock.ClockError, match="stopped"):
+        duty.settled_hold(read, 1000.0)
+    assert ends == [1000.0]
