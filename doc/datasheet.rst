@@ -808,15 +808,21 @@ and kept its sign.
    * - ``duty_trimmed`` and the trim rows (at most 3 ps, step at most 3 ps)
      - ss_hot, ss_cold
      - 1.74, 1.18 ps
-     - not given: the bench's settling checks stopped it
+     - not given: a sampling clock stops on 18 of 32 seeds at ss_hot and 2 at ss_cold
      - 1.26 ps worst
      - none
-   * - ``deskew_*`` rows
+   * - ``deskew_step`` (at most 4 ps)
      - ss_hot
-     - span 193.19, step 3.60 ps
-     - not given: a delay still moving by 1.86 ps at 6.66 ns
-     - 0.40 ps (step)
-     - none
+     - 3.60 ps
+     - 4.41 ps
+     - 0.40 ps
+     - -0.41 ps
+   * - ``deskew_short_pulse`` (at least 40 ps)
+     - ss_hot
+     - 46.68 ps
+     - 15.41 ps (code 59 to 58)
+     - 6.68 ps
+     - -24.59 ps
    * - ``deskew_short_pulse`` (at least 40 ps)
      - ss_cold
      - 51.31 ps
@@ -861,8 +867,18 @@ those corners grow by 0.01 to 0.04 UI. At the slow corners doubled loads break f
 - the offset bench's step that stops 2 mV short of the threshold flips the
   latch at tt, ss_hot, ss_cold and ff_cold, so ``latch_delay_spread`` is not
   given there (2.96, 3.48, 2.43 and 3.17 ps with that step left out);
-- the duty bench stops at ss_hot and ss_cold and the deskew bench at ss_hot
-  on their own settling checks.
+- the sampling clock's pulse narrows until it stops for some seeds of the
+  duty bench (18 of 32 at ss_hot, 2 at ss_cold), and at ss_hot the deskew
+  steps reach 4.41 ps and a code step leaves a 15.4 ps pulse, because the
+  mux nodes of ``dly_line``, the trim node of ``pi4`` and the ``clk_rx``
+  spine stop short of the rails and turn the duty error into a narrower
+  pulse.
+
+The same mechanism shows at estimated loads: before its trim, seed 152 of
+the duty bench at ss_hot gives a 24.0 ps sampling clock pulse that peaks at
+0.55 V (``narrowest_high_ps``, not yet in CI's figures), against 45.6 to
+55.5 ps at the other corners. The trim takes it out in training, but no row
+holds it yet (``signoff/pending``).
 
 The sampler's decision window at the byte grows from 8.06 to 13.03 ps at
 ss_hot (``demux`` bench), and the pulse bench's lone-bit level at ss_hot is
