@@ -745,9 +745,12 @@ with every wire load doubled (``signoff sim ... --at wire_scale=2``, outside
 CI, through ``make wires``). ``doc/wire_loads.csv`` gives every figure that
 the benches print at both wire scales, the change, the margin to its limit
 and the run behind each value (``tools/wire_loads.py``). The figures at
-``wire_scale = 1`` are those of the CI run. Source: schematic, with the same
-bits and seeds as in CI (256 PRBS7 bits, 32 seeds, 1,000,000 model bits a
-lane).
+``wire_scale = 1`` are those of the CI run of commit 87c7611, and the runs at
+``wire_scale = 2`` use the same blocks. The pulse bench at ``wire_scale = 2``
+was run again once its line edge followed the edge's direction, and the duty
+and deskew benches at ss_hot once they checked for a stopped sampling clock
+and an unsettled code. Source: schematic, with the same bits and seeds as in
+CI (256 PRBS7 bits, 32 seeds, 1,000,000 model bits a lane).
 
 The margin of a row is the distance of its figure from its limit, in the
 limit's unit, positive when the row is met. The table gives the rows that
