@@ -17,8 +17,8 @@ Vrst rst_src 0 pwl(0 0 485p 0 505p {vdd})
 Rrst rst_src rst_n 200
 
 * BYTES
-* The first rising edge of clk2 after reset comes between 785 ps (ff_cold) and
-* 955 ps (ss_hot with doubled wire loads), so the bytes change 250 ps ahead of
+* The first rising edge of clk2 after reset comes between 781 ps (ff_cold) and
+* 926 ps (ss_hot with doubled wire loads), so the bytes change 250 ps ahead of
 * 870 ps + k x 500 ps. The bytes are 00 00 11 22 44 88 00 FF EE DD BB 77 FF 55
 * AA 55 00 00, bit 0 first on the line, which gives lone ones and zeros in every
 * position after runs, across byte edges and in 1010.

@@ -54,14 +54,44 @@ Serialiser bench operating point
    converge at ss_cold. The ``serial`` deck starts from zero with the supply
    ramped, as the lane bench does.
 
-Serialiser with doubled wire loads at the slow corners (open)
-   With ``wire_scale = 2`` at ss_hot and ss_cold the serialiser output does
-   not carry the bytes, with the first-cut blocks as well. At ss_hot clk4
-   comes 108 ps after the clk8 fall, so ``even`` and ``odd`` change 87 to
-   115 ps after a clk8 rise and leave the ``hr_mux`` retiming flop about
-   10 ps of setup. A reordered ``ser_tree`` select, stronger divider output
-   buffers and 2-fin ``hr_mux`` latches were tried in hand decks and none
-   restored the bytes.
+Serialiser with doubled wire loads at the slow corners
+   With ``wire_scale = 2`` the serialiser output did not carry the bytes at
+   ss_hot and ss_cold, with the first-cut blocks as well. Even and odd
+   change together a divider and a select delay after a falling edge of
+   clk8 (F below), and ``hr_mux`` retimed them on the rising edge of the
+   spine clk8. F ran from 59 to 64 ps at ff_cold to 150 to 178 ps at ss_hot
+   with doubled loads, wider than one clk8 period less the flop's aperture,
+   so no fixed edge of the spine could retime every corner. At ss_hot with
+   doubled loads the changes came 10 to 38 ps before the retiming edge. At
+   ff_cold they came from 4 ps before it to 1 ps after it with single loads,
+   so the fast corners sat inside the aperture as well.
+   A reordered ``ser_tree`` select, stronger divider output buffers and
+   2-fin ``hr_mux`` latches, each alone in hand decks, did not restore the
+   bytes. Hand decks of the ``serial`` bench at ss_hot with doubled loads
+   then showed three causes:
+
+   - In ``ser_tree_sel`` the data devices sat at the rails, so the first
+     edge after a run came 14 to 19 ps late, as in ``hr_mux_sel`` before.
+   - The 128/96-fin divider output stage drove the 377 fF clk4 spine in
+     58 ps, and its 37 ps edge slowed the select behind it.
+   - The 1-fin ``hr_mux`` latches could not pass a lone bit while the spine
+     clk8 edge took 36 ps (20-80), even with 42 to 52 ps of setup.
+
+   The select now has its clock devices at the rails with 2-fin stacks, the
+   divider output stages are 7/6, 36/28 and 256/192 fins (clk4 32 ps after
+   qb, F 139 to 149 ps at ss_hot with doubled loads, 55 to 57 ps at
+   ff_cold), and ``hr_mux`` runs on local copies of the spine delayed by six
+   stages (86 ps at ss_hot with doubled loads, 30 ps at ff_cold). Its
+   2-fin retiming flops take their edge one stage after a falling edge of
+   the local clock, so that edge follows F over corners, and a latch open
+   while the local clock is high holds each bit through the half that
+   selects it. A first cut retimed on the spine clk8 fall plus a
+   four-stage chain with the select on the spine, which left the hold latch
+   4 ps of setup. Two local stages with a four-stage retiming chain left it
+   35 ps and with a three-stage chain 29 ps, short of what the 2-fin latch
+   needs at ss_hot with doubled loads. At ss_hot with doubled loads the retiming flop now
+   has 69 ps of setup and 45 ps of hold and the hold latch 80 ps of setup,
+   and at ff_cold 103, 20 and 108 ps (hand decks of the ``serial`` bench).
 
 Receiver latch
 --------------

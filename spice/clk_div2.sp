@@ -15,18 +15,18 @@ Mnrs s rst vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-
 Mprs s_b rst_n vdd vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: 49 uA at ss_hot beats the 30 uA n keeper
 
 * OUTPUT BUFFERS
-Mpq1 qa s_b vdd vdd pmos_lvt l=20n nfin=5 asej=4.6e-15 adej=4.6e-15 psej=3.38e-07 pdej=3.38e-07 $ 5 fins: p:n 5:4, 9 of the 18 fins on the loop node
-Mnq1 qa s_b vss vss nmos_lvt l=20n nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.84e-07 pdej=2.84e-07 $ 4 fins: fanout 4 onto 36 fins, 15 ps at ss_hot
-Mpq2 qb qa vdd vdd pmos_lvt l=20n nfin=20 asej=1.84e-14 adej=1.84e-14 psej=1.148e-06 pdej=1.148e-06 $ 20 fins: p:n 5:4, Ion 491/472 uA at ss_hot
-Mnq2 qb qa vss vss nmos_lvt l=20n nfin=16 asej=1.472e-14 adej=1.472e-14 psej=9.32e-07 pdej=9.32e-07 $ 16 fins: fanout 6.2 onto 224 fins, 22 ps at ss_hot
-Mpq3 q qb vdd vdd pmos_lvt l=20n nfin=128 asej=1.178e-13 adej=1.178e-13 psej=6.98e-06 pdej=6.98e-06 $ 128 fins: p:n 4:3, 164 fF spine rises in 24 ps at ss_hot
-Mnq3 q qb vss vss nmos_lvt l=20n nfin=96 asej=8.832e-14 adej=8.832e-14 psej=5.252e-06 pdej=5.252e-06 $ 96 fins: 164 fF spine falls in 26 ps at ss_hot
-Mpb1 qa_b s vdd vdd pmos_lvt l=20n nfin=5 asej=4.6e-15 adej=4.6e-15 psej=3.38e-07 pdej=3.38e-07 $ 5 fins: p:n 5:4, 9 of the 18 fins on the loop node
-Mnb1 qa_b s vss vss nmos_lvt l=20n nfin=4 asej=3.68e-15 adej=3.68e-15 psej=2.84e-07 pdej=2.84e-07 $ 4 fins: fanout 4 onto 36 fins, 15 ps at ss_hot
-Mpb2 qb_b qa_b vdd vdd pmos_lvt l=20n nfin=20 asej=1.84e-14 adej=1.84e-14 psej=1.148e-06 pdej=1.148e-06 $ 20 fins: p:n 5:4, Ion 491/472 uA at ss_hot
-Mnb2 qb_b qa_b vss vss nmos_lvt l=20n nfin=16 asej=1.472e-14 adej=1.472e-14 psej=9.32e-07 pdej=9.32e-07 $ 16 fins: fanout 6.2 onto 224 fins, 22 ps at ss_hot
-Mpb3 q_b qb_b vdd vdd pmos_lvt l=20n nfin=128 asej=1.178e-13 adej=1.178e-13 psej=6.98e-06 pdej=6.98e-06 $ 128 fins: p:n 4:3, 164 fF spine rises in 24 ps at ss_hot
-Mnb3 q_b qb_b vss vss nmos_lvt l=20n nfin=96 asej=8.832e-14 adej=8.832e-14 psej=5.252e-06 pdej=5.252e-06 $ 96 fins: 164 fF spine falls in 26 ps at ss_hot
+Mpq1 qa s_b vdd vdd pmos_lvt l=20n nfin=7 asej=6.44e-15 adej=6.44e-15 psej=4.46e-07 pdej=4.46e-07 $ 7 fins: p:n 7:6, 13 of the 22 fins on the loop node
+Mnq1 qa s_b vss vss nmos_lvt l=20n nfin=6 asej=5.52e-15 adej=5.52e-15 psej=3.92e-07 pdej=3.92e-07 $ 6 fins: fanout 4.9 onto 64 fins, 16 ps at ss_hot with doubled wire loads
+Mpq2 qb qa vdd vdd pmos_lvt l=20n nfin=36 asej=3.312e-14 adej=3.312e-14 psej=2.012e-06 pdej=2.012e-06 $ 36 fins: p:n 9:7, Ion 882/826 uA at ss_hot
+Mnq2 qb qa vss vss nmos_lvt l=20n nfin=28 asej=2.576e-14 adej=2.576e-14 psej=1.58e-06 pdej=1.58e-06 $ 28 fins: fanout 7 onto 448 fins, 15 ps at ss_hot with doubled wire loads
+Mpq3 q qb vdd vdd pmos_lvt l=20n nfin=256 asej=2.355e-13 adej=2.355e-13 psej=1.389e-05 pdej=1.389e-05 $ 256 fins: p:n 4:3, Ion 6.3/5.7 mA at ss_hot
+Mnq3 q qb vss vss nmos_lvt l=20n nfin=192 asej=1.766e-13 adej=1.766e-13 psej=1.044e-05 pdej=1.044e-05 $ 192 fins: 377 fF spine at ss_hot with doubled wire loads in 32 ps, clk4 20-80 in 37 ps as the 128/96-fin stage gave with single loads
+Mpb1 qa_b s vdd vdd pmos_lvt l=20n nfin=7 asej=6.44e-15 adej=6.44e-15 psej=4.46e-07 pdej=4.46e-07 $ 7 fins: p:n 7:6, 13 of the 22 fins on the loop node
+Mnb1 qa_b s vss vss nmos_lvt l=20n nfin=6 asej=5.52e-15 adej=5.52e-15 psej=3.92e-07 pdej=3.92e-07 $ 6 fins: fanout 4.9 onto 64 fins, 16 ps at ss_hot with doubled wire loads
+Mpb2 qb_b qa_b vdd vdd pmos_lvt l=20n nfin=36 asej=3.312e-14 adej=3.312e-14 psej=2.012e-06 pdej=2.012e-06 $ 36 fins: p:n 9:7, Ion 882/826 uA at ss_hot
+Mnb2 qb_b qa_b vss vss nmos_lvt l=20n nfin=28 asej=2.576e-14 adej=2.576e-14 psej=1.58e-06 pdej=1.58e-06 $ 28 fins: fanout 7 onto 448 fins, 15 ps at ss_hot with doubled wire loads
+Mpb3 q_b qb_b vdd vdd pmos_lvt l=20n nfin=256 asej=2.355e-13 adej=2.355e-13 psej=1.389e-05 pdej=1.389e-05 $ 256 fins: p:n 4:3, Ion 6.3/5.7 mA at ss_hot
+Mnb3 q_b qb_b vss vss nmos_lvt l=20n nfin=192 asej=1.766e-13 adej=1.766e-13 psej=1.044e-05 pdej=1.044e-05 $ 192 fins: 377 fF spine at ss_hot with doubled wire loads in 32 ps, clk4 20-80 in 37 ps as the 128/96-fin stage gave with single loads
 
 * WIRE LOADS
 Cw_m m vss {0.15f*cp_scale*wire_scale}

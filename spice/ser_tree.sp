@@ -87,16 +87,18 @@ Cw_m m vss {0.15f*cp_scale*wire_scale}
 .ends
 
 .subckt ser_tree_sel a b s s_b y vdd vss
-Mpaa a_p a vdd vdd pmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin, 2-high: 4 fins on n in 1.2 FO4, 18 ps at ss_hot
-Mpab n s_b a_p vdd pmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin, 2-high: 4 fins on n in 1.2 FO4, 18 ps at ss_hot
-Mnab n s a_n vss nmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin, 2-high: 4 fins on n in 1.2 FO4, 18 ps at ss_hot
-Mnaa a_n a vss vss nmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin, 2-high: 4 fins on n in 1.2 FO4, 18 ps at ss_hot
+* Clock devices at the rails, data devices at n, as in hr_mux_sel. With the data
+* devices at the rails the first edge after a run came 14 to 19 ps late at ss_hot.
+Mpaa a_p s_b vdd vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins, 2-high: clk4 to even in 21 to 25 ps at tt, 40 to 50 ps at ss_hot with doubled wire loads
+Mpab n a a_p vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins, 2-high: clk4 to even in 21 to 25 ps at tt, 40 to 50 ps at ss_hot with doubled wire loads
+Mnab n a a_n vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins, 2-high: as the p stack, 8 fins of drain and 4 of gate on n
+Mnaa a_n s vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins, 2-high: as the p stack, 8 fins of drain and 4 of gate on n
 Cw_a_p a_p vss {0.15f*cp_scale*wire_scale}
 Cw_a_n a_n vss {0.15f*cp_scale*wire_scale}
-Mpba b_p b vdd vdd pmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin, 2-high: 4 fins on n in 1.2 FO4, 18 ps at ss_hot
-Mpbb n s b_p vdd pmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin, 2-high: 4 fins on n in 1.2 FO4, 18 ps at ss_hot
-Mnbb n s_b b_n vss nmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin, 2-high: 4 fins on n in 1.2 FO4, 18 ps at ss_hot
-Mnba b_n b vss vss nmos_lvt l=20n nfin=1 asej=9.2e-16 adej=9.2e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin, 2-high: 4 fins on n in 1.2 FO4, 18 ps at ss_hot
+Mpba b_p s vdd vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins, 2-high: clk4 to even in 21 to 25 ps at tt, 40 to 50 ps at ss_hot with doubled wire loads
+Mpbb n b b_p vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins, 2-high: clk4 to even in 21 to 25 ps at tt, 40 to 50 ps at ss_hot with doubled wire loads
+Mnbb n b b_n vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins, 2-high: as the p stack, 8 fins of drain and 4 of gate on n
+Mnba b_n s_b vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins, 2-high: as the p stack, 8 fins of drain and 4 of gate on n
 Cw_b_p b_p vss {0.15f*cp_scale*wire_scale}
 Cw_b_n b_n vss {0.15f*cp_scale*wire_scale}
 Mpo y n vdd vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: one 2-fin flop input, 5 ps at ss_hot
