@@ -92,6 +92,10 @@ Serialiser with doubled wire loads at the slow corners
    needs at ss_hot with doubled loads. At ss_hot with doubled loads the retiming flop now
    has 69 ps of setup and 45 ps of hold and the hold latch 80 ps of setup,
    and at ff_cold 103, 20 and 108 ps (hand decks of the ``serial`` bench).
+   The ``serial`` bench now carries the bytes at every corner with single
+   and doubled wire loads, with the narrowest lone bit at 60.53 ps (ss_cold,
+   doubled loads). The receive dividers carry the larger output stages too,
+   which raised their supply from 13.7 to 25.3 fJ/b at tt (``demux`` bench).
 
 Receiver latch
 --------------

@@ -73,10 +73,10 @@ Cw_out out vss {0.15f*cp_scale*wire_scale}
 .ends
 
 .subckt hr_mux_latch d en en_b q vdd vss
-Mpwa w_p d vdd vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins, 2-high: clock to q in 31 to 36 ps at ss_hot with doubled wire loads, where 1 fin did not settle in a half period
-Mpwb x en_b w_p vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins, 2-high: clock to q in 31 to 36 ps at ss_hot with doubled wire loads, where 1 fin did not settle in a half period
-Mnwb x en w_n vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins, 2-high: clock to q in 31 to 36 ps at ss_hot with doubled wire loads, where 1 fin did not settle in a half period
-Mnwa w_n d vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins, 2-high: clock to q in 31 to 36 ps at ss_hot with doubled wire loads, where 1 fin did not settle in a half period
+Mpwa w_p d vdd vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins, 2-high: clock to q in 31 to 36 ps at ss_hot with doubled wire loads, where 1-fin latches on the spine clock lost lone bits
+Mpwb x en_b w_p vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins, 2-high: clock to q in 31 to 36 ps at ss_hot with doubled wire loads, where 1-fin latches on the spine clock lost lone bits
+Mnwb x en w_n vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins, 2-high: clock to q in 31 to 36 ps at ss_hot with doubled wire loads, where 1-fin latches on the spine clock lost lone bits
+Mnwa w_n d vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins, 2-high: clock to q in 31 to 36 ps at ss_hot with doubled wire loads, where 1-fin latches on the spine clock lost lone bits
 Cw_w_p w_p vss {0.15f*cp_scale*wire_scale}
 Cw_w_n w_n vss {0.15f*cp_scale*wire_scale}
 Mpo q x vdd vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: 6 to 11 fins of latch, keeper or select, fanout 1.5 to 2.8
