@@ -13,7 +13,10 @@ Operation
 ---------
 
 The transmitter serialises a 2 GHz byte in ``ser_tree`` and ``hr_mux`` to
-16 Gb/s NRZ and drives it through a 130 ohm damping resistor and a 220 fF
+16 Gb/s NRZ. ``hr_mux`` retimes both halves and selects between them on local
+copies of the clk8 spine delayed by six stages, so its retiming edge follows
+the divider and select delay over the corners and wire loads. It drives the
+NRZ through a 130 ohm damping resistor and a 220 fF
 series capacitor onto a 150 fF pad and the 2 mm trace. A step of 93 mV at
 ss_hot, 140 mV at tt and 192 mV at ff_cold reaches the far pad one UI after
 the edge. There ``rx_latch`` compares the line with a mid-rail replica. The
@@ -863,10 +866,15 @@ energy at tt rises by 16% to 0.1593 pJ/b, and the model's eye widths at
 those corners grow by 0.01 to 0.04 UI. At the slow corners doubled loads break four things, each in
 ``doc/failures.rst`` and on ``signoff/pending`` (``doubled_wire_loads``):
 
-- the serialiser stops carrying bytes at ss_hot and ss_cold, because clk4
-  arrives 108 ps after the clk8 fall and leaves the ``hr_mux`` retiming flop
-  10 ps of setup, so neither the lane nor the model's characterisation can
-  run there;
+- the serialiser stopped carrying bytes at ss_hot and ss_cold, because clk4
+  arrived 108 ps after the clk8 fall and left the ``hr_mux`` retiming flop
+  10 ps of setup, so neither the lane nor the model's characterisation could
+  run there. ``hr_mux`` now retimes on local copies of clk8 that follow the
+  divider delay (``doc/failures.rst``), and the ``serial`` bench carries the
+  bytes at every corner with both wire scales (narrowest bit 60.53 ps at
+  ss_cold with doubled loads). The model bench at ss_hot with doubled loads
+  then gets past the serialiser and stops in the characterisation's deskew
+  sweep, where the even sampling clock jumps by -25.4 ps on a code step;
 - the offset bench's step that stops 2 mV short of the threshold flips the
   latch at tt, ss_hot, ss_cold and ff_cold, so ``latch_delay_spread`` is not
   given there (2.96, 3.48, 2.43 and 3.17 ps with that step left out);
