@@ -6,7 +6,8 @@ had only the requirements and the plan. They worked concrete cases by reading
 and arithmetic, with small bit-level and frequency-domain models of their own,
 and reported only faults that they could show. A second reading of the plan and
 the specification later added cases S1 to S4, and a review of the trained
-lane (its netlists, waveforms and model runs) added R21 to R24. Each fix below
+lane (its netlists, waveforms and model runs) added R21 to R24. Every bench
+run once at every corner with doubled wire loads added W1 to W3. Each fix below
 is in the architecture. The last column names the test or run that covers the row; a
 covering part that is not built yet is listed in ``signoff/pending`` under a key
 with no colon, named in the column.
@@ -310,3 +311,43 @@ come from the lane's runs and R16 to R20 from that reading.
        past the 60 minutes of the plan. A corner costs 6.9 to 9.3 CPU minutes
        of characterisation with training, 15.3 to 16.1 of deskew (at four
        corners), 19.2 to 27.2 of duty and 22.9 to 32.0 for the 256-bit transistor run.
+   * - W1
+     - With doubled wire loads at ss_hot and ss_cold the serialiser carries no
+       byte: clk4 arrives 108 ps after the clk8 fall, so ``even`` and ``odd``
+       leave the ``hr_mux`` retiming flop 10 ps of setup, and at ff_cold with
+       estimated loads they already changed within 4 ps of its edge.
+     - high
+     - ``hr_mux`` retimes and selects on local copies of clk8 delayed by six
+       stages, so its retiming edge follows the divider and select delay;
+       the divider output stages drive the doubled spine, and ``ser_tree``'s
+       select has its clock devices at the rails.
+     - ``serial`` at every corner with ``wire_scale`` 1 (CI) and 2 (outside
+       CI): narrowest bit 61.82 to 62.36 ps and 60.53 to 62.29 ps; the
+       ``demux`` bench with the new dividers, 26.52 ps of setup and 18.12 ps
+       of hold slack worst; the lane at ss_hot, 0 errors in 256 bits. The
+       lane and model with doubled loads at the slow corners are pending
+       (``doubled_wire_loads``).
+   * - W2
+     - With doubled wire loads the mux nodes of ``dly_line``, the trim node
+       of ``pi4`` and the ``clk_rx`` spine stop short of the rails and turn
+       the duty error into a narrower sampling clock pulse, which stops for
+       18 of 32 duty seeds at ss_hot and 2 at ss_cold; the deskew step at
+       ss_hot is 4.41 ps and a code step leaves a 15.4 ps pulse. With
+       estimated loads seed 152 at ss_hot gives a 24.0 ps pulse before trim.
+     - high
+     - Not fixed. Cross-coupled early and late phases, direct coupling of the
+       mux nodes, slvt mux legs, MOS-capacitor trim units and larger spine
+       drivers were tried on hand runs (``doc/failures.rst``); a two-level
+       mux tree and a trim spread over more than one stage are left to try.
+     - ``duty`` and ``deskew`` with doubled loads at ss_hot and ss_cold,
+       outside CI (``doc/wire_loads.csv``); pending
+       (``doubled_wire_loads``, ``sampling_clock_pulse``).
+   * - W3
+     - With doubled wire loads a step that stops 2 mV short of the latch's
+       slow-ramp threshold flips it at tt, ss_hot, ss_cold and ff_cold, so
+       the threshold for a fast step sits below the slow-ramp one.
+     - medium
+     - Not fixed. The delay spread over 12 to 64 mV of overdrive is 2.43 to
+       3.48 ps there with that step left out, so the decision is not slower.
+     - ``offset`` with doubled loads at every corner, outside CI; pending
+       (``doubled_wire_loads``).
