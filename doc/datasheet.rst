@@ -287,10 +287,10 @@ loads has run (14 points, ``signoff/pending``). From the trained codes 31, 22
 and 8, deskew codes 11 to 32 carry the bits without error and 10 and 33 err,
 against 12 to 33 on the model at the same bit count, so the transistors'
 timing window matches the model's within a code. Offset codes 17 to 34 pass
-and 16 errs (the model: 16), but codes 41 to 43 lose the pattern altogether
-while the model passes up to 42, so on the positive side the transistors'
-voltage margin is at least 3 codes smaller than the model's, and its edge
-between codes 35 and 40 is not found yet.
+and 16 errs, against a model window of 16 to 42. Codes 41 to 43 lose the
+pattern altogether on transistors, so on the positive side their window ends
+at least 2 codes before the model's, and its edge between codes 35 and 40 is
+not found yet.
 
 ``doc/plots/bathtub_tt.png`` and ``doc/plots/bathtub_ss_hot.png`` show the
 bathtubs of the worst lane at tt and at ss_hot from the CI run of an earlier
