@@ -48,7 +48,7 @@ random and 6 ps peak-to-peak clock-to-data jitter and the input noise that
 `.noise` gives on the schematic.
 
 Every figure below comes from the CI run of this landing (`.ci/run` on a
-clean clone of commit 87c7611, which runs `signoff run
+clean clone of commit 38063db, which runs `signoff run
 signoff/baud_coupler.toml` with every row of the configuration), read from
 its `values.csv` and the command logs of its run folders. The run ended in
 SIGNOFF OPEN.
@@ -65,18 +65,18 @@ neighbouring trace, every received bit compared with the bit sent.
 | `prbs_tt` | 0 errors at tt | 0 errors in 256 bits | schematic | lane, 256 PRBS7 bits sent and compared |
 | `prbs_corners` | 0 errors at every corner | 0 errors in 256 bits at every corner | schematic | lane, 256 bits a corner |
 | `prbs_bits` | at least 254 bits | 256 at every corner | schematic | lane |
-| `energy` | at most 0.6 pJ/b at tt | 0.1378 pJ/b | schematic | lane, over the 256 bits |
-| `energy_stretch` | at most 0.4 pJ/b at tt (stretch) | 0.1378 pJ/b, met | schematic | lane |
-| `model_agreement` | at most 20% | 10.51% worst (ff_hot), 2.74 to 10.51% | schematic and model | lane, eye height at the latch input over the 256 bits |
+| `energy` | at most 0.6 pJ/b at tt | 0.1533 pJ/b | schematic | lane, over the 256 bits |
+| `energy_stretch` | at most 0.4 pJ/b at tt (stretch) | 0.1533 pJ/b, met | schematic | lane |
+| `model_agreement` | at most 20% | 9.45% worst (ff_hot), 1.76 to 9.45% | schematic and model | lane, eye height at the latch input over the 256 bits |
 | `pulse_slow` | at least 60 mV at ss_hot and ss_cold | 92.75 mV (ss_hot), 97.56 mV (ss_cold) | schematic | pulse |
 | `offset_trimmed` | at most 12 mV | 3.47 mV worst (ss_cold), 1.97 to 3.47 mV | schematic | offset, 32 named seeds a corner |
 | `offset_seeds` | at least 32 seeds | 32 at every corner | schematic | offset |
 | `deskew_span` | at least 80 ps | 106.24 ps worst (ff_cold), 106.24 to 193.19 ps | schematic | deskew, codes 0 to 60 and back, code bits skewed by up to 20 ps |
 | `deskew_step` | at most 4 ps | 3.60 ps worst (ss_hot), 2.13 to 3.60 ps | schematic | deskew, codes 0 to 60 and back, code bits skewed by up to 20 ps |
-| `deskew_monotonic` | smallest step at least 0 ps | 1.37 ps worst (ff_cold), 1.37 to 2.46 ps | schematic | deskew, codes 0 to 60 and back, code bits skewed by up to 20 ps |
-| `wakeup` | at most 2000 ns | 1715.5 ns (tt), 1716.5 ns (ss_hot, ff_hot), 1748.5 ns (ss_cold), 1747.5 ns (ff_cold) | model | model, logic in cocotb and Icarus |
-| `wakeup_stretch` | at most 500 ns (stretch) | 1748.5 ns worst (ss_cold), 1715.5 to 1748.5 ns, not met (printed, gates nothing) | model | model |
-| `eye_width` | at least 0.3 UI | 0.4907 UI worst (ss_hot, lane 13), 0.4907 to 0.5797 UI | model | model, 1,000,000 PRBS7 bits on each of 16 lanes |
+| `deskew_monotonic` | smallest step at least 0 ps | 1.33 ps worst (ff_cold), 1.33 to 2.46 ps | schematic | deskew, codes 0 to 60 and back, code bits skewed by up to 20 ps |
+| `wakeup` | at most 2000 ns | 1715.5 ns (tt), 1748.5 ns (ss_hot, ss_cold), 1716.5 ns (ff_hot), 1747.5 ns (ff_cold) | model | model, logic in cocotb and Icarus |
+| `wakeup_stretch` | at most 500 ns (stretch) | 1748.5 ns worst (ss_hot, ss_cold), 1715.5 to 1748.5 ns, not met (printed, gates nothing) | model | model |
+| `eye_width` | at least 0.3 UI | 0.5015 UI worst (ss_hot, lane 13), 0.5015 to 0.5770 UI | model | model, 1,000,000 PRBS7 bits on each of 16 lanes |
 | `model_bits` | at least 1,000,000 bits | 1,000,000 a lane at every corner | model | model |
 | `logic_bench` | 0 failures | 0 | model | logic, once, on the five committed parameter sets |
 | `logic_tests` | at least 8 cases | 15 | model | logic, once, on the five committed parameter sets |
@@ -93,12 +93,12 @@ neighbouring trace, every received bit compared with the bit sent.
 | `duty_trim_step` | at most 3 ps at ss_hot and ss_cold | 2.83 ps (ss_hot), 2.44 ps (ss_cold) | schematic | duty |
 | `duty_trim_range` | at least 10 ps at ff_hot and ff_cold | 12.56 ps (ff_hot), 10.22 ps (ff_cold) | schematic | duty |
 | `deskew_short_pulse` | at least 40 ps | 46.68 ps worst (ss_hot), 46.68 to 56.75 ps | schematic | deskew, code bits skewed by up to 20 ps |
-| `demux_setup` | at least 5 ps | 24.23 ps worst (ff_cold), 24.23 to 30.24 ps | schematic | demux, data edge stepped 1 ps at a time through each sampler's decision |
-| `demux_hold` | at least 5 ps | 18.12 ps worst (ff_cold), 18.12 to 35.43 ps | schematic | demux, data edge stepped 1 ps at a time through each sampler's decision |
-| `serial_width` | at least 56 ps | 61.97 ps worst (ff_hot), 61.97 to 62.47 ps | schematic | serial, 34 lone bits a corner |
-| `eye_width_offset` | at least 0.3 UI | 0.0011 UI at ss_hot (lane 13, +12 mV), not met (pending); 0.4522 to 0.5371 UI at the other four corners | model | model, 12 mV of residual offset of each sign on every lane, 200,000 PRBS7 bits a lane and sign |
-| `eye_width_runs` | at least 0.3 UI | 0.3145 UI worst (ss_hot, lane 13), 0.3145 to 0.5466 UI | model | model, 200,000 PRBS31 bits a lane with 160-bit runs |
-| `eye_width_runs_tt` | at least 0.3 UI at tt | 0.4445 UI | model | model, as `eye_width_runs` |
+| `demux_setup` | at least 5 ps | 26.52 ps worst (ss_hot), 26.52 to 36.41 ps | schematic | demux, data edge stepped 1 ps at a time through each sampler's decision |
+| `demux_hold` | at least 5 ps | 18.12 ps worst (ff_cold), 18.12 to 32.71 ps | schematic | demux, data edge stepped 1 ps at a time through each sampler's decision |
+| `serial_width` | at least 56 ps | 61.82 ps worst (ss_cold), 61.82 to 62.36 ps | schematic | serial, 34 lone bits a corner |
+| `eye_width_offset` | at least 0.3 UI | 0.0157 UI at ss_hot (lane 13, +12 mV), not met after three attempts (pending); 0.4501 to 0.5318 UI at the other four corners | model | model, 12 mV of residual offset of each sign on every lane, 200,000 PRBS7 bits a lane and sign |
+| `eye_width_runs` | at least 0.3 UI | 0.3352 UI worst (ss_hot, lane 13), 0.3352 to 0.5443 UI | model | model, 200,000 PRBS31 bits a lane with 160-bit runs |
+| `eye_width_runs_tt` | at least 0.3 UI at tt | 0.4268 UI | model | model, as `eye_width_runs` |
 
 Where a row gives a worst figure, the datasheet (`doc/datasheet.rst`) gives
 the figure at each corner, with the crossed corners, the doubled wire loads
@@ -118,7 +118,7 @@ is not written (`signoff/pending`).
 |---|---|---|---|
 | `coupling_cap_typo` | the coupling capacitor of `pulse_drv` written as 22 fF instead of 220 fF | `pulse_slow` | 11.72 mV at ss_hot, 11.90 mV at ss_cold |
 | `logic_handover_preset` | the handover after DESKEW without the preset to code 0 | `logic_bench` | 12 failures |
-| `hr_mux_weak_pullup` | the output pull-up of `hr_mux`'s select written as a 1-fin rvt device instead of a 6-fin lvt one | `eye_width_runs_tt` | 0.1747 UI at tt |
+| `hr_mux_weak_pullup` | the output pull-up of `hr_mux`'s select written as a 1-fin rvt device instead of a 6-fin lvt one | `eye_width_runs_tt` | 0.173 UI at tt |
 
 ## Running it
 
@@ -140,8 +140,8 @@ make setup && PATH=$PWD/.venv/bin:$PATH make test
 `make lane` prints each step as it starts: the characterisation of the blocks
 at the corner (two ngspice runs at once), the logic's training on the link
 model in cocotb and the transmit clock timing (together about 7 to 9 CPU
-minutes, 7.8 at tt in the CI run), then the 256-bit transistor run with lane
-0's trained codes (23.7 CPU minutes at tt). It exits 0 when the lane's rows
+minutes), then the 256-bit transistor run with lane 0's trained codes (about
+25 CPU minutes at tt). It exits 0 when the lane's rows
 are met. `make model` runs the same characterisation and training, then
 sixteen model lanes of a million PRBS7 bits each, the dual-Dirac, long-run and
 voltage margin estimates and two more trainings with 12 mV of residual offset
@@ -163,31 +163,32 @@ both wire scales, until PRBS7 errors appear, and writes `doc/margin_scan.rst`
 and `doc/plots/margin_scan.png` (`tools/margin_scan.py`, about 15 CPU minutes
 a point of 136 bits).
 
-The CI run of this landing took 88.7 minutes of wall time and 545 CPU
-minutes (541.9 user, 3.1 system) on 8 cores, from `time` around `.ci/run`.
-That is more than the 60 minutes of the plan. Every row of the configuration
-runs in CI, and several benches cost more than their budgets
-(`budget_bench_cost` in `signoff/pending`). The rows took 76.4 minutes of the
-run and the three faults 10.9 minutes. Other simulations shared the machine
-during the run (a load average of about 15), so its wall time is longer than
-on an idle machine.
+The CI run of this landing took 70.7 minutes of wall time and 492 CPU
+minutes (489.5 user, 2.8 system) on 8 cores, from `time` around `.ci/run` on
+an otherwise idle machine. That is more than the 60 minutes of the plan.
+Every row of the configuration runs in CI, and several benches cost more than
+their budgets (`budget_bench_cost` in `signoff/pending`). The rows took 61.4
+minutes of the run and the three faults 8.2 minutes. The lane and model
+benches now share each corner's characterisation, which took the model bench
+from 11.5 to 15.3 CPU minutes a corner to about 4.4.
 
 Each bench's cost a corner in that run is given below. The CPU time of each
-bench's processes was read from the system while they ran. Where a run had
-ended before it was read, the wall time of its folder is given as an upper
-bound for a bench that runs one ngspice process at a time.
+bench's processes was read from the system every 20 seconds while they ran,
+so up to 20 seconds of each process are missed. Where a bench runs many short
+ngspice runs one at a time, the wall time of its run folder is given instead
+as an upper bound.
 
 | bench | CPU minutes a corner |
 |---|---|
-| lane | 29.8 (ss_hot) to 41.3 (ff_cold), 31.5 at tt: characterisation, training and transmit clock timing 6.9 to 9.3, the 256-bit transistor run 22.9 (ss_hot) to 32.0 (ff_cold), 23.7 at tt |
-| model | 11.5 (ss_hot) to 15.3 (ff_cold): characterisation and the three trainings 7.0 to 9.3, model lanes 2.1 to 3.1 (`model_cpu_s`), the dual-Dirac, margin and residual-offset estimates 2.4 to 3.1 (`estimates_cpu_s`) |
-| pulse | 1.8 at tt, ff_hot and ff_cold; at most 3.2 (ss_cold) and 3.7 (ss_hot), wall time |
-| offset | at most 8.9 (ff_cold) to 12.1 (tt), wall time |
-| serial | 2.6 to 3.3 |
-| deskew | 15.3 to 16.1 at ss_hot, ss_cold, ff_hot and ff_cold; at tt it ended before it was read (12.6 minutes of wall time with its two shards at once) |
-| demux | 3.6 to 4.5 (the bench's printed ngspice CPU time) |
-| duty | 19.2 (tt) to 27.2 (ff_cold) |
-| logic | 2.9, once |
+| lane | 31.3 (ss_hot) to 39.2 (ff_cold), 32.7 at tt: characterisation, training and transmit clock timing about 7 to 9, the 256-bit transistor run the rest |
+| model | 4.2 to 4.4 (6.1 minutes of wall time at tt): the characterisation is read from the lane bench's run |
+| pulse | 1.0 to 1.4 at tt, ff_hot and ff_cold, 3.5 and 3.6 at ss_hot and ss_cold |
+| offset | at most 9.2 (ff_hot) to 11.8 (tt), wall time |
+| serial | 2.6 to 3.1 |
+| deskew | 13.3 to 14.2 |
+| demux | 3.1 to 4.1 |
+| duty | 13.1 (tt) to 17.2 (ff_cold) |
+| logic | 6.2, once |
 
 ## Layout
 
