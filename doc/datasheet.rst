@@ -84,7 +84,7 @@ Results
 -------
 
 Every figure in this section comes from the CI run of this landing
-(``.ci/run`` on a clean clone of commit 87c7611, which runs ``signoff run
+(``.ci/run`` on a clean clone of commit 38063db, which runs ``signoff run
 signoff/baud_coupler.toml``), on the schematic, except where a note names
 another run.
 
@@ -126,27 +126,27 @@ received bit with the bit sent.
      - schematic, offset, 32 named seeds a corner
    * - Energy, data slice and a sixteenth of the clock lane
      - at most 0.6 pJ/b (stretch 0.4)
-     - 0.1378 pJ/b
+     - 0.1533 pJ/b
      - tt
      - schematic, lane, over the 256 PRBS bits
    * - Deskew span, steps and monotonic
      - at least 80 ps, at most 4 ps, monotonic
-     - 106.24 (ff_cold) to 193.19 ps (ss_hot); largest step 3.60 ps (ss_hot), smallest 1.37 ps (ff_cold)
+     - 106.24 (ff_cold) to 193.19 ps (ss_hot); largest step 3.60 ps (ss_hot), smallest 1.33 ps (ff_cold)
      - all five
      - schematic, deskew, codes 0 to 60 and back
    * - Wake-up
      - at most 2 µs (stretch 500 ns)
-     - 1715.5 ns (tt), 1716.5 ns (ss_hot, ff_hot), 1748.5 ns (ss_cold), 1747.5 ns (ff_cold); the stretch row is not met
+     - 1715.5 ns (tt), 1748.5 ns (ss_hot, ss_cold), 1716.5 ns (ff_hot), 1747.5 ns (ff_cold); the stretch row is not met
      - all five
      - model, logic in cocotb and Icarus
    * - Eye width at 1e-12
      - at least 0.3 UI
-     - 0.5790 UI (tt), 0.4907 UI (ss_hot), 0.5797 UI (ss_cold), 0.5568 UI (ff_hot), 0.5771 UI (ff_cold)
+     - 0.5657 UI (tt), 0.5015 UI (ss_hot), 0.5770 UI (ss_cold), 0.5550 UI (ff_hot), 0.5710 UI (ff_cold)
      - all five
      - model, 1,000,000 PRBS7 bits on each of 16 lanes
    * - Model against transistors
      - at most 20%
-     - 4.57% (tt), 8.57% (ss_hot), 2.74% (ss_cold), 10.51% (ff_hot), 6.74% (ff_cold)
+     - 1.76% (tt), 2.57% (ss_hot), 2.14% (ss_cold), 9.45% (ff_hot), 6.65% (ff_cold)
      - all five
      - schematic and model, lane, eye height at the latch input over the 256 bits
 
@@ -162,33 +162,33 @@ received bit with the bit sent.
    * - tt
      - 31, 22, 8
      - 0 in 256
-     - 96.63, 101.05 (4.57%)
-     - 10.14, 7.87, 8.70
-     - 0.1378
+     - 99.10, 100.84 (1.76%)
+     - 9.59, 7.49, 8.62
+     - 0.1533
    * - ss_hot
      - 31, 24, 8
      - 0 in 256
-     - 72.78, 79.02 (8.57%)
-     - 13.59, 11.31, 12.86
-     - 0.1143
+     - 77.02, 79.01 (2.57%)
+     - 14.68, 10.63, 13.07
+     - 0.1290
    * - ss_cold
      - 31, 32, 8
      - 0 in 256
-     - 86.05, 88.41 (2.74%)
-     - 9.14, 7.75, 8.13
-     - 0.1063
+     - 86.46, 88.31 (2.14%)
+     - 9.77, 8.18, 9.08
+     - 0.1176
    * - ff_hot
      - 31, 33, 8
      - 0 in 256
-     - 109.80, 121.34 (10.51%)
-     - 10.69, 7.09, 8.84
-     - 0.1861
+     - 111.01, 121.50 (9.45%)
+     - 10.64, 7.13, 8.66
+     - 0.2109
    * - ff_cold
      - 31, 44, 7
      - 0 in 256
-     - 120.51, 128.64 (6.74%)
-     - 9.12, 6.68, 7.21
-     - 0.1749
+     - 120.85, 128.88 (6.65%)
+     - 8.40, 6.26, 6.96
+     - 0.1934
 
 The edge spread is taken from the latch output's edges against the transmit
 bit slots over the 256 bits, peak to peak. The transistor eye is taken half a
@@ -212,43 +212,43 @@ its waveform. It was not redrawn for this landing.
    * - tt
      - 16
      - 1715.5
-     - 0.5790 (lane 6)
-     - 0.5938 (lane 6)
-     - 0.4445 (lane 6)
-     - 0.5085 (lane 3), 0.5313 (lane 15)
-     - +41.25 (lane 6), -33.75 (lane 15)
+     - 0.5657 (lane 6)
+     - 0.5816 (lane 6)
+     - 0.4268 (lane 6)
+     - 0.4976 (lane 3), 0.5387 (lane 15)
+     - +40.25 (lane 6), -33.75 (lane 15)
    * - ss_hot
      - 16
-     - 1716.5
-     - 0.4907 (lane 13)
-     - 0.5431 (lane 13)
-     - 0.3145 (lane 13)
-     - 0.0011 (lane 13), 0.2246 (lane 1)
-     - +12.75 (lane 11), -21.25 (lane 1)
+     - 1748.5
+     - 0.5015 (lane 13)
+     - 0.5534 (lane 13)
+     - 0.3352 (lane 13)
+     - 0.0157 (lane 13), 0.1348 (lane 7)
+     - +12.75 (lane 11), -20.25 (lane 14)
    * - ss_cold
      - 16
      - 1748.5
-     - 0.5797 (lane 13)
-     - 0.6079 (lane 2)
-     - 0.5466 (lane 2)
-     - 0.4522 (lane 6), 0.4765 (lane 5)
+     - 0.5770 (lane 13)
+     - 0.6056 (lane 2)
+     - 0.5443 (lane 2)
+     - 0.4501 (lane 6), 0.4794 (lane 5)
      - +21.25 (lane 2), -24.75 (lane 14)
    * - ff_hot
      - 16
      - 1716.5
-     - 0.5568 (lane 12)
-     - 0.5724 (lane 2)
-     - 0.3943 (lane 2)
-     - 0.5039 (lane 12), 0.5567 (lane 9)
+     - 0.5550 (lane 12)
+     - 0.5707 (lane 2)
+     - 0.3916 (lane 2)
+     - 0.5017 (lane 12), 0.5596 (lane 9)
      - +60.75 (lane 2), -41.25 (lane 9)
    * - ff_cold
      - 16
      - 1747.5
-     - 0.5771 (lane 5)
-     - 0.5864 (lane 6)
-     - 0.4528 (lane 6)
-     - 0.5371 (lane 5), 0.5678 (lane 15)
-     - +67.25 (lane 6), -39.00 (lane 3)
+     - 0.5710 (lane 5)
+     - 0.5814 (lane 6)
+     - 0.4440 (lane 6)
+     - 0.5318 (lane 5), 0.5757 (lane 15)
+     - +67.50 (lane 6), -39.00 (lane 3)
 
 The eye width is the smallest estimate at 1e-12 over the sixteen lanes, with
 0.8 ps rms random and 6 ps peak-to-peak clock-to-data jitter and the input
@@ -264,11 +264,11 @@ codes, at which the worst lane errs in 20,000 PRBS7 bits. A run that short
 proves no error rate, so the margin shows where the eye closes and is no
 margin at 1e-12. Every figure of this table is a model estimate.
 
-At ss_hot +12 mV of residual offset leaves lane 13 with 0.0011 UI, so
+At ss_hot +12 mV of residual offset leaves lane 13 with 0.0157 UI, so
 ``eye_width_offset`` is not met there (``signoff/pending``), while -12 mV
-leaves 0.2246 UI on lane 1. The first error in 20,000 bits comes at +12.75 and
--21.25 mV of residual there, against +2.5 and -3.75 mV with the earlier
-receiver. The other four corners keep at least 0.4522 UI with either sign.
+leaves 0.1348 UI on lane 7. The first error in 20,000 bits comes at +12.75 and
+-20.25 mV of residual there, against +2.5 and -3.75 mV with the earlier
+receiver. The other four corners keep at least 0.4501 UI with either sign.
 At ss_hot the slow passives leave a step of 93 mV one UI after the edge
 against a rest level of 45 to 48 mV, and the model needs about 40% more step
 with the same rest level to hold 0.3 UI with 12 mV. A larger coupling
@@ -276,7 +276,7 @@ capacitor was tried and made every figure at ss_hot worse (``doc/failures.rst``,
 "Residual offset at ss_hot"). The trimmed offset over the 32 seeds of the
 offset bench is at most 3.47 mV, well inside the +12.75 mV at which the first
 error appears.
-The long-run width is smallest at ss_hot (0.3145 UI on lane 13) and meets
+The long-run width is smallest at ss_hot (0.3352 UI on lane 13) and meets
 0.3 UI at every corner.
 
 The transistor lane's own margins are measured by stepping lane 0's deskew
@@ -417,30 +417,30 @@ data-dependent jitter. With the receiver before the peaked loads it was
      - hr_mux output edge (ps)
      - clk8 edge, duty error (ps)
    * - tt
-     - 62.47
-     - 62.78
-     - 5.42
-     - 11.72, +0.21
+     - 62.36
+     - 62.75
+     - 5.41
+     - 11.60, +0.20
    * - ss_hot
-     - 62.46
-     - 64.40
-     - 8.13
-     - 19.67, -0.44
+     - 62.20
+     - 63.11
+     - 7.91
+     - 19.49, -0.42
    * - ss_cold
-     - 62.00
-     - 63.70
-     - 5.83
-     - 15.48, +0.44
+     - 61.82
+     - 63.28
+     - 5.80
+     - 15.35, +0.43
    * - ff_hot
-     - 61.97
-     - 63.17
+     - 61.88
+     - 63.24
      - 5.34
-     - 9.12, -0.11
+     - 8.97, -0.12
    * - ff_cold
      - 62.05
-     - 62.97
-     - 4.24
-     - 7.65, +0.26
+     - 63.05
+     - 4.04
+     - 7.56, +0.24
 
 .. list-table:: Deskew bench (schematic; dly_line, pi4, samplers and divider load; codes 0 to 60 and back in one transient, code bits skewed by up to 20 ps)
    :header-rows: 1
@@ -485,31 +485,31 @@ leaves a period after the odd-tap mux moves (``doc/failures.rst``).
      - Sampler clock-to-q, settled and worst (ps)
      - Byte bits unlike the samplers' decisions
    * - tt
-     - 29.97
+     - 36.41
      - 24.85
      - 4.31
      - 26.2, 57.9
      - 0
    * - ss_hot
-     - 26.51
-     - 35.43
+     - 26.52
+     - 32.71
      - 8.06
      - 36.7, 58.0
      - 0
    * - ss_cold
-     - 30.24
+     - 30.25
      - 31.53
      - 6.30
      - 33.0, 63.1
      - 0
    * - ff_hot
-     - 28.14
-     - 20.70
+     - 36.01
+     - 20.69
      - 2.33
      - 22.0, 41.9
      - 0
    * - ff_cold
-     - 24.23
+     - 30.90
      - 18.12
      - 3.32
      - 19.6, 63.2
@@ -815,9 +815,9 @@ and kept its sign.
    * - ``serial_width`` (at least 56 ps)
      - ss_hot, ss_cold
      - 62.46, 62.00 ps
-     - no byte carried
+     - no byte carried; 60.81 and 60.53 ps with the retimed ``hr_mux``
      - 6.46, 6.00 ps
-     - none
+     - none; 4.81 and 4.53 ps with the retimed ``hr_mux``
    * - ``latch_delay_spread`` (at most 5 ps)
      - tt, ss_hot, ss_cold, ff_cold
      - 0.56, 3.80, 1.42, 1.66 ps
@@ -926,25 +926,30 @@ of its energy is counted.
      - fJ/b
    * - ``vdd_txd``
      - ``ser_tree``, ``hr_mux``, ``pulse_drv`` with its capacitor
-     - 27.1
+     - 30.1
    * - ``vdd_rxd``
      - ``rx_latch``, ``offset_dac``, samplers, ``demux`` and its dividers, ``dly_line``, ``pi4``
-     - 84.8
+     - 96.4
    * - ``vdd_txc`` / 16
      - ``clk_in``, transmit dividers and spines, clock ``hr_mux`` and ``pulse_drv`` pairs
-     - 17.6
+     - 18.6
    * - ``vdd_rxc`` / 16
      - ``clk_rx`` and the receive spine
      - 8.3
    * - total
      - against 600 fJ/b specified and 400 stretch
-     - 137.8
+     - 153.3
 
 The supplies are rounded to 0.1 fJ/b from the bench's figures in pJ/b, so they
-need not add up to the total exactly. The lane gives 114.3 fJ/b at ss_hot,
-106.3 fJ/b at ss_cold, 186.1 fJ/b at ff_hot and 174.9 fJ/b at ff_cold. On the
-last landing ``vdd_rxd`` drew 67.8 fJ/b at tt, before the peaked receiver and
-the retimed demux.
+need not add up to the total exactly. The lane gives 129.0 fJ/b at ss_hot,
+117.6 fJ/b at ss_cold, 210.9 fJ/b at ff_hot and 193.4 fJ/b at ff_cold. Before
+the retimed ``hr_mux`` the lane took 137.8 fJ/b at tt (27.1 on ``vdd_txd`` and
+84.8 on ``vdd_rxd``): the receive dividers, which now carry the output stages
+sized for the transmit spines, account for about 11.7 fJ/b of the rise on
+``vdd_rxd`` (``demux`` bench at tt), and the local clocks of ``hr_mux`` for
+about 2 of the 3 fJ/b added on ``vdd_txd`` (an estimate from their
+capacitance). With doubled wire loads the lane took
+159.3 fJ/b at tt on the earlier blocks.
 
 Logic
 -----
