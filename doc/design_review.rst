@@ -270,10 +270,10 @@ come from the lane's runs and R16 to R20 from that reading.
        node held near mid-rail, and a four-stage slvt gain chain before the
        cross-coupled pair.
      - ``model.eye_width_offset_ui`` (project row ``eye_width_offset``) at
-       every corner, not met at ss_hot (0.0011 UI with +12 mV of residual,
+       every corner, not met at ss_hot (0.0157 UI with +12 mV of residual,
        pending after three recorded attempts, the last a 308 fF coupling
        capacitor, which made ss_hot worse) and 0.4522 to 0.5371 UI at the
-       other four corners; and
+       other four corners (0.4501 to 0.5318 UI in the CI run of 38063db); and
        ``offset.delay_spread_ps`` (project row ``latch_delay_spread``), met at
        every corner, 0.56 (tt) to 3.80 ps (ss_hot). CI run.
    * - R22

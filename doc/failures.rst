@@ -1305,8 +1305,9 @@ Residual offset at ss_hot (open, three attempts)
    larger R closes the eye again. With one fixed R the row is out of
    reach at ss_hot. A rest level trimmed per lane (a code on the state
    resistor, set by the logic to half the measured step) would lift the
-   conflict, and is left for a later revision. Best figure: 0.0011 UI at
-   ss_hot.
+   conflict, and is left for a later revision. Best figure: 0.0157 UI at
+   ss_hot (+12 mV, lane 13) with the retimed ``hr_mux`` in the CI run of
+   38063db, and 0.1348 UI with -12 mV.
 
 Faults
 ------
