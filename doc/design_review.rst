@@ -272,8 +272,8 @@ come from the lane's runs and R16 to R20 from that reading.
      - ``model.eye_width_offset_ui`` (project row ``eye_width_offset``) at
        every corner, not met at ss_hot (0.0157 UI with +12 mV of residual,
        pending after three recorded attempts, the last a 308 fF coupling
-       capacitor, which made ss_hot worse) and 0.4522 to 0.5371 UI at the
-       other four corners (0.4501 to 0.5318 UI in the CI run of 38063db); and
+       capacitor, which made ss_hot worse) and 0.4501 to 0.5318 UI at the
+       other four corners; and
        ``offset.delay_spread_ps`` (project row ``latch_delay_spread``), met at
        every corner, 0.56 (tt) to 3.80 ps (ss_hot). CI run.
    * - R22
@@ -284,7 +284,7 @@ come from the lane's runs and R16 to R20 from that reading.
      - The eye is also estimated on PRBS31 with such runs, as a dual-Dirac
        width from the noise-free edge spread.
      - ``model.eye_width_runs_ui`` (project row ``eye_width_runs``) at every
-       corner, met, 0.3145 UI worst (ss_hot) in the CI run.
+       corner, met, 0.3352 UI worst (ss_hot) in the CI run.
    * - R23
      - At ss_hot the demux's odd latch does not settle after the odd
        sampler's 34 ps clock-to-q, and the even half's first flop captures
@@ -295,8 +295,8 @@ come from the lane's runs and R16 to R20 from that reading.
        later, and the even half crosses to ``clk8_b`` flop to flop.
      - ``demux`` at every corner (project rows ``demux_setup`` and
        ``demux_hold``, the data edge stepped 1 ps at a time through each
-       sampler's decision), met at every corner with 24.23 ps of setup and
-       18.12 ps of hold slack worst (ff_cold); and the lane at every corner,
+       sampler's decision), met at every corner with 26.52 ps of setup
+       (ss_hot) and 18.12 ps of hold slack (ff_cold) worst; and the lane at every corner,
        0 errors in 256 bits at all five. CI run.
    * - R24
      - With every row in the configuration the plan's bench costs sum to
@@ -306,11 +306,13 @@ come from the lane's runs and R16 to R20 from that reading.
        transistor run; the rows stay in CI even where the time goes past
        60 minutes.
      - The README's CI time and each bench's CPU minutes
-       (``budget_bench_cost``). With every row in the configuration the CI
-       run took 88.7 minutes of wall time and 545 CPU minutes on eight cores,
-       past the 60 minutes of the plan. A corner costs 6.9 to 9.3 CPU minutes
-       of characterisation with training, 15.3 to 16.1 of deskew (at four
-       corners), 19.2 to 27.2 of duty and 22.9 to 32.0 for the 256-bit transistor run.
+       (``budget_bench_cost``). The lane and model benches share each
+       corner's characterisation. With every row in the configuration the CI
+       run of 38063db took 70.7 minutes of wall time and 492 CPU minutes on
+       eight cores, past the 60 minutes of the plan. A corner costs about 7 to
+       9 CPU minutes of characterisation with training, 13.3 to 14.2 of
+       deskew, 13.1 to 17.2 of duty and the rest of 31.3 to 39.2 for the
+       lane bench with its 256-bit transistor run.
    * - W1
      - With doubled wire loads at ss_hot and ss_cold the serialiser carries no
        byte: clk4 arrives 108 ps after the clk8 fall, so ``even`` and ``odd``
