@@ -283,8 +283,9 @@ The transistor lane's own margins are measured by stepping lane 0's deskew
 and offset codes away from the trained ones until PRBS7 errors appear
 (``make margins``, ``tools/margin_scan.py``, 136 bits a point with the
 aggressor running, outside CI). Only part of the tt scan with estimated wire
-loads has run (14 points, ``signoff/pending``). From the trained codes 31, 22
-and 8, deskew codes 11 to 32 carry the bits without error and 10 and 33 err,
+loads has run (14 points, ``signoff/pending``), on the blocks of commit
+87c7611 before the retimed ``hr_mux``, with the codes and parameters of that
+commit's CI run. From the trained codes 31, 22 and 8, deskew codes 11 to 32 carry the bits without error and 10 and 33 err,
 against 12 to 33 on the model at the same bit count, so the transistors'
 timing window matches the model's within a code. Offset codes 17 to 34 pass
 and 16 errs, against a model window of 16 to 42. Codes 41 to 43 lose the
