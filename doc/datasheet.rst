@@ -999,8 +999,13 @@ sampler.
 The ``logic`` bench runs the cocotb cases in Icarus 13 against sixteen lanes
 of the link model and the clock lane, on the parameter sets in
 ``tests/cases/model_params_<corner>.json``, and a reset test that counts every
-output bit that is X or Z after reset. All five sets were written by
-``benches/characterise.py --write-cases`` on the schematic of this landing.
+output bit that is X or Z after reset. All five sets are the characterised
+parameters of the lane bench in the CI run of 38063db (``measure_corner`` and
+``write_params`` in ``benches/characterise.py`` and ``model/params.py``, as
+``--write-cases`` writes them), copied in after that run. On them the logic
+bench passes 15 of 15 cases with wake-up at 1715.5 ns (tt), 1716.5 ns (ss_hot,
+ff_hot) and 1748.5 ns (ss_cold) and 1716.5 ns (ff_cold), and the logic fault
+still fails 12 cases (``signoff sim`` outside CI).
 
 OFFSET searches each lane's two switching codes with ``cal_en`` set. DESKEW
 then trains on 1010 with ``cal_en`` still set, because with the state bias on
