@@ -1004,7 +1004,7 @@ parameters of the lane bench in the CI run of 38063db (``measure_corner`` and
 ``write_params`` in ``benches/characterise.py`` and ``model/params.py``, as
 ``--write-cases`` writes them), copied in after that run. On them the logic
 bench passes 15 of 15 cases with wake-up at 1715.5 ns (tt), 1716.5 ns (ss_hot,
-ff_hot) and 1748.5 ns (ss_cold) and 1716.5 ns (ff_cold), and the logic fault
+ff_hot, ff_cold) and 1748.5 ns (ss_cold), and the logic fault
 still fails 12 cases (``signoff sim`` outside CI).
 
 OFFSET searches each lane's two switching codes with ``cal_en`` set. DESKEW
