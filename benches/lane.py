@@ -243,7 +243,11 @@ def run_lane(env, work, codes, link, bits_count, data_start=DATA_START):
     # BYTE COMPARISON
     received = measure.sample_bytes(sim_time, signals["v(rxclk2)"], [signals[f"v(q{i})"] for i in range(8)],
                                     vdd, edge="fall")
-    errors, compared = compare_prbs(received, sent, first_bit, len(bits))
+    try:
+        errors, compared = compare_prbs(received, sent, first_bit, len(bits))
+    except (LaneError, measure.MeasureError):
+        print("aligned = 0")
+        raise
     print(f"first_data_ns = {start * 1e9:.3f}")
     print(f"handover_ns = {(start - CODE_LOAD) * 1e9:.3f}")
     print(f"errors = {errors}")

@@ -244,7 +244,7 @@ def test_point_figures_from_the_lane_bench():
 
 def test_no_alignment_is_a_failing_point():
     message = "lane bench failed: no run of 48 received bits matches the sent stream"
-    result = scan.parse_point("transmit clock timing\n", message, 1, 136)
+    result = scan.parse_point("transmit clock timing\naligned = 0\n", message, 1, 136)
     assert result["aligned"] is False and result["errors"] is None
     assert not scan.passed(result)
 
@@ -253,6 +253,8 @@ def test_no_alignment_is_a_failing_point():
     ("transmit clock timing\n", "lane bench failed: ngspice did not finish lane.sp", 1),
     ("", "", 0),
     ("", "lane bench failed: no run of 48 received bits matches the sent stream", 0),
+    ("transmit clock timing\n", "lane bench failed: no run of 48 received bits matches the sent stream", 1),
+    ("aligned = 0\n", "lane bench failed: no run of 48 received bits matches the sent stream", 0),
     ("errors = 0\n", "", 0),
     ("bits = 136\n", "", 0),
     ("errors = none\nbits = 136\n", "", 0),

@@ -44,7 +44,6 @@ MODEL_WARMUP = 40        # bits that model.lane_errors leaves out ahead of its c
 COARSE = 3
 RANGES = {"offset": 63, "deskew": 60}
 CODE_INDEX = {"offset": 0, "deskew": 1}
-ALIGNMENT_FAILURES = ("no run of", "no whole received byte", "shorter than")
 
 
 class ScanError(RuntimeError):
@@ -359,8 +358,7 @@ def parse_point(stdout, stderr, status, bits):
             figures[match.group(1)] = int(match.group(2))
     if not figures:
         message = stderr.strip().splitlines()[-1] if stderr.strip() else ""
-        if status != 0 and message.startswith("lane bench failed:") and \
-                any(text in message for text in ALIGNMENT_FAILURES):
+        if status != 0 and "aligned = 0" in (line.strip() for line in stdout.splitlines()):
             return {"errors": None, "compared": None, "aligned": False, "note": message}
         raise ScanError(f"the lane bench printed no errors or bits (exit {status}): {message or 'no message'}")
     if set(figures) != {"errors", "bits"}:
