@@ -21,7 +21,8 @@ import logic  # noqa: E402
 import measure  # noqa: E402
 import model  # noqa: E402
 from lane_compare import compare_prbs, edge_spread, latch_eye  # noqa: E402
-from lane_deck import CODE_LOAD, DATA_START, UI, LaneError, corner_environment, simulate_lane, transmit_timing  # noqa: E402
+from lane_deck import (CODE_LOAD, DATA_START, UI, LaneError, block_meters, corner_environment,  # noqa: E402
+                       simulate_lane, transmit_timing)
 
 MODEL_BITS = 1_000_000
 MODEL_SEED = 1
@@ -280,6 +281,46 @@ def run_lane(env, work, codes, link, bits_count, data_start=DATA_START):
     for name in currents:
         share = measure.energy_per_bit(sim_time, {name: currents[name]}, vdd, t0, t1, {name: weights[name]}, UI)
         print(f"energy_{name[1:]}_pj = {share:.4f}")
+    blocks = block_energies(sim_time, signals, vdd, t0, t1)
+    for name, share in blocks.items():
+        print(f"energy_block_{name}_pj = {share:.4f}")
+    print(f"energy_unmetered_pj = {energy - sum(blocks.values()):.4f}")
+
+
+# BLOCK GROUPS OF THE ENERGY TABLE
+# Meter names are the instance names in spice/*_lane.sp; the clock lane's
+# blocks count a sixteenth.
+
+BLOCK_GROUPS = {
+    "pulse_drv": ["xtx.vm_drv"],
+    "ser_tree_hr_mux": ["xtx.vm_ser", "xtx.vm_mux"],
+    "rx_latch_dac": ["xrx.vm_latch", "xrx.vm_dac"],
+    "samplers": ["xrx.vm_even", "xrx.vm_odd", "xrx.vm_load_even", "xrx.vm_load_odd"],
+    "demux_dividers": ["xrx.vm_div4", "xrx.vm_div2", "xrx.vm_dmx"],
+    "dly_line_pi4": ["xrx.vm_dly", "xrx.vm_pi"],
+    "clock_tx": ["xclktx.vm_in", "xclktx.vm_div4", "xclktx.vm_div2", "xclktx.vm_muxp", "xclktx.vm_muxn",
+                 "xclktx.vm_drvp", "xclktx.vm_drvn"],
+    "clock_rx": ["xclkrx.vm_rx"],
+}
+CLOCK_GROUPS = ("clock_tx", "clock_rx")
+
+
+def block_energies(sim_time, signals, vdd, t0, t1):
+    """Energy per bit of each block group from the meters in its supply pins, in pJ."""
+    saved = {meter for meters in block_meters().values() for meter in meters}
+    grouped = [f"i(v.xslice.{meter})" for meters in BLOCK_GROUPS.values() for meter in meters]
+    if sorted(grouped) != sorted(saved):
+        raise LaneError(f"the block groups and the lane's meters differ: {sorted(set(grouped) ^ saved)}")
+    missing = sorted(name for name in grouped if name not in signals)
+    if missing:
+        raise LaneError(f"no saved current for {', '.join(missing)}")
+    energies = {}
+    for group, meters in BLOCK_GROUPS.items():
+        currents = {meter: signals[f"i(v.xslice.{meter})"] for meter in meters}
+        weight = 1 / 16 if group in CLOCK_GROUPS else 1.0
+        energies[group] = measure.energy_per_bit(sim_time, currents, vdd, t0, t1,
+                                                 {meter: weight for meter in meters}, UI)
+    return energies
 
 
 def height_error_pct(modelled, transistors):

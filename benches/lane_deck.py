@@ -223,13 +223,17 @@ def lane_deck(env, bits, first_capture, latency, trim_code, dsk_code, dcc_code, 
     vdd = env["vdd"]
     data, sent, start, first_bit = lane_stimulus(env, bits, first_capture, latency, data_start)
     gray = dsk_code ^ (dsk_code >> 1)
-    includes = [f".include {ROOT / 'spice' / name}.sp" for name in LEVEL_FILES]
+    includes = [f".include {ROOT / 'spice' / name}.sp" for name in LEVEL_FILES if name not in METERED]
+    metered = [metered_subckt((ROOT / "spice" / f"{name}.sp").read_text(), name)[0] for name in METERED]
     lines = [
         "* baud-coupler lane",
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
         *includes,
         f".include {ROOT / 'channel' / 'trace.sp'}",
+        "",
+        "* LANE LEVELS, EACH BLOCK'S SUPPLY THROUGH A ZERO-VOLT METER",
+        *metered,
         f".param wire_scale={env['wire_scale']:g}",
         "",
         "* SUPPLIES",
@@ -279,9 +283,70 @@ def lane_deck(env, bits, first_capture, latency, trim_code, dsk_code, dcc_code, 
     return "\n".join(lines) + "\n", sent, start, first_bit
 
 
+# BLOCK SUPPLY METERS
+# The lane levels are written into the deck with each block's vdd pin on its
+# own net, fed from the level's vdd through a zero-volt source whose current is
+# saved. The meters drop no voltage, so the circuit is the one in spice/.
+
+METERED = {"tx_lane": ("xslice.xtx", "vtxd"), "rx_lane": ("xslice.xrx", "vrxd"),
+           "clk_lane_tx": ("xslice.xclktx", "vtxc"), "clk_lane_rx": ("xslice.xclkrx", "vrxc")}
+
+
+def metered_subckt(text, name):
+    """The subcircuit name from text with a meter in each instance's vdd pin, and the meters' names."""
+    lines, joined = [], []
+    for line in text.splitlines():
+        body = line.split("$")[0].rstrip()
+        if body.startswith("+") and joined:
+            joined[-1] += " " + body[1:].strip()
+        else:
+            joined.append(body)
+    inside, found, meters = False, False, []
+    for line in joined:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and inside:
+            raise LaneError(f"subcircuit {name} has no .ends before the next .subckt")
+        if keyword == ".subckt" and len(words) > 1 and words[1] == name:
+            inside = found = True
+        elif keyword == ".ends" and inside:
+            inside = False
+            lines.append(line)
+            continue
+        if not inside or not keyword.startswith("x"):
+            lines.append(line)
+            continue
+        nodes = [word for word in words[1:] if "=" not in word]
+        params = [word for word in words[1:] if "=" in word]
+        if len(nodes) >= 3 and nodes[-3] == "vdd" and nodes[-2] == "vss":
+            instance = words[0].lower()
+            meter = f"vm_{instance[1:]}"
+            nodes[-3] = f"vdd_{instance[1:]}"
+            lines.append(f"{meter} {nodes[-3]} vdd 0")
+            meters.append(meter)
+        lines.append(" ".join([words[0], *nodes, *params]))
+    if not found or inside:
+        raise LaneError(f"no whole subcircuit {name} to meter")
+    if not meters:
+        raise LaneError(f"subcircuit {name} has no instance on vdd and vss")
+    return "\n".join(lines), meters
+
+
+def block_meters():
+    """Saved current of each block meter, by the supply that feeds it."""
+    found = {}
+    for name, (path, supply) in METERED.items():
+        _, meters = metered_subckt((ROOT / "spice" / f"{name}.sp").read_text(), name)
+        found[supply] = [f"i(v.{path}.{meter})" for meter in meters]
+    return found
+
+
 SAVED = [
     "v(rxclk2)", *[f"v(q{i})" for i in range(8)], "v(rxpad)", "v(xslice.xrx.nrz)", "v(sclk)",
     "v(xslice.xrx.xlatch.vrc)", "v(xslice.xtx.serial)", "v(agg_in)", "i(vtxd)", "i(vrxd)", "i(vtxc)", "i(vrxc)",
+    *[meter for meters in block_meters().values() for meter in meters],
 ]
 
 

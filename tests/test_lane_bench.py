@@ -144,3 +144,73 @@ def test_a_garbled_shared_file_fails(tmp_path, monkeypatch):
     (tmp_path / "model").mkdir()
     with pytest.raises(lane.model.ParamError):
         lane.characterised(env, tmp_path / "model", shared=tmp_path / "shared")
+
+
+# BLOCK SUPPLY METERS
+
+import lane_deck  # noqa: E402
+
+LEVEL = """* a level
+.subckt level a b vdd vss
+Xone a n vdd vss blk $ comment
+Xtwo vdd vss n
++ b vdd vss blk2 size=3
+Xpad b vss pad
+.ends level
+.subckt other a vdd vss
+Xthree a vdd vss blk
+.ends other
+"""
+
+
+def test_the_meter_goes_in_the_supply_pin_only():
+    text, meters = lane_deck.metered_subckt(LEVEL, "level")
+    assert meters == ["vm_one", "vm_two"]
+    lines = text.splitlines()
+    assert "vm_one vdd_one vdd 0" in lines
+    assert "Xone a n vdd_one vss blk" in lines
+    assert "Xtwo vdd vss n b vdd_two vss blk2 size=3" in lines
+    assert "Xpad b vss pad" in lines
+    assert "Xthree a vdd vss blk" in lines
+
+
+@pytest.mark.parametrize("text", ["", LEVEL.replace(".ends level", ""), LEVEL.replace("vdd vss blk", "vdd x blk")
+                                  .replace("vdd vss blk2", "vdd x blk2")])
+def test_a_level_that_cannot_be_metered_fails(text):
+    with pytest.raises(LaneError):
+        lane_deck.metered_subckt(text, "level")
+
+
+def test_every_block_of_the_lane_is_in_one_energy_group():
+    saved = {meter for meters in lane_deck.block_meters().values() for meter in meters}
+    grouped = [f"i(v.xslice.{meter})" for meters in lane.BLOCK_GROUPS.values() for meter in meters]
+    assert len(grouped) == len(set(grouped))
+    assert set(grouped) == saved
+
+
+def meter_signals(current_of):
+    time = [0.0, 2e-9]
+    signals = {}
+    for meters in lane_deck.block_meters().values():
+        for meter in meters:
+            value = current_of(meter)
+            signals[meter] = [value, value]
+    return time, signals
+
+
+def test_block_energy_known_answer():
+    # 1 mA from 0.7 V for 1 ns over 16 bits is 43.75 fJ/b; the clock lane counts 1/16
+    def current_of(meter):
+        return -1e-3 if meter.endswith(("vm_drv)", "vm_rx)")) else 0.0
+    time, signals = meter_signals(current_of)
+    energies = lane.block_energies(time, signals, 0.7, 0.5e-9, 1.5e-9)
+    assert energies["pulse_drv"] == pytest.approx(0.04375, rel=1e-6)
+    assert energies["clock_rx"] == pytest.approx(0.04375 / 16, rel=1e-6)
+    assert energies["ser_tree_hr_mux"] == 0.0
+
+
+def test_block_energy_needs_every_meter():
+    time, signals = meter_signals(lambda meter: -1e-3)
+    del signals["i(v.xslice.xrx.vm_dly)"]
+    with pytest.raises(LaneError):
+        lane.block_energies(time, signals, 0.7, 0.5e-9, 1.5e-9)
