@@ -14,7 +14,7 @@ help:
 	@echo "make test     unit tests, then signoff run on the whole configuration"
 	@echo "make channel  regenerate channel/trace.sp and its loss plot"
 	@echo "make tables   regenerate the gm/ID and delay tables in tools/tables"
-	@echo "make wires    every bench and corner at wire_scale 2, then doc/wire_loads.csv (WIRE_BENCHES, WIRE_CORNERS, WIRE_BASE)"
+	@echo "make wires    every bench and corner at wire_scale 2, then doc/wire_loads.csv and doc/wire_margins.rst (WIRE_BENCHES, WIRE_CORNERS, WIRE_BASE)"
 
 setup:
 	bash tools/setup.sh
@@ -68,6 +68,7 @@ endif
 	$(PYTHON) tools/wire_loads.py sweep --wire-scale 2 --benches "$(WIRE_BENCHES)" --corners "$(WIRE_CORNERS)"
 	$(PYTHON) tools/wire_loads.py write --base $(WIRE_FIRST) --doubled build/wires/wire_scale_2 \
 		--benches "$(WIRE_BENCHES)" --corners "$(WIRE_CORNERS)" $(WIRE_GAPS) --out $(WIRE_TABLE)
+	$(PYTHON) tools/wire_loads.py margins --table $(WIRE_TABLE)
 
 clean:
 	rm -rf build

@@ -307,3 +307,57 @@ def test_unknown_bench_or_corner(folders):
         table(*folders, benches=["flow"], not_run=[])
     with pytest.raises(WireLoadsError, match="no corner ff_cold"):
         table(*folders, corners=["ff_cold"], not_run=[])
+
+
+# MARGIN TABLE
+
+def written(folders, tmp_path):
+    path = tmp_path / "wire_loads.csv"
+    wire_loads.write_table(table(*folders, not_run=[]), path, "a and b")
+    return path
+
+
+def test_margin_table_follows_the_configuration(folders, tmp_path):
+    text = wire_loads.margin_rst(written(folders, tmp_path), CONFIG)
+    names = [line.split("``")[1] for line in text.splitlines() if line.startswith("   * - ``")]
+    assert names == ["pulse_slow", "offset_trimmed", "offset_trimmed", "hysteresis", "hysteresis", "logic_bench"]
+    assert "(a and b)" in text
+    body = text.split("   * - ``offset_trimmed``\n")[1].splitlines()[:6]
+    assert body == ["     - at most 12 mV", "     - tt", "     - 2.80", "     - 3.50", "     - 9.2", "     - 8.5"]
+
+
+def test_margin_table_refuses_a_garbled_or_foreign_table(folders, tmp_path):
+    path = written(folders, tmp_path)
+    lines = path.read_text().splitlines()
+    with pytest.raises(WireLoadsError):
+        wire_loads.margin_rst(tmp_path / "missing.csv", CONFIG)
+    (tmp_path / "plain.csv").write_text("\n".join(lines[1:]) + "\n")
+    with pytest.raises(WireLoadsError):
+        wire_loads.margin_rst(tmp_path / "plain.csv", CONFIG)
+    (tmp_path / "short.csv").write_text("\n".join(lines[:2] + [lines[2].rsplit(",", 3)[0]]) + "\n")
+    with pytest.raises(WireLoadsError):
+        wire_loads.margin_rst(tmp_path / "short.csv", CONFIG)
+    other = dict(CONFIG, rows=[row for row in CONFIG["rows"] if row["name"] != "hysteresis"])
+    with pytest.raises(WireLoadsError):
+        wire_loads.margin_rst(path, other)
+
+
+# WIRE_SCALE 2 FROM RUNS ON TWO SETS OF BLOCKS
+
+def test_doubled_runs_from_two_folders(tmp_path):
+    pulse = {key: value for key, value in DOUBLED.items() if key[0] == "pulse"}
+    offset = {key: value for key, value in DOUBLED.items() if key[0] == "offset"}
+    first = write_results(tmp_path / "new", pulse, 2.0, named=True)
+    second = write_results(tmp_path / "old", offset, 2.0, named=True)
+    runs = wire_loads.collect_all([(first, "new blocks"), (second, "old blocks")], CONFIG, 2.0)
+    assert runs[("pulse", "ss_hot", 2.0)]["run"] == "new blocks: pulse/ss_hot_wire_scale_2.0"
+    assert runs[("offset", "tt", 2.0)]["run"] == "old blocks: offset/tt_wire_scale_2.0"
+    assert runs[("offset", "tt", 2.0)]["figures"]["trimmed_mv"][0] == 3.5
+    assert {key[0] for key in runs} == {"pulse", "offset"}
+
+
+def test_doubled_run_given_twice_fails(tmp_path):
+    first = write_results(tmp_path / "new", DOUBLED, 2.0, named=True)
+    second = write_results(tmp_path / "old", DOUBLED, 2.0, named=True)
+    with pytest.raises(WireLoadsError):
+        wire_loads.collect_all([(first, "new"), (second, "old")], CONFIG, 2.0)
