@@ -281,17 +281,40 @@ The long-run width is smallest at ss_hot (0.3352 UI on lane 13) and meets
 
 The transistor lane's own margins are measured by stepping lane 0's deskew
 and offset codes away from the trained ones until PRBS7 errors appear
-(``make margins``, ``tools/margin_scan.py``, 136 bits a point with the
-aggressor running, outside CI). Only part of the tt scan with estimated wire
-loads has run (14 points, ``signoff/pending``), on the blocks of commit
-87c7611 before the retimed ``hr_mux``, with the codes and parameters of that
-commit's CI run. From the trained codes 31, 22 and 8, deskew codes 11 to 32 carry the bits without error and 10 and 33 err,
-against 12 to 33 on the model at the same bit count, so the transistors'
-timing window matches the model's within a code. Offset codes 17 to 34 pass
-and 16 errs, against a model window of 16 to 42. Codes 41 to 43 lose the
-pattern altogether on transistors, so on the positive side their window ends
-at least 2 codes before the model's, and its edge between codes 35 and 40 is
-not found yet.
+(``make margins``, ``tools/margin_scan.py``, outside CI). Each point is a
+transistor lane run of 136 PRBS7 bits, all 136 compared, with the aggressor
+running, and the model gives its span at the same bit count and at 20,000
+bits beside it. The search starts at the model's edge, steps out until a code
+fails and comes back a code at a time, so the codes between the trained code
+and each edge are taken as passing without each being run. The scans ran on
+the blocks of commit 7d56daa (the blocks of the CI run of 38063db, whose
+trained codes and characterised parameters they use).
+
+At tt with estimated wire loads (13 points, 226.6 CPU minutes), from the
+trained codes 31, 22 and 8, deskew codes 11 to 32 carry the bits without
+error and 10 and 33 err, a sampling clock move of -25.9 to +23.0 ps (48.9 ps)
+against 12 to 33 on the model at the same bits. Offset codes 17 to 41 pass
+and 16 and 42 err, a DAC move of -42.3 to +31.1 mV (73.5 mV), against 16 to
+42 on the model. The transistors' window matches the model's within one code
+at every edge.
+
+At ss_hot with estimated wire loads, the corner with the least model eye, the
+scan was stopped after 11 points (168.0 CPU minutes for the first 10, and
+the eleventh's lane run was finished without the scan), so it is not in the
+table. From the trained codes 31, 24 and 8, offset codes 27 and 38 pass and
+26 and 39 err, which is the model's window of 27 to 38 at the same bits.
+Deskew code 17 passes and 16 errs, the model's early edge, but on the late
+side code 27 passes and codes 30, 31 and 32 lose the pattern altogether,
+where the model passes up to 31 (+23.1 ps from the trained code). The
+transistors' late edge at ss_hot is code 27, 28 or 29 (+10.2 to +16.4 ps),
+6.7 to 12.9 ps inside the model's, so the model's timing margin at ss_hot is
+not confirmed on transistors. The scans with
+doubled loads have not run (``signoff/pending``, ``margin_scan``).
+
+.. include:: margin_scan.rst
+
+.. image:: plots/margin_scan.png
+   :alt: error ratio against the deskew and offset code moves, transistors and model
 
 ``doc/plots/bathtub_tt.png`` and ``doc/plots/bathtub_ss_hot.png`` show the
 bathtubs of the worst lane at tt and at ss_hot from the CI run of an earlier
@@ -762,17 +785,22 @@ with every wire load doubled (``signoff sim ... --at wire_scale=2``, outside
 CI, through ``make wires``). ``doc/wire_loads.csv`` gives every figure that
 the benches print at both wire scales, the change, the margin to its limit
 and the run behind each value (``tools/wire_loads.py``). The figures at
-``wire_scale = 1`` are those of the CI run of commit 87c7611, and the runs at
-``wire_scale = 2`` use the same blocks. The pulse bench at ``wire_scale = 2``
-was run again once its line edge followed the edge's direction, and the duty
-and deskew benches at ss_hot once they checked for a stopped sampling clock
-and an unsettled code. Source: schematic, with the same bits and seeds as in
-CI (256 PRBS7 bits, 32 seeds, 1,000,000 model bits a lane).
+``wire_scale = 1`` are those of the CI run of commit 38063db. At
+``wire_scale = 2`` the ``pulse``, ``offset``, ``serial`` and ``demux`` benches
+at every corner, the ``lane`` bench at tt and the ``lane`` and ``model``
+benches at ss_hot and ss_cold ran on the blocks of that commit. The ``duty``
+and ``deskew`` benches, and the ``lane`` and ``model`` benches at the other
+corners, are the runs on the blocks of commit 87c7611, before the retimed
+``hr_mux`` (the receive clock path is the same in both). Source: schematic,
+with the same bits and seeds as in CI (256 PRBS7 bits, 32 seeds, 1,000,000
+model bits a lane).
 
 The margin of a row is the distance of its figure from its limit, in the
-limit's unit, positive when the row is met. The table gives the rows that
-moved or stopped with doubled loads. Every other row moved by less than 5%
-and kept its sign.
+limit's unit, positive when the row is met. The first table gives the rows
+that moved or stopped with doubled loads. Every other row moved by less than
+5% and kept its sign. The second gives every row of the configuration at
+every corner at both wire scales, generated from ``doc/wire_loads.csv``
+(``tools/wire_loads.py margins``), on the same runs.
 
 .. list-table:: Margins at wire_scale 1 and 2 (schematic, or model for the model rows)
    :header-rows: 1
@@ -784,41 +812,36 @@ and kept its sign.
      - Margin at 1
      - Margin at 2
    * - ``prbs_corners`` (0 errors)
-     - tt, ff_hot, ff_cold
+     - tt, ss_cold, ff_hot, ff_cold
      - 0 in 256 bits
      - 0 in 256 bits
      - 0
      - 0
    * - ``prbs_corners``, ``model_agreement`` and every model row
-     - ss_hot, ss_cold
+     - ss_hot
      - met (see above)
-     - not run: the characterisation's serialiser run sent no isolated bit
+     - not given: the characterisation's deskew sweep stops on a -25.4 ps
+       sampling clock jump
      - 
      - none
    * - ``energy`` (at most 0.6 pJ/b)
      - tt
-     - 0.1378 pJ/b
-     - 0.1593 pJ/b
-     - 0.4622
-     - 0.4407
-   * - ``eye_width`` (at least 0.3 UI, model)
-     - tt, ff_hot, ff_cold
-     - 0.5790, 0.5568, 0.5771
-     - 0.6008, 0.5801, 0.5909
-     - 0.257 UI worst (ff_hot)
-     - 0.280 UI worst (ff_hot)
+     - 0.1533 pJ/b
+     - 0.1755 pJ/b
+     - 0.4467
+     - 0.4245
    * - ``eye_width_offset`` (at least 0.3 UI, model)
-     - tt, ff_hot, ff_cold
-     - 0.5085, 0.5039, 0.5371
-     - 0.5270, 0.5397, 0.5394
-     - 0.204 UI worst (ff_hot)
-     - 0.227 UI worst (tt)
+     - ss_cold
+     - 0.4501 UI
+     - 0.2848 UI (-12 mV of residual)
+     - 0.1501 UI
+     - -0.0152 UI
    * - ``serial_width`` (at least 56 ps)
      - ss_hot, ss_cold
-     - 62.46, 62.00 ps
-     - no byte carried; 60.81 and 60.53 ps with the retimed ``hr_mux``
-     - 6.46, 6.00 ps
-     - none; 4.81 and 4.53 ps with the retimed ``hr_mux``
+     - 62.20, 61.82 ps
+     - 60.81, 60.53 ps
+     - 5.82 ps worst
+     - 4.53 ps worst
    * - ``latch_delay_spread`` (at most 5 ps)
      - tt, ss_hot, ss_cold, ff_cold
      - 0.56, 3.80, 1.42, 1.66 ps
@@ -829,7 +852,7 @@ and kept its sign.
      - ss_hot, ss_cold
      - 1.74, 1.18 ps
      - not given: a sampling clock stops on 18 of 32 seeds at ss_hot and 2 at ss_cold
-     - 1.26 ps worst
+     - 0.17 ps worst (trim step, ss_hot)
      - none
    * - ``deskew_step`` (at most 4 ps)
      - ss_hot
@@ -839,9 +862,9 @@ and kept its sign.
      - -0.41 ps
    * - ``deskew_short_pulse`` (at least 40 ps)
      - ss_hot
-     - 46.68 ps
+     - 46.69 ps
      - 15.41 ps (code 59 to 58)
-     - 6.68 ps
+     - 6.69 ps
      - -24.59 ps
    * - ``deskew_short_pulse`` (at least 40 ps)
      - ss_cold
@@ -851,10 +874,10 @@ and kept its sign.
      - 2.67 ps
    * - ``demux_setup`` (at least 5 ps)
      - ss_hot, ss_cold
-     - 26.51, 30.24 ps
-     - 15.97, 20.26 ps
-     - 21.51 ps worst
-     - 10.97 ps worst
+     - 26.52, 30.25 ps
+     - 15.98, 20.26 ps
+     - 21.52 ps worst
+     - 10.98 ps worst
    * - ``pulse_rebound`` (at most 9 mV)
      - ff_cold
      - 6.11 mV
@@ -874,30 +897,37 @@ and kept its sign.
      - -0.40, 0.32 mV
      - -0.37, 0.22 mV
 
-Doubled loads leave the typical and fast corners working: the transistor lane
-carries its 256 bits without error at tt, ff_hot and ff_cold, the lane's
-energy at tt rises by 16% to 0.1593 pJ/b, and the model's eye widths at
-those corners grow by 0.01 to 0.04 UI. At the slow corners doubled loads break four things, each in
-``doc/failures.rst`` and on ``signoff/pending`` (``doubled_wire_loads``):
+.. include:: wire_margins.rst
 
-- the serialiser stopped carrying bytes at ss_hot and ss_cold, because clk4
-  arrived 108 ps after the clk8 fall and left the ``hr_mux`` retiming flop
-  10 ps of setup, so neither the lane nor the model's characterisation could
-  run there. ``hr_mux`` now retimes on local copies of clk8 that follow the
-  divider delay (``doc/failures.rst``), and the ``serial`` bench carries the
-  bytes at every corner with both wire scales (narrowest bit 60.53 ps at
-  ss_cold with doubled loads). The model bench at ss_hot with doubled loads
-  then gets past the serialiser and stops in the characterisation's deskew
-  sweep, where the even sampling clock jumps by -25.4 ps on a code step;
-- the offset bench's step that stops 2 mV short of the threshold flips the
-  latch at tt, ss_hot, ss_cold and ff_cold, so ``latch_delay_spread`` is not
-  given there (2.96, 3.48, 2.43 and 3.17 ps with that step left out);
+Doubled loads leave the typical, fast and ss_cold lanes working: the
+transistor lane carries its 256 bits without error at tt, ss_cold, ff_hot and
+ff_cold, and the lane's energy at tt rises by 14% to 0.1755 pJ/b. These are
+broken or short with doubled loads, each in ``doc/failures.rst`` and on
+``signoff/pending`` (``doubled_wire_loads``):
+
+- the serialiser stopped carrying bytes at ss_hot and ss_cold on the blocks
+  of 87c7611, because clk4 arrived 108 ps after the clk8 fall and left the
+  ``hr_mux`` retiming flop 10 ps of setup. ``hr_mux`` now retimes on local
+  copies of clk8 that follow the divider delay, the ``serial`` bench carries
+  the bytes at every corner with both wire scales (narrowest bit 60.53 ps at
+  ss_cold with doubled loads), and the lane at ss_cold carries its 256 bits;
 - the sampling clock's pulse narrows until it stops for some seeds of the
   duty bench (18 of 32 at ss_hot, 2 at ss_cold), and at ss_hot the deskew
   steps reach 4.41 ps and a code step leaves a 15.4 ps pulse, because the
   mux nodes of ``dly_line``, the trim node of ``pi4`` and the ``clk_rx``
   spine stop short of the rails and turn the duty error into a narrower
-  pulse.
+  pulse. The characterisation at ss_hot meets the same jump in its deskew
+  sweep (-25.4 ps on a code step), so neither the lane nor the model runs
+  there with doubled loads;
+- the offset bench's step that stops 2 mV short of the threshold flips the
+  latch at tt, ss_hot, ss_cold and ff_cold, so ``latch_delay_spread`` is not
+  given there (2.96, 3.48, 2.43 and 3.17 ps with that step left out). The
+  peaked loads of the gain chain overshoot once their gate wire doubles, and
+  every peaking that holds the short step costs more than the 5 ps of delay
+  spread at ss_hot (``doc/failures.rst``);
+- the model's eye with 12 mV of residual offset at ss_cold falls to 0.2848
+  UI with the negative sign (0.4985 UI with the positive one), against 0.4501
+  UI at estimated loads.
 
 The same mechanism shows at estimated loads: before its trim, seed 152 of
 the duty bench at ss_hot gives a 24.0 ps sampling clock pulse that peaks at
@@ -909,7 +939,8 @@ The sampler's decision window at the byte grows from 8.06 to 13.03 ps at
 ss_hot (``demux`` bench), and the pulse bench's lone-bit level at ss_hot is
 36.33 mV with doubled loads once the line edge is taken in its own direction.
 The lane's transistor margin scan (``make margins``) has not run with doubled
-loads.
+loads, because the characterisation at ss_hot stops and the receive clock
+path is to change.
 
 Energy
 ------
@@ -943,14 +974,69 @@ of its energy is counted.
 
 The supplies are rounded to 0.1 fJ/b from the bench's figures in pJ/b, so they
 need not add up to the total exactly. The lane gives 129.0 fJ/b at ss_hot,
-117.6 fJ/b at ss_cold, 210.9 fJ/b at ff_hot and 193.4 fJ/b at ff_cold. Before
-the retimed ``hr_mux`` the lane took 137.8 fJ/b at tt (27.1 on ``vdd_txd`` and
-84.8 on ``vdd_rxd``): the receive dividers, which now carry the output stages
-sized for the transmit spines, account for about 11.7 fJ/b of the rise on
-``vdd_rxd`` (``demux`` bench at tt), and the local clocks of ``hr_mux`` for
-about 2 of the 3 fJ/b added on ``vdd_txd`` (an estimate from their
-capacitance). With doubled wire loads the lane took
-159.3 fJ/b at tt on the earlier blocks.
+117.6 fJ/b at ss_cold, 210.9 fJ/b at ff_hot and 193.4 fJ/b at ff_cold.
+
+Inside the lane deck each block's supply pin is fed through a zero-volt
+meter, so the same run splits the energy by block. The groups are those of
+the energy table of the architecture. Both columns are the ``lane`` bench at
+tt over the same 256 PRBS7 bits, at ``wire_scale = 1`` in the CI run of
+commit 8853fcd and at ``wire_scale = 2`` by ``signoff sim --at
+wire_scale=2`` on the blocks of commit 0410f9f, which are the same blocks.
+
+.. list-table:: Energy per bit at tt by block (schematic, ``lane`` bench, 256 PRBS7 bits)
+   :header-rows: 1
+
+   * - Blocks
+     - Plan (fJ/b)
+     - ``wire_scale = 1`` (fJ/b)
+     - ``wire_scale = 2`` (fJ/b)
+   * - ``pulse_drv`` with its capacitor
+     - 25
+     - 24.0
+     - 24.2
+   * - ``ser_tree`` and ``hr_mux``
+     - 35
+     - 6.1
+     - 7.6
+   * - ``rx_latch`` and ``offset_dac``
+     - 15
+     - 34.9
+     - 34.9
+   * - two samplers and their two load copies
+     - 10
+     - 1.9
+     - 2.3
+   * - ``demux`` and its dividers
+     - 20
+     - 31.9
+     - 33.8
+   * - ``dly_line`` and ``pi4``
+     - 45
+     - 27.7
+     - 32.4
+   * - a sixteenth of the transmit clock lane
+     - 30 for the whole clock lane
+     - 18.6
+     - 27.4
+   * - a sixteenth of ``clk_rx``
+     - 
+     - 8.3
+     - 12.9
+   * - total
+     - 180
+     - 153.3
+     - 175.5
+
+The receive latch with its DAC and the receive dividers are over their lines
+of the plan (``budget_rx_latch_energy`` and ``budget_rx_divider_energy`` in
+``signoff/pending``): the latch's
+peaked gain chain runs from the supply all the time, and the receive dividers
+carry the output stages sized for the transmit spines. The serialiser, the
+samplers and the delay line are under theirs. Doubled wire loads add 22.2
+fJ/b at tt, most of it in the clock lane's share (13.4 fJ/b, its spines are
+long), in ``dly_line`` and ``pi4`` (4.7 fJ/b) and in the receive dividers
+(1.9 fJ/b). The supply current that passed no meter (gate current into
+inputs tied to a supply) is below 0.05 fJ/b in both runs.
 
 Logic
 -----

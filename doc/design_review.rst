@@ -7,7 +7,8 @@ and arithmetic, with small bit-level and frequency-domain models of their own,
 and reported only faults that they could show. A second reading of the plan and
 the specification later added cases S1 to S4, and a review of the trained
 lane (its netlists, waveforms and model runs) added R21 to R24. Every bench
-run once at every corner with doubled wire loads added W1 to W3. Each fix below
+run once at every corner with doubled wire loads added W1 to W4, and the
+transistor margin scan added M1. Each fix below
 is in the architecture. The last column names the test or run that covers the row; a
 covering part that is not built yet is listed in ``signoff/pending`` under a key
 with no colon, named in the column.
@@ -339,8 +340,11 @@ come from the lane's runs and R16 to R20 from that reading.
      - high
      - Not fixed. Cross-coupled early and late phases, direct coupling of the
        mux nodes, slvt mux legs, MOS-capacitor trim units and larger spine
-       drivers were tried on hand runs (``doc/failures.rst``); a two-level
-       mux tree and a trim spread over more than one stage are left to try.
+       drivers were tried on hand runs (``doc/failures.rst``). A two-level
+       mux tree with a MOS-capacitor trim over two stages holds every duty
+       and deskew row at estimated loads and the deskew rows at ss_hot with
+       doubled loads, but one duty seed at ss_hot with doubled loads still
+       loses its clock, and it is not yet in the blocks of this datasheet.
      - ``duty`` and ``deskew`` with doubled loads at ss_hot and ss_cold,
        outside CI (``doc/wire_loads.csv``); pending
        (``doubled_wire_loads``, ``sampling_clock_pulse``).
@@ -349,7 +353,44 @@ come from the lane's runs and R16 to R20 from that reading.
        slow-ramp threshold flips it at tt, ss_hot, ss_cold and ff_cold, so
        the threshold for a fast step sits below the slow-ramp one.
      - medium
-     - Not fixed. The delay spread over 12 to 64 mV of overdrive is 2.43 to
-       3.48 ps there with that step left out, so the decision is not slower.
-     - ``offset`` with doubled loads at every corner, outside CI; pending
-       (``doubled_wire_loads``).
+     - Not fixed. The cause is the peaked loads of the gain chain: each
+       peaked gate net carries 0.15 fF of wire beside 0.09 to 0.18 fF of
+       gate, so doubling the wire raises its time constant by 45 to 60% and
+       the step overshoots (``gb`` 9.5 mV past its settled level at tt,
+       against 0.4 mV with estimated loads). The fast-step threshold sits
+       4.1, 2.1, 4.9 and 5.3 mV short of the slow-ramp one at tt, ss_hot,
+       ss_cold and ff_cold, against 0.1 to 0.8 mV with estimated loads.
+       Twenty peaking and current variants were tried on hand decks; every
+       one that holds the short step gives 6.4 ps or more of delay spread at
+       ss_hot against the 5 ps row (``doc/failures.rst``). The delay spread
+       over 12 to 64 mV is 2.43 to 3.48 ps with the short step left out.
+     - ``offset`` with doubled loads at every corner, outside CI, and hand
+       decks of its delay run; pending (``doubled_wire_loads``).
+   * - W4
+     - With doubled wire loads the model's eye at ss_cold with 12 mV of
+       residual offset of the negative sign is 0.2848 UI against the 0.3 UI
+       of ``eye_width_offset`` (0.4501 UI at estimated loads, 0.4985 UI with
+       the positive sign), while the lane there carries its 256 bits without
+       error and the eye without offset is 0.6019 UI.
+     - medium
+     - Not fixed. It is the residual-offset case that is short at ss_hot
+       with estimated loads (row ``eye_width_offset``, three attempts in
+       ``doc/failures.rst``), now reached at ss_cold by the slower edges.
+     - ``lane`` and ``model`` at ss_cold with doubled loads, outside CI
+       (``doc/wire_loads.csv``); pending (``doubled_wire_loads``).
+   * - M1
+     - Stepping lane 0's deskew code on transistors at ss_hot with estimated
+       loads (136 PRBS7 bits a point), codes 30 to 32 lose the pattern,
+       where the model at the same bits passes up to code 31 (+23.1 ps from
+       the trained code 24). Code 27 passes, so the late edge is code 27, 28
+       or 29 (+10.2 to +16.4 ps), and the trained sampling point sits 6.7 to
+       12.9 ps nearer the late edge than the model says. The early edge (code 17) and the
+       offset window (27 to 38) agree with the model. At tt the transistors'
+       windows lie within one code of the model's on every side.
+     - medium
+     - Not fixed. The late edge is to be found, and the model's sampling
+       clock or latch timing at ss_hot compared with the transistor lane's
+       at the same codes, before the model's timing margin at ss_hot is
+       trusted.
+     - ``make margins`` at tt (whole) and ss_hot (10 points), outside CI;
+       pending (``margin_scan``).

@@ -295,11 +295,115 @@ Latch runt on a step short of its threshold with doubled loads (open)
    ss_cold and ff_cold. Its step that stops 2 mV short of the slow-ramp
    threshold must leave the latch alone, but the rising one makes an 8 to
    24 ps runt on ``out`` and the falling one crosses mid-rail three to nine
-   times, so the latch ends flipped. The threshold for a fast step sits below
-   the slow-ramp one there. With the short steps left out (read from the same
-   runs) the delay spread over 12 to 64 mV of overdrive is 2.96, 3.48, 2.43
-   and 3.17 ps, so the decision itself is no slower. ff_hot keeps its figures.
-   It is the runt seen at ss, -40 C and 0.735 V.
+   times, so the latch ends flipped. With the short steps left out (read from
+   the same runs) the delay spread over 12 to 64 mV of overdrive is 2.96,
+   3.48, 2.43 and 3.17 ps. ff_hot keeps its figures. It is the runt seen at
+   ss, -40 C and 0.735 V.
+
+   The slow-ramp threshold is the static one. On hand decks of the bench's
+   nominal latch at tt (code 32, every wire doubled) the latch flips at
+   +1.93 mV on the bench's input ramp, at +1.94 mV on a ramp through 50 ohm,
+   and holds at +1 mV and flips at +3 mV when the input is held, against
+   +1.91 mV with estimated loads. What moves is the threshold for the bench's
+   20 ps step from the 48 mV rest level, found by bisection to 0.1 mV:
+
+   ========  ==========  ===================  ===================
+   corner    wire_scale  slow ramp, up/down   20 ps step, up/down
+   ========  ==========  ===================  ===================
+   tt        1           +1.91 / -4.99        +1.73 / -4.99
+   tt        2           +1.93 / -5.07        -2.20 / -0.95
+   ss_hot    1           +6.02 / -2.62        +5.86 / -2.48
+   ss_hot    2           +6.06 / -2.68        +3.98 / -1.16
+   ss_cold   1           +4.88 / -1.74        +4.45 / -1.60
+   ss_cold   2           +1.55 / -5.21        -3.33 / -1.05
+   ff_hot    1           +2.78 / -5.96        +2.67 / -6.09
+   ff_hot    2           +2.79 / -6.00        +1.64 / -4.99
+   ff_cold   1           +1.63 / -4.26        +0.80 / -3.68
+   ff_cold   2           +1.64 / -4.29        -3.70 / +1.13
+   ========  ==========  ===================  ===================
+
+   Levels are in mV from the rest reference at the bench's trimmed code, and
+   the slow-ramp levels are the bench's own. At tt with doubled loads the
+   bench trims to code 31, so that row is taken at code 32 on hand ramps
+   (the bench's input ramp up, a ramp through 50 ohm down). ss_cold trims to
+   code 31 with estimated loads and 32 with doubled ones. At tt, ss_cold and
+   ff_cold with doubled loads the fast-step thresholds lie past the middle of
+   the hysteresis band. At ff_hot it moves by 1.0 to 1.15 mV, inside the
+   bench's 2 mV.
+
+   The cause is the peaked loads. Each load's gate follows its drain through
+   a resistor (20 kohm on the input stage and the first two gain stages,
+   15 kohm on ``gb``), and each gate net carries 0.15 fF of wire beside 0.09
+   to 0.18 fF of gate, so doubling the wire raises the gate time constant by
+   45 to 60% and the peaking with it. On the rising step at tt, ``gb`` falls
+   from 455 mV to 329.0 mV, 9.5 mV past the 338.5 mV at which it settles
+   (0.4 mV with estimated loads). The two peaked gain stages carry that to
+   ``g4``, which dips from 550 to 178 mV, and ``out`` rises to 530 mV for
+   about 20 ps. Holding only the ten gate nets of the peaked loads at the
+   estimated wire while every other net is doubled removes both runts at tt
+   and ff_cold, and holding only the gate nets of ``g1`` and ``g2`` removes
+   them at tt. Holding the signal nets instead changes nothing.
+
+   The other candidates were ruled out on the same waveforms:
+
+   - The kick from ``gb`` through the gate-drain capacitance of ``Mdb`` and
+     ``Mpb`` moves ``osn`` by -2.4 mV, against the flip, and by the same
+     amount with estimated loads.
+   - ``cal_en`` holds the state path open in this run, and the line stays
+     within 0.1 mV of its step level from 50 ps after the edge.
+   - Every step is held for 0.7 ns, against a 37 ps decision at tt.
+
+   Once ``out`` has flipped, the hysteresis moves ``osp`` and ``osn`` by about
+   H through the same peaked stages, which overshoot again, so ``hc`` rings
+   with a period of about 50 ps at tt and ``out`` crosses mid-rail until the
+   ringing decays. The code ramp shows the same effect, because each code
+   step is a 20 ps edge at ``osp``. Its upward switching code is 32 with
+   doubled loads and 33 with estimated ones at tt and ff_cold.
+
+   The peaking is what holds the delay spread, and no setting of it met both.
+   The spread below was taken on hand decks at ss_hot with estimated loads
+   from the 12 and 64 mV steps of both directions (3.71 ps against 3.80 ps
+   from the bench). The short steps were taken with doubled loads.
+
+   ===========================================================================  ===========  =============
+   peaking                                                                      spread (ps)  tt / ff_cold
+   ===========================================================================  ===========  =============
+   as built                                                                     3.71         flips / flips
+   no peaking (every peaking resistor 0.01 times)                               15.28        holds / holds
+   every peaking resistor 0.5 times                                             11.51        holds / holds
+   every peaking resistor 0.8 times                                             6.94         holds / holds
+   every peaking resistor 0.85 times                                            6.10         holds / flips
+   every peaking resistor 0.9 times                                             5.26         flips / flips
+   plain diodes on ``g1`` and ``g2``                                            8.80         holds / holds
+   ``g2`` resistors 0.5 times                                                   5.43         flips / flips
+   ``g1`` resistors 0.5 times                                                   5.71         flips / flips
+   plain ``g2``, ``g1`` 1.3 and ``gb`` 1.2 times                                3.69         flips / flips
+   ``osp`` 0.6 times, ``g1`` and ``g2`` 1.15 times                              3.69         flips / flips
+   plain ``osp`` and ``gb``, 20 kohm on ``g3`` and ``g4``                       6.54         flips / flips
+   plain ``osp`` and ``gb``, ``g1``/``g2`` 1.3 times, 25 kohm on ``g3``/``g4``  4.15         flips / flips
+   p and n gates on one net, half the resistor                                  7.59         holds / holds
+   as above with a 1+1 fin gate capacitor                                       5.32         holds / flips
+   0.15 fF on each gate net, resistors 0.62 times                               6.57         holds / flips
+   0.6 fF from ``gb`` to ``g2``, plain ``g1`` and ``g2``                        7.40         holds / holds
+   0.1 fF from each stage's input to its load gates, ``g1``/``g2`` 0.7 times    7.00         flips / flips
+   1+1 fin inverter from ``g2`` back to ``g1``, resistors 0.8 times             9.13         holds / flips
+   twice the fins and half the resistances (twice the current)                  6.40         holds / holds
+   as above with the peaking resistors 1.3 times                                3.13         flips / flips
+   ===========================================================================  ===========  =============
+
+   Every setting at the present current that holds the short steps with
+   doubled loads gives 6.9 ps or more of spread at ss_hot with estimated
+   loads (6.4 ps at twice the current), where the row allows 5 ps. The
+   peaking takes back 11.6 of the 15.3 ps that the receiver spreads
+   without it, and the overshoot that does so is what the doubled gate wire
+   raises. Moving the gate time constant onto device capacitance lowers the
+   peaking for the same resistor-times-gm, and twice the current does not
+   move the trade either. With estimated loads the receiver as built sits at
+   the edge already: the 20 ps step's threshold is 0.2 mV (tt) to 0.8 mV
+   (ff_cold) short of the slow-ramp one, against the bench's 2 mV. A spread
+   of 5 ps or less and a 2 mV margin for a fast step with doubled loads need a
+   front end whose own step response is fast enough not to need peaking,
+   which this receiver does not have within its energy. Not fixed.
 
 Unequal rest levels close the slow model eye
    With the 2-fin transmission gate in the state path, the rest level was 44.8
@@ -1308,6 +1412,15 @@ Residual offset at ss_hot (open, three attempts)
    conflict, and is left for a later revision. Best figure: 0.0157 UI at
    ss_hot (+12 mV, lane 13) with the retimed ``hr_mux`` in the CI run of
    38063db, and 0.1348 UI with -12 mV.
+
+Residual offset at ss_cold with doubled loads (open)
+   With ``wire_scale = 2`` the model bench at ss_cold gives 0.2848 UI with
+   -12 mV of residual offset and 0.4985 UI with +12 mV (200,000 PRBS7 bits a
+   lane and sign), against 0.4501 UI at estimated loads, while the lane
+   carries its 256 bits without error and the eye without offset is 0.6019
+   UI. The slower edges of the doubled loads bring ss_cold near the case that
+   is short at ss_hot, and the fix named there (a rest level trimmed per
+   lane) applies here too. Not fixed.
 
 Faults
 ------

@@ -156,16 +156,22 @@ made from the corner's header and netlist and the sources of the benches,
 blocks, channel and model, and the other reads them there. Two commands run
 longer sweeps outside CI. `make wires` runs every bench of the configuration
 at every corner with doubled wire loads (`--at wire_scale=2`) and writes
-`doc/wire_loads.csv` beside the figures of a run at estimated loads
-(`tools/wire_loads.py`). `make margins JOBS=8` steps the transistor lane's
+`doc/wire_loads.csv` beside the figures of a run at estimated loads, and
+`doc/wire_margins.rst`, the datasheet's table of every row at both wire
+scales (`tools/wire_loads.py`). `make margins JOBS=8` steps the transistor lane's
 deskew and offset codes away from the trained ones at tt and ss_hot, with
 both wire scales, until PRBS7 errors appear, and writes `doc/margin_scan.rst`
 and `doc/plots/margin_scan.png` (`tools/margin_scan.py`, about 15 CPU minutes
-a point of 136 bits).
+a point of 136 bits). The lane bench meters each block's supply pin in its
+deck and prints the energy by block group (`energy_block_*_pj`) beside the
+energy by supply.
 
-The CI run of this landing took 70.7 minutes of wall time and 492 CPU
-minutes (489.5 user, 2.8 system) on 8 cores, from `time` around `.ci/run` on
-an otherwise idle machine. That is more than the 60 minutes of the plan.
+The CI run of commit 8853fcd ended SIGNOFF OPEN (spec 31 of 40, every miss on
+`signoff/pending`; faults 3 of 3). It took 84.7 minutes of wall time and 447
+CPU minutes (444.4 user, 3.0 system) on 8 cores, while another job ran up to
+three ngspice runs on the machine for its first 50 minutes, so its wall time
+is not that of an idle machine. The CI run of commit 38063db, on the same
+blocks, took 70.7 minutes and 492 CPU minutes on an otherwise idle machine. That is more than the 60 minutes of the plan.
 Every row of the configuration runs in CI, and several benches cost more than
 their budgets (`budget_bench_cost` in `signoff/pending`). The rows took 61.4
 minutes of the run and the three faults 8.2 minutes. The lane and model
