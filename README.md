@@ -166,17 +166,17 @@ a point of 136 bits). The lane bench meters each block's supply pin in its
 deck and prints the energy by block group (`energy_block_*_pj`) beside the
 energy by supply.
 
-The CI run of commit 8853fcd ended SIGNOFF OPEN (spec 31 of 40, every miss on
-`signoff/pending`; faults 3 of 3). It took 84.7 minutes of wall time and 447
-CPU minutes (444.4 user, 3.0 system) on 8 cores, while another job ran up to
-three ngspice runs on the machine for its first 50 minutes, so its wall time
-is not that of an idle machine. The CI run of commit 38063db, on the same
-blocks, took 70.7 minutes and 492 CPU minutes on an otherwise idle machine. That is more than the 60 minutes of the plan.
-Every row of the configuration runs in CI, and several benches cost more than
-their budgets (`budget_bench_cost` in `signoff/pending`). The rows took 61.4
-minutes of the run and the three faults 8.2 minutes. The lane and model
-benches now share each corner's characterisation, which took the model bench
-from 11.5 to 15.3 CPU minutes a corner to about 4.4.
+The CI run of commit 90ab5c9 (`.ci/run` on a clean clone, on an otherwise
+idle machine) ended SIGNOFF OPEN: spec 31 of 40, every miss on
+`signoff/pending`, and faults 3 of 3. It took 64.8 minutes of wall time and
+456.7 CPU minutes (454.1 user, 2.7 system) on 8 cores, more than the 60
+minutes of the plan. Its figures are those of the CI run of 38063db given
+above, except at ff_cold on the transistor lane, where the eye height is
+120.87 mV (120.85) and its gap to the model 6.63% (6.65%). The rows took 56.9 minutes and the three faults 6.9,
+because signoff runs the faults after the rows and the model-row fault
+characterises tt again on a machine that is otherwise idle. Every row of the
+configuration runs in CI, and several benches cost more than their budgets
+(`budget_bench_cost` in `signoff/pending`).
 
 Each bench's cost a corner in that run is given below. The CPU time of each
 bench's processes was read from the system every 20 seconds while they ran,
@@ -186,15 +186,15 @@ as an upper bound.
 
 | bench | CPU minutes a corner |
 |---|---|
-| lane | 31.3 (ss_hot) to 39.2 (ff_cold), 32.7 at tt: characterisation, training and transmit clock timing about 7 to 9, the 256-bit transistor run the rest |
-| model | 4.2 to 4.4 (6.1 minutes of wall time at tt): the characterisation is read from the lane bench's run |
-| pulse | 1.0 to 1.4 at tt, ff_hot and ff_cold, 3.5 and 3.6 at ss_hot and ss_cold |
-| offset | at most 9.2 (ff_hot) to 11.8 (tt), wall time |
-| serial | 2.6 to 3.1 |
-| deskew | 13.3 to 14.2 |
-| demux | 3.1 to 4.1 |
-| duty | 13.1 (tt) to 17.2 (ff_cold) |
-| logic | 6.2, once |
+| lane | characterisation 4.4 (ss_hot) to 6.9 (ff_cold), transmit clock timing 0.8 to 1.0, the 256-bit transistor run 21.1 (tt) to 29.2 (ff_cold) |
+| model | 3.5 to 4.7: the characterisation is read from the lane bench's run |
+| pulse | 1.3 to 2.8 |
+| offset | at most 7.8 to 8.5, wall time |
+| serial | 2.8 to 3.1 |
+| deskew | 12.4 (tt) to 13.9 (ff_cold) |
+| demux | 3.2 to 4.4 |
+| duty | 13.0 (tt) to 15.9 (ff_cold) |
+| logic | not read (its processes were too short for the 20-second reads) |
 
 ## Layout
 
