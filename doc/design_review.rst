@@ -8,7 +8,7 @@ and reported only faults that they could show. A second reading of the plan and
 the specification later added cases S1 to S4, and a review of the trained
 lane (its netlists, waveforms and model runs) added R21 to R24. Every bench
 run once at every corner with doubled wire loads added W1 to W4, and the
-transistor margin scan added M1. Each fix below
+transistor margin scan added M1 and M2. Each fix below
 is in the architecture. The last column names the test or run that covers the row; a
 covering part that is not built yet is listed in ``signoff/pending`` under a key
 with no colon, named in the column.
@@ -394,3 +394,9 @@ come from the lane's runs and R16 to R20 from that reading.
        trusted.
      - ``make margins`` at tt (whole) and ss_hot (10 points), outside CI;
        pending (``margin_scan``).
+   * - M2
+     - Codes trained at ss_cold (31, 32, 8) and held at ss_hot lose the
+       PRBS7 pattern on transistors, and ACTIVE holds the codes.
+     - high
+     - Datasheet (Logic) and README: retrain after the temperature moves.
+     - ``make margins`` at ss_hot, outside CI.

@@ -58,7 +58,9 @@ the logic (`rtl/`) trained in cocotb on the link model characterised at the
 same corner. The training ends ACTIVE with sixteen lanes up at all five
 corners, and CI runs the transistor lane with the logic's codes at all five
 corners: 256 PRBS7 bits through pads and channel with a PRBS7 aggressor on the
-neighbouring trace, every received bit compared with the bit sent.
+neighbouring trace, every received bit compared with the bit sent. The codes
+are held after wake-up, so the link must be retrained after the die
+temperature changes (datasheet, Logic).
 
 | row | limit | figure | source | run, bits or seeds |
 |---|---|---|---|---|
