@@ -3,8 +3,6 @@
 
 import argparse
 import contextlib
-import fcntl
-import hashlib
 import json
 import os
 import pathlib
@@ -13,7 +11,6 @@ import sys
 import time
 
 HERE = pathlib.Path(__file__).resolve().parent
-ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 
 import characterise  # noqa: E402
@@ -32,15 +29,6 @@ OFFSET_BITS = 200_000
 RUNS_BITS = 200_000
 DUAL_DIRAC_BITS = 20_000
 MARGIN_BITS = 20_000
-
-# CHARACTERISATION SHARED BY THE LANE AND MODEL BENCHES
-# Both benches characterise the same netlist at the same corner. The first one leaves the
-# parameters under build/characterised, keyed by everything that can move them, and the
-# other reads them there, waiting on the lock if the first is still at work.
-SHARED = ROOT / "build" / "characterised"
-KEYED_VARIABLES = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_WIRE_SCALE", "PDK_ROOT")
-KEYED_FOLDERS = ("benches", "spice", "channel", "model")
-KEYED_SUFFIXES = (".py", ".sp", ".json")
 
 
 def step(work, text):
@@ -88,7 +76,8 @@ def trained_link(env, work, finished=True):
     reach ACTIVE still gives the model's eye at the codes where it stopped,
     with no wake-up time.
     """
-    params = characterised(env, work)
+    step(work, "characterising the blocks at the corner (about 7 to 9 CPU minutes, two ngspice runs at once)")
+    params, _ = characterise.measure_corner(env, work / "characterise")
     params_path = work / "model_params.json"
     model.write_params(params, params_path)
 
@@ -105,46 +94,6 @@ def trained_link(env, work, finished=True):
         step(work, f"the logic ended training in {record.get('state')}: no wake-up time")
     print(f"os_code = {codes[0][0]}\ndsk_code = {codes[0][1]}\ndcc_code = {codes[0][2]}")
     return link, codes[0], params_path
-
-
-def characterisation_key(env, root=ROOT):
-    """Digest of the corner, its header and netlist without comments, and the sources that characterise."""
-    digest = hashlib.sha256()
-    for name in KEYED_VARIABLES:
-        digest.update(f"{name}={env.get(name, '')}\n".encode())
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not env.get(name):
-            raise LaneError(f"{name} is not set")
-        try:
-            text = pathlib.Path(env[name]).read_text()
-        except OSError as error:
-            raise LaneError(f"cannot read {name}: {error}") from None
-        kept = [line for line in text.splitlines() if not line.lstrip().startswith("*")]
-        digest.update(f"{name}\n".encode() + "\n".join(kept).encode() + b"\n")
-    for folder in KEYED_FOLDERS:
-        for path in sorted((pathlib.Path(root) / folder).rglob("*")):
-            if path.is_file() and path.suffix in KEYED_SUFFIXES and "__pycache__" not in path.parts:
-                digest.update(str(path.relative_to(root)).encode() + b"\n" + path.read_bytes())
-    return digest.hexdigest()[:32]
-
-
-def characterised(env, work, shared=SHARED):
-    """The corner's model parameters, characterised here or read from the other bench's run."""
-    folder = pathlib.Path(shared) / characterisation_key(env)
-    folder.mkdir(parents=True, exist_ok=True)
-    kept = folder / "model_params.json"
-    with open(folder / "lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if kept.exists():
-            step(work, f"characterisation of the same netlist and corner read from {kept}")
-            return model.load_params(kept)
-        step(work, "characterising the blocks at the corner (about 7 to 9 CPU minutes, two ngspice runs at once)")
-        params, _ = characterise.measure_corner(env, work / "characterise")
-        written = folder / "model_params.json.part"
-        model.write_params(params, written)
-        written.replace(kept)
-        (folder / "made_by.txt").write_text(f"{work}\n")
-        return params
 
 
 def train_on_model(params, params_path, folder, finished=True, residual_mv=None):

@@ -67,83 +67,26 @@ def test_an_unfinished_training_still_gives_codes_for_the_model():
         lane.trained_codes(record(state="FAIL", codes=[[64, 41, 9, False]] * 16), 16, finished=False)
 
 
-# SHARED CHARACTERISATION
+# CHARACTERISATION
 
-def corner_files(folder, netlist="M1 a b c d nmos_lvt nfin=2\n", header=".param wire_scale=1.0\n"):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "cells.spice").write_text("* The cells of bench lane\n" + netlist)
-    (folder / "header.spice").write_text("* tt\n" + header)
-    return {"SIGNOFF_HEADER": str(folder / "header.spice"), "SIGNOFF_NETLIST": str(folder / "cells.spice"),
-            "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "0.7", "SIGNOFF_WIRE_SCALE": "1"}
+class Characterised(Exception):
+    pass
 
 
-def source_tree(folder):
-    for name in lane.KEYED_FOLDERS:
-        (folder / name).mkdir(parents=True, exist_ok=True)
-    (folder / "spice" / "pad.sp").write_text(".subckt pad pad vss\n.ends\n")
-    return folder
-
-
-def test_the_key_ignores_comments_and_the_bench_name(tmp_path):
-    root = source_tree(tmp_path / "root")
-    first = corner_files(tmp_path / "lane")
-    second = corner_files(tmp_path / "model")
-    (tmp_path / "model" / "cells.spice").write_text("* The cells of bench model\nM1 a b c d nmos_lvt nfin=2\n")
-    assert lane.characterisation_key(first, root) == lane.characterisation_key(second, root)
-
-
-@pytest.mark.parametrize("change", ["netlist", "header", "corner", "source"])
-def test_the_key_moves_with_whatever_moves_the_parameters(tmp_path, change):
-    root = source_tree(tmp_path / "root")
-    env = corner_files(tmp_path / "a")
-    before = lane.characterisation_key(env, root)
-    if change == "netlist":
-        env = corner_files(tmp_path / "b", netlist="M1 a b c d nmos_lvt nfin=3\n")
-    elif change == "header":
-        env = corner_files(tmp_path / "b", header=".param wire_scale=2.0\n")
-    elif change == "corner":
-        env = dict(env, SIGNOFF_CORNER="ss_hot")
-    else:
-        (root / "spice" / "pad.sp").write_text(".subckt pad pad vss\nCp pad vss 150f\n.ends\n")
-    assert lane.characterisation_key(env, root) != before
-
-
-def test_the_key_needs_the_header_and_netlist(tmp_path):
-    root = source_tree(tmp_path / "root")
-    env = corner_files(tmp_path / "a")
-    with pytest.raises(LaneError):
-        lane.characterisation_key(dict(env, SIGNOFF_HEADER=""), root)
-    with pytest.raises(LaneError):
-        lane.characterisation_key(dict(env, SIGNOFF_NETLIST=str(tmp_path / "missing.spice")), root)
-
-
-def test_the_second_bench_reads_the_first_ones_parameters(tmp_path, monkeypatch):
-    params = lane.model.load_params(pathlib.Path(__file__).parent / "cases" / "model_params_tt.json")
-    runs = []
+def test_each_bench_characterises_in_its_own_run_folder(tmp_path, monkeypatch):
+    folders = []
 
     def measure(env, folder):
-        runs.append(folder)
-        return params, {}
+        folders.append(folder)
+        raise Characterised
 
     monkeypatch.setattr(lane.characterise, "measure_corner", measure)
-    env = corner_files(tmp_path / "corner")
     for name in ("lane", "model"):
-        (tmp_path / name).mkdir()
-    first = lane.characterised(env, tmp_path / "lane", shared=tmp_path / "shared")
-    second = lane.characterised(env, tmp_path / "model", shared=tmp_path / "shared")
-    assert len(runs) == 1
-    assert first == params and second == params
-
-
-def test_a_garbled_shared_file_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(lane.characterise, "measure_corner", lambda env, folder: pytest.fail("characterised again"))
-    env = corner_files(tmp_path / "corner")
-    kept = tmp_path / "shared" / lane.characterisation_key(env)
-    kept.mkdir(parents=True)
-    (kept / "model_params.json").write_text("{not json")
-    (tmp_path / "model").mkdir()
-    with pytest.raises(lane.model.ParamError):
-        lane.characterised(env, tmp_path / "model", shared=tmp_path / "shared")
+        work = tmp_path / name
+        work.mkdir()
+        with pytest.raises(Characterised):
+            lane.trained_link({}, work)
+    assert folders == [tmp_path / "lane" / "characterise", tmp_path / "model" / "characterise"]
 
 
 # BLOCK SUPPLY METERS
