@@ -1111,16 +1111,16 @@ The offset, deskew and duty codes are trained once, at wake-up, and held in
 ACTIVE. The logic does not track them, so the link must be retrained after the
 die temperature moves. Clearing start in the control register and setting it
 again sends the sequencer back to IDLE and runs the whole wake-up sequence,
-with ``link_up`` low until CHECK ends. The delay line slows as the die warms
-(a span of 163.77 ps at ss_cold and 193.19 ps at ss_hot in the deskew bench),
-and lane 0's trained deskew code moves from 32 at ss_cold to 24 at ss_hot and
-from 44 at ff_cold to 33 at ff_hot (lane per corner, under Results). Codes
-trained at -40 °C and held at 125 °C give PRBS7 errors at the slow corner.
-In the transistor margin scan at ss_hot (136 PRBS7 bits a point, aggressor
-running), lane 0 at codes 31, 32 and 8, which are the codes trained at
-ss_cold, lost the pattern, so that no run of 48 received bits matched the bits
-sent. The codes trained at ss_hot (31, 24 and 8) carry 256 bits without error
-in the lane bench.
+with ``link_up`` low until CHECK ends. In the CI run of the Results section
+(schematic), the delay line slows as the die warms (a span of 163.77 ps at
+ss_cold and 193.19 ps at ss_hot in the deskew bench), and lane 0's trained
+deskew code moves from 32 at ss_cold to 24 at ss_hot and from 44 at ff_cold to
+33 at ff_hot (lane bench). Codes trained at -40 °C and held at 125 °C give
+PRBS7 errors at the slow corner. In the transistor margin scan at ss_hot
+(schematic, 136 PRBS7 bits a point with the aggressor running), lane 0 at
+codes 31, 32 and 8, which are the codes trained at ss_cold, lost the pattern,
+so that no run of 48 received bits matched the bits sent. The codes trained at
+ss_hot (31, 24 and 8) carry 256 bits without error in the lane bench.
 
 The logic bench in the CI run gave 0 failures in 15 cases and 0 unknown
 output bits after reset. Wake-up took 1715.5 ns on the tt set and 1716.5 to

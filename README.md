@@ -152,12 +152,10 @@ CORNER=ss_cold` runs another corner, `make pulse`, `make offset`, `make
 serial`, `make duty`, `make deskew` and `make demux` the block benches, and
 `make logic` the logic bench. CI (`.ci/run`) runs the second command.
 
-The lane and model benches of one corner characterise the same netlist, so
-the first of them leaves the parameters in `build/characterised`, under a key
-made from the corner's header and netlist and the sources of the benches,
-blocks, channel and model, and the other reads them there. Two commands run
-longer sweeps outside CI. `make wires` runs every bench of the configuration
-at every corner with doubled wire loads (`--at wire_scale=2`) and writes
+The lane and model benches each characterise the corner in their own run
+folder. Two commands run longer sweeps outside CI. `make wires` runs every
+bench of the configuration at every corner with doubled wire loads
+(`--at wire_scale=2`) and writes
 `doc/wire_loads.csv` beside the figures of a run at estimated loads, and
 `doc/wire_margins.rst`, the datasheet's table of every row at both wire
 scales (`tools/wire_loads.py`). `make margins JOBS=8` steps the transistor lane's
@@ -168,28 +166,31 @@ a point of 136 bits). The lane bench meters each block's supply pin in its
 deck and prints the energy by block group (`energy_block_*_pj`) beside the
 energy by supply.
 
-The CI run of commit 90ab5c9 (`.ci/run` on a clean clone, on an otherwise
-idle machine) ended SIGNOFF OPEN: spec 31 of 40, every miss on
-`signoff/pending`, and faults 3 of 3. It took 64.8 minutes of wall time and
-456.7 CPU minutes (454.1 user, 2.7 system) on 8 cores, more than the 60
-minutes of the plan. Its figures are those of the CI run of 38063db given
-above, except at ff_cold on the transistor lane, where the eye height is
-120.87 mV (120.85) and its gap to the model 6.63% (6.65%). The rows took 56.9 minutes and the three faults 6.9,
-because signoff runs the faults after the rows and the model-row fault
-characterises tt again on a machine that is otherwise idle. Every row of the
-configuration runs in CI, and several benches cost more than their budgets
-(`budget_bench_cost` in `signoff/pending`).
+The CI run of commit d0591f0 (`.ci/run` on a clean clone with an empty HOME,
+on an otherwise idle machine) ended SIGNOFF OPEN: spec 31 of 40, every miss on
+`signoff/pending`, and faults 3 of 3. It carried the transistor lane at all
+five corners with the logic's codes, 0 errors in 256 bits at each, so no
+corner failed. It took 66.3 minutes of wall time and 465.1 CPU minutes (462.6
+user, 2.5 system) on 8 cores, more than the 60 minutes of the plan. The rows
+took 57.5 minutes and the three faults 7.3, because signoff runs the faults
+after the rows and the model-row fault characterises tt again. Its
+`values.csv` is that of the CI run of 90ab5c9, whose figures are those of the
+CI run of 38063db given above, except at ff_cold on the transistor lane, where
+the eye height is 120.87 mV (120.85) and its gap to the model 6.63% (6.65%).
+Every row of the configuration runs in CI, and several benches cost more than
+their budgets (`budget_bench_cost` in `signoff/pending`).
 
-Each bench's cost a corner in that run is given below. The CPU time of each
-bench's processes was read from the system every 20 seconds while they ran,
-so up to 20 seconds of each process are missed. Where a bench runs many short
-ngspice runs one at a time, the wall time of its run folder is given instead
-as an upper bound.
+Each bench's cost a corner is given below, from the CI run of 90ab5c9 except
+for the model bench's characterisation, which is from the run of d0591f0. The
+CPU time of each bench's processes was read from the system every 20 seconds
+while they ran, so up to 20 seconds of each process are missed. Where a bench
+runs many short ngspice runs one at a time, the wall time of its run folder is
+given instead as an upper bound.
 
 | bench | CPU minutes a corner |
 |---|---|
 | lane | characterisation 4.4 (ss_hot) to 6.9 (ff_cold), transmit clock timing 0.8 to 1.0, the 256-bit transistor run 21.1 (tt) to 29.2 (ff_cold) |
-| model | 3.5 to 4.7: the characterisation is read from the lane bench's run |
+| model | characterisation 3.5 (ss_hot) to 5.3 (ff_cold) for its ngspice runs, the model lanes and trainings 3.5 to 4.7 |
 | pulse | 1.3 to 2.8 |
 | offset | at most 7.8 to 8.5, wall time |
 | serial | 2.8 to 3.1 |
