@@ -174,9 +174,12 @@ corner failed. It took 66.3 minutes of wall time and 465.1 CPU minutes (462.6
 user, 2.5 system) on 8 cores, more than the 60 minutes of the plan. The rows
 took 57.5 minutes and the three faults 7.3, because signoff runs the faults
 after the rows and the model-row fault characterises tt again. Its
-`values.csv` is that of the CI run of 90ab5c9, whose figures are those of the
-CI run of 38063db given above, except at ff_cold on the transistor lane, where
-the eye height is 120.87 mV (120.85) and its gap to the model 6.63% (6.65%).
+`values.csv` equals line for line that of the CI run of 92a92e1, in which the
+lane's codes, energy, model agreement, eye widths, trimmed offsets, wake-up
+times and deskew spans were read and equal those of the CI run of 90ab5c9.
+Those are the figures of the CI run of 38063db given above, except at ff_cold
+on the transistor lane, where the eye height is 120.87 mV (120.85) and its gap
+to the model 6.63% (6.65%).
 Every row of the configuration runs in CI, and several benches cost more than
 their budgets (`budget_bench_cost` in `signoff/pending`).
 
